@@ -10,6 +10,7 @@ gempix azhit: a sensor hit during the correction (second review of the plan, cas
 * 40 MHz clock of the environment).
 * Prints (post step, scripts/gempix_meas.py): pulses, corrections (AZ phases before READY), ref_err_uv, t_wake_us,
 * toa_ns, tot_ns, edge_ps, p_active_uw, drift_uv.
+.include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n vbl=0.55 vthl=0.70 vthh=0.878

@@ -27,6 +27,7 @@ gempix jitter: ToA jitter at 2 fC, and the noise frozen by a correction (.noise 
 
 * supplies, IREF from the bias DAC and the DAC voltages through their column lines (as in the transient benches)
 .include benches/gempix_dacs.spice
+.include blocks/gempix_disc.spice
 VVBL vbl_s 0 {vbl}
 
 * controls: DC value = READY state; PWL = the sequence; through kit buf_2 (A VGND VNB VPB VPWR X)
@@ -72,19 +73,19 @@ Cw_dchk dchk 0 5f
 * holds for the READY-state .noise point: open (1e20 Ohm) in the transient, 10 MOhm to the held value after
 Rh_ref xdisc.ref href 1e20 noisy=0
 Vh_ref href 0 0
-Rh_a xdisc.a ha 1e20 noisy=0
+Rh_a xdisc.xcore.a ha 1e20 noisy=0
 Vh_a ha 0 0
-Rh_b xdisc.b hb 1e20 noisy=0
+Rh_b xdisc.xcore.b hb 1e20 noisy=0
 Vh_b hb 0 0
 
 .csparam ncalc={ncal} vdddc={vddd} t_azfc={t_azf} t_chrc={t_chr} t_chfc={t_chf} t_hitc={t_hit} t_calc={t_cal}
 .tran 0.2n 5.5u
 .control
-save v(csa_out) v(xdisc.ref) v(xdisc.a) v(xdisc.b) v(xdisc.or) v(xdisc.og) v(dout)
+save v(csa_out) v(xdisc.ref) v(xdisc.xcore.a) v(xdisc.xcore.b) v(xdisc.xcore.or) v(xdisc.xcore.og) v(dout)
 run
 * ---- transient: stored values, trip, slopes, gains
-let vd = v(xdisc.or) - v(xdisc.og)
-let vab = v(xdisc.a) - v(xdisc.b)
+let vd = v(xdisc.xcore.or) - v(xdisc.xcore.og)
+let vab = v(xdisc.xcore.a) - v(xdisc.xcore.b)
 let t_s = t_azfc - 5n
 meas tran vab_az find vab at=t_s
 let t_h = t_chrc - 1n
@@ -99,8 +100,8 @@ meas tran csa_c find v(csa_out) at=t_c
 let pre_gain = (vd_c - vd_h) / ((csa_c - ref_c) - (csa_h - ref_h))
 let t_b = t_hitc - 2n
 meas tran ref_hold find v(xdisc.ref) at=t_b
-meas tran a_hold find v(xdisc.a) at=t_b
-meas tran b_hold find v(xdisc.b) at=t_b
+meas tran a_hold find v(xdisc.xcore.a) at=t_b
+meas tran b_hold find v(xdisc.xcore.b) at=t_b
 meas tran csa_b find v(csa_out) at=t_b
 * the push-pull trips where A - B returns to its stored value
 let t_h2 = t_hitc + 30n
@@ -133,11 +134,11 @@ save all
 option gmin=1e-12
 op
 let err_ref = abs(v(xdisc.ref) - tran1.ref_hold)
-let err_a = abs(v(xdisc.a) - tran1.a_hold)
-let err_b = abs(v(xdisc.b) - tran1.b_hold)
+let err_a = abs(v(xdisc.xcore.a) - tran1.a_hold)
+let err_b = abs(v(xdisc.xcore.b) - tran1.b_hold)
 let held_ok = (err_ref lt 1e-4) * (err_a lt 1e-4) * (err_b lt 1e-4)
 set p_rdy = $curplot
-noise v(xdisc.or, xdisc.og) ihit dec 20 1k 10g
+noise v(xdisc.xcore.or, xdisc.xcore.og) ihit dec 20 1k 10g
 set p_npre = $curplot
 noise v(csa_out) ihit dec 20 1k 10g
 set p_ncsa = $curplot
@@ -155,7 +156,7 @@ let az_err = abs(v(xdisc.ref) - v(csa_out))
 set p_az = $curplot
 noise v(xdisc.ref) ihit dec 20 1k 10g
 set p_nref = $curplot
-noise v(xdisc.or, xdisc.og) ihit dec 20 1k 10g
+noise v(xdisc.xcore.or, xdisc.xcore.og) ihit dec 20 1k 10g
 set p_nazp = $curplot
 
 * ---- figures

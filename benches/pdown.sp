@@ -6,6 +6,7 @@ gempix pdown: power-down current from VDDA and the IREF column source, and the h
 * kit pfet on VDDA and is counted). droop rates are extrapolated from 5 us to a millisecond: a figure that
 * says how long a correction holds, not a measurement over a millisecond.
 * Prints: ipd_na, droop_mv_per_ms (REF), droop_a_mv_per_ms, droop_b_mv_per_ms, t_ready_us.
+.include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_off=12u
@@ -14,7 +15,7 @@ gempix pdown: power-down current from VDDA and the IREF column source, and the h
 VVBL vbl_s 0 {vbl}
 
 .csparam t_offc={t_off}
-.save v(ready) i(vdda) i(virefsup) v(xpix.xdisc.ref) v(xpix.xdisc.a) v(xpix.xdisc.b)
+.save v(ready) i(vdda) i(virefsup) v(xpix.xdisc.ref) v(xpix.xdisc.xcore.a) v(xpix.xdisc.xcore.b)
 .tran 1n 17u
 .control
 run
@@ -27,10 +28,10 @@ if tr2 gt t_offc
 end
 meas tran ref1 find v(xpix.xdisc.ref) at=tr1
 meas tran ref2 find v(xpix.xdisc.ref) at=tr2
-meas tran a1 find v(xpix.xdisc.a) at=tr1
-meas tran a2 find v(xpix.xdisc.a) at=tr2
-meas tran b1 find v(xpix.xdisc.b) at=tr1
-meas tran b2 find v(xpix.xdisc.b) at=tr2
+meas tran a1 find v(xpix.xdisc.xcore.a) at=tr1
+meas tran a2 find v(xpix.xdisc.xcore.a) at=tr2
+meas tran b1 find v(xpix.xdisc.xcore.b) at=tr1
+meas tran b2 find v(xpix.xdisc.xcore.b) at=tr2
 * V/s is mV/ms
 let droop_mv_per_ms = (ref2 - ref1) / 5e-6
 let droop_a_mv_per_ms = (a2 - a1) / 5e-6

@@ -3,6 +3,7 @@ gempix pixel: wake-up from a settled OFF state, then a 2 fC hit 2 us after READY
 * drift_uv (csa_out at the hit minus at the end of AZ; design review R1, R3).
 * The macro starts in OFF with 5 nA of sensor leakage (R1): EN is low for the first 2 us, then rises.
 * p_active_uw counts the analog supplies only (VDDA and the IREF column source): the sequencer is RTL.
+.include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=2u t_enfall=1 ileak=5n vbl=0.55 vthl=0.70 vthh=0.878

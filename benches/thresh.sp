@@ -13,6 +13,7 @@ gempix thresh: threshold of one mismatch sample after its correction (design rev
 * step of the same run (its input csa_out - REF). The push-pull stage's own offset, about a seventh as large
 * at the input, is left out: its inputs sit apart by design in AZ.
 * Prints (post step, scripts/gempix_meas.py): thr_e, raw_e, thr_mv, raw_mv, gain_uv_per_e, pre_gain.
+.include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n vbl=0.55 vthl=0.70 vthh=0.878
@@ -24,7 +25,7 @@ VVBL vbl_s 0 pwl(0 {vbl} {t_ramp} {vbl} {t_fast} {vbl+dv_fast} {t_ramp_end} {vbl
 Ihit in 0 pwl(0 0 {t_cal} 0 {t_cal+0.1n} {qcal/1n} {t_cal+1.0n} {qcal/1n} {t_cal+1.1n} 0)
 
 .csparam vddc={vdd} vstopc={0.9*vdd} t_rampc={t_ramp} t_ramp_endc={t_ramp_end} t_calc={t_cal} q_calc={q_cal_e}
-.save v(dout) v(ready) v(xpix.csa_out) v(xpix.az) v(xpix.chk) v(xpix.xdisc.ref) v(xpix.xdisc.or) v(xpix.xdisc.og)
+.save v(dout) v(ready) v(xpix.csa_out) v(xpix.az) v(xpix.chk) v(xpix.xdisc.ref) v(xpix.xdisc.xcore.or) v(xpix.xdisc.xcore.og)
 .tran 1n 14u
 .control
 * stop once DOUT has risen to 90% after the ramp began
@@ -39,8 +40,8 @@ let csa_out = v(xpix.csa_out)
 let az = v(xpix.az)
 let chk = v(xpix.chk)
 let ref = v(xpix.xdisc.ref)
-let pre_r = v(xpix.xdisc.or)
-let pre_g = v(xpix.xdisc.og)
+let pre_r = v(xpix.xdisc.xcore.or)
+let pre_g = v(xpix.xdisc.xcore.og)
 wrdata thresh.dat ready dout csa_out az chk ref pre_r pre_g
 echo "vdd $&vddc" > thresh.args
 echo "t_ramp $&t_rampc" >> thresh.args

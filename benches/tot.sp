@@ -5,6 +5,7 @@ gempix tot: ToT at 1, 4 and 8 fC with 5 nA leakage, and the CSA's linear swing (
 * the Krummenacher feedback returned into IN before the peak (integral of the current above its value
 * before the hit), over Cf (the CSA's MIM, 15 fF drawn).
 * Prints (post step, scripts/gempix_meas.py): inl_pct, compression_pct, raw_peak_ratio, tot1_ns .. tot8_ns.
+.include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n vbl=0.55 vthl=0.70 vthh=0.878

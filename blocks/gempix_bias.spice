@@ -1,6 +1,6 @@
 * gempix_bias: bias cell of the gempix pixel front-end.
 * Mirrors and cascode references from IREF (1 uA sourced into the pin from the column DAC).
-* Outputs (voltage mode, gates only; see docs/interfaces.md):
+* Outputs (voltage mode, gates only; see doc/interfaces.md):
 *   VBP  gate of the PMOS unit source   pfet W=1 L=4 : 1 uA
 *   VCP  PMOS cascode gate, about VDDA-0.95 V at tt
 *   VBN  gate of the NMOS unit sink     nfet W=0.5 L=4 : 1 uA (under a W=2 L=0.5 cascode at VCN)

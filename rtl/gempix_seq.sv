@@ -2,7 +2,7 @@
 // 40 MHz clk. Phases (clocks): OFF, WAIT 64 (rst for the first 16), AZ 32, release 1, CHK 20,
 // THR 8, READY (hold 4096, then refresh through AZ). A failed check goes through GAP (16 clocks with
 // every output low but bias_en, so that the discriminator's bypass brings its reference back onto
-// csa_out) to AZ again. See docs/interfaces.md.
+// csa_out) to AZ again. See doc/interfaces.md.
 // WAIT is 64 clocks because the bias outputs need 1.0 to 1.7 us to settle within 0.1 mV, and csa_out
 // must be still while the reference samples it in AZ; AZ is 32 clocks (2.8 time constants of the
 // reference's filter, which starts on csa_out after WAIT or GAP). GAP is 16 clocks: the reference's

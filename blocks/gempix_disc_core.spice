@@ -1,0 +1,100 @@
+* gempix_disc_core: matched core of the gempix discriminator (drawn leaf)
+
+* Every device whose mismatch or parasitics reach the threshold: the input and reference switches, the
+* hold and threshold capacitors, the preamplifier, the offset storage Cs and its switches, the push-pull
+* stage and the decision replica. Switch drives, the reference filter, the hysteresis current and the local
+* bias copies come from gempix_disc_ctl. High-impedance nodes (REF, A, B) sit on the MIM top plates.
+* MOS junctions: ad = as = W * 0.29, pd = ps = 2 * (W + 0.29).
+
+.subckt gempix_disc_core INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBZ VBPD Y VDDA VSSA
+
+* ---- INPUT SWITCH
+* G to INP: transmission gate, ~3 kOhm, G's ~15 fF well under 0.1 ns (ToA path)
+XSGN G AZIB INP VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGP G AZID INP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* G to REF in WAIT and AZ: small, its charge lands on REF
+XSGR G AZID REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* dummy: half W at equal L, so its two overlaps equal the switch's one
+XDGR REF AZIB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- REFERENCE HOLD
+* S opens with the Cs switches (AZS); Vgs = -0.6 V in hold, so no channel leakage at L = 0.15
+XSS NR AZS REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDS REF AZSB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Ch ~250 fF: kT/C on REF ~0.12 mV
+XCH REF VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Cth_up ~22 fF: REF steps by (VTHH - VTHL) * Cth_up / C_REF at THR
+XCTU REF PU sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
+* Cth_dn ~half of Cth_up: the check step at minus half the threshold
+XCTD REF PD sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31
+
+* ---- PREAMPLIFIER
+* tail 6 uA: six VBP units as separate devices (one W=6 device carries ~4 uA)
+XMT1 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair: L = 0.15 for |Vgs| 0.66 V at 3 uA (0.83 V at ss_cold), headroom at 1.7 V; W = 10, gm ~46 uS
+XMG DG G TS TS sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMR DR REF TS TS sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascodes, gate on VSSA: body effect sets DG, DR ~0.35 V under TS, no bias line; stop the Miller kick into G
+XMCG OG VSSA DG VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCR OR VSSA DR VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* loads ~200 kOhm: outputs ~0.6 V at tt, gain ~8, ~3 ns
+XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=210
+XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=210
+
+* ---- OFFSET STORAGE
+* Cs 100 fF each: 0.87 of the swing across the ~15 fF push-pull gates; A and B on the top plate
+XCSA A OR sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCSB B OG sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* ---- PUSH-PULL
+* MU: copy of the VBN unit, 1 uA with B at its AZ level
+XMU P B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* mirror short and narrow: little gate on P, low ro at X; its mismatch is stored
+XMP1 P P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 X P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MD: weak inversion at 1 uA (gm ~25 uS), diode-connected in AZ
+XMD X A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- STORAGE SWITCHES
+* A to X and B to VBZ in AZ: transmission gates, because A and B sit at 0.8-0.92 V where an NMOS alone is
+* barely on at ss_cold; half-size dummies of both kinds
+XSA A AZS X VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSAP A AZSB X VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDA A AZSB A VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDAP A AZS A VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSB B AZS VBZ VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSBP B AZSB VBZ VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDB B AZSB B VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDBP B AZS B VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- DECISION REPLICA
+* MR2 equals MD, its pull-up ~1 uA: Y trips where X sits at its own AZ balance
+* cascode on MR2's drain, gate on BE: Y's swing stays off X and off every bias line
+XMRC Y BE YC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2 YC X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-up: equal copy of the local diode VBPD
+XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hysteresis switch: the sink behind XH pulls X down while fired
+XMH1 X HY XH VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- OFF CLAMPS
+* L = 0.5: an L = 0.15 clamp leaks ~18 nA at ff_hot
+XMXO X BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPO P BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMYO Y BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- WIRE ESTIMATES (schematic only, gone once extracted)
+CW1 REF VSSA 2f
+CW2 G VSSA 1f
+CW3 OG VSSA 1f
+CW4 OR VSSA 1f
+CW5 A VSSA 0.5f
+CW6 B VSSA 0.5f
+CW7 X VSSA 1f
+CW10 Y VSSA 0.5f
+.ends gempix_disc_core

@@ -1,0 +1,127 @@
+* gempix_disc_ctl: switch drives, reference filter, hysteresis current and output gate of the gempix discriminator
+
+* Local logic on VDDA from the kit-buffered controls. Logic gates use L = 0.5 unless noted: a minimum nfet
+* leaks ~18 nA when off at ff_hot, and ~20 gates would take ~190 nA in OFF. Switch drivers of the
+* charge-cancelled switches use L = 0.25 for clean edges at the dummies.
+* MOS junctions: ad = as = W * 0.29, pd = ps = 2 * (W + 0.29).
+
+* ---- LOGIC CELLS
+* inverter: minimum nfet, pfet twice as wide for about equal edges
+.subckt gempix_disc_inv A Y VP VN wn=0.42 wp=0.84 lenn=0.5 lenp=0.5
+XN Y A VN VN sky130_fd_pr__nfet_01v8 w={wn} l={lenn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP Y A VP VP sky130_fd_pr__pfet_01v8 w={wp} l={lenp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends gempix_disc_inv
+
+* NAND2: series nfets twice the minimum width, so it pulls down about like the inverter
+.subckt gempix_disc_nand2 A B Y VP VN wn=0.84 wp=0.84 lg=0.5
+XN1 Y A M VN sky130_fd_pr__nfet_01v8 w={wn} l={lg} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XN2 M B VN VN sky130_fd_pr__nfet_01v8 w={wn} l={lg} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP1 Y A VP VP sky130_fd_pr__pfet_01v8 w={wp} l={lg} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XP2 Y B VP VP sky130_fd_pr__pfet_01v8 w={wp} l={lg} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends gempix_disc_nand2
+
+* NOR2: series pfets four times the nfet width, so it pulls up about like the inverter
+.subckt gempix_disc_nor2 A B Y VP VN wn=0.42 wp=1.68 lg=0.5
+XN1 Y A VN VN sky130_fd_pr__nfet_01v8 w={wn} l={lg} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XN2 Y B VN VN sky130_fd_pr__nfet_01v8 w={wn} l={lg} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XP1 M A VP VP sky130_fd_pr__pfet_01v8 w={wp} l={lg} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XP2 Y B M VP sky130_fd_pr__pfet_01v8 w={wp} l={lg} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends gempix_disc_nor2
+
+* NOR3: three series pfets three times the nfet width (drives switch gates of a few fF only)
+.subckt gempix_disc_nor3 A B C Y VP VN lg=0.5
+XN1 Y A VN VN sky130_fd_pr__nfet_01v8 w=0.42 l={lg} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN2 Y B VN VN sky130_fd_pr__nfet_01v8 w=0.42 l={lg} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 Y C VN VN sky130_fd_pr__nfet_01v8 w=0.42 l={lg} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1 M1 A VP VP sky130_fd_pr__pfet_01v8 w=1.26 l={lg} ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP2 M2 B M1 VP sky130_fd_pr__pfet_01v8 w=1.26 l={lg} ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XP3 Y C M2 VP sky130_fd_pr__pfet_01v8 w=1.26 l={lg} ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends gempix_disc_nor3
+
+* transmission gate between T1 and T2: on when EN high (ENB low); minimum devices: it drives the bottom plate
+* of a ~20 fF threshold capacitor from a column line, and its charge lands on that line, not on REF
+.subckt gempix_disc_tg T1 T2 EN ENB VP VN
+XN T1 EN T2 VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP T1 ENB T2 VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends gempix_disc_tg
+
+.subckt gempix_disc_ctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBPD Y OUT DCHK AZ AZI CHK THR READY
++ VTHL VTHH BIAS_EN VBN VDDA VSSA
+
+* ---- SWITCH DRIVERS
+XIBE1 BIAS_EN BEB VDDA VSSA gempix_disc_inv
+XIBE2 BEB BE VDDA VSSA gempix_disc_inv
+* Cs switches and S closed in AZ, OFF and WAIT (F): nothing switches on A, B or REF when AZ rises
+XNAZ AZ BEB F AZSB VDDA VSSA gempix_disc_nor3 lg=0.25
+XIAZ AZSB AZS VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
+* G on REF while AZI is high and in WAIT (F)
+XIAI1 AZI F AZIB VDDA VSSA gempix_disc_nor2 lg=0.25
+XIAI2 AZIB AZID VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
+* SS: CHK, THR and READY all low
+XNS CHK THR READY SS VDDA VSSA gempix_disc_nor3 lg=0.25
+XIS SS SSB VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
+XITH1 THR THRB VDDA VSSA gempix_disc_inv
+XITH2 THRB THRD VDDA VSSA gempix_disc_inv
+XICH1 CHK CHKB VDDA VSSA gempix_disc_inv
+XICH2 CHKB CHKD VDDA VSSA gempix_disc_inv
+XIRD READY RDYB VDDA VSSA gempix_disc_inv
+
+* ---- BYPASS TIMER
+* F closes the bypass once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel
+* up to 0.55 V; the 12.5 ns gaps of the release are too short. D discharges through a VBN-starved NMOS
+* (~0.2 uA) into ~25 fF.
+XNFR SSB AZI FR VDDA VSSA gempix_disc_nor2
+XIFR FR FRB VDDA VSSA gempix_disc_inv
+XFDP D FR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFDN D FR DS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFDS DS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCD D VSSA sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+* D held low in OFF, where VBN is at VSSA and D would float into a crowbar in XNF
+XFDO D BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNF FRB D F VDDA VSSA gempix_disc_nor2
+
+* ---- REFERENCE FILTER
+* 1 MOhm res_high_po (4 x 250 kOhm, 0.35 um wide): tau ~0.28 us with REF's ~250 fF
+XRR1 INP NR1 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
+XRR2 NR1 NR2 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
+XRR3 NR2 NR3 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
+XRR4 NR3 NR VSSA sky130_fd_pr__res_high_po w=0.35 l=265
+* bypass F across the resistor, with a half-size dummy on NR
+XSF INP F NR VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIF F FB VDDA VSSA gempix_disc_inv
+XDF NR FB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- THRESHOLD STEP DRIVERS
+* Cth_up's bottom plate VTHL -> VTHH while THR; Cth_dn's VTHH -> VTHL while CHK
+XTU1 PU VTHL THRB THRD VDDA VSSA gempix_disc_tg
+XTU2 PU VTHH THRD THRB VDDA VSSA gempix_disc_tg
+XTD1 PD VTHH CHKB CHKD VDDA VSSA gempix_disc_tg
+XTD2 PD VTHL CHKD CHKB VDDA VSSA gempix_disc_tg
+
+* ---- DECISION PULL-UP BIAS
+* local PMOS diode fed by one VBN unit (1 uA): Y's edges kick VBPD, not the shared VBP
+XMBD VBPD VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* OFF clamp: VBN is at VSSA then and the diode would float
+XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- HYSTERESIS
+* HY = Y and not AZS: off through the correction, where an active sink would be stored into X's balance
+XNHY DCB AZS HY VDDA VSSA gempix_disc_nor2
+* sink: a stack of three VBN units, a third of the unit current at every corner (~1.5-2 mV at the input)
+XMH2 XH VBN XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH3 XH2 VBN XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH4 XH3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- DECISION AND OUTPUT GATE
+* DCHK = Y and BIAS_EN (low in OFF)
+XNDC Y BE DCB VDDA VSSA gempix_disc_nand2 lg=0.3
+XIDC DCB DCHK VDDA VSSA gempix_disc_inv lenn=0.3 lenp=0.3
+* OUT = DCHK and READY; sized for a flip-flop clock pin plus ~20 fF of wire
+XNOUT DCB RDYB OUT VDDA VSSA gempix_disc_nor2 wn=1 wp=4 lg=0.3
+
+* ---- WIRE ESTIMATES
+CW8 OUT VSSA 2f
+CW9 DCHK VSSA 1f
+CW11 VBPD VSSA 0.5f
+.ends gempix_disc_ctl

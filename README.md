@@ -32,7 +32,7 @@ model, the sequencer's own bench and flow, and the planted faults are listed in 
 Files: `blocks/gempix_csa.spice`, `blocks/gempix_disc.spice`, `blocks/gempix_bias.spice` (the leaf
 blocks), `blocks/gempix_pixel.spice` (top level, with the wire estimates between blocks),
 `blocks/gempix_seq_cosim.spice` (the sequencer RTL in d_cosim with kit-cell drivers), `rtl/gempix_seq.sv`.
-Nets between blocks and the correction sequence: `docs/interfaces.md`. Benches: `benches/*.sp` (the
+Nets between blocks and the correction sequence: `doc/interfaces.md`. Benches: `benches/*.sp` (the
 block designers' own decks in `benches/blocks/`). Measurement code: `scripts/gempix_meas.py`, tested by
 `tests/test_gempix_meas.py`.
 
@@ -87,6 +87,6 @@ d_cosim/Icarus, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). `signoff ru
 with one verdict line: only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every
 failing item is listed, with its reason and best figure, in `signoff/pending`, which CI prints.
 
-Documents: `docs/interfaces.md` (ports, bias nets, sequence), `docs/review.md` (the project's review
+Documents: `doc/interfaces.md` (ports, bias nets, sequence), `doc/review.md` (the project's review
 table: each finding of the design reviews, the run that shows it, its figure and status),
-`docs/failures.md` (each design failure with its cause and fix, and the attempts on rows still missed).
+`doc/failures.md` (each design failure with its cause and fix, and the attempts on rows still missed).

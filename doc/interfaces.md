@@ -23,7 +23,7 @@ A block scales a source by putting unit devices side by side as separate instanc
 the width does not carry n units' current in this kit: a pfet W=15 L=4 falls in another model bin and gives
 9.3 uA for 15 units, a pfet W=10 L=8 about a third of ten units (narrow-width effect of the W=1 unit).
 The CSA's PMOS cascode (W=4 L=0.25) has its gate on VBP: with VCP at VDDA - 0.95 V this kit's pfets left the
-fold source in triode (docs/failures.md, C2). IREF is 1 uA sourced into the pin from a
+fold source in triode (doc/failures.md, C2). IREF is 1 uA sourced into the pin from a
 kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA including IREF.
 
 ## Ports
@@ -51,7 +51,7 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   (OFF and WAIT, where REF travels from VSSA to the baseline). S is driven like the Cs switches: REF holds from
   the instant AZ falls, on Ch + Cth_up + Cth_dn + parasitics (~250 fF).
 - **Closed through WAIT.** The Cs switches (A to X, B to VBN) and the input switch (G on REF) are closed in
-  OFF, WAIT and AZ, so nothing switches on A, B or G when AZ rises (docs/failures.md, D10).
+  OFF, WAIT and AZ, so nothing switches on A, B or G when AZ rises (doc/failures.md, D10).
 - **Two threshold capacitors (case 2).** Cth_up's bottom plate goes VTHL -> VTHH when THR rises (the threshold,
   REF up by s_up ~ 12.8 mV at tt). Cth_dn's bottom plate goes VTHH -> VTHL when CHK rises (REF down by
   s_dn = s_up / 2): a check at minus half the threshold, where a good correction must read DCHK high.
