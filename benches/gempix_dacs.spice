@@ -1,24 +1,22 @@
-* gempix bench supplies and DACs: the supplies at the macro's pins and the chip's bias DAC and threshold DACs
-* with their column lines. Included by benches/gempix_env.spice (the transient benches) and by benches that
-* wire the blocks themselves (jitter). Parameters: vbl's column line is here; each bench drives it with its
-* own source VVBL (node vbl_s). vthl, vthh: the threshold DAC levels.
+* gempix bench supplies and DACs
 
-* ---- supplies (ideal sources at the pins; VIREFSUP feeds only the IREF column source, so that its
-* current can be counted with VDDA's)
+* ---- SUPPLIES
+* VIREFSUP feeds only the IREF column source, so its current is counted with VDDA's
 VDDA  vdda 0 {vdd}
 VDDD  vddd 0 {vddd}
 VIREFSUP irefsup 0 {vdd}
 VDACSUP  dacsup 0 {vdd}
 
-* ---- IREF: the chip's bias DAC drives 1 uA into the macro from a kit pfet on VDDA (real compliance),
-* through the column line (10 kOhm, 1 pF). The DAC's own reference diode sits on its own supply.
+* ---- IREF
+* 1 uA from a kit pfet on VDDA (real compliance) through the column line, 10 kOhm and 1 pF
 Idac   dacg 0 1u
 XMdacd dacg dacg dacsup dacsup sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdaco irefc dacg irefsup irefsup sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Rcol_iref irefc iref 10k
 Ccol_iref iref 0 1p
 
-* ---- DAC voltages through column lines (10 kOhm, 1 pF)
+* ---- DAC VOLTAGES
+* each bench drives VBL's line from its own source VVBL (node vbl_s)
 Rcol_vthl vthl_s vthl 10k
 Ccol_vthl vthl 0 1p
 VVTHL vthl_s 0 {vthl}

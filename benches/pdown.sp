@@ -1,11 +1,4 @@
 gempix pdown: power-down current from VDDA and the IREF column source, and the hold of the reference
-* One wake-up from a settled OFF state with 5 nA of sensor leakage; in READY, from 2 us to 7 us after READY
-* rises (once the kicks of the threshold step have settled), the droop of the held reference REF and of the
-* storage nodes A, B; then EN low: after 4 us in OFF, ipd_na is the mean of
-* I(VDDA) + I(IREF column source) over 1 us, from the transient (design review R4: the IREF source is a
-* kit pfet on VDDA and is counted). droop rates are extrapolated from 5 us to a millisecond: a figure that
-* says how long a correction holds, not a measurement over a millisecond.
-* Prints: ipd_na, droop_mv_per_ms (REF), droop_a_mv_per_ms, droop_b_mv_per_ms, t_ready_us.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
@@ -19,6 +12,9 @@ VVBL vbl_s 0 {vbl}
 .tran 1n 17u
 .control
 run
+
+* ---- DROOP
+* from 2 to 7 us after READY, once the threshold step has settled; V/s is mV/ms
 meas tran t_ready when v(ready)=0.9 rise=1
 let tr1 = t_ready + 2u
 let tr2 = t_ready + 7u
@@ -32,10 +28,12 @@ meas tran a1 find v(xpix.xdisc.xcore.a) at=tr1
 meas tran a2 find v(xpix.xdisc.xcore.a) at=tr2
 meas tran b1 find v(xpix.xdisc.xcore.b) at=tr1
 meas tran b2 find v(xpix.xdisc.xcore.b) at=tr2
-* V/s is mV/ms
 let droop_mv_per_ms = (ref2 - ref1) / 5e-6
 let droop_a_mv_per_ms = (a2 - a1) / 5e-6
 let droop_b_mv_per_ms = (b2 - b1) / 5e-6
+
+* ---- POWER-DOWN CURRENT
+* 4 to 5 us after EN falls, VDDA and the IREF column source together
 let itot = -(i(vdda) + i(virefsup))
 let w1 = t_offc + 4u
 let w2 = t_offc + 5u

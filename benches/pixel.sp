@@ -1,8 +1,4 @@
 gempix pixel: wake-up from a settled OFF state, then a 2 fC hit 2 us after READY
-* Prints (post step, scripts/gempix_meas.py): pulses, t_wake_us, p_active_uw, toa_ns, tot_ns, edge_ps,
-* drift_uv (csa_out at the hit minus at the end of AZ; design review R1, R3).
-* The macro starts in OFF with 5 nA of sensor leakage (R1): EN is low for the first 2 us, then rises.
-* p_active_uw counts the analog supplies only (VDDA and the IREF column source): the sequencer is RTL.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
@@ -10,7 +6,9 @@ gempix pixel: wake-up from a settled OFF state, then a 2 fC hit 2 us after READY
 .param t_hit=7.4u qhit=2f
 .include benches/gempix_env.spice
 VVBL vbl_s 0 {vbl}
-* 2 fC in 1 ns (100 ps edges), out of IN
+
+* ---- HIT
+* 2 fC in 1 ns out of IN, 100 ps edges
 Ihit in 0 pwl(0 0 {t_hit} 0 {t_hit+0.1n} {qhit/1n} {t_hit+1.0n} {qhit/1n} {t_hit+1.1n} 0)
 
 .csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit}

@@ -9,7 +9,7 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, thresh or tot.
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, thresh, tot or holdend.
 
 Only the standard library is used.
 """
@@ -324,6 +324,37 @@ def measure_azhit(data, vdd, t_en, t_hit):
     return fig
 
 
+def ramp_threshold_e(t, csa, dout, vdd, t_cal, q_cal_e, t_ramp, t_top):
+    """Threshold in e from one calibration pulse and one slow ramp, as `thresh` takes it: the first DOUT rise
+    between t_ramp and t_top, above csa_out just before t_ramp, over the pulse's peak gain."""
+    ps = pulses(t, dout, vdd, t_cal - 1e-6, None)
+    if [p for p in ps if t_cal - 1e-6 <= p[0] < t_ramp]:
+        raise MeasureError(f"DOUT rose before the ramp at {t_ramp * 1e6:.2f} us: no threshold")
+    during = [p for p in ps if t_ramp <= p[0] <= t_top]
+    if not during:
+        raise MeasureError(f"DOUT did not rise during the ramp at {t_ramp * 1e6:.2f} us: no threshold")
+    b_cal = interp_at(t, csa, t_cal - 1e-9)
+    _, v_pk = peak(t, csa, t_cal, t_cal + 100e-9)
+    gain = (v_pk - b_cal) / q_cal_e
+    if gain <= 0:
+        raise MeasureError(f"the calibration pulse at {t_cal * 1e6:.2f} us gave no positive peak")
+    return (interp_at(t, csa, during[0][0]) - interp_at(t, csa, t_ramp - 1e-9)) / gain
+
+
+def measure_holdend(data, vdd, q_cal_e, first, last):
+    """Figures of the `holdend` bench: the threshold right after READY and near the end of the hold, each
+    from (t_cal, t_ramp, t_top), and their difference."""
+    t = column(data, "time")
+    t_ready = _ready_rise(data, vdd)
+    if not t_ready < first[0] < first[1] < first[2] < last[0] < last[1] < last[2]:
+        raise MeasureError("the two calibration pulses and ramps are not in order after READY")
+    dout, csa = column(data, "dout"), column(data, "csa_out")
+    start = ramp_threshold_e(t, csa, dout, vdd, first[0], q_cal_e, first[1], first[2])
+    end = ramp_threshold_e(t, csa, dout, vdd, last[0], q_cal_e, last[1], last[2])
+    return {"thr_start_e": start, "thr_end_e": end, "hold_shift_e": end - start,
+            "hold_us": (last[1] - t_ready) * 1e6}
+
+
 def measure_tot(data, vdd, hits, cf):
     """Figures of the `tot` bench: hits = [(time, charge fC)], ToT from DOUT, compression from csa_out and
     the feedback current column i(fb) (current returned into IN by the feedback, A)."""
@@ -402,6 +433,11 @@ def measure(bench, folder):
         if not args["hits"]:
             raise MeasureError("settings list no hit")
         return measure_tot(data, vdd, args["hits"], cf)
+    if bench == "holdend":
+        vdd, q = _need(args, "vdd", "q_cal_e")
+        first = _need(args, "t_cal1", "t_ramp1", "t_top1")
+        last = _need(args, "t_cal2", "t_ramp2", "t_top2")
+        return measure_holdend(data, vdd, q, first, last)
     raise MeasureError(f"unknown bench {bench!r}")
 
 

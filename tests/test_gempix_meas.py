@@ -285,6 +285,56 @@ class AzHit(unittest.TestCase):
         self.assertEqual(f["corrections"], 1)
 
 
+def holdend_record(trip1_mv, trip2_mv, gain2_mv=10.0):
+    """READY at 2 us. Two calibration pulses of 1000 e (10 mV peak, then gain2_mv) at 3 and 13 us; two
+    ramps of csa_out at 20 mV/us from 4 and 14 us, DOUT rising trip1_mv and trip2_mv above the baseline and
+    falling as each ramp ends (5.5 and 15.5 us)."""
+    t = grid(0, 16e-6, 2e-9)
+    ready = ramp_edges([(2e-6, VDD)], t)
+    csa, trips = [], [None, None]
+    for x in t:
+        v = 0.6
+        for k, (t_cal, peak_mv, t_ramp, trip_mv) in enumerate(((3e-6, 10.0, 4e-6, trip1_mv),
+                                                                (13e-6, gain2_mv, 14e-6, trip2_mv))):
+            if t_cal <= x <= t_cal + 0.02e-6:
+                v += peak_mv * 1e-3 * (1 - abs(x - t_cal - 0.01e-6) / 0.01e-6)
+            if t_ramp <= x <= t_ramp + 1.5e-6:
+                v += 0.020 * (x - t_ramp) / 1e-6
+                if trips[k] is None and v - 0.6 >= trip_mv * 1e-3:
+                    trips[k] = x
+        csa.append(v)
+    dout = ramp_edges([(trips[0], VDD), (5.5e-6, 0.0), (trips[1], VDD), (15.5e-6, 0.0)], t)
+    return write({"time": t, "ready": ready, "dout": dout, "csa_out": csa})
+
+
+class HoldEnd(unittest.TestCase):
+    first, last = (3e-6, 4e-6, 5.5e-6), (13e-6, 14e-6, 15.5e-6)
+
+    def test_known_shift_either_sign(self):
+        for trip2, shift in ((13.0, 20.0), (12.6, -20.0)):
+            d = gm.read_wrdata(holdend_record(12.8, trip2))
+            f = gm.measure_holdend(d, VDD, 1000, self.first, self.last)
+            self.assertAlmostEqual(f["thr_start_e"], 1280, delta=8)
+            self.assertAlmostEqual(f["hold_shift_e"], shift, delta=8)
+
+    def test_each_ramp_uses_its_own_gain(self):
+        # the second pulse peaks at 20 mV: 20 uV/e, so a 13 mV trip is 650 e
+        d = gm.read_wrdata(holdend_record(12.8, 13.0, gain2_mv=20.0))
+        f = gm.measure_holdend(d, VDD, 1000, self.first, self.last)
+        self.assertAlmostEqual(f["thr_end_e"], 650, delta=5)
+
+    def test_no_second_trip_fails(self):
+        d = gm.read_wrdata(holdend_record(12.8, 13.0))
+        d["dout"] = [v if x < 10e-6 else 0.0 for x, v in zip(d["time"], d["dout"])]
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_holdend(d, VDD, 1000, self.first, self.last)
+
+    def test_ramps_out_of_order_fail(self):
+        d = gm.read_wrdata(holdend_record(12.8, 13.0))
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_holdend(d, VDD, 1000, self.last, self.first)
+
+
 class CommandLine(unittest.TestCase):
     def run_main(self, argv):
         out, err = io.StringIO(), io.StringIO()
