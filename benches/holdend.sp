@@ -19,6 +19,7 @@ Ihit in 0 pwl(0 0 {t_cal1} 0 {t_cal1+0.1n} {qcal/1n} {t_cal1+1.0n} {qcal/1n} {t_
 .csparam vddc={vdd} vstopc={0.9*vdd} q_calc={q_cal_e}
 .csparam t_cal1c={t_cal1} t_ramp1c={t_ramp1} t_top1c={t_top1} t_cal2c={t_cal2} t_ramp2c={t_ramp2} t_top2c={t_top2}
 .save v(dout) v(ready) v(xpix.csa_out)
+.option klu
 .tran 1n 103u
 .control
 stop when time gt $&t_ramp2c when v(dout) gt $&vstopc

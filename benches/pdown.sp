@@ -9,6 +9,7 @@ VVBL vbl_s 0 {vbl}
 
 .csparam t_offc={t_off}
 .save v(ready) i(vdda) i(virefsup) v(xpix.xdisc.ref) v(xpix.xdisc.xcore.a) v(xpix.xdisc.xcore.b)
+.option klu
 .tran 1n 17u
 .control
 run

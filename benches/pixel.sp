@@ -13,6 +13,7 @@ Ihit in 0 pwl(0 0 {t_hit} 0 {t_hit+0.1n} {qhit/1n} {t_hit+1.0n} {qhit/1n} {t_hit
 
 .csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit}
 .save v(dout) v(ready) v(xpix.az) v(xpix.csa_out) i(vdda) i(virefsup)
+.option klu
 .tran 1n 8.9u
 .control
 run

@@ -2,12 +2,12 @@ gempix thresh: threshold of one mismatch sample after its correction
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
-.param t_en=1u t_enfall=1 ileak=5n vbl=0.55 vthl=0.70 vthh=0.878
-.param t_cal=5.4u q_cal_e=1000 t_ramp=6.4u t_fast=6.9u dv_fast=8m t_ramp_end=13.9u dv_ramp=22m
+.param t_en=0.3u t_enfall=1 ileak=5n vbl=0.55 vthl=0.70 vthh=0.878
+.param t_cal=4.7u q_cal_e=1000 t_ramp=5.7u t_fast=6.2u dv_fast=11m t_ramp_end=11.7u dv_ramp=23m
 .include benches/gempix_env.spice
 
 * ---- RAMP AND CALIBRATION
-* VBL lifts csa_out 2 us after READY: +8 mV in 0.5 us, then 2 mV/us (the comparator lags ~0.09 mV at that
+* VBL lifts csa_out 2.2 us after READY: +11 mV in 0.5 us, then 2.2 mV/us (the comparator lags ~0.1 mV at that
 * rate, the same in every sample). The 1000 e pulse 1 us after READY gives the peak gain below the threshold.
 VVBL vbl_s 0 pwl(0 {vbl} {t_ramp} {vbl} {t_fast} {vbl+dv_fast} {t_ramp_end} {vbl+dv_ramp})
 .param qcal={q_cal_e*1.602176634e-19}
@@ -15,7 +15,8 @@ Ihit in 0 pwl(0 0 {t_cal} 0 {t_cal+0.1n} {qcal/1n} {t_cal+1.0n} {qcal/1n} {t_cal
 
 .csparam vddc={vdd} vstopc={0.9*vdd} t_rampc={t_ramp} t_ramp_endc={t_ramp_end} t_calc={t_cal} q_calc={q_cal_e}
 .save v(dout) v(ready) v(xpix.csa_out) v(xpix.az) v(xpix.chk) v(xpix.xdisc.ref) v(xpix.xdisc.xcore.or) v(xpix.xdisc.xcore.og)
-.tran 1n 14u
+.option klu
+.tran 1n 12u
 .control
 stop when time gt $&t_rampc when v(dout) gt $&vstopc
 run
