@@ -21,12 +21,34 @@ XDGR REF AZIB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * S opens with the Cs switches (AZS); Vgs = -0.6 V in hold, so no channel leakage at L = 0.15
 XSS NR AZS REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDS REF AZSB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Ch ~250 fF: kT/C on REF ~0.12 mV
-XCH REF VSSA sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* Cth_up ~22 fF: REF steps by (VTHH - VTHL) * Cth_up / C_REF at THR
-XCTU REF PU sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17
-* Cth_dn ~half of Cth_up: the check step at minus half the threshold
-XCTD REF PD sky130_fd_pr__cap_mim_m3_1 w=2.31 l=2.31
+* Ch, Cth_up and Cth_dn from one unit, 2.19 um square (11.26 fF), so that the threshold step is a count
+* ratio: Ch 22 units (~248 fF, kT/C on REF ~0.12 mV), Cth_up 2, Cth_dn 1 (the check step at exactly
+* minus half the threshold). REF steps by (VTHH - VTHL) * Cth_up / C_REF at THR
+XCH1 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH2 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH3 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH4 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH5 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH6 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH7 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH8 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH9 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH10 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH11 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH12 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH13 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH14 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH15 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH16 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH17 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH18 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH19 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH20 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH21 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH22 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTU1 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTU2 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 
 * ---- PREAMPLIFIER
 * tail 6 uA: six VBP units as separate devices (one W=6 device carries ~4 uA)
@@ -36,9 +58,12 @@ XMT3 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XMT4 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT5 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT6 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair: L = 0.15 for |Vgs| 0.66 V at 3 uA (0.83 V at ss_cold), headroom at 1.7 V; W = 10, gm ~46 uS
-XMG DG G TS TS sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMR DR REF TS TS sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pair: L = 0.15 for |Vgs| 0.66 V at 3 uA (0.83 V at ss_cold), headroom at 1.7 V; W = 2 x 5, gm ~46 uS.
+* Each side is two W = 5 units, drawn as a common-centroid quad (G R R G) with dummies
+XMGA DG G TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMGB DG G TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRA DR REF TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRB DR REF TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * cascodes, gate on VSSA: body effect sets DG, DR ~0.35 V under TS, no bias line; stop the Miller kick into G
 XMCG OG VSSA DG VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCR OR VSSA DR VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,9 +72,16 @@ XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=210
 XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=210
 
 * ---- OFFSET STORAGE
-* Cs 100 fF each: 0.87 of the swing across the ~15 fF push-pull gates; A and B on the top plate
-XCSA A OR sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-XCSB B OG sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* Cs ~105 fF each: 0.87 of the swing across the ~15 fF push-pull gates; A and B on the top plate.
+* Four 3.44 um units a side, interleaved in columns (A B B A) inside a ring of dummies
+XCSA1 A OR sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+XCSA2 A OR sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+XCSA3 A OR sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+XCSA4 A OR sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+XCSB1 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+XCSB2 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+XCSB3 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+XCSB4 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 
 * ---- PUSH-PULL
 * MU: copy of the VBN unit, 1 uA with B at its AZ level
@@ -88,13 +120,4 @@ XMXO X BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XMPO P BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMYO Y BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- WIRE ESTIMATES (schematic only, gone once extracted)
-CW1 REF VSSA 2f
-CW2 G VSSA 1f
-CW3 OG VSSA 1f
-CW4 OR VSSA 1f
-CW5 A VSSA 0.5f
-CW6 B VSSA 0.5f
-CW7 X VSSA 1f
-CW10 Y VSSA 0.5f
 .ends gempix_disc_core
