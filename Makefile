@@ -49,3 +49,21 @@ results:
 
 clean:
 	rm -rf build
+
+# ---- Drawn discriminator core: Magic with the kit's generators, GDS under build/layout
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/gempix_disc_core.gds
+
+build/layout/gempix_disc_core.gds: layout/gempix_disc_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gempix_disc_core.tcl > magic.log 2>&1 </dev/null
+	@test -s $@ || { echo "layout: Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
+
+layout-png: doc/layout_gempix_disc_core.png
+
+doc/layout_gempix_disc_core.png: build/layout/gempix_disc_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
