@@ -178,11 +178,11 @@ strip XMRP R $M5; v1 [sx XMRP R] $M5
 hw m2 $M3 [sx XMPO R] [sx XMP1 R]                 ;# P
 hw m2 $M3 [sx XSGN R] [sx XSGR L]                 ;# G
 v1 [sx XSGN R] $M3
-hw m2 $M3 [sx XDGR R] 19.6                        ;# REF, on to its riser
-hw m2 $M2 [sx XDB L] [sx XSB L]                   ;# B
-foreach x [list [sx XDB L] [sx XDB R] [sx XSB L]] {v1 $x $M2}
-hw m2 $M2 [sx XSA R] [sx XDA R]                   ;# A
-foreach x [list [sx XSA R] [sx XDA L] [sx XDA R]] {v1 $x $M2}
+hw m2 $M3 [sx XDGR R] 3.7                         ;# REF
+hw m2 $M4 -5.6 [sx XSB L]                         ;# B, a level away from G and X
+foreach x [list [sx XDB L] [sx XDB R] [sx XSB L]] {v1 $x $M4}
+hw m2 $M4 [sx XSA R] 5.6                          ;# A
+foreach x [list [sx XSA R] [sx XDA L] [sx XDA R]] {v1 $x $M4}
 hw m2 $M1 [sx XSA L] [sx XMXO L]                  ;# X
 foreach x [list [sx XSA L] [sx XMD L]] {v1 $x $M1}
 hw m2 $M2 [sx XMRP L] 15.0                        ;# Y
@@ -194,7 +194,7 @@ proc ngate {name level} {
     vw m1 $x [gate $name n] $level 0.29
     v1 $x $level
 }
-hw m2 $L1 -9.675 -4.6                             ;# B
+hw m2 $L1 -9.675 -5.6                             ;# B
 ngate XMU $L1
 hw m2 $L1 -3.535 3.535                            ;# AZS
 foreach n {XSB XSS XSA} {ngate $n $L1}
@@ -204,7 +204,7 @@ hw m2 $L3 -6.42 -0.8                              ;# AZIB
 foreach n {XSGN XDGR} {ngate $n $L3}
 hw m2 $L4 -7.5 -2.13                              ;# AZID
 ngate XSGR $L4
-hw m2 $L1 4.6 6.47                                ;# A
+hw m2 $L1 5.6 6.47                                ;# A
 ngate XMD $L1
 ngate XMR2 $L1                                    ;# X
 ngate XMRC $L1                                    ;# BE
@@ -238,12 +238,12 @@ vw m3 -8.7 $M3 $T3 0.3;   v2 -8.7 $M3;  v2 -8.7 $T3          ;# P
 vw m3 -7.5 0 $T1 0.3;     v2 -7.5 $L4;  v2 -7.5 $T1          ;# AZID
 vw m3 -6.64 0 $M4 0.3;    up -6.64 $M4 1 3                   ;# INP
 vw m3 -5.6 0 $L3 0.3;     v2 -5.6 $L3                        ;# AZIB
-vw m3 -4.6 $L1 $M2 0.3;   v2 -4.6 $L1;  v2 -4.6 $M2          ;# B
+vw m3 -5.6 $L1 $M4 0.3;   v2 -5.6 $L1;  v2 -5.6 $M4          ;# B
 vw m3 -3.24 0 $M1 0.3;    up -3.24 $M1 1 3                   ;# VBZ
 vw m3 -1.4 0 $T2 0.3;     v2 -1.4 $L2;  v2 -1.4 $T2          ;# AZSB
 vw m3 0 0 $T1 0.3;        v2 0 $L1;     v2 0 $T1             ;# AZS
 vw m3 2.35 0 $M4 0.3;     up 2.35 $M4 1 3                    ;# NR
-vw m3 4.6 $L1 $M2 0.3;    v2 4.6 $L1;   v2 4.6 $M2           ;# A
+vw m3 5.6 $L1 $M4 0.3;    v2 5.6 $L1;   v2 5.6 $M4           ;# A
 vw m3 7.9 $L1 $M1 0.3;    v2 7.9 $L1;   v2 7.9 $M1           ;# X
 vw m3 9.28 0 $T4 0.3;     v2 9.28 $L1;  v2 9.28 $T4          ;# BE
 vw m3 10.83 0 $M4 0.3;    up 10.83 $M4 1 3                   ;# XH
@@ -283,8 +283,9 @@ vw m2 0 13.7 [expr {$yq-1.25}] 0.26; up 0 13.7 0 2
 vw m2 0 [expr {$yq+1.25}] 24.85 0.26; up 0 20.6 0 2
 
 # gates: G on the upper line, REF on the lower, each brought up from the middle channel in metal 3
-hw m1 [gate XMGA p] -3.7 [expr {1.8+0.145}] 0.23
-vw m1 -3.7 12.3 [expr {[gate XMGA p]+0.115}]
+hw m1 [gate XMGA p] -4.3 [expr {1.8+0.145}] 0.23
+hw m1 12.3 -4.3 -3.7 0.36
+vw m1 -4.3 12.3 [expr {[gate XMGA p]+0.115}]
 vw m3 -3.7 $M3 12.3 0.3; v2 -3.7 $M3; up -3.7 12.3 1 3
 hw m1 [gate XMRA n] [expr {-0.6-0.145}] 3.7 0.23
 vw m1 3.7 12.3 [gate XMRA n]
@@ -358,7 +359,7 @@ for {set c 0} {$c < 6} {incr c} {
     if {[lindex $net $c] ne "D"} {
         # top plates: the line in the gap, down to the joins below the array
         set xl [expr {$xc-$f*3.25}]
-        vw m4 $xl [expr {[lindex $net $c] eq "A" ? 11.95 : 12.7}] [expr {$y0+2*$py+0.5}] 0.4
+        vw m4 $xl [expr {[lindex $net $c] eq "A" ? 11.75 : 12.7}] [expr {$y0+2*$py+0.5}] 0.4
         # bottom plates: rows 1 and 2 joined, taken up in metal 2 from the upper one
         rect m3 [expr {$xc-2.65}] [expr {$y0+$py+1.9}] [expr {$xc+2.65}] [expr {$y0+2*$py-1.9}]
         set xb [expr {$xc+$f*1.5}]
@@ -370,10 +371,10 @@ for {set c 0} {$c < 6} {incr c} {
 foreach r {0 3} {rect m3 -18.9 [expr {$y0+$r*$py-1.92}] 18.9 [expr {$y0+$r*$py+1.92}]}
 foreach x {-16.25 16.25} {rect m3 [expr {$x-2.65}] [expr {$y0-1.92}] [expr {$x+2.65}] [expr {$y0+3*$py+1.92}]}
 # joins: A (metal 4, lower) and B (metal 4, upper), each dropped into the switch rows in metal 3
-hw m4 12.15 -13.0 13.0 0.4
+hw m4 11.95 -13.0 13.0 0.4
 hw m4 12.9 -6.5 6.5 0.4
-vw m3 4.6 $M2 12.15 0.3; v3 4.6 12.15
-vw m3 -4.6 $M2 12.9 0.3; v3 -4.6 12.9
+vw m3 5.6 $M4 11.95 0.3; v3 5.6 11.95
+vw m3 -5.6 $M4 12.9 0.3; v3 -5.6 12.9
 
 # bottom plates: OR (columns 1 and 4, metal 1) and OG (columns 2 and 3, metal 3) above the array, with the
 # cascode drains' risers; the OG join keeps 1.34 um from the dummies' MIM (capm.11)
@@ -418,7 +419,7 @@ for {set c 0} {$c < 5} {incr c} {
     }
     vw m4 [expr {$xc-2.625}] 35.3 [expr {$yc0+4*$qy+0.5}] 0.4
 }
-hw m4 35.5 -13.325 19.8 0.4
+hw m4 35.5 -13.325 20.6 0.4
 rect m3 -12.525 [expr {$yc0-1.295}] 12.525 [expr {$yc0+3*$qy+1.295}]
 foreach x {-10.5 10.5} {rect m3 [expr {$x-2.025}] [expr {$yc0+3*$qy}] [expr {$x+2.025}] [expr {$yc0+4*$qy}]}
 # threshold plates out of the top edge: Cth_dn straight up, Cth_up's two joined in metal 2
@@ -436,9 +437,11 @@ vw m3 -19.6 0 39.3 0.6
 rect m3 -19.6 [expr {$y0-1.92}] -18.9 [expr {$y0+3*$py+1.92}]
 hw m3 39.0 -19.6 -12.525 0.6
 up -13.2 39.0 0 3
-# REF in metal 4 up the right side, from the middle channel to the hold capacitor's join
-up 19.6 $M3 2 4
-vw m4 19.6 $M3 35.7 0.4
+# REF in metal 2 under the dummy row to the right side, then metal 4 up to the hold capacitor's join
+set yref [gate XMRA n]
+v1 3.7 $yref; hw m2 $yref 3.7 20.4
+up 20.4 $yref 2 4
+vw m4 20.4 $yref 35.7 0.4
 
 # ---- PORTS
 foreach {name x} {INP -6.64 AZID -7.5 AZIB -5.6 VBZ -3.24 AZSB -1.4 AZS 0 NR 2.35 BE 9.28 XH 10.83 HY 11.6
@@ -451,7 +454,7 @@ pad m1 -12.7 9.65 0.29 0.6
 pin VDDA m1 -12.7 9.65
 pin PD m3 0 55.2
 pin PU m3 5.25 55.2
-pin REF m4 19.6 20.0
+pin REF m4 20.4 20.0
 
 writeall force
 gds write gempix_disc_core.gds
