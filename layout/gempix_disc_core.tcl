@@ -1,6 +1,5 @@
-# Magic script: the matched core of the gempix discriminator, drawn with the kit's device generators.
-# Run from build/layout with the kit's sky130A.magicrc (make layout). Units are microns.
-
+# Magic stays in internal units: the kit's generators read box sizes in them and silently leave out
+# contacts otherwise. Every coordinate below is in microns.
 units internal
 snap internal
 drc off
@@ -123,7 +122,7 @@ ring psc psd -12.7 0.4 15.5 4.9
 ring nsc nsd -12.7 7.4 15.5 11.9
 rect nwell -12.965 7.135 15.765 12.165
 
-# ---- channel levels: gate tracks below the NMOS row, drain tracks between the rows, gate tracks above
+# channel levels: gate tracks below the NMOS row, drain tracks between the rows, gate tracks above
 set L1 2.4; set L2 1.9; set L3 1.4; set L4 0.9
 set M0 4.9; set M1 5.4; set M2 5.9; set M3 6.4; set M4 6.9; set M5 7.4
 set T1 9.9; set T2 10.4; set T3 10.9; set T4 11.4
@@ -253,6 +252,9 @@ vw m3 13.8 0 $L1 0.3;     v2 13.8 $L1                        ;# BEB
 vw m3 15.0 0 $M2 0.3;     v2 15.0 $M2                        ;# Y
 
 # ======================================================================================================
+# Nothing that switches runs under a MIM: the pair, cascodes, tail and loads sit under the capacitors, every
+# switch drive stays in the rows below.
+
 # ---- PREAMPLIFIER PAIR
 # Common-centroid quad G R R G in its own n-well on TS, a dummy at each end (gate, source and drain on TS).
 # G units have their gate contacts above, R units below, so G and REF each run on one metal-1 line.

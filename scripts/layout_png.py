@@ -1,4 +1,4 @@
-"""Render a GDS layout to a small PNG with KLayout's layout view (the kit's usual layer colours are not needed)."""
+"""Render a GDS layout to a small PNG with KLayout's layout view, drawn layers only."""
 
 import sys
 
@@ -20,7 +20,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=720):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.clear_layers()
@@ -34,9 +34,9 @@ def main(gds, png, width=900):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox().enlarged(1.0, 1.0)
     height = int(width * box.height() / box.width())
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 
