@@ -92,14 +92,14 @@ set yp 8.4
 
 mos XMU  nfet -9.675 $yn 0.5  4    topc 0 botc 1
 mos XSGN nfet -6.42  $yn 1    0.15 topc 0 botc 1
-mos XDB  nfet -5.015 $yn 0.42 0.3  topc 0 botc 1
-mos XSB  nfet -3.535 $yn 0.84 0.3  topc 0 botc 1
+mos XSB  nfet -5.015 $yn 0.84 0.3  topc 0 botc 1
+mos XDB  nfet -3.535 $yn 0.42 0.3  topc 0 botc 1
 mos XSGR nfet -2.13  $yn 0.84 0.15 topc 0 botc 1
 mos XDGR nfet -0.8   $yn 0.42 0.15 topc 0 botc 1
 mos XDS  nfet  0.8   $yn 0.42 0.15 topc 0 botc 1
 mos XSS  nfet  2.13  $yn 0.84 0.15 topc 0 botc 1
-mos XSA  nfet  3.535 $yn 0.84 0.3  topc 0 botc 1
-mos XDA  nfet  5.015 $yn 0.42 0.3  topc 0 botc 1
+mos XDA  nfet  3.535 $yn 0.42 0.3  topc 0 botc 1
+mos XSA  nfet  5.015 $yn 0.84 0.3  topc 0 botc 1
 mos XMD  nfet  6.47  $yn 1    0.25 topc 0 botc 1
 mos XMR2 nfet  7.9   $yn 1    0.25 topc 0 botc 1
 mos XMRC nfet  9.28  $yn 1    0.15 topc 0 botc 1
@@ -110,10 +110,10 @@ mos XMYO nfet 13.795 $yn 0.42 0.5  topc 0 botc 1
 mos XMPO pfet -9.5   $yp 0.42 0.5  topc 1 botc 0
 mos XMP1 pfet -7.925 $yp 0.42 0.5  topc 1 botc 0
 mos XSGP pfet -6.42  $yp 1    0.15 topc 1 botc 0
-mos XDBP pfet -5.015 $yp 0.42 0.3  topc 1 botc 0
-mos XSBP pfet -3.535 $yp 0.84 0.3  topc 1 botc 0
-mos XSAP pfet  3.535 $yp 0.84 0.3  topc 1 botc 0
-mos XDAP pfet  5.015 $yp 0.42 0.3  topc 1 botc 0
+mos XSBP pfet -5.015 $yp 0.84 0.3  topc 1 botc 0
+mos XDBP pfet -3.535 $yp 0.42 0.3  topc 1 botc 0
+mos XDAP pfet  3.535 $yp 0.42 0.3  topc 1 botc 0
+mos XSAP pfet  5.015 $yp 0.84 0.3  topc 1 botc 0
 mos XMP2 pfet  6.595 $yp 0.42 0.5  topc 1 botc 0
 mos XMRP pfet  9.13  $yp 0.42 2.2  topc 1 botc 0
 
@@ -147,7 +147,7 @@ strip XDGR R $M3; v1 [sx XDGR R] $M3
 strip XDS L $M3; v1 [sx XDS L] $M3
 strip XDS R 4.53; strip XSS L 4.53
 rect m1 [sx XDS L] 4.3 [sx XSS L] 4.53
-strip XSS R $M4
+strip XSS R $M2
 strip XSA L $yp; strip XSA R $yp
 strip XDA L $yp; strip XDA R $yp
 strip XMD L $yp
@@ -177,13 +177,13 @@ strip XMRP R $M5; v1 [sx XMRP R] $M5
 hw m2 $M3 [sx XMPO R] [sx XMP1 R]                 ;# P
 hw m2 $M3 [sx XSGN R] [sx XSGR L]                 ;# G
 v1 [sx XSGN R] $M3
-hw m2 $M3 [sx XDGR R] 3.7                         ;# REF
-hw m2 $M4 -5.6 [sx XSB L]                         ;# B, a level away from G and X
-foreach x [list [sx XDB L] [sx XDB R] [sx XSB L]] {v1 $x $M4}
-hw m2 $M4 [sx XSA R] 5.6                          ;# A
-foreach x [list [sx XSA R] [sx XDA L] [sx XDA R]] {v1 $x $M4}
-hw m2 $M1 [sx XSA L] [sx XMXO L]                  ;# X
-foreach x [list [sx XSA L] [sx XMD L]] {v1 $x $M1}
+hw m2 $M3 [sx XDGR R] 3.2                         ;# REF
+hw m2 $M4 [sx XSB R] [sx XDB R]                   ;# B, a level away from G
+foreach x [list [sx XSB R] [sx XDB L] [sx XDB R]] {v1 $x $M4}
+hw m2 $M4 [sx XDA L] [sx XSA L]                   ;# A
+foreach x [list [sx XDA L] [sx XDA R] [sx XSA L]] {v1 $x $M4}
+hw m2 $M1 [sx XSA R] [sx XMXO L]                  ;# X, crossing no A line
+foreach x [list [sx XSA R] [sx XMD L]] {v1 $x $M1}
 hw m2 $M2 [sx XMRP L] 15.0                        ;# Y
 
 # ---- gate tracks below the NMOS row
@@ -193,17 +193,17 @@ proc ngate {name level} {
     vw m1 $x [gate $name n] $level 0.29
     v1 $x $level
 }
-hw m2 $L1 -9.675 -5.6                             ;# B
+hw m2 $L1 -9.675 -4.4                             ;# B
 ngate XMU $L1
-hw m2 $L1 -3.535 3.535                            ;# AZS
-foreach n {XSB XSS XSA} {ngate $n $L1}
-hw m2 $L2 -5.015 5.015                            ;# AZSB
-foreach n {XDB XDS XDA} {ngate $n $L2}
+hw m2 $L2 -5.015 5.015                            ;# AZS
+foreach n {XSB XSS XSA} {ngate $n $L2}
+hw m2 $L1 -3.535 3.535                            ;# AZSB
+foreach n {XDB XDS XDA} {ngate $n $L1}
 hw m2 $L3 -6.42 -0.8                              ;# AZIB
 foreach n {XSGN XDGR} {ngate $n $L3}
 hw m2 $L4 -7.5 -2.13                              ;# AZID
 ngate XSGR $L4
-hw m2 $L1 5.6 6.47                                ;# A
+hw m2 $L1 4.4 6.47                                ;# A
 ngate XMD $L1
 ngate XMR2 $L1                                    ;# X
 ngate XMRC $L1                                    ;# BE
@@ -221,9 +221,9 @@ proc pgate {name level} {
 }
 hw m2 $T1 -7.5 -6.42                              ;# AZID
 pgate XSGP $T1
-hw m2 $T1 -5.015 5.015                            ;# AZS
+hw m2 $T1 -3.535 3.535                            ;# AZS
 foreach n {XDBP XDAP} {pgate $n $T1}
-hw m2 $T2 -3.535 3.535                            ;# AZSB
+hw m2 $T2 -5.015 5.015                            ;# AZSB
 foreach n {XSBP XSAP} {pgate $n $T2}
 hw m2 $T3 -8.7 6.595                              ;# P
 foreach n {XMP1 XMP2} {pgate $n $T3}
@@ -236,13 +236,13 @@ pgate XMRP $T1
 vw m3 -8.7 $M3 $T3 0.3;   v2 -8.7 $M3;  v2 -8.7 $T3          ;# P
 vw m3 -7.5 0 $T1 0.3;     v2 -7.5 $L4;  v2 -7.5 $T1          ;# AZID
 vw m3 -6.64 0 $M4 0.3;    up -6.64 $M4 1 3                   ;# INP
-vw m3 -5.6 0 $L3 0.3;     v2 -5.6 $L3                        ;# AZIB
-vw m3 -5.6 $L1 $M4 0.3;   v2 -5.6 $L1;  v2 -5.6 $M4          ;# B
-vw m3 -3.24 0 $M1 0.3;    up -3.24 $M1 1 3                   ;# VBZ
-vw m3 -1.4 0 $T2 0.3;     v2 -1.4 $L2;  v2 -1.4 $T2          ;# AZSB
-vw m3 0 0 $T1 0.3;        v2 0 $L1;     v2 0 $T1             ;# AZS
-vw m3 2.35 0 $M4 0.3;     up 2.35 $M4 1 3                    ;# NR
-vw m3 5.6 $L1 $M4 0.3;    v2 5.6 $L1;   v2 5.6 $M4           ;# A
+vw m3 -5.31 0 $M1 0.3;    up -5.31 $M1 1 3                   ;# VBZ
+vw m3 -4.4 $L1 $M4 0.3;   v2 -4.4 $L1;  v2 -4.4 $M4          ;# B
+vw m3 -2.7 0 $L3 0.3;     v2 -2.7 $L3                        ;# AZIB
+vw m3 -1.4 0 $T2 0.3;     v2 -1.4 $L1;  v2 -1.4 $T2          ;# AZSB
+vw m3 0 0 $T1 0.3;        v2 0 $L2;     v2 0 $T1             ;# AZS
+vw m3 2.35 0 $M2 0.3;     up 2.35 $M2 1 3                    ;# NR
+vw m3 4.4 $L1 $M4 0.3;    v2 4.4 $L1;   v2 4.4 $M4           ;# A
 vw m3 7.9 $L1 $M1 0.3;    v2 7.9 $L1;   v2 7.9 $M1           ;# X
 vw m3 9.28 0 $T4 0.3;     v2 9.28 $L1;  v2 9.28 $T4          ;# BE
 vw m3 10.83 0 $M4 0.3;    up 10.83 $M4 1 3                   ;# XH
@@ -286,12 +286,12 @@ vw m2 0 [expr {$yq+1.25}] 24.85 0.26; up 0 20.6 0 2
 
 # gates: G on the upper line, REF on the lower, each brought up from the middle channel in metal 3
 hw m1 [gate XMGA p] -4.3 [expr {1.8+0.145}] 0.23
-hw m1 12.3 -4.3 -3.7 0.36
+hw m1 12.3 -4.3 -3.2 0.36
 vw m1 -4.3 12.3 [expr {[gate XMGA p]+0.115}]
-vw m3 -3.7 $M3 12.3 0.3; v2 -3.7 $M3; up -3.7 12.3 1 3
+vw m3 -3.2 $M3 12.3 0.3; v2 -3.2 $M3; up -3.2 12.3 1 3
 hw m1 [gate XMRA n] [expr {-0.6-0.145}] 3.7 0.23
-vw m1 3.7 12.3 [gate XMRA n]
-vw m3 3.7 $M3 12.3 0.3; v2 3.7 $M3; up 3.7 12.3 1 3
+vw m1 3.2 12.3 [gate XMRA n]
+vw m3 3.2 $M3 12.3 0.3; v2 3.2 $M3; up 3.2 12.3 1 3
 
 # ---- CASCODES
 # gates on VSSA (taken from the dummy MIMs above), bodies on VDDA rings fed from the switch rows' ring
@@ -375,8 +375,8 @@ foreach x {-16.25 16.25} {rect m3 [expr {$x-2.65}] [expr {$y0-1.92}] [expr {$x+2
 # joins: A (metal 4, lower) and B (metal 4, upper), each dropped into the switch rows in metal 3
 hw m4 11.95 -13.0 13.0 0.4
 hw m4 12.9 -6.5 6.5 0.4
-vw m3 5.6 $M4 11.95 0.3; v3 5.6 11.95
-vw m3 -5.6 $M4 12.9 0.3; v3 -5.6 12.9
+vw m3 4.4 $M4 11.95 0.3; v3 4.4 11.95
+vw m3 -4.4 $M4 12.9 0.3; v3 -4.4 12.9
 
 # bottom plates: OR (columns 1 and 4, metal 1) and OG (columns 2 and 3, metal 3) above the array, with the
 # cascode drains' risers; the OG join keeps 1.34 um from the dummies' MIM (capm.11)
@@ -446,7 +446,7 @@ up 20.4 $yref 2 4
 vw m4 20.4 $yref 35.7 0.4
 
 # ---- PORTS
-foreach {name x} {INP -6.64 AZID -7.5 AZIB -5.6 VBZ -3.24 AZSB -1.4 AZS 0 NR 2.35 BE 9.28 XH 10.83 HY 11.6
+foreach {name x} {INP -6.64 AZID -7.5 AZIB -2.7 VBZ -5.31 AZSB -1.4 AZS 0 NR 2.35 BE 9.28 XH 10.83 HY 11.6
                   VBPD 12.5 BEB 13.8 Y 15.0 VSSA -19.6} {
     pin $name m3 $x 0.2
 }
