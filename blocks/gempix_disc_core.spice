@@ -12,16 +12,16 @@
 * G to INP: transmission gate, ~3 kOhm, G's ~15 fF well under 0.1 ns (ToA path)
 XSGN G AZIB INP VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSGP G AZID INP VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* G to REF in WAIT and AZ: small transmission gate, its charge lands on REF
+* G to REF in WAIT and AZ: small, its charge lands on REF
 XSGR G AZID REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSGRP G AZIB REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* dummies: half W at equal L, so their two overlaps equal the switch's one
+* dummy: half W at equal L, so its two overlaps equal the switch's one
 XDGR REF AZIB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDGRP REF AZID REF VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* p+ on REF as large as XSGR's and XDGR's n+, gate off: the two junction leakages cancel in hold
+XPJ REF VDDA REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- REFERENCE HOLD
-* S opens with the Cs switches (AZS). Both REF switches are transmission gates with equal n+ and p+ area on
-* REF, so the two junction leakages cancel in hold (droop at ff_hot -2.0 mV/ms with NMOS alone)
+* S opens with the Cs switches (AZS). A transmission gate with equal n+ and p+ on REF: with NMOS alone REF
+* drooped 2.0 mV/ms at ff_hot
 XSS NR AZS REF VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSSP NR AZSB REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDS REF AZSB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -112,6 +112,9 @@ mos XMP1 pfet -7.925 $yp 0.42 0.5  topc 1 botc 0
 mos XSGP pfet -6.42  $yp 1    0.15 topc 1 botc 0
 mos XSBP pfet -5.015 $yp 0.84 0.3  topc 1 botc 0
 mos XDBP pfet -3.535 $yp 0.42 0.3  topc 1 botc 0
+mos XPJ  pfet -0.8   $yp 0.84 0.15 topc 1 botc 0
+mos XDSP pfet  0.8   $yp 0.42 0.15 topc 1 botc 0
+mos XSSP pfet  2.13  $yp 0.84 0.15 topc 1 botc 0
 mos XDAP pfet  3.535 $yp 0.42 0.3  topc 1 botc 0
 mos XSAP pfet  5.015 $yp 0.84 0.3  topc 1 botc 0
 mos XMP2 pfet  6.595 $yp 0.42 0.5  topc 1 botc 0
@@ -141,13 +144,13 @@ strip XSGN R $yp
 strip XDB L $yp; strip XDB R $yp
 strip XSB L $yp; strip XSB R $yp
 strip XSGR L $M3; v1 [sx XSGR L] $M3
-strip XSGR R 4.53; strip XDGR L 4.53
+strip XSGR R 4.53; strip XDGR L $yp
 rect m1 [sx XSGR R] 4.3 [sx XDGR R] 4.53
-strip XDGR R $M3; v1 [sx XDGR R] $M3
-strip XDS L $M3; v1 [sx XDS L] $M3
-strip XDS R 4.53; strip XSS L 4.53
+strip XDGR R $yp; v1 [sx XDGR R] $M3
+strip XDS L $yp; v1 [sx XDS L] $M3
+strip XDS R $yp; strip XSS L $yp
 rect m1 [sx XDS L] 4.3 [sx XSS L] 4.53
-strip XSS R $M2
+strip XSS R $yp
 strip XSA L $yp; strip XSA R $yp
 strip XDA L $yp; strip XDA R $yp
 strip XMD L $yp
@@ -222,9 +225,10 @@ proc pgate {name level} {
 hw m2 $T1 -7.5 -6.42                              ;# AZID
 pgate XSGP $T1
 hw m2 $T1 -3.535 3.535                            ;# AZS
-foreach n {XDBP XDAP} {pgate $n $T1}
+foreach n {XDBP XDSP XDAP} {pgate $n $T1}
 hw m2 $T2 -5.015 5.015                            ;# AZSB
-foreach n {XSBP XSAP} {pgate $n $T2}
+foreach n {XSBP XSSP XSAP} {pgate $n $T2}
+vw m1 -0.8 [gate XPJ p] 11.9 0.29; mc -0.8 11.9   ;# VDDA on the junction device's gate
 hw m2 $T3 -8.7 6.595                              ;# P
 foreach n {XMP1 XMP2} {pgate $n $T3}
 hw m2 $T4 -9.5 9.28                               ;# BE
