@@ -74,14 +74,18 @@ drawing is `doc/layout_gempix_disc_core.png` (`make layout-png`, from the GDS of
 | K2 | first Magic DRC of the switch rows: 85 errors, gate stubs beside their pads | with gate contacts on one side only the generator centres the cell on channel and contact together (0.155 um off the channel for an nfet, 0.18 um for a pfet); W=1 written as an integer halved to 0 in Tcl | the placement adds the offset; halves taken as W/2.0 | 1-2 |
 | K3 | capm.11 (MIM to unrelated metal 3 under 1.34 um) in both arrays and at the OG join | 1.0 um gaps between unit plates, which leave 1.2 um from a MIM to the next plate | 1.2 um gaps (Cs pitch 6.5 x 5.04 um, Ch pitch 5.25 x 3.79 um); the joins and the A and B vias 1.34 um clear of every MIM | 1 |
 | K4 | LVS: TS shorted to VDDA, the tail's gates on two nets, two REF dummies with an open strip, the loads' OG and OR ends open | routing slips: the TS riser drawn up to the VDDA track, the VBP lines short of their joining column, the dummies bridged on one strip only, the last via from the loads' risers left out | each drawn to its net; LVS matches | 1-3 |
-| K5 | extracted core at tt (8 samples): REF held 2.5 to 3.7 mV above the baseline in 7 of 8 samples, thr_mv sigma 0.89 mV (schematic 0.14 mV) | REF's track ran 7 um beside Y (0.76 fF) and along X (0.26 fF) in the middle channel on its way to the hold capacitors | REF leaves the switch rows at the pair and reaches the capacitors in metal 2 under the VSSA dummy row, then in metal 4 up the right side; the A and B tracks moved a level away from X and G: sigma 0.187 mV at tt (40 samples, `signoff run --only spec`), 0.223 mV at ss_cold and 0.273 mV at ff_hot (40 samples each, `signoff sim`) | 2 |
+| K5 | extracted core at tt (8 samples): REF held 2.5 to 3.7 mV above the baseline in 7 of 8 samples, thr_mv sigma 0.89 mV (schematic 0.14 mV) | REF's track ran 7 um beside Y (0.76 fF) and along X (0.26 fF) in the middle channel on its way to the hold capacitors | REF leaves the switch rows at the pair and reaches the capacitors in metal 2 under the VSSA dummy row, then in metal 4 up the right side; the A and B tracks moved a level away from X and G: sigma 0.187 mV at tt (40 samples, `signoff run --only spec`), 0.223 mV at ss_cold and 0.273 mV at ff_hot (40 samples each, `signoff sim`); with K8, 0.169, 0.189 and 0.266 mV | 2 |
 | K6 | a hand run of a signoff deck gave REF 0.5 mV where signoff's run gave 2.8 mV (extracted core, same seed) | signoff starts ngspice with its own start-up file (`set ngbehavior=hsa` among others), and the two settings read the extracted netlist differently; without the core's parasitic capacitors both agree within 0.3 mV | hand runs take signoff's start-up file (SPICE_USERINIT_DIR set to the run's `spice` folder) | 1 |
 | K7 | `dcore` at default tolerances moved by up to 0.35 mV on REF between time steps of 1 and 5 ns, as much as the spread it measures | ngspice's chgtol (10 fC) is far above the ~1 fC that the switches inject | `.option chgtol=1e-16` in the bench; it agrees with reltol=1e-5 within 0.07 mV | 1 |
+| K8 | `tot` at ff_hot with the extracted core (one nominal run): INL 4.56% (limit 5%, 3.0% on the schematic in D21) | X's track left the storage switch on its inner strip and crossed the three A lines of the switch and its dummy, 1.30 fF from A to X; removing that capacitor alone from the netlist gave 3.1% | each storage switch swapped with its dummy, so that X leaves on the outer strip and A stays on the inner side (B mirrored): A to X 0.73 fF, INL 3.10% | 1 |
 
 Magic's extraction adds about 0.6 fF between the plates of every 2.19 um unit (0.11 fF per um of MIM edge)
 on top of the kit's own model, and REF carries about 39 fF more to VSSA (its metal-4 lines over the VSSA
-plate sheet and its riser). Cth_up / C_REF therefore falls by about 5% once extracted: thr_mv averages
-14.31 mV over 40 samples at tt against about 14.65 mV on the schematic (8 samples).
+plate sheet and its riser), so Cth_up / C_REF falls by about 3%. The switch drives reach the held nodes
+unevenly through the wiring (AZS 0.30 fF and AZSB 0.20 fF to REF and to A), and REF is held 1.1 mV above
+the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.97 mV over 40 samples at tt
+(about 14.65 mV on the schematic, 8 samples), and `thresh` (one nominal run each, extracted core) reads
+1590 e at tt, 2144 e at ss_cold and 1344 e at ff_hot.
 
 ## Benches and method
 
