@@ -2,7 +2,6 @@
 
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # drawn layers shown, bottom to top: (layer, datatype, colour, dither pattern)
