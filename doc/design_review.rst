@@ -1,0 +1,134 @@
+Design review
+=============
+
+Both rounds of review of the gempix plan, and how each finding is handled. The first round read the plan
+before any circuit existed (R1 to R8). The second round read the plan with the first cut in hand (S1 to
+S4), then ran the first cut and read its netlists (F1 to F11). Severity is the finding's own. A figure names
+its run: CI is ``signoff run`` on both configurations in ``.ci/run`` on a clean clone (see the README's
+results table for every corner). Figures are tt / ss_cold / ff_hot unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - OFF with 5 nA leakage pulls IN below VSSA; at bias-on csa_out sits at its rail and AZ stores it
+     - serious
+     - RST shorts Cf and a clamp holds OUT at VSSA in OFF; RST is held into WAIT
+     - ``pixel`` from a settled OFF state at every corner (row function); ``drift_uv``
+   * - R2
+     - noise frozen on the reference at each correction
+     - serious
+     - REF samples csa_out through a 0.28 us filter; G is tied to REF in AZ (S1); budgeted
+     - ``jitter`` prints ``thr_noise_e`` (row frozen_noise); ``make frozen`` injects the CSA's noise
+   * - R3
+     - a slow leakage filter cannot settle within WAIT
+     - serious
+     - fast leakage mirror with device capacitance only
+     - ``pixel`` ``drift_uv``; ``tot`` at 1 fC
+   * - R4
+     - IREF keeps flowing in power-down
+     - serious
+     - series switch opens IREF in OFF; the bench's column source is a kit pfet and is counted
+     - ``pdown`` (row ipd) at every corner
+   * - R5
+     - jitter .noise taken at a floating operating point
+     - serious
+     - REF, A and B held at their transient values by noiseless 10 MOhm; the bench fails if one is 0.1 mV off
+     - ``jitter`` (row jitter)
+   * - R6
+     - threshold converted with the wrong gain
+     - serious
+     - peak gain of a 1000 e sensor pulse in the same sample
+     - ``thresh`` (rows thr_disp, thr_mean)
+   * - R7
+     - compression figure biased by the feedback's own return
+     - minor
+     - the charge returned before each peak is added back
+     - ``tot`` (row swing); unit tests of the formula
+   * - R8
+     - thr_e blind to baseline drift after correction
+     - serious
+     - ramp 2 us after READY, referred to csa_out just before it; an early or missing DOUT edge voids the sample
+     - ``thresh``; unit tests
+   * - S1
+     - with G on csa_out in AZ, Cs stores one unfiltered sample of the CSA's noise
+     - serious
+     - G tied to REF while AZI is high and through WAIT
+     - ``jitter`` ``thr_noise_e``
+   * - S2
+     - a hit during AZ leaves the pixel deaf with READY high
+     - serious
+     - check step at minus half the threshold (Cth_dn); a failed check repeats the correction after a GAP
+     - ``azhit`` (rows azhit_function, azhit_wakeup, azhit_ref)
+   * - S3
+     - READY stays high after the held threshold has drifted
+     - serious
+     - refresh every 4096 clocks; REF's switches balance n+ against p+ junctions
+     - ``pdown`` (row hold_ref); ``holdend`` (row hold_end, ff_hot)
+   * - S4
+     - the jitter figure leaves out the preamplifier's bandwidth
+     - minor
+     - .noise at the preamplifier's output over its slope where the push-pull trips
+     - ``jitter``
+   * - F1
+     - near-threshold hits fire two or three times: DOUT's rise lifts the shared VBN through the hysteresis
+       stack's gates
+     - serious
+     - FIX_F1
+     - ``nearthr`` (rows nearthr_single, nearthr_retrigger) at every corner
+   * - F2
+     - csa_out undershoots after every pulse; the next hit sees a raised threshold
+     - serious for rate
+     - FIX_F2
+     - ``tot`` (row undershoot)
+   * - F3
+     - ENC 204 e at ss_hot
+     - serious (row)
+     - FIX_F3
+     - ``enc`` at every corner (row enc)
+   * - F4
+     - the frozen-noise .noise estimate reads low against a brute-force transient
+     - serious
+     - FIX_F4
+     - ``jitter`` (row frozen_noise); ``make frozen``
+   * - F5
+     - mean threshold 2127 e at ss_cold
+     - serious (row)
+     - FIX_F5
+     - ``thresh`` (row thr_mean); attempts in the failures note
+   * - F6
+     - own rows frozen_noise, hold_ref, azhit_ref open; hold-end check not built
+     - open
+     - FIX_F6
+     - ``jitter``, ``pdown``, ``azhit``, ``holdend``
+   * - F7
+     - netlist comments disagree with the netlist; block history kept in the netlists
+     - minor
+     - comments rewritten as short labels true to the netlist; history moved to the failures note
+     - read, not tested
+   * - F8
+     - a refresh cuts a pulse in progress and starts AZ on it; a false ToA at READY's rise
+     - serious
+     - FIX_F8
+     - ``refresh`` (rows refresh_*) at every corner
+   * - F9
+     - the check passes a 1-2 fC hit early in AZ; the threshold stays 295-661 e high for a whole hold
+     - serious
+     - FIX_F9
+     - ``azhit`` (row azhit_cases) at every corner
+   * - F10
+     - the sequencer's clock power is about ten times its 5 uW budget
+     - serious (row)
+     - not in this cut: clock gating and a ripple hold counter come with the sequencer as kit cells
+     - pending (p_active_logic)
+   * - F11
+     - the Cs storage nodes sit on the MIM's metal-3 plate, under which the core routes
+     - minor
+     - REF, A and B on the MIM top plates; only the quiet preamplifier devices under the MIMs
+     - layout script; LVS checks the plate order
