@@ -192,6 +192,17 @@ def inl_pct(charges, tots):
     return 100.0 * worst / span
 
 
+def undershoot(t, y, base, t_end, t_stop, delay=200e-9):
+    """How far y sits below its baseline `delay` after a pulse ends at t_end, and the deepest point below
+    the baseline from t_end to t_stop; both in V, positive below the baseline."""
+    if t_end + delay > min(t_stop, t[-1]):
+        raise MeasureError(f"the record ends {1e9 * (min(t_stop, t[-1]) - t_end):.0f} ns after the pulse, "
+                           f"not {1e9 * delay:.0f} ns")
+    at = base - interp_at(t, y, t_end + delay)
+    deepest = max(base - v for a, v in zip(t, y) if t_end <= a <= t_stop)
+    return at, deepest
+
+
 def compression_pct(p1, r1, p8, r8):
     """R7: 1 - (P8 + R8) / (8 (P1 + R1)); P the csa_out peak, R the returned charge before it over Cf (both V)."""
     base = 8.0 * (p1 + r1)
@@ -326,7 +337,8 @@ def measure_azhit(data, vdd, t_en, t_hit):
 
 def measure_tot(data, vdd, hits, cf):
     """Figures of the `tot` bench: hits = [(time, charge fC)], ToT from DOUT, compression from csa_out and
-    the feedback current column i(fb) (current returned into IN by the feedback, A)."""
+    the feedback current column i(fb) (current returned into IN by the feedback, A), and csa_out below its
+    baseline after the largest hit's pulse."""
     t = column(data, "time")
     t_ready = _ready_rise(data, vdd)
     dout = column(data, "dout")
@@ -334,7 +346,7 @@ def measure_tot(data, vdd, hits, cf):
     ifb = column(data, "i_fb")
     ps = pulses(t, dout, vdd, t_ready, None)
     fig = {}
-    charges, tots, pk, ret = [], [], {}, {}
+    charges, tots, pk, ret, after = [], [], {}, {}, {}
     for n, (th, q) in enumerate(hits):
         t_next = hits[n + 1][0] if n + 1 < len(hits) else t[-1]
         mine = [p for p in ps if th <= p[0] < t_next]
@@ -345,11 +357,17 @@ def measure_tot(data, vdd, hits, cf):
         charges.append(q)
         tots.append(tot)
         base = interp_at(t, csa, th - 1e-9)
+        after[q] = (base, mine[0][1], t_next)
         t_pk, v_pk = peak(t, csa, th, th + 60e-9)
         ibase = interp_at(t, ifb, th - 1e-9)
         pk[q] = v_pk - base
         ret[q] = integral(t, [i - ibase for i in ifb], th, t_pk) / cf
     fig["inl_pct"] = inl_pct(charges, tots)
+    # baseline after the largest hit (second review, F2): 200 ns after DOUT falls, and its deepest point
+    base, t_fall, t_next = after[max(charges)]
+    at, deepest = undershoot(t, csa, base, t_fall, t_next)
+    fig["undershoot_mv"] = at * 1e3
+    fig["undershoot_peak_mv"] = deepest * 1e3
     if 1 in pk and 8 in pk:
         fig["compression_pct"] = compression_pct(pk[1], ret[1], pk[8], ret[8])
         fig["raw_peak_ratio"] = pk[8] / (8.0 * pk[1])

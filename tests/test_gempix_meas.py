@@ -1,5 +1,6 @@
 """Tests of scripts/gempix_meas.py: signals with known answers, worst-picking in both orders, bad input."""
 import io
+import math
 import os
 import sys
 import tempfile
@@ -227,8 +228,9 @@ class Thresh(unittest.TestCase):
             gm.measure_thresh(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
 
 
-def tot_record(tots, hits, cf=15e-15):
-    t = grid(0, 10e-6, 1e-9)
+def tot_record(tots, hits, cf=15e-15, dip=0.0, t_end=10e-6):
+    """ToT record; after the last pulse csa_out dips `dip` V below its baseline and recovers with 100 ns."""
+    t = grid(0, t_end, 1e-9)
     ready = ramp_edges([(2e-6, VDD)], t)
     edges = []
     for (th, q), tot in zip(hits, tots):
@@ -244,6 +246,9 @@ def tot_record(tots, hits, cf=15e-15):
                 i = 20e-9
             elif th + 10.0001e-9 < x < th + 10e-9 + tots[0] * q:
                 i = 20e-9
+        t_fall = hits[-1][0] + 2e-9 + tots[-1]
+        if x > t_fall:
+            v -= dip * math.exp(-(x - t_fall) / 100e-9)
         csa.append(v)
         ifb.append(i)
     return write({"time": t, "ready": ready, "dout": dout, "csa_out": csa, "i_fb": ifb})
@@ -259,6 +264,29 @@ class Tot(unittest.TestCase):
         self.assertAlmostEqual(f["tot4_ns"], 200.0, delta=0.5)
         # the peak falls short of Q/Cf by exactly the charge returned before it: no compression
         self.assertAlmostEqual(f["compression_pct"], 0.0, delta=0.5)
+
+    def test_undershoot_after_the_largest_hit(self):
+        # 5 mV below the baseline at DOUT's fall, e^-2 of it 200 ns later
+        d = gm.read_wrdata(tot_record([50e-9, 200e-9, 400e-9], self.hits, dip=5e-3))
+        f = gm.measure_tot(d, VDD, self.hits, 15e-15)
+        self.assertAlmostEqual(f["undershoot_mv"], 5.0 * math.exp(-2.0), delta=0.02)
+        self.assertAlmostEqual(f["undershoot_peak_mv"], 5.0, delta=0.1)
+        # above the baseline reads negative
+        d = gm.read_wrdata(tot_record([50e-9, 200e-9, 400e-9], self.hits, dip=-5e-3))
+        f = gm.measure_tot(d, VDD, self.hits, 15e-15)
+        self.assertAlmostEqual(f["undershoot_mv"], -5.0 * math.exp(-2.0), delta=0.02)
+
+    def test_undershoot_of_the_largest_hit_in_either_order(self):
+        hits = [(3e-6, 8.0), (5e-6, 4.0), (7e-6, 1.0)]
+        d = gm.read_wrdata(tot_record([400e-9, 200e-9, 50e-9], hits, dip=5e-3))
+        f = gm.measure_tot(d, VDD, hits, 15e-15)
+        # the dip follows the last (1 fC) pulse, not the 8 fC one, whose baseline stays flat
+        self.assertAlmostEqual(f["undershoot_mv"], 0.0, delta=0.01)
+
+    def test_record_too_short_for_undershoot_fails(self):
+        d = gm.read_wrdata(tot_record([50e-9, 200e-9, 400e-9], self.hits, t_end=7.5e-6))
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_tot(d, VDD, self.hits, 15e-15)
 
     def test_missing_pulse_fails(self):
         d = gm.read_wrdata(tot_record([50e-9, 200e-9, 400e-9], self.hits))
