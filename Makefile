@@ -49,3 +49,16 @@ results:
 
 clean:
 	rm -rf build
+
+# Brute-force frozen noise, outside CI (~20 min a corner on 2 cores): 20 mismatch samples, each run without
+# and with the CSA's noise injected at IN; prints the spread of the threshold's difference beside the
+# .noise estimate of the same term.
+FROZEN_CORNERS ?= tt ss_cold ff_hot ss_hot
+
+.PHONY: frozen
+frozen:
+	@mkdir -p build
+	@set -e; for c in $(FROZEN_CORNERS); do \
+	  signoff sim signoff/gempix.toml frozen --corner $$c --samples 20 -j 2 --out build/signoff/frozen_$$c; \
+	  $(PYTHON) scripts/gempix_meas.py frozen_spread build/signoff/frozen_$$c | tee build/frozen_$$c.txt; \
+	done

@@ -9,7 +9,11 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, thresh or tot.
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, thresh, frozen or tot.
+
+    python3 scripts/gempix_meas.py frozen_spread FOLDER
+
+prints the spread of frozen_e over the samples of `signoff sim ... frozen --samples N --out FOLDER`.
 
 Only the standard library is used.
 """
@@ -319,6 +323,15 @@ def measure_thresh(data, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e):
     return fig
 
 
+def measure_frozen(noisy, clean, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e):
+    """Figures of the `frozen` bench: the same sample's threshold with and without the injected noise, both
+    measured as in thresh; frozen_e is their difference."""
+    with_noise = measure_thresh(noisy, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e)
+    without = measure_thresh(clean, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e)
+    return {"frozen_e": with_noise["thr_e"] - without["thr_e"], "thr_e": with_noise["thr_e"],
+            "thr0_e": without["thr_e"], "gain_uv_per_e": with_noise["gain_uv_per_e"]}
+
+
 def measure_azhit(data, vdd, t_en, t_hit):
     """Figures of the `azhit` bench (a hit during the correction): the pixel's, the number of AZ phases
     before READY, and REF - csa_out when the last of them ends."""
@@ -374,6 +387,73 @@ def measure_tot(data, vdd, hits, cf):
     return fig
 
 
+# ---------------------------------------------------------------- frozen noise over samples
+
+def chi2_quantile(p, dof):
+    """Quantile of the chi-square distribution (Wilson-Hilferty; within 1% for dof >= 10)."""
+    # normal quantile by bisection on the error function
+    lo, hi = -10.0, 10.0
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        if 0.5 * (1 + math.erf(mid / math.sqrt(2))) < p:
+            lo = mid
+        else:
+            hi = mid
+    z = (lo + hi) / 2
+    a = 2.0 / (9.0 * dof)
+    return dof * (1 - a + z * math.sqrt(a)) ** 3
+
+
+def frozen_spread(values, refs, least=20):
+    """Spread of frozen_e over the samples (rms about the mean, n - 1), its 90% interval, and the mean of the
+    .noise estimate of the same term (REF's noise over the peak gain, refs in e)."""
+    if len(values) < least:
+        raise MeasureError(f"{len(values)} samples with frozen_e, not {least} or more")
+    n = len(values)
+    mean = sum(values) / n
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (n - 1))
+    return {"samples": n, "frozen_sigma_e": sigma, "frozen_mean_e": mean,
+            "frozen_sigma_lo_e": sigma * math.sqrt((n - 1) / chi2_quantile(0.95, n - 1)),
+            "frozen_sigma_hi_e": sigma * math.sqrt((n - 1) / chi2_quantile(0.05, n - 1)),
+            "ref_noise_e": sum(refs) / len(refs)}
+
+
+def read_figures(path):
+    """`name = value` lines of a run's log (later lines win)."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err}")
+    fig = {}
+    for ln in text.splitlines():
+        parts = ln.split("=")
+        if len(parts) == 2 and parts[0].strip().isidentifier():
+            try:
+                fig[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                pass
+    return fig
+
+
+def frozen_folder(folder, least=20):
+    """frozen_spread over the runs of `signoff sim ... frozen --samples N` in folder (its --out)."""
+    runs = os.path.join(folder, "spec", "frozen")
+    try:
+        names = sorted(n for n in os.listdir(runs) if "_sample_" in n)
+    except OSError as err:
+        raise MeasureError(f"cannot list {runs}: {err}")
+    values, refs = [], []
+    for name in names:
+        post = read_figures(os.path.join(runs, name, "post.log"))
+        run = read_figures(os.path.join(runs, name, "run.log"))
+        if "frozen_e" not in post or "vn_ref_uv" not in run or post.get("gain_uv_per_e", 0) <= 0:
+            raise MeasureError(f"{name}: no frozen_e, vn_ref_uv or gain")
+        values.append(post["frozen_e"])
+        refs.append(run["vn_ref_uv"] / post["gain_uv_per_e"])
+    return frozen_spread(values, refs, least)
+
+
 # ---------------------------------------------------------------- command line
 
 def read_args(path):
@@ -415,6 +495,9 @@ def measure(bench, folder):
         return measure_azhit(data, *_need(args, "vdd", "t_en", "t_hit"))
     if bench == "thresh":
         return measure_thresh(data, *_need(args, "vdd", "t_ramp", "t_ramp_end", "t_cal", "q_cal_e"))
+    if bench == "frozen":
+        clean = read_wrdata(os.path.join(folder, "frozen0.dat"))
+        return measure_frozen(data, clean, *_need(args, "vdd", "t_ramp", "t_ramp_end", "t_cal", "q_cal_e"))
     if bench == "tot":
         vdd, cf = _need(args, "vdd", "cf")
         if not args["hits"]:
@@ -428,7 +511,8 @@ def _fmt(v):
 
 
 def main(argv):
-    """gempix_meas.py BENCH [FOLDER]: reads FOLDER/BENCH.dat and FOLDER/BENCH.args (FOLDER: $SIGNOFF_DIR)."""
+    """gempix_meas.py BENCH [FOLDER]: reads FOLDER/BENCH.dat and FOLDER/BENCH.args (FOLDER: $SIGNOFF_DIR).
+    gempix_meas.py frozen_spread FOLDER: the spread of frozen_e over the samples of a frozen run."""
     if len(argv) not in (1, 2):
         print(__doc__, file=sys.stderr)
         return 2
@@ -437,7 +521,7 @@ def main(argv):
     try:
         if not folder:
             raise MeasureError("no folder given and SIGNOFF_DIR is not set")
-        fig = measure(bench, folder)
+        fig = frozen_folder(folder) if bench == "frozen_spread" else measure(bench, folder)
         for k, v in fig.items():
             if isinstance(v, float) and not math.isfinite(v):
                 raise MeasureError(f"{k} is not finite")

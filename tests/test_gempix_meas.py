@@ -228,6 +228,65 @@ class Thresh(unittest.TestCase):
             gm.measure_thresh(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
 
 
+class Frozen(unittest.TestCase):
+    def test_difference_of_noisy_and_clean_thresholds(self):
+        noisy = gm.read_wrdata(thresh_record(13.4))
+        clean = gm.read_wrdata(thresh_record(12.8))
+        f = gm.measure_frozen(noisy, clean, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
+        self.assertAlmostEqual(f["frozen_e"], 60, delta=8)
+        self.assertAlmostEqual(f["thr0_e"], 1280, delta=8)
+        # the other order reads negative
+        f = gm.measure_frozen(clean, noisy, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
+        self.assertAlmostEqual(f["frozen_e"], -60, delta=8)
+
+    def test_clean_run_without_trip_fails(self):
+        noisy = gm.read_wrdata(thresh_record(13.4))
+        clean = gm.read_wrdata(thresh_record(12.8))
+        clean["dout"] = [0.0] * len(clean["time"])
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_frozen(noisy, clean, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
+
+    def test_spread_known_values(self):
+        values = [5.0 + (10.0 if k % 2 else -10.0) for k in range(20)]
+        f = gm.frozen_spread(values, [40.0, 50.0])
+        self.assertAlmostEqual(f["frozen_mean_e"], 5.0, places=9)
+        self.assertAlmostEqual(f["frozen_sigma_e"], 10.0 * math.sqrt(20 / 19), places=9)
+        # 90% interval of sigma from 20 samples: 0.794 to 1.371 times the estimate
+        self.assertAlmostEqual(f["frozen_sigma_lo_e"] / f["frozen_sigma_e"], 0.794, delta=0.005)
+        self.assertAlmostEqual(f["frozen_sigma_hi_e"] / f["frozen_sigma_e"], 1.371, delta=0.01)
+        self.assertAlmostEqual(f["ref_noise_e"], 45.0, places=9)
+
+    def test_too_few_samples_fail(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.frozen_spread([1.0] * 19, [40.0])
+
+    def folder(self, n, drop=None):
+        top = tempfile.mkdtemp()
+        for k in range(1, n + 1):
+            d = os.path.join(top, "spec", "frozen", f"tt_sample_{k}")
+            os.makedirs(d)
+            with open(os.path.join(d, "post.log"), "w") as f:
+                if k != drop:
+                    f.write(f"frozen_e = {(-1) ** k * 30.0}\nthr_e = 1500\ngain_uv_per_e = 10\n")
+            with open(os.path.join(d, "run.log"), "w") as f:
+                f.write("Doing analysis\nvn_ref_uv = 4.5e+02\n")
+        return top
+
+    def test_folder_of_samples(self):
+        f = gm.frozen_folder(self.folder(20))
+        self.assertEqual(f["samples"], 20)
+        self.assertAlmostEqual(f["frozen_sigma_e"], 30.0 * math.sqrt(20 / 19), places=6)
+        self.assertAlmostEqual(f["ref_noise_e"], 45.0, places=6)
+
+    def test_folder_with_a_failed_sample_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.frozen_folder(self.folder(20, drop=7))
+
+    def test_missing_folder_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.frozen_folder(os.path.join(tempfile.mkdtemp(), "nothing"))
+
+
 def tot_record(tots, hits, cf=15e-15, dip=0.0, t_end=10e-6):
     """ToT record; after the last pulse csa_out dips `dip` V below its baseline and recovers with 100 ns."""
     t = grid(0, t_end, 1e-9)
