@@ -1,12 +1,13 @@
 * gempix_disc: auto-zeroed leading-edge discriminator of the gempix pixel
 
 * Parent of the drawn core and the control leaf, with the wire loads between them. Benches include it; the
-* two leaves are the listed cells. VCP and VCN are unused here.
+* two leaves are the listed cells. VBN, VCP and VCN are unused here: B's AZ level VBZ and every switching
+* load's bias come from local copies in the control leaf.
 
 .subckt gempix_disc INP OUT DCHK AZ AZI CHK THR READY VTHL VTHH BIAS_EN VBP VBN VCP VCN VDDA VSSA
-xcore INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBN VBPD Y VDDA VSSA gempix_disc_core
-xctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBPD Y OUT DCHK AZ AZI CHK THR READY VTHL VTHH BIAS_EN
-+ VBN VDDA VSSA gempix_disc_ctl
+xcore INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBZ VBPD Y VDDA VSSA gempix_disc_core
+xctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBZ VBPD Y OUT DCHK AZ AZI CHK THR READY VTHL VTHH
++ BIAS_EN VBP VDDA VSSA gempix_disc_ctl
 
 * ---- WIRE ESTIMATES (core to control, ~10 um each)
 Cw_nr NR VSSA 1f
@@ -18,4 +19,5 @@ Cw_azid AZID VSSA 1f
 Cw_azib AZIB VSSA 1f
 Cw_xh XH VSSA 0.5f
 Cw_hy HY VSSA 0.5f
+Cw_vbz VBZ VSSA 1f
 .ends gempix_disc

@@ -45,8 +45,8 @@ XN T1 EN T2 VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 XP T1 ENB T2 VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gempix_disc_tg
 
-.subckt gempix_disc_ctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBPD Y OUT DCHK AZ AZI CHK THR READY
-+ VTHL VTHH BIAS_EN VBN VDDA VSSA
+.subckt gempix_disc_ctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBZ VBPD Y OUT DCHK AZ AZI CHK THR
++ READY VTHL VTHH BIAS_EN VBP VDDA VSSA
 
 * ---- SWITCH DRIVERS
 XIBE1 BIAS_EN BEB VDDA VSSA gempix_disc_inv
@@ -66,17 +66,29 @@ XICH1 CHK CHKB VDDA VSSA gempix_disc_inv
 XICH2 CHKB CHKD VDDA VSSA gempix_disc_inv
 XIRD READY RDYB VDDA VSSA gempix_disc_inv
 
+* ---- LOCAL BIAS COPIES
+* Nothing here that switches may load VBN: each copy is an NMOS diode fed by one VBP unit, whose gate is
+* static and whose drain sees only the copy's small, fast-settling kicks.
+* VBZ: B's level in AZ (MU carries one unit). Closing B's switch dumps B's charge here, not into VBN.
+XMZP VBZ VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZD VBZ VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* VBNL: gates of the hysteresis sink, the timer sink and the pull-up bias
+XMLP VBNL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ~200 fF: the sink stack's channel charge moves VBNL by a few mV when HY switches, settling in ~10 ns
+XCBL VBNL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * ---- BYPASS TIMER
 * F closes the bypass once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel
-* up to 0.55 V; the 12.5 ns gaps of the release are too short. D discharges through a VBN-starved NMOS
-* (~0.2 uA) into ~25 fF.
+* up to 0.55 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
+* local copy VBNL (~0.2 uA) into ~25 fF.
 XNFR SSB AZI FR VDDA VSSA gempix_disc_nor2
 XIFR FR FRB VDDA VSSA gempix_disc_inv
 XFDP D FR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFDN D FR DS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFDS DS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFDS DS VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCD D VSSA sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-* D held low in OFF, where VBN is at VSSA and D would float into a crowbar in XNF
+* D held low in OFF, where VBNL is at VSSA and D would float into a crowbar in XNF
 XFDO D BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNF FRB D F VDDA VSSA gempix_disc_nor2
 
@@ -99,26 +111,34 @@ XTD1 PD VTHH CHKB CHKD VDDA VSSA gempix_disc_tg
 XTD2 PD VTHL CHKD CHKB VDDA VSSA gempix_disc_tg
 
 * ---- DECISION PULL-UP BIAS
-* local PMOS diode fed by one VBN unit (1 uA): Y's edges kick VBPD, not the shared VBP
-XMBD VBPD VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* local PMOS diode fed by one VBNL unit (1 uA): Y's edges kick VBPD, not the shared VBP
+XMBD VBPD VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* OFF clamp: VBN is at VSSA then and the diode would float
+* OFF clamp: VBNL is at VSSA then and the diode would float
 XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- HYSTERESIS
-* HY = Y and not AZS: off through the correction, where an active sink would be stored into X's balance
-XNHY DCB AZS HY VDDA VSSA gempix_disc_nor2
-* sink: a stack of three VBN units, a third of the unit current at every corner (~1.5-2 mV at the input)
-XMH2 XH VBN XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH3 XH2 VBN XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH4 XH3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* HY = Y while THR or READY: off through the correction, where an active sink would be stored into X's
+* balance, and through the check, where it would hold a noisy DCHK high
+XNAR THR READY ARMB VDDA VSSA gempix_disc_nor2
+XNHY DCB ARMB HY VDDA VSSA gempix_disc_nor2
+* sink: a stack of three VBNL units, a third of the unit current at every corner (~1.5-2 mV at the input)
+XMH2 XH VBNL XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH3 XH2 VBNL XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH4 XH3 VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- DECISION AND OUTPUT GATE
 * DCHK = Y and BIAS_EN (low in OFF)
 XNDC Y BE DCB VDDA VSSA gempix_disc_nand2 lg=0.3
 XIDC DCB DCHK VDDA VSSA gempix_disc_inv lenn=0.3 lenp=0.3
-* OUT = DCHK and READY; sized for a flip-flop clock pin plus ~20 fF of wire
-XNOUT DCB RDYB OUT VDDA VSSA gempix_disc_nor2 wn=1 wp=4 lg=0.3
+* gate GE: a latch that takes READY only while DCHK is low, so the gate never opens or closes on a pulse
+* (no false ToA at READY's rise, no pulse cut at its fall)
+XGS READY DCB SN VDDA VSSA gempix_disc_nand2
+XGR RDYB DCB RN VDDA VSSA gempix_disc_nand2
+XGQ SN GEB GE VDDA VSSA gempix_disc_nand2
+XGQB RN GE GEB VDDA VSSA gempix_disc_nand2
+* OUT = DCHK and GE; sized for a flip-flop clock pin plus ~20 fF of wire
+XNOUT DCB GEB OUT VDDA VSSA gempix_disc_nor2 wn=1 wp=4 lg=0.3
 
 * ---- WIRE ESTIMATES
 CW8 OUT VSSA 2f

@@ -7,7 +7,10 @@
 * Each output leaves its dac_bridge into a kit buf_2 on VDDD/VSSD: the blocks see the cell's edge
 * and source impedance, not the bridge. The bridges' own delays (100 ps) and edges (100 ps) are
 * set explicitly; they sit inside the logic, on no analog path.
-* The .model names the compiled RTL; build it with rtl/build.sh (iverilog -g2012).
+* The RTL sits in its own subcircuit, gempix_seq_rtl, whose .model names the product build (hold of 4096
+* clocks, build/rtl/gempix_seq.vvp from rtl/build.sh or make rtl). A testbench that must reach a refresh
+* defines its own gempix_seq_rtl on a short-hold build before it includes this file: ngspice keeps the
+* first definition of a subcircuit and warns about the second.
 
 .subckt gempix_seq_cosim CLK RST_N EN DCHK BIAS_EN RST AZ AZI CHK THR READY VDDD VSSD
 
@@ -19,8 +22,7 @@ AIN [CLK RST_N EN dchk_b] [d_clk d_rst_n d_en d_dchk] seq_in
 .model seq_in adc_bridge (in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=100p fall_delay=100p)
 
 * the sequencer RTL: inputs and outputs in the module's port order
-ASEQ [d_clk d_rst_n d_en d_dchk] [d_bias_en d_rst d_az d_azi d_chk d_thr d_ready] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gempix_seq.vvp"]
+xrtl d_clk d_rst_n d_en d_dchk d_bias_en d_rst d_az d_azi d_chk d_thr d_ready gempix_seq_rtl
 
 * digital -> analog, into the output drivers
 AOUT [d_bias_en d_rst d_az d_azi d_chk d_thr d_ready] [a_bias_en a_rst a_az a_azi a_chk a_thr a_ready] seq_out
@@ -35,3 +37,8 @@ XTXC a_chk     VSSD VSSD VDDD VDDD CHK     sky130_fd_sc_hd__buf_2
 XTXT a_thr     VSSD VSSD VDDD VDDD THR     sky130_fd_sc_hd__buf_2
 XTXY a_ready   VSSD VSSD VDDD VDDD READY   sky130_fd_sc_hd__buf_2
 .ends gempix_seq_cosim
+
+.subckt gempix_seq_rtl CLK RST_N EN DCHK BIAS_EN RST AZ AZI CHK THR READY
+ASEQ [CLK RST_N EN DCHK] [BIAS_EN RST AZ AZI CHK THR READY] seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gempix_seq.vvp"]
+.ends gempix_seq_rtl

@@ -1,8 +1,12 @@
 // gempix_seq: wake-up and offset-correction sequencer of the gempix pixel front-end.
 // 40 MHz clk. Phases (clocks): OFF, WAIT 64 (rst for the first 16), AZ 32, release 1, CHK 20,
-// THR 8, READY (hold 4096, then refresh through AZ). A failed check goes through GAP (16 clocks with
-// every output low but bias_en, so that the discriminator's bypass brings its reference back onto
+// THR 8, READY (hold N_HOLD = 4096, then refresh through AZ). A failed check goes through GAP (16 clocks
+// with every output low but bias_en, so that the discriminator's bypass brings its reference back onto
 // csa_out) to AZ again. See doc/interfaces.md.
+// At the end of the hold ready falls, and thr stays up until dchk has been seen low with ready already
+// low (the discriminator's output gate keeps a pulse in progress whole); then GAP, so that csa_out's
+// return after that pulse is tracked fast, and AZ. A refresh never starts on a pulse. N_HOLD is a
+// parameter only so that a testbench can reach a refresh; the product uses 4096.
 // WAIT is 64 clocks because the bias outputs need 1.0 to 1.7 us to settle within 0.1 mV, and csa_out
 // must be still while the reference samples it in AZ; AZ is 32 clocks (2.8 time constants of the
 // reference's filter, which starts on csa_out after WAIT or GAP). GAP is 16 clocks: the reference's
@@ -17,7 +21,9 @@
 
 `timescale 1ns / 1ps
 
-module gempix_seq (
+module gempix_seq #(
+    parameter int unsigned N_HOLD = 4096
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
@@ -38,7 +44,7 @@ module gempix_seq (
   localparam int unsigned N_GAP   = 16;
   localparam int unsigned N_CHK   = 20;
   localparam int unsigned N_THR   = 8;
-  localparam int unsigned N_HOLD  = 4096;
+  localparam int unsigned N_SEEN  = 2;   // dchk_s lags dchk by two clocks
 
   typedef enum logic [3:0] {
     S_OFF   = 4'd0,
@@ -149,14 +155,13 @@ module gempix_seq (
             cnt <= cnt + 1'b1;
           end
         end
-        S_RDY: begin                         // hold, then refresh once no pulse is in progress
+        S_RDY: begin                         // hold, then refresh
           if (cnt != 12'(N_HOLD - 1)) begin
             cnt <= cnt + 1'b1;
-          end else if (!dchk_s) begin
+          end else begin
             state <= S_RFR;
             cnt   <= '0;
             ready <= 1'b0;
-            thr_p <= 1'b0;                   // thr falls on the next falling edge
           end
         end
         S_GAP: begin                         // all low: the reference is brought back onto csa_out
@@ -168,10 +173,14 @@ module gempix_seq (
             cnt <= cnt + 1'b1;
           end
         end
-        S_RFR: begin                         // after thr has fallen: back to AZ
-          state <= S_AZ;
-          cnt   <= '0;
-          az    <= 1'b1;
+        S_RFR: begin                         // ready low: wait for dchk low, taken after ready fell
+          if (cnt != 12'(N_SEEN)) begin
+            cnt <= cnt + 1'b1;
+          end else if (!dchk_s) begin
+            state <= S_GAP;
+            cnt   <= '0;
+            thr_p <= 1'b0;                   // thr falls on the next falling edge
+          end
         end
         default: begin
           state <= S_OFF;
