@@ -1,29 +1,74 @@
-gempix azhit: a sensor hit during the correction (second review of the plan, case 2)
-* One wake-up from a settled OFF state with 5 nA of leakage. An 8 fC hit arrives 250 ns before AZ falls:
+gempix azhit: sensor hits during the correction (second review, case 2 and F9)
+* Cycle 0 wakes from a settled OFF state with 5 nA of leakage. An 8 fC hit arrives 250 ns before AZ falls:
 * csa_out is still ~200 mV up when the preamp's offset is stored and REF holds a filtered sample of the
-* pulse. The check step (REF down by half the threshold, DCHK must read high once the pulse has returned)
-* fails, and the sequencer repeats the correction before READY. A 2 fC hit 2 us after READY must then give
-* one clean pulse, and the wake-up, with the repeat, must stay within 5 us. ref_err_uv is REF - csa_out when
-* the last AZ falls before READY: the repeated correction must have brought the reference back (the GAP
-* before it closes the bypass F).
-* AZ falls 98 clocks after EN's first two synchronising clocks: at 3.46 us for EN at 1 us (sequencer RTL,
-* 40 MHz clock of the environment).
-* Prints (post step, scripts/gempix_meas.py): pulses, corrections (AZ phases before READY), ref_err_uv, t_wake_us,
-* toa_ns, tot_ns, edge_ps, p_active_uw, drift_uv.
+* pulse. The check fails and the sequencer repeats the correction before READY. A 2 fC hit 2 us after READY
+* must then give one clean pulse, and the wake-up, with the repeat, must stay within 5 us. ref_err_uv is
+* REF - csa_out when the last AZ falls before READY.
+* Cycles 1 to 7 each wake again after 1 us of OFF (EN held low by a bench switch) and measure the threshold
+* as a ramp of VBL finds it (+8 mV in 0.3 us, then 8 mV/us). Cycle 1 has no hit: its threshold is the clean
+* one, in e through a 1000 e pulse before its ramp. Cycles 2 to 7 take a 1 or 2 fC hit 0.01, 0.1 or 0.3 us
+* after AZ rises. Each such hit must either repeat the correction or leave the threshold within 40 e of
+* the clean one. The ramp is faster than thresh's: its lag is the same in every cycle and cancels.
+* AZ rises 66 clocks after EN's first two synchronising clocks: 1.66 us after EN (sequencer RTL, 40 MHz
+* clock of the environment); cycles are 350 clocks long, so every EN edge has the same clock phase.
+* Prints (post step, scripts/gempix_meas.py): pulses, corrections, ref_err_uv, t_wake_us, toa_ns, tot_ns,
+* edge_ps, p_active_uw, drift_uv (cycle 0); thr_clean_e, and for each case CASE (q1_t0, q1_t01, q1_t03,
+* q2_t0, q2_t01, q2_t03) corr_CASE and shift_CASE_e; cases_ok.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n vbl=0.55 vthl=0.70 vthh=0.878
 .param t_azhit=3.21u q_azhit=8f t_hit=8.0u qhit=2f
+.param t_c1=9.75u t_cyc=8.75u t_azr=1.66u t_ramp=5.2u t_cal=4.9u q_cal_e=1000
 .include benches/gempix_env.spice
-VVBL vbl_s 0 {vbl}
-* the hit during AZ and the hit after READY, each in 1 ns (100 ps edges), out of IN
+
+* ---- cycle 0: the hit during AZ and the hit after READY, each in 1 ns (100 ps edges), out of IN
 Ihit1 in 0 pwl(0 0 {t_azhit} 0 {t_azhit+0.1n} {q_azhit/1n} {t_azhit+1.0n} {q_azhit/1n} {t_azhit+1.1n} 0)
 Ihit2 in 0 pwl(0 0 {t_hit} 0 {t_hit+0.1n} {qhit/1n} {t_hit+1.0n} {qhit/1n} {t_hit+1.1n} 0)
 
-.csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit}
+* ---- cycles 1 to 7: EN held low for 1 us before each (1 Ohm against the environment's 1 kOhm)
+Sen en 0 enoff 0 sw_en
+.model sw_en sw (vt=0.5 vh=0.1 ron=1 roff=1e12)
+Venoff enoff 0 pwl(0 0 {t_c1-1u} 0 {t_c1-1u+1n} 1 {t_c1} 1 {t_c1+1n} 0
++ {t_c1+1*t_cyc-1u} 0 {t_c1+1*t_cyc-1u+1n} 1 {t_c1+1*t_cyc} 1 {t_c1+1*t_cyc+1n} 0
++ {t_c1+2*t_cyc-1u} 0 {t_c1+2*t_cyc-1u+1n} 1 {t_c1+2*t_cyc} 1 {t_c1+2*t_cyc+1n} 0
++ {t_c1+3*t_cyc-1u} 0 {t_c1+3*t_cyc-1u+1n} 1 {t_c1+3*t_cyc} 1 {t_c1+3*t_cyc+1n} 0
++ {t_c1+4*t_cyc-1u} 0 {t_c1+4*t_cyc-1u+1n} 1 {t_c1+4*t_cyc} 1 {t_c1+4*t_cyc+1n} 0
++ {t_c1+5*t_cyc-1u} 0 {t_c1+5*t_cyc-1u+1n} 1 {t_c1+5*t_cyc} 1 {t_c1+5*t_cyc+1n} 0
++ {t_c1+6*t_cyc-1u} 0 {t_c1+6*t_cyc-1u+1n} 1 {t_c1+6*t_cyc} 1 {t_c1+6*t_cyc+1n} 0)
+
+* VBL ramps, one a cycle
+VVBL vbl_s 0 pwl(0 {vbl} {t_c1+0*t_cyc+t_ramp} {vbl} {t_c1+0*t_cyc+t_ramp+0.3u} {vbl+8m} {t_c1+0*t_cyc+t_ramp+2.3u} {vbl+24m}
++ {t_c1+0*t_cyc+t_ramp+2.4u} {vbl} {t_c1+1*t_cyc+t_ramp} {vbl} {t_c1+1*t_cyc+t_ramp+0.3u} {vbl+8m} {t_c1+1*t_cyc+t_ramp+2.3u} {vbl+24m}
++ {t_c1+1*t_cyc+t_ramp+2.4u} {vbl} {t_c1+2*t_cyc+t_ramp} {vbl} {t_c1+2*t_cyc+t_ramp+0.3u} {vbl+8m} {t_c1+2*t_cyc+t_ramp+2.3u} {vbl+24m}
++ {t_c1+2*t_cyc+t_ramp+2.4u} {vbl} {t_c1+3*t_cyc+t_ramp} {vbl} {t_c1+3*t_cyc+t_ramp+0.3u} {vbl+8m} {t_c1+3*t_cyc+t_ramp+2.3u} {vbl+24m}
++ {t_c1+3*t_cyc+t_ramp+2.4u} {vbl} {t_c1+4*t_cyc+t_ramp} {vbl} {t_c1+4*t_cyc+t_ramp+0.3u} {vbl+8m} {t_c1+4*t_cyc+t_ramp+2.3u} {vbl+24m}
++ {t_c1+4*t_cyc+t_ramp+2.4u} {vbl} {t_c1+5*t_cyc+t_ramp} {vbl} {t_c1+5*t_cyc+t_ramp+0.3u} {vbl+8m} {t_c1+5*t_cyc+t_ramp+2.3u} {vbl+24m}
++ {t_c1+5*t_cyc+t_ramp+2.4u} {vbl} {t_c1+6*t_cyc+t_ramp} {vbl} {t_c1+6*t_cyc+t_ramp+0.3u} {vbl+8m} {t_c1+6*t_cyc+t_ramp+2.3u} {vbl+24m}
++ {t_c1+6*t_cyc+t_ramp+2.4u} {vbl})
+
+* calibration pulse of cycle 1
+.param qcal={q_cal_e*1.602176634e-19}
+Ical in 0 pwl(0 0 {t_c1+t_cal} 0 {t_c1+t_cal+0.1n} {qcal/1n} {t_c1+t_cal+1.0n} {qcal/1n} {t_c1+t_cal+1.1n} 0)
+
+* hits of cycles 2 to 7
+Icase2 in 0 pwl(0 0 {t_c1+1*t_cyc+t_azr+0.01u} 0 {t_c1+1*t_cyc+t_azr+0.01u+0.1n} {1f/1n}
++ {t_c1+1*t_cyc+t_azr+0.01u+1.0n} {1f/1n} {t_c1+1*t_cyc+t_azr+0.01u+1.1n} 0)
+Icase3 in 0 pwl(0 0 {t_c1+2*t_cyc+t_azr+0.1u} 0 {t_c1+2*t_cyc+t_azr+0.1u+0.1n} {1f/1n}
++ {t_c1+2*t_cyc+t_azr+0.1u+1.0n} {1f/1n} {t_c1+2*t_cyc+t_azr+0.1u+1.1n} 0)
+Icase4 in 0 pwl(0 0 {t_c1+3*t_cyc+t_azr+0.3u} 0 {t_c1+3*t_cyc+t_azr+0.3u+0.1n} {1f/1n}
++ {t_c1+3*t_cyc+t_azr+0.3u+1.0n} {1f/1n} {t_c1+3*t_cyc+t_azr+0.3u+1.1n} 0)
+Icase5 in 0 pwl(0 0 {t_c1+4*t_cyc+t_azr+0.01u} 0 {t_c1+4*t_cyc+t_azr+0.01u+0.1n} {2f/1n}
++ {t_c1+4*t_cyc+t_azr+0.01u+1.0n} {2f/1n} {t_c1+4*t_cyc+t_azr+0.01u+1.1n} 0)
+Icase6 in 0 pwl(0 0 {t_c1+5*t_cyc+t_azr+0.1u} 0 {t_c1+5*t_cyc+t_azr+0.1u+0.1n} {2f/1n}
++ {t_c1+5*t_cyc+t_azr+0.1u+1.0n} {2f/1n} {t_c1+5*t_cyc+t_azr+0.1u+1.1n} 0)
+Icase7 in 0 pwl(0 0 {t_c1+6*t_cyc+t_azr+0.3u} 0 {t_c1+6*t_cyc+t_azr+0.3u+0.1n} {2f/1n}
++ {t_c1+6*t_cyc+t_azr+0.3u+1.0n} {2f/1n} {t_c1+6*t_cyc+t_azr+0.3u+1.1n} 0)
+
+.csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit} t_c1c={t_c1} t_cycc={t_cyc} t_rampc={t_ramp} t_calc={t_cal}
+.csparam q_calc={q_cal_e}
 .save v(dout) v(ready) v(xpix.az) v(xpix.csa_out) v(xpix.xdisc.ref) i(vdda) i(virefsup)
-.tran 1n 8.6u
+.tran 1n {t_c1+7*t_cyc}
 .control
 run
 set wr_singlescale
@@ -40,5 +85,10 @@ wrdata azhit.dat ready dout az csa_out ref i_vdda i_iref
 echo "vdd $&vddc" > azhit.args
 echo "t_en $&t_enc" >> azhit.args
 echo "t_hit $&t_hitc" >> azhit.args
+echo "t_c1 $&t_c1c" >> azhit.args
+echo "t_cyc $&t_cycc" >> azhit.args
+echo "t_ramp $&t_rampc" >> azhit.args
+echo "t_cal $&t_calc" >> azhit.args
+echo "q_cal_e $&q_calc" >> azhit.args
 .endc
 .end

@@ -54,8 +54,8 @@ XIBE2 BEB BE VDDA VSSA gempix_disc_inv
 * Cs switches and S closed in AZ, OFF and WAIT (F): nothing switches on A, B or REF when AZ rises
 XNAZ AZ BEB F AZSB VDDA VSSA gempix_disc_nor3 lg=0.25
 XIAZ AZSB AZS VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
-* G on REF while AZI is high and in WAIT (F)
-XIAI1 AZI F AZIB VDDA VSSA gempix_disc_nor2 lg=0.25
+* G on REF while AZ or AZI is high and in WAIT (F): F now opens at AZ's rise, half a clock before AZI
+XIAI1 AZI AZ F AZIB VDDA VSSA gempix_disc_nor3 lg=0.25
 XIAI2 AZIB AZID VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
 * SS: CHK, THR and READY all low
 XNS CHK THR READY SS VDDA VSSA gempix_disc_nor3 lg=0.25
@@ -81,8 +81,9 @@ XCBL VBNL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ---- BYPASS TIMER
 * F closes the bypass once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel
 * up to 0.55 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
-* local copy VBNL (~0.2 uA) into ~25 fF.
-XNFR SSB AZI FR VDDA VSSA gempix_disc_nor2
+* local copy VBNL (~0.2 uA) into ~25 fF. AZ opens F at once: with AZI alone it stayed closed for the first
+* half clock of AZ, and a hit then reached REF unfiltered.
+XNFR SSB AZ AZI FR VDDA VSSA gempix_disc_nor3
 XIFR FR FRB VDDA VSSA gempix_disc_inv
 XFDP D FR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFDN D FR DS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -9,7 +9,7 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, thresh or tot.
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, thresh, tot, nearthr or refresh.
 
 Only the standard library is used.
 """
@@ -324,6 +324,118 @@ def measure_azhit(data, vdd, t_en, t_hit):
     return fig
 
 
+AZHIT_CASES = ["q1_t0", "q1_t01", "q1_t03", "q2_t0", "q2_t01", "q2_t03"]
+
+
+def window(data, t0, t1):
+    """The samples of every column with t0 <= time <= t1."""
+    t = column(data, "time")
+    keep = [i for i, a in enumerate(t) if t0 <= a <= t1]
+    if len(keep) < 3:
+        raise MeasureError(f"fewer than three samples in {t0:g}..{t1:g}")
+    return {k: [v[i] for i in keep] for k, v in data.items()}
+
+
+def measure_azhit_cases(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, limit_e=40.0):
+    """F9 cases of the `azhit` bench: cycle 1 (no hit) gives the clean threshold, cycles 2 to 7 a hit in AZ
+    each (AZHIT_CASES). A case is good when it repeats the correction or its threshold lies within limit_e
+    of the clean one. The threshold is csa_out's rise above its level before the ramp when DOUT rises."""
+    fig = {}
+    thr_mv, gain = {}, None
+    for k in range(1, 8):
+        t0 = t_c1 + (k - 1) * t_cyc
+        cyc = window(data, t0, t0 + t_cyc - 1e-6)
+        t = column(cyc, "time")
+        t_ready = first_crossing(t, column(cyc, "ready"), vdd / 2, +1)
+        if t_ready is None:
+            raise MeasureError(f"cycle {k}: READY never rose")
+        corrections = len(_edges(t, column(cyc, "az"), vdd, +1, t_ready))
+        csa = column(cyc, "csa_out")
+        ps = pulses(t, column(cyc, "dout"), vdd, t_ready, None)
+        if k == 1:
+            if corrections != 1:
+                raise MeasureError(f"cycle 1 (no hit) made {corrections} corrections")
+            b_cal = interp_at(t, csa, t0 + t_cal - 1e-9)
+            _, v_pk = peak(t, csa, t0 + t_cal, t0 + t_cal + 100e-9)
+            gain = (v_pk - b_cal) / q_cal_e
+            if gain <= 0:
+                raise MeasureError("the calibration pulse gave no positive peak")
+        else:
+            fig[f"corr_{AZHIT_CASES[k - 2]}"] = corrections
+        early = [p for p in ps if p[0] < t0 + t_ramp]
+        trips = [p for p in ps if t0 + t_ramp <= p[0] <= t0 + t_ramp + 2.4e-6]
+        if early or not trips:
+            if k == 1:
+                raise MeasureError("cycle 1: DOUT rose before the ramp or not during it")
+            continue
+        thr_mv[k] = interp_at(t, csa, trips[0][0]) - interp_at(t, csa, t0 + t_ramp - 1e-9)
+    fig["thr_clean_e"] = thr_mv[1] / gain
+    ok = 0
+    for k in range(2, 8):
+        name = AZHIT_CASES[k - 2]
+        shift = (thr_mv[k] - thr_mv[1]) / gain if k in thr_mv else None
+        if shift is not None:
+            fig[f"shift_{name}_e"] = shift
+        if fig[f"corr_{name}"] >= 2 or (shift is not None and abs(shift) <= limit_e):
+            ok += 1
+    fig["cases_ok"] = ok
+    return fig
+
+
+def _ramp_threshold(t, csa, ps, t_ramp, t_cal, q_cal_e, what):
+    """Threshold in e from the first DOUT rise during a ramp that starts at t_ramp, through the peak gain of
+    the q_cal_e pulse at t_cal; no DOUT rise between t_cal and the ramp."""
+    if [p for p in ps if t_cal <= p[0] < t_ramp]:
+        raise MeasureError(f"{what}: DOUT rose before the ramp")
+    trips = [p for p in ps if t_ramp <= p[0] <= t_ramp + 2.4e-6]
+    if not trips:
+        raise MeasureError(f"{what}: DOUT did not rise during the ramp")
+    b_cal = interp_at(t, csa, t_cal - 1e-9)
+    _, v_pk = peak(t, csa, t_cal, t_cal + 100e-9)
+    gain = (v_pk - b_cal) / q_cal_e
+    if gain <= 0:
+        raise MeasureError(f"{what}: the calibration pulse gave no positive peak")
+    return (interp_at(t, csa, trips[0][0]) - interp_at(t, csa, t_ramp - 1e-9)) / gain
+
+
+def measure_refresh(data, vdd, t_hit_thr, t_hit_end, t_cal1, t_ramp1, t_cal2, t_ramp2, q_cal_e):
+    """Figures of the `refresh` bench (F8): DOUT pulses from a hit whose DCHK pulse spans READY's rise (none
+    expected), the pulse of a hit that spans READY's fall at the end of the hold (one, ending with DCHK:
+    cut_ns is DCHK's fall minus DOUT's), the time from that DCHK fall to the refresh's AZ rise, and the
+    threshold before and after the refresh."""
+    t = column(data, "time")
+    dout, dchk, csa = column(data, "dout"), column(data, "dchk"), column(data, "csa_out")
+    ready = column(data, "ready")
+    ready_edges = crossings(t, ready, vdd / 2, 0.05 * vdd)
+    rises = [w for w, d in ready_edges if d > 0]
+    falls = [w for w, d in ready_edges if d < 0]
+    if len(rises) < 2 or not falls:
+        raise MeasureError("READY did not rise, fall and rise again")
+    t_ready1, t_fall, t_ready2 = rises[0], falls[0], rises[1]
+    if not t_hit_thr < t_ready1 < t_cal1 < t_hit_end < t_fall < t_ready2 < t_cal2:
+        raise MeasureError("the hits and READY's edges are not in the bench's order")
+    ps = pulses(t, dout, vdd)
+    fig = {"pulses_at_ready": len([p for p in ps if p[0] < t_cal1])}
+    across = [p for p in ps if t_hit_end <= p[0] < t_ready2]
+    fig["pulses_across"] = len(across)
+    dchk_falls = [w for w, d in crossings(t, dchk, vdd / 2, 0.05 * vdd, t_hit_end, t_ready2) if d < 0]
+    if not dchk_falls:
+        raise MeasureError("DCHK did not fall after the hit across READY's fall")
+    if len(across) == 1 and across[0][1] is not None:
+        fig["cut_ns"] = (dchk_falls[0] - across[0][1]) * 1e9
+    az_rises = _edges(t, column(data, "az"), vdd, +1, t_ready2)
+    az_rises = [w for w in az_rises if w > t_fall]
+    if not az_rises:
+        raise MeasureError("AZ did not rise between the hold's end and READY")
+    fig["az_after_ns"] = (az_rises[0] - dchk_falls[0]) * 1e9
+    ps_after1 = [p for p in ps if p[0] >= t_cal1]
+    fig["thr_before_e"] = _ramp_threshold(t, csa, ps_after1, t_ramp1, t_cal1, q_cal_e, "before the refresh")
+    ps_after2 = [p for p in ps if p[0] >= t_cal2]
+    fig["thr_after_e"] = _ramp_threshold(t, csa, ps_after2, t_ramp2, t_cal2, q_cal_e, "after the refresh")
+    fig["thr_shift_e"] = fig["thr_after_e"] - fig["thr_before_e"]
+    return fig
+
+
 def measure_tot(data, vdd, hits, cf):
     """Figures of the `tot` bench: hits = [(time, charge fC)], ToT from DOUT, compression from csa_out and
     the feedback current column i(fb) (current returned into IN by the feedback, A)."""
@@ -354,6 +466,76 @@ def measure_tot(data, vdd, hits, cf):
         fig["compression_pct"] = compression_pct(pk[1], ret[1], pk[8], ret[8])
         fig["raw_peak_ratio"] = pk[8] / (8.0 * pk[1])
     return fig
+
+
+def line_kick(t, y, t_edge, fit=20e-9, gap=2e-9, after=30e-9):
+    """Largest distance of y from the straight line fitted (least squares) over [t_edge - fit, t_edge - gap],
+    within [t_edge, t_edge + after]: a step that an edge adds to a smooth signal."""
+    pts = [(a, b) for a, b in zip(t, y) if t_edge - fit <= a <= t_edge - gap]
+    if len(pts) < 2:
+        raise MeasureError(f"fewer than two samples before the edge at {t_edge:g}")
+    n = len(pts)
+    mt = sum(a for a, _ in pts) / n
+    my = sum(b for _, b in pts) / n
+    stt = sum((a - mt) ** 2 for a, _ in pts)
+    slope = sum((a - mt) * (b - my) for a, b in pts) / stt if stt > 0 else 0.0
+    worst = 0.0
+    for a, b in zip(t, y):
+        if t_edge <= a <= t_edge + after:
+            worst = max(worst, abs(b - (my + slope * (a - mt))))
+    return worst
+
+
+def measure_nearthr(data, vdd, hits, n_bisect, q_lo, q_hi):
+    """Figures of the `nearthr` bench (F1): DOUT pulses of each hit (hits = [(time, charge e)], the first
+    n_bisect of them the bisection's), and the largest kicks that a DOUT edge gives csa_out and VBN.
+    csa_out's kick is its distance from the line through the 20 ns before the edge: at every falling edge
+    (a straight tail), and at the rising edges of hits within 1.1 times the firing bound, where DOUT rises
+    near the peak (an upper bound: the peak's curvature counts too). VBN's is against its level just
+    before the hit."""
+    t = column(data, "time")
+    dout = column(data, "dout")
+    csa = column(data, "csa_out")
+    vbn = column(data, "vbn")
+    t_ready = _ready_rise(data, vdd)
+    n_bisect = int(n_bisect)
+    if len(hits) != n_bisect + 3:
+        raise MeasureError(f"{len(hits)} hits listed, expected {n_bisect} of the bisection and 3")
+    if hits[0][0] <= t_ready:
+        raise MeasureError("the first hit comes before READY")
+    if t[-1] < hits[-1][0] + 0.5e-6:
+        raise MeasureError("the record ends less than 0.5 us after the last hit")
+    ps = pulses(t, dout, vdd, t_ready, None)
+    early = [p for p in ps if p[0] < hits[0][0]]
+    if early:
+        raise MeasureError(f"DOUT rose at {early[0][0] * 1e6:.3f} us, before the first hit")
+    counts, kick_fall, kick_rise, kick_vbn = [], 0.0, 0.0, 0.0
+    for n, (th, q) in enumerate(hits):
+        t_next = hits[n + 1][0] if n + 1 < len(hits) else t[-1]
+        mine = [p for p in ps if th <= p[0] < t_next]
+        counts.append(len(mine))
+        v0 = interp_at(t, vbn, th - 1e-9)
+        for rise, fall in mine:
+            if q <= 1.1 * q_hi:
+                kick_rise = max(kick_rise, line_kick(t, csa, rise))
+            if fall is not None and fall + 30e-9 <= t[-1]:
+                kick_fall = max(kick_fall, line_kick(t, csa, fall))
+            for edge in (rise, fall):
+                if edge is not None and edge + 100e-9 <= t[-1]:
+                    kick_vbn = max(kick_vbn, max(abs(b - v0) for a, b in zip(t, vbn)
+                                                 if edge <= a <= edge + 100e-9))
+    probes = counts[n_bisect:]
+    return {
+        "thr_bisect_e": 0.5 * (q_lo + q_hi),
+        "pulses_near": probes[0],
+        "pulses_x13": probes[1],
+        "pulses_x2": probes[2],
+        "hits_one_pulse": sum(1 for c in probes if c == 1),
+        "retriggers": sum(1 for c in counts if c > 1),
+        "kick_csa_fall_mv": kick_fall * 1e3,
+        "kick_csa_rise_mv": kick_rise * 1e3,
+        "kick_vbn_mv": kick_vbn * 1e3,
+    }
 
 
 # ---------------------------------------------------------------- command line
@@ -394,9 +576,19 @@ def measure(bench, folder):
         vdd, t_en, t_hit = _need(args, "vdd", "t_en", "t_hit")
         return measure_pixel(data, vdd, t_en, t_hit)
     if bench == "azhit":
-        return measure_azhit(data, *_need(args, "vdd", "t_en", "t_hit"))
+        vdd, t_en, t_hit, t_c1 = _need(args, "vdd", "t_en", "t_hit", "t_c1")
+        fig = measure_azhit(window(data, 0.0, t_c1 - 1.05e-6), vdd, t_en, t_hit)
+        fig.update(measure_azhit_cases(data, vdd, t_c1,
+                                       *_need(args, "t_cyc", "t_ramp", "t_cal", "q_cal_e")))
+        return fig
     if bench == "thresh":
         return measure_thresh(data, *_need(args, "vdd", "t_ramp", "t_ramp_end", "t_cal", "q_cal_e"))
+    if bench == "nearthr":
+        vdd, n_bisect, q_lo, q_hi = _need(args, "vdd", "n_bisect", "q_lo", "q_hi")
+        return measure_nearthr(data, vdd, args["hits"], n_bisect, q_lo, q_hi)
+    if bench == "refresh":
+        return measure_refresh(data, *_need(args, "vdd", "t_hit_thr", "t_hit_end", "t_cal1", "t_ramp1",
+                                            "t_cal2", "t_ramp2", "q_cal_e"))
     if bench == "tot":
         vdd, cf = _need(args, "vdd", "cf")
         if not args["hits"]:

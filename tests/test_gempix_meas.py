@@ -275,14 +275,135 @@ class AzHit(unittest.TestCase):
             f.write("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")
         return d
 
+    def measure(self, folder):
+        d = gm.read_wrdata(os.path.join(folder, "azhit.dat"))
+        return gm.measure_azhit(d, VDD, 1e-6, 6e-6)
+
     def test_counts_corrections_before_ready(self):
         two = [(1.5e-6, VDD), (2.2e-6, 0.0), (2.7e-6, VDD), (3.5e-6, 0.0), (5e-6, VDD), (5.5e-6, 0.0)]
-        f = gm.measure("azhit", self.folder(two))
+        f = self.measure(self.folder(two))
         self.assertEqual(f["corrections"], 2)      # the refresh after READY is not counted
         self.assertEqual(f["pulses"], 1)
         self.assertAlmostEqual(f["ref_err_uv"], 50.0, delta=0.5)   # at the last fall before READY
-        f = gm.measure("azhit", self.folder([(2.5e-6, VDD), (3.5e-6, 0.0)]))
+        f = self.measure(self.folder([(2.5e-6, VDD), (3.5e-6, 0.0)]))
         self.assertEqual(f["corrections"], 1)
+
+    def test_cycle_settings_are_needed(self):
+        two = [(1.5e-6, VDD), (2.2e-6, 0.0)]
+        with self.assertRaises(gm.MeasureError):
+            gm.measure("azhit", self.folder(two))
+
+
+def azhit_cases_record(shifts_mv, repeats, t_c1=10e-6, t_cyc=10e-6, t_ramp=6e-6, t_cal=5e-6, dt=2e-9):
+    """Cycles 1 to 7: READY 3 us after the cycle starts (5 us after a repeat), a 10 mV peak for 1000 e at
+    t_cal in cycle 1, a ramp of 10 mV/us from t_ramp; DOUT rises at 12 mV plus the cycle's shift (cycle 1:
+    none) and falls 2 us into the ramp."""
+    t = grid(0, t_c1 + 7 * t_cyc, dt)
+    ready_e, az_e, dout_e = [], [], []
+    trip = {}
+    for k in range(1, 8):
+        t0 = t_c1 + (k - 1) * t_cyc
+        rep = k >= 2 and repeats[k - 2]
+        ready_e += [(t0 + (5e-6 if rep else 3e-6), VDD), (t0 + t_cyc - 1e-6, 0.0)]
+        az_e += [(t0 + 1e-6, VDD), (t0 + 1.8e-6, 0.0)]
+        if rep:
+            az_e += [(t0 + 3e-6, VDD), (t0 + 3.8e-6, 0.0)]
+        shift = 0.0 if k == 1 else shifts_mv[k - 2]
+        trip[k] = t0 + t_ramp + (12.0 + shift) * 1e-3 / 10e3
+        dout_e += [(trip[k], VDD), (t0 + t_ramp + 2e-6, 0.0)]
+    csa = []
+    for x in t:
+        v = 0.6
+        k = int((x - t_c1) // t_cyc) + 1 if x >= t_c1 else 0
+        if 1 <= k <= 7:
+            t0 = t_c1 + (k - 1) * t_cyc
+            if t0 + t_ramp <= x <= t0 + t_ramp + 2e-6:
+                v += 10e3 * (x - t0 - t_ramp)
+            if k == 1 and t0 + t_cal <= x <= t0 + t_cal + 20e-9:
+                v += 0.010 * (1 - abs(x - t0 - t_cal - 10e-9) / 10e-9)
+        csa.append(v)
+    return gm.read_wrdata(write({"time": t, "ready": ramp_edges(ready_e, t), "az": ramp_edges(az_e, t),
+                                 "dout": ramp_edges(dout_e, t), "csa_out": csa}))
+
+
+class AzHitCases(unittest.TestCase):
+    args = (VDD, 10e-6, 10e-6, 6e-6, 5e-6, 1000)
+
+    def test_shifts_in_electrons_and_good_cases(self):
+        d = azhit_cases_record([0.1, 0.3, 0.5, 2.0, 3.0, 4.0], [False, False, False, False, True, True])
+        f = gm.measure_azhit_cases(d, *self.args)
+        # gain 10 uV/e: 12 mV is 1200 e, 0.3 mV is 30 e (within a 2 ns step of a 10 mV/us ramp: 2 e)
+        self.assertAlmostEqual(f["thr_clean_e"], 1200, delta=2)
+        self.assertAlmostEqual(f["shift_q1_t01_e"], 30, delta=2)
+        self.assertAlmostEqual(f["shift_q1_t03_e"], 50, delta=2)
+        self.assertEqual(f["corr_q2_t01"], 2)
+        self.assertEqual(f["corr_q1_t0"], 1)
+        # good: 10 and 30 e, and the two repeats; 50 and 200 e without a repeat are not
+        self.assertEqual(f["cases_ok"], 4)
+
+    def test_clean_cycle_must_not_repeat(self):
+        d = azhit_cases_record([0.0] * 6, [False] * 6)
+        d["az"] = [VDD if 12e-6 < x < 12.5e-6 else v for x, v in zip(d["time"], d["az"])]
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_azhit_cases(d, *self.args)
+
+    def test_case_without_trip_is_not_good(self):
+        d = azhit_cases_record([0.0] * 6, [False] * 6)
+        d["dout"] = [0.0 if 30e-6 < x < 40e-6 else v for x, v in zip(d["time"], d["dout"])]
+        f = gm.measure_azhit_cases(d, *self.args)
+        self.assertNotIn("shift_q1_t01_e", f)
+        self.assertEqual(f["cases_ok"], 5)
+
+
+def nearthr_record(counts, t_first=5e-6, t_step=1e-6, dt=1e-9):
+    """A READY rise at 3 us, hits every t_step from t_first with the given numbers of 50 ns DOUT pulses;
+    csa_out a falling line after each hit with a 2 mV step 5 ns after each DOUT fall; VBN 1 mV up for
+    50 ns after each DOUT rise."""
+    t = grid(0, t_first + len(counts) * t_step, dt)
+    edges, falls, rises = [], [], []
+    for n, c in enumerate(counts):
+        th = t_first + n * t_step
+        for m in range(c):
+            r = th + 20e-9 + m * 120e-9
+            edges += [(r, VDD), (r + 50e-9, 0.0)]
+            rises.append(r)
+            falls.append(r + 50e-9)
+    csa, vbn = [], []
+    for x in t:
+        v = 0.6
+        n = int((x - t_first) // t_step) if x >= t_first else -1
+        if n >= 0:
+            v += 0.02 - 0.05e6 * (x - t_first - n * t_step)
+        v += sum(0.002 for f in falls if f + 5e-9 <= x <= f + 20e-9)
+        csa.append(v)
+        vbn.append(0.6 + sum(0.001 for r in rises if r <= x <= r + 50e-9))
+    hits = [(t_first + n * t_step, 1000.0 + n) for n in range(len(counts))]
+    d = gm.read_wrdata(write({"time": t, "ready": ramp_edges([(3e-6, VDD)], t), "dout": ramp_edges(edges, t),
+                              "csa_out": csa, "vbn": vbn}))
+    return d, hits
+
+
+class NearThr(unittest.TestCase):
+    def test_pulses_and_kicks(self):
+        d, hits = nearthr_record([1, 0, 1, 1, 1, 2, 1])
+        f = gm.measure_nearthr(d, VDD, hits, 4, 1000, 1003)
+        self.assertEqual(f["retriggers"], 1)
+        self.assertEqual(f["pulses_x13"], 2)
+        self.assertEqual(f["hits_one_pulse"], 2)
+        self.assertAlmostEqual(f["thr_bisect_e"], 1001.5)
+        self.assertAlmostEqual(f["kick_csa_fall_mv"], 2.0, delta=0.1)
+        self.assertAlmostEqual(f["kick_vbn_mv"], 1.0, delta=0.01)
+
+    def test_hit_count_must_match(self):
+        d, hits = nearthr_record([1, 0, 1, 1, 1, 1, 1])
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_nearthr(d, VDD, hits[:-1], 4, 1000, 1003)
+
+    def test_pulse_before_the_first_hit_fails(self):
+        d, hits = nearthr_record([1, 0, 1, 1, 1, 1, 1])
+        d["dout"] = [VDD if 4e-6 < x < 4.1e-6 else v for x, v in zip(d["time"], d["dout"])]
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_nearthr(d, VDD, hits, 4, 1000, 1003)
 
 
 class CommandLine(unittest.TestCase):

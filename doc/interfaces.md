@@ -38,8 +38,9 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
 - CSA: OUT is csa_out; FB is Cf's output plate and the Krummenacher pair's sense input, tied to OUT at the top
   level. Electrons are collected: a hit takes charge out of IN and OUT rises. OFF (BIAS_EN low): RST closed
   across Cf, OUT clamped to VSSA (carries the sensor leakage), every bias gate at a rail.
-- Disc: INP is csa_out. OUT is DOUT: low while READY is low. DCHK is the comparator's own decision before the
-  output gate (high when INP is above the reference), low in OFF; the sequencer reads it.
+- Disc: INP is csa_out. OUT is DOUT, DCHK through the output gate. DCHK is the comparator's own decision
+  before the gate (high when INP is above the reference), low in OFF; the sequencer reads it. VBN, VCP and
+  VCN are not used inside the discriminator (see below).
 
 ## Discriminator's correction (departure from the plan: review cases 1 and 2)
 - **Input tied to the reference while AZI is high (case 1).** The preamp's signal input G is switched: while
@@ -56,6 +57,16 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   REF up by s_up ~ 12.8 mV at tt). Cth_dn's bottom plate goes VTHH -> VTHL when CHK rises (REF down by
   s_dn = s_up / 2): a check at minus half the threshold, where a good correction must read DCHK high.
 - **Levels.** VBL 0.55 V, VTHL 0.70 V, VTHH 0.878 V (benches; the chip's DACs set them; VTHH sets the mean threshold to ~1500 e at tt).
+- **Output gate.** DOUT is DCHK and GE, where GE is a latch that takes READY only while DCHK is low. The
+  gate therefore opens and closes only between pulses: a hit whose pulse spans READY's rise gives no DOUT
+  edge, and one that spans READY's fall keeps its whole pulse.
+- **Hysteresis.** The sink that pulls X down while fired is armed only while THR or READY is high. In AZ an
+  active sink would be stored into X's balance, and in CHK it would hold a noisy DCHK high.
+- **Quiet bias lines.** No switching node of the discriminator loads VBP, VBN, VCN or VBK. The control leaf
+  makes two local NMOS diodes, each fed by one VBP unit: VBZ, the level B is reset to in AZ (B's charge lands
+  there when its switch closes), and VBNL, the gate of the hysteresis sink, the bypass timer's sink and the
+  decision pull-up's bias (~200 fF of MIM on it). The VBP units' gates are static and their drains see only
+  the copies' small, fast-settling kicks. Cost: 2 uA (p_active 61.4 uW at tt, `pixel`).
 
 ## Sequence (40 MHz CLK; counts are first-cut)
 | phase | clocks | outputs |
@@ -67,7 +78,11 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
 | CHK | 20 | DCHK (synchronised) sampled at the end: 1 -> THR; 0 -> CHK falls, GAP, AZ again (repeat) |
 | GAP | 16 | after a failed check: every output low but BIAS_EN, so the bypass F brings REF back onto csa_out, and csa_out absorbs REF's charge before AZ |
 | THR | 8 | CHK falls, THR rises half a clock later; then READY |
-| READY | up to 4096 | READY 1; at the end of the hold time, once DCHK is low, READY falls, THR falls, back to AZ (refresh, case 3) |
+| READY | 4096 (N_HOLD) | READY 1; at the end of the hold READY falls (refresh, case 3) |
+| refresh | 3 or more, then GAP | THR stays high until DCHK (synchronised) has been seen low with READY already low, then THR falls, GAP (16 clocks, so the reference tracks csa_out's return after a pulse fast) and AZ again |
 
 EN low returns to OFF within two clocks from any state; EN high again restarts at WAIT. RST_N low is OFF.
+The hold length N_HOLD is a parameter of `rtl/gempix_seq.sv` (4096 in the product). `rtl/build.sh` also
+builds a copy with a 400-clock hold (`build/rtl/gempix_seq_hold400.vvp`), which `benches/refresh.sp` runs
+through its own `gempix_seq_rtl` subcircuit to reach a refresh.
 Wake-up (EN to READY) is about 127 clocks, 3.2 us; one repeat adds 69 clocks (4.9 us in all).
