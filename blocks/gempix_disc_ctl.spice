@@ -94,15 +94,49 @@ XFDO D BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XNF FRB D F VDDA VSSA gempix_disc_nor2
 
 * ---- REFERENCE FILTER
-* 1 MOhm res_high_po (4 x 250 kOhm, 0.35 um wide): tau ~0.28 us with REF's ~250 fF
-XRR1 INP NR1 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
-XRR2 NR1 NR2 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
-XRR3 NR2 NR3 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
-XRR4 NR3 NR VSSA sky130_fd_pr__res_high_po w=0.35 l=265
+* 1 MOhm res_high_po, 0.35 um wide: tau ~0.28 us with REF's ~250 fF. Short end segments (100 kOhm) give
+* the hit watch NR1 close to csa_out and NR3 close to REF, with its gates kept off NR (S's charge split)
+XRR1 INP NR1 VSSA sky130_fd_pr__res_high_po w=0.35 l=106
+XRR2 NR1 NR2 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
+XRR3 NR2 NR3 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
+XRR4 NR3 NR VSSA sky130_fd_pr__res_high_po w=0.35 l=106
 * bypass F across the resistor, with a half-size dummy on NR
 XSF INP F NR VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIF F FB VDDA VSSA gempix_disc_inv
 XDF NR FB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- HIT WATCH
+* A hit during AZ leaves REF (A/tau) exp(-T/tau) high, far below what the check at -s/2 can see through
+* csa_out's noise. The watch compares NR1 (csa_out within a few ns) with NR3 (REF within 100 kOhm while S
+* is closed): a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ is high once that passes
+* ~24 mV (a hit of ~30 mV, ~0.5 fC at tt; 25 ns after a 40 mV step). HIT holds DCHK low, so the check
+* fails and the correction is repeated; F clears it (OFF, WAIT, GAP). Always on: gating its tail would
+* switch a channel under VBP.
+XHT1 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHT2 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the watch's gates W1, W3 float while READY is high: on the chain then, their ~60 fF drew a hit's current
+* from csa_out and took 2-3% of its peak. They stay on it through CHK, so that after a hit in AZ they
+* return with csa_out and bring no charge of their own into GAP
+XWS1 NR1 RDYB W1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWS3 NR3 RDYB W3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three units on W1, two on W3: the W1 side carries 3/5 of the tail at rest and trips at nUt ln 1.5;
+* short and wide for weak inversion and tail headroom at 1.7 V (inputs ~0.58 V)
+XHA1 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHA2 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHA3 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHB1 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHB2 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror: HB low while the W1 side carries more than half the tail
+XHNA HA HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHNB HB HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OFF clamp: the tail is off and HB would float into the inverter
+XHBO HB BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong pull-down: trips at ~0.6 V, early in HB's slew
+XIHB HB HBB VDDA VSSA gempix_disc_inv wn=1 wp=0.42
+XIHZ AZ AZN VDDA VSSA gempix_disc_inv
+XNHS AZN HBB HSET VDDA VSSA gempix_disc_nor2
+XNHL1 F HITB HIT VDDA VSSA gempix_disc_nor2
+XNHL2 HSET HIT HITB VDDA VSSA gempix_disc_nor2
 
 * ---- THRESHOLD STEP DRIVERS
 * Cth_up's bottom plate VTHL -> VTHH while THR; Cth_dn's VTHH -> VTHL while CHK
@@ -129,9 +163,9 @@ XMH3 XH2 VBNL XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.
 XMH4 XH3 VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- DECISION AND OUTPUT GATE
-* DCHK = Y and BIAS_EN (low in OFF)
+* DCHK = Y and BIAS_EN (low in OFF), held low by HIT; the output gate takes Y from DCB alone
 XNDC Y BE DCB VDDA VSSA gempix_disc_nand2 lg=0.3
-XIDC DCB DCHK VDDA VSSA gempix_disc_inv lenn=0.3 lenp=0.3
+XIDC DCB HIT DCHK VDDA VSSA gempix_disc_nor2 lg=0.3
 * gate GE: a latch that takes READY only while DCHK is low, so the gate never opens or closes on a pulse
 * (no false ToA at READY's rise, no pulse cut at its fall)
 XGS READY DCB SN VDDA VSSA gempix_disc_nand2

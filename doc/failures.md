@@ -44,6 +44,10 @@ mark it out of reach.
 | D19 | threshold 2.3 mV above the held reference with 0.9 mV rms of spread at tt (was 0.4 and 0.1 mV) | the hysteresis sink was active in AZ: with X at its balance the decision stage sits at its trip point, the sink turned on and its current was stored into the balance; its gate on B (a stored node) also coupled its channel into B | the sink enabled only when fired and not in AZS (HY = Y and not AZS); its gate on a filtered copy of VBN: 24 e at tt | 2 |
 | D20 | thr dispersion still 99 e at ss_cold after D12 | B, the push-pull's stored input, was reset to VBN (~0.92 V) through an NMOS alone: at ss, 1.7 V, -20 C it was barely on, the preamp's wake-up had pushed B to ~1.45 V through Cs, and B crept down in subthreshold through WAIT and AZ, pulling VBN, MU's current and X with it | transmission gates for both Cs switches (with PMOS dummies): B, VBN and X settled 1.5 us after BIAS_EN; ss_cold 34.5 e over 40 samples | 1 |
 | D21 | the 1 fC hit still fired twice at ff_hot (`tot`): the falling edge came at 3.5 mV above the baseline (hysteresis ~9 mV) and DOUT's fall kicked csa_out by +10 mV | the filters of D17 only spread the kick in time: the charge still reached VBN, whose driver is slower (~130 ns) than the filter (10 ns); the single long hysteresis device (W=0.42 L=12) gave a ratio that moved with the corner | the decision stage's pull-up fed from a local PMOS diode (one VBN unit, +1 uA), its cascode's gate on BE; the hysteresis sink a stack of three VBN units (a third of the unit current at every corner): one pulse at every corner, `tot` INL 1.4% (tt), 0.7% (ss_cold), 3.0% (ff_hot) | 3 |
+| D22 | near-threshold hits fired two or three times (second review, F1). `nearthr` at tt on the design before this repair: 4 of 11 hits fired twice, among them the hit 30 e above the 1623 e threshold and the hit at twice it; VBN moved 12.5 mV within 100 ns of a DOUT edge | switching loads on the shared VBN: the hysteresis sink stack (its channel charge moves when HY switches), the bypass timer's sink XFDS (drain swinging at each release), the pull-up bias XMBD (drain kicked by Y) and B's AZ level (B's charge when its switch closes) | two local NMOS diodes in gempix_disc_ctl, each fed by one VBP unit: VBZ for B's AZ level, VBNL (with ~200 fF of MIM) for the three sinks; +2 uA. `nearthr`: one pulse for each hit and no retrigger at tt, ss_cold, ff_hot and ss_hot; VBN within 0.15 mV of its level after every DOUT edge | 1 |
+| D23 | a refresh cut a pulse in progress and started AZ on it, and a pulse across READY's rise gave a false ToA (second review, F8). `refresh` at tt on the design before this repair (hold set to 400 clocks): a 2 fC hit during THR gave a DOUT pulse at READY's rise; a 4 fC hit 40 ns before the hold's end lost its pulse 33 ns before DCHK fell; AZ rose 9 ns before DCHK fell; threshold after the refresh 94 e lower | the output gate was DCHK and READY, so READY's edges cut or started pulses; the sequencer let READY fall on a DCHK two clocks old and entered AZ one clock later (B11) | the gate GE is a latch that takes READY only while DCHK is low; the sequencer keeps THR up after READY falls until DCHK has been seen low with READY low, then GAP and AZ. `refresh`: no pulse at READY's rise, the pulse across the hold's end whole, AZ 0.45-0.47 us after DCHK's fall, threshold after the refresh within 24 e of before, at every corner | 1 |
+| D24 | a hit 10 ns into AZ reached REF unfiltered: 1 fC left the threshold 231 e high and 2 fC 600 e, more than the same hits 0.1 us later (168 e, 498 e) (`azhit`, tt) | the bypass F opened only at AZI's rise, half a clock after AZ | F and G's tie to REF both take AZ as well: 114 e and 366 e, as REF's 0.28 us filter predicts for those hits (146 e, 346 e) | 1 |
+| D25 | 1 and 2 fC hits 0.01 to 0.3 us into AZ passed the check and left the threshold high for the whole hold (second review, F9). `azhit` after D24, with the hysteresis already disarmed until THR: 1 fC +114, +168, +353 e; 2 fC +366, +497 e and one repeat (2 fC at 0.3 us), at tt; ss_cold +215 to +741 e, ff_hot +25 to +280 e, ss_hot +254 to +774 e; 1, 1, 2 and 1 of the 6 cases good | REF keeps (A/tau) exp(-T/tau) of a hit of area A on csa_out, T before AZ's end; the check at -s/2 fails only where that exceeds s/2 less the release's injection (REF 0.67 mV above csa_out at tt), ~5.7 mV or ~600 e. Every hit whose error lies between 40 e (0.38 mV) and that, a window ~0.8 us wide in hit time, passes. A check step near 40 e sits inside csa_out's noise (1.7 mV rms): each clean correction would fail a third of the time, and two repeats overrun 5 us | hit watch in gempix_disc_ctl: a comparator (3:2 PMOS pair, trip ~24 mV, 2 uA) between the reference filter's taps NR1 (100 kOhm from csa_out) and NR3 (100 kOhm from REF) sets a latch while AZ is high, and the latch holds DCHK low through CHK, so the correction is repeated. Its gates float in READY (on the chain they took 2-3% of a hit's peak). `azhit`: FIGURES | 2 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
@@ -58,6 +62,8 @@ mark it out of reach.
 | B7 | every sequencer phase came out at 3/4 of its length | the adc_bridge's band between in_low and in_high let Icarus see 0-X-1 as two edges | in_low = in_high = VDDD/2 | 1 |
 | B8 | bias outputs settle within 0.1 mV only 1.0-1.7 us after BIAS_EN (VBP 1.38-1.72 us, VBK 1.03-1.33 us; `benches/blocks/bias_wake.sp` with the real loads) | VBN's 1 uA diode drives ~0.65 pF (16 mirror gates, the loads, the 250 fF boost gate line) and the column line's charge; VBP's 0.59 uA diode ~0.5 pF; the boost ends on a timer that varies 2.3x over the corners (0.38-0.89 us), VBK overshoots 140 mV during it | attempt 1: an early end of the VCP/VBK boost from a high-trip inverter on the timer node: it tripped no earlier (an inverter cannot trip above VDDA - Vtp). Open; the sequencer waits 64 clocks instead (D12) | 1 |
 | B9 | after a failed check the repeated correction left REF 1.6 mV off csa_out (`azhit`, tt) | REF, pulled ~200 mV up by the hit, was returned through the 1 MOhm only | a GAP of all-low controls before the repeat, so the bypass F brings REF back (8 clocks: REF's charge dumped into csa_out kicked it by 60 mV and it had not settled in AZ; 16 clocks: 0.25 mV) | 2 |
+| B10 | no bench could reach a refresh: the hold is 4096 clocks (102 us) | a fixed localparam | N_HOLD a module parameter (4096 in the product); `rtl/build.sh` also builds a 400-clock copy for `refresh`, which defines its own gempix_seq_rtl on it | 1 |
+| B11 | a refresh began while a pulse was in progress (F8; `refresh` at tt, see D23) | READY fell on a DCHK sampled two clocks earlier, and AZ rose one clock after | READY falls at the hold's end; THR stays up until the synchronised DCHK, taken at least one clock after READY fell, is low; then GAP (16 clocks, so the reference tracks csa_out's return after the pulse fast) and AZ | 1 |
 
 ## Benches and method
 
