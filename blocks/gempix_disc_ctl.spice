@@ -1,4 +1,5 @@
-* gempix_disc_ctl: switch drives, reference filter, hysteresis current and output gate of the gempix discriminator
+* gempix_disc_ctl: switch drives, reference filter and hit watch, local bias copies, hysteresis current and
+* output gate of the gempix discriminator
 
 * Local logic on VDDA from the kit-buffered controls. Logic gates use L = 0.5 unless noted: a minimum nfet
 * leaks ~18 nA when off at ff_hot, and ~20 gates would take ~190 nA in OFF. Switch drivers of the
@@ -54,7 +55,7 @@ XIBE2 BEB BE VDDA VSSA gempix_disc_inv
 * Cs switches and S closed in AZ, OFF and WAIT (F): nothing switches on A, B or REF when AZ rises
 XNAZ AZ BEB F AZSB VDDA VSSA gempix_disc_nor3 lg=0.25
 XIAZ AZSB AZS VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
-* G on REF while AZ or AZI is high and in WAIT (F): F now opens at AZ's rise, half a clock before AZI
+* G on REF while AZ or AZI is high and in WAIT (F); F opens at AZ's rise, half a clock before AZI
 XIAI1 AZI AZ F AZIB VDDA VSSA gempix_disc_nor3 lg=0.25
 XIAI2 AZIB AZID VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
 * SS: CHK, THR and READY all low
@@ -67,9 +68,9 @@ XICH2 CHKB CHKD VDDA VSSA gempix_disc_inv
 XIRD READY RDYB VDDA VSSA gempix_disc_inv
 
 * ---- LOCAL BIAS COPIES
-* Nothing here that switches may load VBN: each copy is an NMOS diode fed by one VBP unit, whose gate is
+* Switching loads take these copies, never VBN: each is an NMOS diode fed by one VBP unit, whose gate is
 * static and whose drain sees only the copy's small, fast-settling kicks.
-* VBZ: B's level in AZ (MU carries one unit). Closing B's switch dumps B's charge here, not into VBN.
+* VBZ: B's level in AZ (MU carries one unit); B's charge lands here when its switch closes
 XMZP VBZ VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZD VBZ VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * VBNL: gates of the hysteresis sink, the timer sink and the pull-up bias
@@ -81,8 +82,8 @@ XCBL VBNL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * ---- BYPASS TIMER
 * F closes the bypass once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel
 * up to 0.55 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
-* local copy VBNL (~0.2 uA) into ~25 fF. AZ opens F at once: with AZI alone it stayed closed for the first
-* half clock of AZ, and a hit then reached REF unfiltered.
+* local copy VBNL (~0.2 uA) into ~25 fF. AZ itself opens F, so a hit in AZ's first half clock is filtered
+* like any other.
 XNFR SSB AZ AZI FR VDDA VSSA gempix_disc_nor3
 XIFR FR FRB VDDA VSSA gempix_disc_inv
 XFDP D FR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,8 +95,8 @@ XFDO D BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XNF FRB D F VDDA VSSA gempix_disc_nor2
 
 * ---- REFERENCE FILTER
-* 1 MOhm res_high_po, 0.35 um wide: tau ~0.28 us with REF's ~250 fF. Short end segments (100 kOhm) give
-* the hit watch NR1 close to csa_out and NR3 close to REF, with its gates kept off NR (S's charge split)
+* 1 MOhm res_high_po, 0.35 um wide: tau ~0.28 us with REF's ~250 fF. Short end segments (100 kOhm) put
+* the hit watch's NR1 near csa_out and NR3 near REF, and keep its gates off NR, where S's charge splits
 XRR1 INP NR1 VSSA sky130_fd_pr__res_high_po w=0.35 l=106
 XRR2 NR1 NR2 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
 XRR3 NR2 NR3 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
@@ -106,17 +107,14 @@ XIF F FB VDDA VSSA gempix_disc_inv
 XDF NR FB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- HIT WATCH
-* A hit during AZ leaves REF (A/tau) exp(-T/tau) high, far below what the check at -s/2 can see through
-* csa_out's noise. The watch compares NR1 (csa_out within a few ns) with NR3 (REF within 100 kOhm while S
-* is closed): a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ is high once that passes
-* ~24 mV (a hit of ~30 mV, ~0.5 fC at tt; 25 ns after a 40 mV step). HIT holds DCHK low, so the check
-* fails and the correction is repeated; F clears it (OFF, WAIT, GAP). Always on: gating its tail would
-* switch a channel under VBP.
+* A hit in AZ shifts REF by less than the check at -s/2 can see through csa_out's noise, so this comparator
+* watches the filter instead: a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ is high
+* once that passes ~24 mV. HIT holds DCHK low, so the correction is repeated; F clears it. The tail stays
+* on: gating it would switch a channel under VBP.
 XHT1 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHT2 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the watch's gates W1, W3 float while READY is high: on the chain then, their ~60 fF drew a hit's current
-* from csa_out and took 2-3% of its peak. They stay on it through CHK, so that after a hit in AZ they
-* return with csa_out and bring no charge of their own into GAP
+* W1 and W3 float while READY is high, so the watch's ~60 fF takes no current from csa_out during a hit;
+* through CHK they follow csa_out back after a hit in AZ and bring no charge into GAP
 XWS1 NR1 RDYB W1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWS3 NR3 RDYB W3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * three units on W1, two on W3: the W1 side carries 3/5 of the tail at rest and trips at nUt ln 1.5;
@@ -172,7 +170,7 @@ XGS READY DCB SN VDDA VSSA gempix_disc_nand2
 XGR RDYB DCB RN VDDA VSSA gempix_disc_nand2
 XGQ SN GEB GE VDDA VSSA gempix_disc_nand2
 XGQB RN GE GEB VDDA VSSA gempix_disc_nand2
-* OUT = DCHK and GE; sized for a flip-flop clock pin plus ~20 fF of wire
+* OUT = Y and GE; sized for a flip-flop clock pin plus ~20 fF of wire
 XNOUT DCB GEB OUT VDDA VSSA gempix_disc_nor2 wn=1 wp=4 lg=0.3
 
 * ---- WIRE ESTIMATES

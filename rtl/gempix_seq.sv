@@ -3,10 +3,6 @@
 // THR 8, READY (hold N_HOLD = 4096, then refresh through AZ). A failed check goes through GAP (16 clocks
 // with every output low but bias_en, so that the discriminator's bypass brings its reference back onto
 // csa_out) to AZ again. See doc/interfaces.md.
-// At the end of the hold ready falls, and thr stays up until dchk has been seen low with ready already
-// low (the discriminator's output gate keeps a pulse in progress whole); then GAP, so that csa_out's
-// return after that pulse is tracked fast, and AZ. A refresh never starts on a pulse. N_HOLD is a
-// parameter only so that a testbench can reach a refresh; the product uses 4096.
 // WAIT is 64 clocks because the bias outputs need 1.0 to 1.7 us to settle within 0.1 mV, and csa_out
 // must be still while the reference samples it in AZ; AZ is 32 clocks (2.8 time constants of the
 // reference's filter, which starts on csa_out after WAIT or GAP). GAP is 16 clocks: the reference's
@@ -22,7 +18,7 @@
 `timescale 1ns / 1ps
 
 module gempix_seq #(
-    parameter int unsigned N_HOLD = 4096
+    parameter int unsigned N_HOLD = 4096   // 4096 in the product; a testbench shortens it to reach a refresh
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -173,7 +169,10 @@ module gempix_seq #(
             cnt <= cnt + 1'b1;
           end
         end
-        S_RFR: begin                         // ready low: wait for dchk low, taken after ready fell
+        // Refresh: ready is low and the discriminator's output gate keeps a pulse in progress whole.
+        // thr stays up until dchk, sampled after ready fell, reads low; GAP then tracks csa_out's
+        // return after that pulse fast before AZ, so a refresh never starts on a pulse.
+        S_RFR: begin
           if (cnt != 12'(N_SEEN)) begin
             cnt <= cnt + 1'b1;
           end else if (!dchk_s) begin

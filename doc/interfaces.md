@@ -39,7 +39,8 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   level. Electrons are collected: a hit takes charge out of IN and OUT rises. OFF (BIAS_EN low): RST closed
   across Cf, OUT clamped to VSSA (carries the sensor leakage), every bias gate at a rail.
 - Disc: INP is csa_out. OUT is DOUT, DCHK through the output gate. DCHK is the comparator's own decision
-  before the gate (high when INP is above the reference), low in OFF; the sequencer reads it. VBN, VCP and
+  before the gate (high when INP is above the reference), low in OFF and while the hit watch's latch is
+  set; the sequencer reads it. VBN, VCP and
   VCN are not used inside the discriminator (see below).
 
 ## Discriminator's correction (departure from the plan: review cases 1 and 2)
@@ -47,7 +48,8 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   AZI is high it is tied to the reference node REF (both preamp inputs on one node) and disconnected from INP;
   when AZI falls, G goes to INP. So the difference stored on Cs when AZ falls is the preamp's own offset, not
   one unfiltered sample of csa_out; only REF's filtered sample of csa_out is frozen.
-- **Reference.** REF follows INP through a res_high_po resistor (1 MOhm) and the switch S (tau about
+- **Reference.** REF follows INP through a res_high_po resistor (1 MOhm in segments of 100, 400, 400 and
+  100 kOhm, taps NR1 to NR3) and the switch S (tau about
   0.28 us at tt), with a bypass F across the resistor while all controls have been low for more than ~60 ns
   (OFF and WAIT, where REF travels from VSSA to the baseline). S is driven like the Cs switches: REF holds from
   the instant AZ falls, on Ch + Cth_up + Cth_dn + parasitics (~250 fF).
@@ -66,7 +68,16 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   makes two local NMOS diodes, each fed by one VBP unit: VBZ, the level B is reset to in AZ (B's charge lands
   there when its switch closes), and VBNL, the gate of the hysteresis sink, the bypass timer's sink and the
   decision pull-up's bias (~200 fF of MIM on it). The VBP units' gates are static and their drains see only
-  the copies' small, fast-settling kicks. Cost: 2 uA (p_active 61.4 uW at tt, `pixel`).
+  the copies' small, fast-settling kicks. Cost: 2 uA.
+- **Hit watch (F9).** A hit during AZ leaves REF high by (A/tau) exp(-T/tau) for a hit of area A on
+  csa_out, T before AZ's end (tau ~0.28 us). The check at -s/2 sees only errors above s/2 less the release's
+  injection (~5.7 mV, ~600 e at tt), and no check step near 40 e (0.38 mV) stands clear of csa_out's noise
+  (1.7 mV rms). So a comparator in the control leaf watches the reference filter itself: it compares NR1
+  (100 kOhm from csa_out) with NR3 (100 kOhm from REF) and, while AZ is high, sets a latch once NR1 rises
+  ~24 mV above NR3 (a hit of ~30 mV on csa_out, ~0.5 fC at tt). The latch holds DCHK low, so the check
+  fails and the sequencer repeats the correction; F clears it in OFF, WAIT and GAP. Its input gates float
+  while READY is high, so they take no current from csa_out during a hit. Cost: 2 uA (p_active 65.4 uW at
+  tt with the copies, `pixel`).
 
 ## Sequence (40 MHz CLK; counts are first-cut)
 | phase | clocks | outputs |
