@@ -1,4 +1,5 @@
-* gempix_disc_ctl: switch drives, reference filter, hysteresis current and output gate of the gempix discriminator
+* gempix_disc_ctl: switch drives, reference filter and hit watch, local bias copies, hysteresis current and
+* output gate of the gempix discriminator
 
 * Local logic on VDDA from the kit-buffered controls. Logic gates use L = 0.5 unless noted: a minimum nfet
 * leaks ~18 nA when off at ff_hot, and ~20 gates would take ~190 nA in OFF. Switch drivers of the
@@ -45,8 +46,8 @@ XN T1 EN T2 VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 XP T1 ENB T2 VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gempix_disc_tg
 
-.subckt gempix_disc_ctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBPD Y OUT DCHK AZ AZI CHK THR READY
-+ VTHL VTHH BIAS_EN VBN VDDA VSSA
+.subckt gempix_disc_ctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBZ VBPD Y OUT DCHK AZ AZI CHK THR
++ READY VTHL VTHH BIAS_EN VBP VDDA VSSA
 
 * ---- SWITCH DRIVERS
 XIBE1 BIAS_EN BEB VDDA VSSA gempix_disc_inv
@@ -54,8 +55,8 @@ XIBE2 BEB BE VDDA VSSA gempix_disc_inv
 * Cs switches and S closed in AZ, OFF and WAIT (F): nothing switches on A, B or REF when AZ rises
 XNAZ AZ BEB F AZSB VDDA VSSA gempix_disc_nor3 lg=0.25
 XIAZ AZSB AZS VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
-* G on REF while AZI is high and in WAIT (F)
-XIAI1 AZI F AZIB VDDA VSSA gempix_disc_nor2 lg=0.25
+* G on REF while AZ or AZI is high and in WAIT (F); F opens at AZ's rise, half a clock before AZI
+XIAI1 AZI AZ F AZIB VDDA VSSA gempix_disc_nor3 lg=0.25
 XIAI2 AZIB AZID VDDA VSSA gempix_disc_inv lenn=0.25 lenp=0.25
 * SS: CHK, THR and READY all low
 XNS CHK THR READY SS VDDA VSSA gempix_disc_nor3 lg=0.25
@@ -66,30 +67,74 @@ XICH1 CHK CHKB VDDA VSSA gempix_disc_inv
 XICH2 CHKB CHKD VDDA VSSA gempix_disc_inv
 XIRD READY RDYB VDDA VSSA gempix_disc_inv
 
+* ---- LOCAL BIAS COPIES
+* Switching loads take these copies, never VBN: each is an NMOS diode fed by one VBP unit, whose gate is
+* static and whose drain sees only the copy's small, fast-settling kicks.
+* VBZ: B's level in AZ (MU carries one unit); B's charge lands here when its switch closes
+XMZP VBZ VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZD VBZ VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* VBNL: gates of the hysteresis sink, the timer sink and the pull-up bias
+XMLP VBNL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLD VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ~200 fF: the sink stack's channel charge moves VBNL by a few mV when HY switches, settling in ~10 ns
+XCBL VBNL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * ---- BYPASS TIMER
 * F closes the bypass once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel
-* up to 0.55 V; the 12.5 ns gaps of the release are too short. D discharges through a VBN-starved NMOS
-* (~0.2 uA) into ~25 fF.
-XNFR SSB AZI FR VDDA VSSA gempix_disc_nor2
+* up to 0.55 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
+* local copy VBNL (~0.2 uA) into ~25 fF. AZ itself opens F, so a hit in AZ's first half clock is filtered
+* like any other.
+XNFR SSB AZ AZI FR VDDA VSSA gempix_disc_nor3
 XIFR FR FRB VDDA VSSA gempix_disc_inv
 XFDP D FR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFDN D FR DS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFDS DS VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFDS DS VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCD D VSSA sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-* D held low in OFF, where VBN is at VSSA and D would float into a crowbar in XNF
+* D held low in OFF, where VBNL is at VSSA and D would float into a crowbar in XNF
 XFDO D BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNF FRB D F VDDA VSSA gempix_disc_nor2
 
 * ---- REFERENCE FILTER
-* 1 MOhm res_high_po (4 x 250 kOhm, 0.35 um wide): tau ~0.28 us with REF's ~250 fF
-XRR1 INP NR1 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
-XRR2 NR1 NR2 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
-XRR3 NR2 NR3 VSSA sky130_fd_pr__res_high_po w=0.35 l=265
-XRR4 NR3 NR VSSA sky130_fd_pr__res_high_po w=0.35 l=265
+* 1 MOhm res_high_po, 0.35 um wide: tau ~0.28 us with REF's ~250 fF. Short end segments (100 kOhm) put
+* the hit watch's NR1 near csa_out and NR3 near REF, and keep its gates off NR, where S's charge splits
+XRR1 INP NR1 VSSA sky130_fd_pr__res_high_po w=0.35 l=106
+XRR2 NR1 NR2 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
+XRR3 NR2 NR3 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
+XRR4 NR3 NR VSSA sky130_fd_pr__res_high_po w=0.35 l=106
 * bypass F across the resistor, with a half-size dummy on NR
 XSF INP F NR VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIF F FB VDDA VSSA gempix_disc_inv
 XDF NR FB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- HIT WATCH
+* A hit in AZ shifts REF by less than the check at -s/2 can see through csa_out's noise, so this comparator
+* watches the filter instead: a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ is high
+* once that passes ~24 mV. HIT holds DCHK low, so the correction is repeated; F clears it. The tail stays
+* on: gating it would switch a channel under VBP.
+XHT1 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHT2 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W1 and W3 float while READY is high, so the watch's ~60 fF takes no current from csa_out during a hit;
+* through CHK they follow csa_out back after a hit in AZ and bring no charge into GAP
+XWS1 NR1 RDYB W1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWS3 NR3 RDYB W3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* three units on W1, two on W3: the W1 side carries 3/5 of the tail at rest and trips at nUt ln 1.5;
+* short and wide for weak inversion and tail headroom at 1.7 V (inputs ~0.58 V)
+XHA1 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHA2 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHA3 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHB1 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHB2 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror: HB low while the W1 side carries more than half the tail
+XHNA HA HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHNB HB HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OFF clamp: the tail is off and HB would float into the inverter
+XHBO HB BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong pull-down: trips at ~0.6 V, early in HB's slew
+XIHB HB HBB VDDA VSSA gempix_disc_inv wn=1 wp=0.42
+XIHZ AZ AZN VDDA VSSA gempix_disc_inv
+XNHS AZN HBB HSET VDDA VSSA gempix_disc_nor2
+XNHL1 F HITB HIT VDDA VSSA gempix_disc_nor2
+XNHL2 HSET HIT HITB VDDA VSSA gempix_disc_nor2
 
 * ---- THRESHOLD STEP DRIVERS
 * Cth_up's bottom plate VTHL -> VTHH while THR; Cth_dn's VTHH -> VTHL while CHK
@@ -99,26 +144,34 @@ XTD1 PD VTHH CHKB CHKD VDDA VSSA gempix_disc_tg
 XTD2 PD VTHL CHKD CHKB VDDA VSSA gempix_disc_tg
 
 * ---- DECISION PULL-UP BIAS
-* local PMOS diode fed by one VBN unit (1 uA): Y's edges kick VBPD, not the shared VBP
-XMBD VBPD VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* local PMOS diode fed by one VBNL unit (1 uA): Y's edges kick VBPD, not the shared VBP
+XMBD VBPD VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* OFF clamp: VBN is at VSSA then and the diode would float
+* OFF clamp: VBNL is at VSSA then and the diode would float
 XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- HYSTERESIS
-* HY = Y and not AZS: off through the correction, where an active sink would be stored into X's balance
-XNHY DCB AZS HY VDDA VSSA gempix_disc_nor2
-* sink: a stack of three VBN units, a third of the unit current at every corner (~1.5-2 mV at the input)
-XMH2 XH VBN XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH3 XH2 VBN XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH4 XH3 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* HY = Y while THR or READY: off through the correction, where an active sink would be stored into X's
+* balance, and through the check, where it would hold a noisy DCHK high
+XNAR THR READY ARMB VDDA VSSA gempix_disc_nor2
+XNHY DCB ARMB HY VDDA VSSA gempix_disc_nor2
+* sink: a stack of three VBNL units, a third of the unit current at every corner (~1.5-2 mV at the input)
+XMH2 XH VBNL XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH3 XH2 VBNL XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH4 XH3 VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- DECISION AND OUTPUT GATE
-* DCHK = Y and BIAS_EN (low in OFF)
+* DCHK = Y and BIAS_EN (low in OFF), held low by HIT; the output gate takes Y from DCB alone
 XNDC Y BE DCB VDDA VSSA gempix_disc_nand2 lg=0.3
-XIDC DCB DCHK VDDA VSSA gempix_disc_inv lenn=0.3 lenp=0.3
-* OUT = DCHK and READY; sized for a flip-flop clock pin plus ~20 fF of wire
-XNOUT DCB RDYB OUT VDDA VSSA gempix_disc_nor2 wn=1 wp=4 lg=0.3
+XIDC DCB HIT DCHK VDDA VSSA gempix_disc_nor2 lg=0.3
+* gate GE: a latch that takes READY only while DCHK is low, so the gate never opens or closes on a pulse
+* (no false ToA at READY's rise, no pulse cut at its fall)
+XGS READY DCB SN VDDA VSSA gempix_disc_nand2
+XGR RDYB DCB RN VDDA VSSA gempix_disc_nand2
+XGQ SN GEB GE VDDA VSSA gempix_disc_nand2
+XGQB RN GE GEB VDDA VSSA gempix_disc_nand2
+* OUT = Y and GE; sized for a flip-flop clock pin plus ~20 fF of wire
+XNOUT DCB GEB OUT VDDA VSSA gempix_disc_nor2 wn=1 wp=4 lg=0.3
 
 * ---- WIRE ESTIMATES
 CW8 OUT VSSA 2f
