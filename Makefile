@@ -16,11 +16,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: pixel
 
-rtl: build/rtl/gempix_seq.vvp
+rtl: build/rtl/gempix_seq.vvp build/rtl/gempix_seq_hold400.vvp
 
 build/rtl/gempix_seq.vvp: rtl/gempix_seq.sv
 	@mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -o $@ $<
+	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+# a 400-clock hold, so that benches/refresh.sp reaches a refresh
+build/rtl/gempix_seq_hold400.vvp: rtl/gempix_seq.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -P gempix_seq.N_HOLD=400 -o $@ $<
 
 pixel: rtl
 	@mkdir -p build
