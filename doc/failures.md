@@ -18,6 +18,10 @@ mark it out of reach.
 | C6 | csa_out 343 mV off 2.2 us after wake-up with a diode-fed stand-in | VBK at 25 nA slews ~70 fF for ~1.6 us while the tail is off | the bias cell's wake-up boost | 1 |
 | C7 | `.noise` aborted with "no data saved" | a `save` line before the noise command | noise first, then `save` | 1 |
 | C8 | csa_out baseline spread over +-50 mV from VBL between samples at ss_cold, settling slowly through AZ (`thresh`, 40 samples) | the leakage mirror's devices (W=0.42 L=0.5, 0.21 um^2) at 10 nA in weak inversion: ~37% rms current mismatch, which the Krummenacher pair absorbed by unbalancing into its flat region | mirror W=1 L=2 (2 um^2 each), ~18 ns, still fast (R3); `tot` at tt then read the CSA alone linear to 1.3% | 1 |
+| C9 | ENC 204 e at ss_hot (limit 200; `enc`, ss_hot) | by device (`.noise`, ss_hot): input device 30%, leakage mirror 31%, pair and tail 13%, bias lines 9%, leakage 6%. In this kit's models an nfet in weak inversion has 1.5 to 2.2 times 2qI of white noise and a pfet 0.4 to 0.5 times (single devices, tt, W 0.42-5, L 0.15-8), so the NMOS mirror carries most of the branch's noise although its current is the pair's | Cc 10 -> 20 fF (narrower series-noise band), input L 0.3 -> 0.25, the mirror of C10: ENC 173 / 165 / 177 / 195 e at tt / ss_cold / ff_hot / ss_hot (`enc`); phase margin 72-83 deg (`stab`) | 1 |
+| C10 | csa_out 13.3 mV below its baseline 200 ns after the 8 fC pulse ends, deepest 27.6 mV (`tot`, tt, first-cut CSA, with the new undershoot_mv figure) | the leakage mirror starves during every pulse: K1 is off and KM sinks through KM1's own falling current, 80 mV after 500 ns (CSA alone, tt). At the pulse's end K1 must first recharge KM (W=1 L=2 devices) before the mirror sinks again, and K2's current flows into IN meanwhile. An ideal mirror (a current-controlled source in place of KM1, KM2) left no undershoot | mirror W=0.5 L=1.5 (0.75 um^2, ~6.5 fF on KM) and a 50 nA tail, so K1 recharges a smaller KM twice as fast: undershoot_mv 0.13 / 0.50 / 0.04 / 0.70 mV, deepest 13.8 / 7.1 / 21.5 / 9.4 mV and gone within ~100 ns (`tot`, tt / ss_cold / ff_hot / ss_hot). ToT is now ~22 ns/fC, INL 0.74 / 1.69 / 2.50 / 0.80% | 1 |
+| C11 | frozen noise 63.2 e at ff_hot, 69.4 e at ss_hot (`jitter` thr_noise_e, project row at most 63 e) | REF's `.noise` in the AZ state (tt): 88% from the Krummenacher branch, the mirror's white noise 65% and the pair's 20%, 1/f 5%. Below the branch's corner csa_out carries its noise current over its net gm, so the power goes as 1/tail current | tail 25 -> 50 nA (two VBK units): 49.7 / 49.3 / 52.1 / 59.1 e (`jitter`, tt / ss_cold / ff_hot / ss_hot); the brute-force spread is under "Rows still missed" | 1 |
+| C12 | with a 0.5 um^2 mirror (W=0.5 L=1) and the 50 nA tail, frozen noise read 62.5 e at ss_hot (`jitter`, limit 63 e) | the mirror's 1/f noise grows as its area falls: 32% of REF's noise at ss_hot. The undershoot of C10 grows with the area (KM's charge), so the two pull the area apart | 0.75 um^2 (W=0.5 L=1.5), between the two: REF 432 uV at ss_hot against 459 uV (0.5 um^2) and 419 uV (1 um^2); deepest undershoot at 8 fC 16 mV at tt against 8 and 22 mV (CSA with its bias alone, `.noise` of REF in the AZ state from the jitter netlist); `jitter` then read 59.1 e at ss_hot | 2 |
 
 ## Discriminator (gempix_disc)
 
@@ -93,6 +97,27 @@ mark it out of reach.
     (ff_hot) with Cf's MIM corner (+-11.5%) and the Krummenacher feedback's share of a near-threshold peak
     (22% at ss_cold, 5% at ff_hot); the threshold in mV from 14.4 to 12.5 mV. Next: a threshold capacitor
     that is not a MIM (so that the step tracks 1/Cf), or less ballistic deficit at cold.
+  - Attempt 2 (more ballistic deficit where the gain is high: the Krummenacher tail 25 -> 50 nA, C10 and C11;
+    `thresh --samples 4`, VTHH 0.878 V): 1558 e (tt), 2126 e (ss_cold), 1300 e (ff_hot); peak gain 9.31,
+    7.64, 10.90 uV/e; threshold 14.51, 16.25, 14.17 mV. The ends' ratio fell from 1.67 to 1.64. The
+    feedback's return before a 1000 e peak rose to 9.5% at ff_hot and 4.5% at ss_cold (jitter netlist), but
+    the peak moves far less than the return: with the CSA and its bias alone, one tail unit at ss_cold
+    against three at ff_hot would move the gain ratio by only ~3%. Measured against 1/Cf (17.9 fF at
+    ss_cold and 12.45 fF at ff_hot, the MIM's area and edge corners together), the pixel keeps 0.855 of the
+    ideal peak at ss_cold and 0.847 at ff_hot, so Cf's MIM corner (ratio 1.44) is nearly the whole gain
+    ratio (1.43). Of the losses, the discriminator's reference resistor on csa_out takes 5.3% (ss_cold) and
+    6.3% (ff_hot), and its preamplifier input another 4.1% at ss_cold (8.06 uV/e with G cut off from
+    csa_out) while it adds 1.3% at ff_hot (jitter netlist, one 1000 e pulse).
+  - Attempt 3 (the step's injection part, through VTHH; `thresh --samples 4` at VTHH 0.95 V for tt and
+    ff_hot and 0.91 V for ss_cold, beside attempt 2): the threshold in mV is k (VTHH - VTHL) + c with
+    k = 0.0767, 0.0872, 0.0731 and c = 0.86, 0.73, 1.16 mV at tt, ss_cold, ff_hot. The step's own gain
+    k differs by 1.19 between ss_cold and ff_hot, where the MIM edge term on the small Cth_up against Ch
+    explains about 1.08, and it multiplies the gain ratio instead of cancelling it. The ratio of the ends
+    in electrons, 1.43 (k_ss dV + c_ss) / (k_ff dV + c_ff), is 1.64 at dV = 178 mV and falls under 1.5
+    only below dV ~ 50 mV, where the threshold is ~500 e. No single VTHH meets the window, so VTHH stays
+    0.878 V (by the fit, 0.871 V would bring tt back to 1500 e and ff_hot to ~1250 e). What remains is in the
+    discriminator: a step that tracks 1/Cf (for instance a counted charge into REF rather than a MIM ratio),
+    the 1.19 spread of the step's gain, and its input's load on csa_out at ss_cold.
 - **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). Not yet attempted:
   63.4 e at ff_hot (60.0 tt, 58.4 ss_cold); REF's sample of the CSA's low-frequency noise dominates. Next: a
   longer reference filter with a longer AZ, or less Krummenacher noise.
