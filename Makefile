@@ -50,7 +50,7 @@ results:
 clean:
 	rm -rf build
 
-# Brute-force frozen noise, outside CI (~20 min a corner on 2 cores): 20 mismatch samples, each run without
+# Brute-force frozen noise, outside CI (~30 min a corner on 2 cores): 20 mismatch samples, each run without
 # and with the CSA's noise injected at IN; prints the spread of the threshold's difference beside the
 # .noise estimate of the same term.
 FROZEN_CORNERS ?= tt ss_cold ff_hot ss_hot

@@ -118,9 +118,19 @@ mark it out of reach.
     0.878 V (by the fit, 0.871 V would bring tt back to 1500 e and ff_hot to ~1250 e). What remains is in the
     discriminator: a step that tracks 1/Cf (for instance a counted charge into REF rather than a MIM ratio),
     the 1.19 spread of the step's gain, and its input's load on csa_out at ss_cold.
-- **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). Not yet attempted:
-  63.4 e at ff_hot (60.0 tt, 58.4 ss_cold); REF's sample of the CSA's low-frequency noise dominates. Next: a
-  longer reference filter with a longer AZ, or less Krummenacher noise.
+- **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). First cut: 63.4 e at
+  ff_hot (60.0 tt, 58.4 ss_cold; 69.4 e at ss_hot once that corner was locked); REF's sample of the CSA's
+  low-frequency noise dominates.
+  - Attempt 1 (C11, C12: the Krummenacher tail 25 -> 50 nA and a 0.75 um^2 mirror; `jitter`): 49.7 e (tt),
+    49.3 e (ss_cold), 52.1 e (ff_hot), 59.1 e (ss_hot): met.
+  - Brute force (`make frozen`: the CSA's input-referred `.noise` spectrum injected at IN as seeded tones,
+    20 mismatch samples a corner, each run without and with the noise, one correction each, the threshold
+    measured as in thresh; the figure is the spread of the difference, with its 90% interval, beside
+    REF's own `.noise` over the peak gain, which leaves out the preamplifier's stored part of
+    thr_noise_e): tt 50.7 e (40.2 to 69.4 e) against 47.2 e.
+    The noisy runs also read 25.5 e higher on average at tt (2.3 standard errors), not explained yet: the
+    two transients of a sample differ only in the injected source, whose 2 ns grid also changes the time
+    steps.
 - **hold_ref** (the project's row on case 3 of the second review). Not yet attempted: -2.04 mV/ms at ff_hot
   (CI run), junction leakage on REF. Next: a p+ diffusion on REF to balance the n+ leakage, or a shorter hold.
 - **azhit_ref** (the project's row on case 2 of the second review).
