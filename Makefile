@@ -73,7 +73,7 @@ layout-png: doc/layout_gempix_disc_core.png
 doc/layout_gempix_disc_core.png: build/layout/gempix_disc_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# Brute-force frozen noise, outside CI (~20 min a corner on 2 cores): 20 mismatch samples, each run without
+# Brute-force frozen noise, outside CI (~30 min a corner on 2 cores): 20 mismatch samples, each run without
 # and with the CSA's noise injected at IN; prints the spread of the threshold's difference beside the
 # .noise estimate of the same term.
 FROZEN_CORNERS ?= tt ss_cold ff_hot ss_hot
