@@ -109,21 +109,25 @@ XDF NR FB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * ---- HIT WATCH
 * A hit in AZ shifts REF by less than the check at -s/2 can see through csa_out's noise, so this comparator
 * watches the filter instead: a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ is high
-* once that passes ~24 mV. HIT holds DCHK low, so the correction is repeated; F clears it. The tail stays
+* once that passes ~17 mV. HIT holds DCHK low, so the correction is repeated; F clears it. The tail stays
 * on: gating it would switch a channel under VBP.
+* tail 3 uA: a 30 mV step trips it within 34 ns at ss_hot, inside a 1 fC pulse
 XHT1 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHT2 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* W1 and W3 float while READY is high, so the watch's ~60 fF takes no current from csa_out during a hit;
+XHT3 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W1 and W3 float while READY is high, so the watch's ~80 fF takes no current from csa_out during a hit;
 * through CHK they follow csa_out back after a hit in AZ and bring no charge into GAP
 XWS1 NR1 RDYB W1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWS3 NR3 RDYB W3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* three units on W1, two on W3: the W1 side carries 3/5 of the tail at rest and trips at nUt ln 1.5;
-* short and wide for weak inversion and tail headroom at 1.7 V (inputs ~0.58 V)
+* four units on W1, three on W3: the W1 side carries 4/7 of the tail at rest and trips ~17 mV (tt) to
+* ~19 mV (ss_hot) above W3; short and wide for weak inversion and tail headroom at 1.7 V (inputs ~0.58 V)
 XHA1 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHA2 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHA3 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHA4 HA W1 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHB1 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XHB2 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XHB3 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * mirror: HB low while the W1 side carries more than half the tail
 XHNA HA HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHNB HB HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

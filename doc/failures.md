@@ -45,9 +45,10 @@ mark it out of reach.
 | D20 | thr dispersion still 99 e at ss_cold after D12 | B, the push-pull's stored input, was reset to VBN (~0.92 V) through an NMOS alone: at ss, 1.7 V, -20 C it was barely on, the preamp's wake-up had pushed B to ~1.45 V through Cs, and B crept down in subthreshold through WAIT and AZ, pulling VBN, MU's current and X with it | transmission gates for both Cs switches (with PMOS dummies): B, VBN and X settled 1.5 us after BIAS_EN; ss_cold 34.5 e over 40 samples | 1 |
 | D21 | the 1 fC hit still fired twice at ff_hot (`tot`): the falling edge came at 3.5 mV above the baseline (hysteresis ~9 mV) and DOUT's fall kicked csa_out by +10 mV | the filters of D17 only spread the kick in time: the charge still reached VBN, whose driver is slower (~130 ns) than the filter (10 ns); the single long hysteresis device (W=0.42 L=12) gave a ratio that moved with the corner | the decision stage's pull-up fed from a local PMOS diode (one VBN unit, +1 uA), its cascode's gate on BE; the hysteresis sink a stack of three VBN units (a third of the unit current at every corner): one pulse at every corner, `tot` INL 1.4% (tt), 0.7% (ss_cold), 3.0% (ff_hot) | 3 |
 | D22 | near-threshold hits fired two or three times (second review, F1). `nearthr` at tt on the design before this repair: 4 of 11 hits fired twice, among them the hit 30 e above the 1623 e threshold and the hit at twice it; VBN moved 12.5 mV within 100 ns of a DOUT edge | switching loads on the shared VBN: the hysteresis sink stack (its channel charge moves when HY switches), the bypass timer's sink XFDS (drain swinging at each release), the pull-up bias XMBD (drain kicked by Y) and B's AZ level (B's charge when its switch closes) | two local NMOS diodes in gempix_disc_ctl, each fed by one VBP unit: VBZ for B's AZ level, VBNL (with ~200 fF of MIM) for the three sinks; +2 uA. `nearthr`: one pulse for each hit and no retrigger at tt, ss_cold, ff_hot and ss_hot; VBN within 0.15 mV of its level after every DOUT edge | 1 |
-| D23 | a refresh cut a pulse in progress and started AZ on it, and a pulse across READY's rise gave a false ToA (second review, F8). `refresh` at tt on the design before this repair (hold set to 400 clocks): a 2 fC hit during THR gave a DOUT pulse at READY's rise; a 4 fC hit 40 ns before the hold's end lost its pulse 33 ns before DCHK fell; AZ rose 9 ns before DCHK fell; threshold after the refresh 94 e lower | the output gate was DCHK and READY, so READY's edges cut or started pulses; the sequencer let READY fall on a DCHK two clocks old and entered AZ one clock later (B11) | the gate GE is a latch that takes READY only while DCHK is low; the sequencer keeps THR up after READY falls until DCHK has been seen low with READY low, then GAP and AZ. `refresh`: no pulse at READY's rise, the pulse across the hold's end whole, AZ 0.45-0.47 us after DCHK's fall, threshold after the refresh within 24 e of before, at every corner | 1 |
+| D23 | a refresh cut a pulse in progress and started AZ on it, and a pulse across READY's rise gave a false ToA (second review, F8). `refresh` at tt on the design before this repair (hold set to 400 clocks): a 2 fC hit during THR gave a DOUT pulse at READY's rise; a 4 fC hit 40 ns before the hold's end lost its pulse 33 ns before DCHK fell; AZ rose 9 ns before DCHK fell; threshold after the refresh 94 e lower | the output gate was DCHK and READY, so READY's edges cut or started pulses; the sequencer let READY fall on a DCHK two clocks old and entered AZ one clock later (B11) | the gate GE is a latch that takes READY only while DCHK is low; the sequencer keeps THR up after READY falls until DCHK has been seen low with READY low, then GAP and AZ. `refresh`: no pulse at READY's rise, the pulse across the hold's end whole, AZ 0.46-0.48 us after DCHK's fall, threshold after the refresh within 27 e of before, at every corner | 1 |
 | D24 | a hit 10 ns into AZ reached REF unfiltered: 1 fC left the threshold 231 e high and 2 fC 600 e, more than the same hits 0.1 us later (168 e, 498 e) (`azhit`, tt) | the bypass F opened only at AZI's rise, half a clock after AZ | F and G's tie to REF both take AZ as well: 114 e and 366 e, as REF's 0.28 us filter predicts for those hits (146 e, 346 e) | 1 |
-| D25 | 1 and 2 fC hits 0.01 to 0.3 us into AZ passed the check and left the threshold high for the whole hold (second review, F9). `azhit` after D24, with the hysteresis already disarmed until THR: 1 fC +114, +168, +353 e; 2 fC +366, +497 e and one repeat (2 fC at 0.3 us), at tt; ss_cold +215 to +741 e, ff_hot +25 to +280 e, ss_hot +254 to +774 e; 1, 1, 2 and 1 of the 6 cases good | REF keeps (A/tau) exp(-T/tau) of a hit of area A on csa_out, T before AZ's end; the check at -s/2 fails only where that exceeds s/2 less the release's injection (REF 0.67 mV above csa_out at tt), ~5.7 mV or ~600 e. Every hit whose error lies between 40 e (0.38 mV) and that, a window ~0.8 us wide in hit time, passes. A check step near 40 e sits inside csa_out's noise (1.7 mV rms): each clean correction would fail a third of the time, and two repeats overrun 5 us | hit watch in gempix_disc_ctl: a comparator (3:2 PMOS pair, trip ~24 mV, 2 uA) between the reference filter's taps NR1 (100 kOhm from csa_out) and NR3 (100 kOhm from REF) sets a latch while AZ is high, and the latch holds DCHK low through CHK, so the correction is repeated. Its gates float in READY (on the chain they took 2-3% of a hit's peak). `azhit`: every case repeats the correction at tt, ss_cold and ff_hot (SSHOT), wake-up with the repeat 4.91 us; the repeated threshold lies 23-62 e below the clean one, because csa_out is still drifting down by ~0.45 mV after the first wake-up's AZ (clean cycle at tt). Still open: a hit of ~0.15 to ~0.5 fC, under the watch's trip, in AZ's last ~0.5 us shifts the threshold by 40 to ~200 e (estimate from the filter above, area growing as the square of the charge). Attempt 1 (the watch on NR1 and NR, its gates always on the chain) never tripped, its pair in moderate inversion with the tail in triode, and took 3.3% of the peak gain (+78 e at tt) | 2 |
+| D25 | 1 and 2 fC hits 0.01 to 0.3 us into AZ passed the check and left the threshold high for the whole hold (second review, F9). `azhit` after D24, with the hysteresis already disarmed until THR: 1 fC +114, +168, +353 e; 2 fC +366, +497 e and one repeat (2 fC at 0.3 us), at tt; ss_cold +215 to +741 e, ff_hot +25 to +280 e, ss_hot +254 to +774 e; 1, 1, 2 and 1 of the 6 cases good | REF keeps (A/tau) exp(-T/tau) of a hit of area A on csa_out, T before AZ's end; the check at -s/2 fails only where that exceeds s/2 less the release's injection (REF 0.67 mV above csa_out at tt), ~5.7 mV or ~600 e. Every hit whose error lies between 40 e (0.38 mV) and that, a window ~0.8 us wide in hit time, passes. A check step near 40 e sits inside csa_out's noise (1.7 mV rms): each clean correction would fail a third of the time, and two repeats overrun 5 us | hit watch in gempix_disc_ctl: a comparator (4:3 PMOS pair, trip ~17-19 mV, 3 uA) between the reference filter's taps NR1 (100 kOhm from csa_out) and NR3 (100 kOhm from REF) sets a latch while AZ is high, and the latch holds DCHK low through CHK, so the correction is repeated. Its gates float in READY (on the chain they took 2-3% of a hit's peak). `azhit`: every case repeats the correction at tt, ss_cold, ff_hot and ss_hot, wake-up with the repeat 4.91 us; the repeated threshold lies 11-62 e below the clean one, because csa_out is still drifting down by ~0.45 mV after the first wake-up's AZ (clean cycle at tt). Still open: a hit of ~0.15 to ~0.4 fC, under the watch's trip, in AZ's last ~0.5 us shifts the threshold by 40 to ~150 e (estimate from the filter above, area growing as the square of the charge). Attempt 1 (the watch on NR1 and NR, its gates always on the chain) never tripped, its pair in moderate inversion with the tail in triode, and took 3.3% of the peak gain (+78 e at tt); a 3:2 pair on 2 uA (trip ~24-26 mV) missed two 1 fC cases at ss_hot (+271 e, +555 e) | 3 |
+| D26 | after a repeated correction REF ends 0.51 mV below csa_out at ss_cold, 0.39 mV below at ss_hot and 0.20 mV above at ff_hot (`azhit`, ref_err_uv, final design; tt +0.03 mV; limit 0.2 mV) | in GAP the bypass dumps REF's charge from the hit (~135 mV on ~250 fF at ss_cold) into csa_out, which dips ~9 mV and is still rising ~3 mV when the repeated AZ starts; REF's 0.28 us filter lags that rise | attempt 3 on the row (after B9's two): 100 kOhm in series with the bypass, to spread the dump: -0.64 mV at ss_cold, worse, not kept. Open | 3 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 

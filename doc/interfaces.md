@@ -74,10 +74,10 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   injection (~5.7 mV, ~600 e at tt), and no check step near 40 e (0.38 mV) stands clear of csa_out's noise
   (1.7 mV rms). So a comparator in the control leaf watches the reference filter itself: it compares NR1
   (100 kOhm from csa_out) with NR3 (100 kOhm from REF) and, while AZ is high, sets a latch once NR1 rises
-  ~24 mV above NR3 (a hit of ~30 mV on csa_out, ~0.5 fC at tt). The latch holds DCHK low, so the check
-  fails and the sequencer repeats the correction; F clears it in OFF, WAIT and GAP. Its input gates float
-  while READY is high, so they take no current from csa_out during a hit. Cost: 2 uA (p_active 65.4 uW at
-  tt with the copies, `pixel`).
+  ~17 mV (tt) to ~19 mV (ss_hot) above NR3, that is for a hit of ~22 mV on csa_out (~0.35 fC at tt). The
+  latch holds DCHK low, so the check fails and the sequencer repeats the correction; F clears it in OFF,
+  WAIT and GAP. Its input gates float while READY is high, so they take no current from csa_out during a
+  hit. Cost: 3 uA (p_active 67.3 uW at tt with the copies, `pixel`).
 
 ## Sequence (40 MHz CLK; counts are first-cut)
 | phase | clocks | outputs |
