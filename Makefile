@@ -1,21 +1,14 @@
-# gempix: build from source, run the typical pixel bench, and the CI target.
-#   make            build the sequencer for d_cosim and run `pixel` at tt: prints ToA and ToT
-#   make test       what CI runs: measurement-code tests, build, then `signoff run` on every configuration
-#   make rtl        compile rtl/gempix_seq.sv for ngspice's d_cosim (Icarus)
-#   make results    after a whole `signoff run`: rewrite the README's results table from its figures
-#   make clean
-# `signoff` is a tool the project needs (installed on the machine); only a last line of SIGNOFF PASS is
-# signed off. SIGNOFF OPEN means every failure is on signoff/pending.
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+IVERILOG   ?= iverilog
+MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-PYTHON  ?= python3
-IVERILOG ?= iverilog
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-
-.PHONY: all rtl pixel test unit signoff pending results clean
+.PHONY: all rtl layout layout-png pixel test unit signoff pending results frozen crossings clean
 
 all: pixel
 
+# ---- BUILD
 rtl: build/rtl/gempix_seq.vvp build/rtl/gempix_seq_hold400.vvp
 
 build/rtl/gempix_seq.vvp: rtl/gempix_seq.sv
@@ -26,40 +19,6 @@ build/rtl/gempix_seq.vvp: rtl/gempix_seq.sv
 build/rtl/gempix_seq_hold400.vvp: rtl/gempix_seq.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -P gempix_seq.N_HOLD=400 -o $@ $<
-
-pixel: rtl
-	@mkdir -p build
-	signoff sim signoff/gempix.toml pixel --corner tt | tee build/pixel_tt.log
-	@grep -o "toa_ns=[^,]*" build/pixel_tt.log && grep -o "tot_ns=[^,]*" build/pixel_tt.log || \
-	  { echo "pixel: no ToA/ToT printed (see build/signoff/gempix.sim.pixel/spec/pixel/tt/)"; exit 1; }
-
-unit:
-	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
-
-signoff: rtl
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
-
-pending:
-	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
-
-test: unit rtl
-	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory signoff; rc=$$?; \
-	$(MAKE) --no-print-directory pending; \
-	echo "== signoff took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
-	exit $$rc
-
-results:
-	$(PYTHON) scripts/results_table.py "signoff run signoff/gempix.toml, $$(date -u +%Y-%m-%d)"
-
-clean:
-	rm -rf build
-
-# ---- Drawn discriminator core: Magic with the kit's generators, GDS under build/layout
-MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON_EXE ?= python3
-
-.PHONY: layout layout-png
 
 layout: build/layout/gempix_disc_core.gds
 
@@ -73,15 +32,61 @@ layout-png: doc/layout_gempix_disc_core.png
 doc/layout_gempix_disc_core.png: build/layout/gempix_disc_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# Brute-force frozen noise, outside CI (~30 min a corner on 2 cores): 20 mismatch samples, each run without
-# and with the CSA's noise injected at IN; prints the spread of the threshold's difference beside the
-# .noise estimate of the same term.
+# ---- TYPICAL PIXEL RUN
+pixel: rtl layout
+	@mkdir -p build
+	signoff sim signoff/gempix.toml pixel --corner tt | tee build/pixel_tt.log
+	@grep -o "toa_ns=[^,]*" build/pixel_tt.log && grep -o "tot_ns=[^,]*" build/pixel_tt.log || \
+	  { echo "pixel: no ToA/ToT printed (see build/signoff/gempix.sim.pixel/spec/pixel/tt/)"; exit 1; }
+
+# ---- CI
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# Every configuration runs, even after one fails.
+signoff: rtl layout
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+pending:
+	@echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending
+
+test: unit rtl layout
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory signoff; rc=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	echo "== signoff took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+	exit $$rc
+
+results:
+	$(PYTHON) scripts/results_table.py "signoff run on both configurations, $$(date -u +%Y-%m-%d)"
+
+# ---- RECORDS OUTSIDE CI
+# Brute-force frozen noise (~30 min a corner on 2 cores): 20 mismatch samples, each run without and with
+# the CSA's noise injected at IN; prints the spread of the threshold's difference beside the .noise
+# estimate of the same term.
 FROZEN_CORNERS ?= tt ss_cold ff_hot ss_hot
 
-.PHONY: frozen
-frozen:
+frozen: rtl layout
 	@mkdir -p build
 	@set -e; for c in $(FROZEN_CORNERS); do \
 	  signoff sim signoff/gempix.toml frozen --corner $$c --samples 20 -j 2 --out build/signoff/frozen_$$c; \
 	  $(PYTHON) scripts/gempix_meas.py frozen_spread build/signoff/frozen_$$c | tee build/frozen_$$c.txt; \
 	done
+
+# Each block's shortest bench once at the crossings of tests/cases/crossings.toml; doc/crossings.md keeps
+# the results. A failing bench is logged and the rest go on.
+CROSSINGS ?= ff_hot_lv ff_cold sf_lv fs_lv ss_cold_rclow ff_hot_rchigh
+
+crossings: rtl layout
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do \
+	  signoff sim tests/cases/crossings.toml stab enc --corner $$c -j 2 --out build/crossings/csa_$$c \
+	    > build/crossings/csa_$$c.log 2>&1; \
+	  signoff sim tests/cases/crossings.toml pixel --corner $$c -j 2 --out build/crossings/pixel_$$c \
+	    > build/crossings/pixel_$$c.log 2>&1; \
+	  signoff sim tests/cases/crossings_disc.toml dcore --corner $$c --samples 4 -j 2 \
+	    --out build/crossings/disc_$$c > build/crossings/disc_$$c.log 2>&1; \
+	done; grep -h "^row" build/crossings/*.log
+
+clean:
+	rm -rf build

@@ -10,7 +10,7 @@ gempix refresh: hits across READY's rise and across the start of a refresh (seco
 * Prints (post step, scripts/gempix_meas.py): pulses_at_ready, pulses_across, cut_ns, az_after_ns,
 * thr_before_e, thr_after_e, thr_shift_e.
 
-* the sequencer with a 400-clock hold (build/rtl/gempix_seq_hold400.vvp from rtl/build.sh), defined before
+* the sequencer with a 400-clock hold (build/rtl/gempix_seq_hold400.vvp from make rtl), defined before
 * gempix_seq_cosim.spice so that its gempix_seq_rtl is the one used
 .subckt gempix_seq_rtl CLK RST_N EN DCHK BIAS_EN RST AZ AZI CHK THR READY
 ASEQ [CLK RST_N EN DCHK] [BIAS_EN RST AZ AZI CHK THR READY] seq_rtl_hold

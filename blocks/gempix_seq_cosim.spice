@@ -8,7 +8,7 @@
 * and source impedance, not the bridge. The bridges' own delays (100 ps) and edges (100 ps) are
 * set explicitly; they sit inside the logic, on no analog path.
 * The RTL sits in its own subcircuit, gempix_seq_rtl, whose .model names the product build (hold of 4096
-* clocks, build/rtl/gempix_seq.vvp from rtl/build.sh or make rtl). A testbench that must reach a refresh
+* clocks, build/rtl/gempix_seq.vvp from make rtl). A testbench that must reach a refresh
 * defines its own gempix_seq_rtl on a short-hold build before it includes this file: ngspice keeps the
 * first definition of a subcircuit and warns about the second.
 

@@ -67,7 +67,7 @@ mark it out of reach.
 | B7 | every sequencer phase came out at 3/4 of its length | the adc_bridge's band between in_low and in_high let Icarus see 0-X-1 as two edges | in_low = in_high = VDDD/2 | 1 |
 | B8 | bias outputs settle within 0.1 mV only 1.0-1.7 us after BIAS_EN (VBP 1.38-1.72 us, VBK 1.03-1.33 us; `benches/blocks/bias_wake.sp` with the real loads) | VBN's 1 uA diode drives ~0.65 pF (16 mirror gates, the loads, the 250 fF boost gate line) and the column line's charge; VBP's 0.59 uA diode ~0.5 pF; the boost ends on a timer that varies 2.3x over the corners (0.38-0.89 us), VBK overshoots 140 mV during it | attempt 1: an early end of the VCP/VBK boost from a high-trip inverter on the timer node: it tripped no earlier (an inverter cannot trip above VDDA - Vtp). Open; the sequencer waits 64 clocks instead (D12) | 1 |
 | B9 | after a failed check the repeated correction left REF 1.6 mV off csa_out (`azhit`, tt) | REF, pulled ~200 mV up by the hit, was returned through the 1 MOhm only | a GAP of all-low controls before the repeat, so the bypass F brings REF back (8 clocks: REF's charge dumped into csa_out kicked it by 60 mV and it had not settled in AZ; 16 clocks: 0.25 mV) | 2 |
-| B10 | no bench could reach a refresh: the hold is 4096 clocks (102 us) | a fixed localparam | N_HOLD a module parameter (4096 in the product); `rtl/build.sh` also builds a 400-clock copy for `refresh`, which defines its own gempix_seq_rtl on it | 1 |
+| B10 | no bench could reach a refresh: the hold is 4096 clocks (102 us) | a fixed localparam | N_HOLD a module parameter (4096 in the product); `make rtl` also builds a 400-clock copy for `refresh`, which defines its own gempix_seq_rtl on it | 1 |
 | B11 | a refresh began while a pulse was in progress (F8; `refresh` at tt, see D23) | READY fell on a DCHK sampled two clocks earlier, and AZ rose one clock after | READY falls at the hold's end; THR stays up until the synchronised DCHK, taken at least one clock after READY fell, is low; then GAP (16 clocks, so the reference tracks csa_out's return after the pulse fast) and AZ | 1 |
 
 ## Core layout (gempix_disc_core)

@@ -93,7 +93,7 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
 | refresh | 3 or more, then GAP | THR stays high until DCHK (synchronised) has been seen low with READY already low, then THR falls, GAP (16 clocks, so the reference tracks csa_out's return after a pulse fast) and AZ again |
 
 EN low returns to OFF within two clocks from any state; EN high again restarts at WAIT. RST_N low is OFF.
-The hold length N_HOLD is a parameter of `rtl/gempix_seq.sv` (4096 in the product). `rtl/build.sh` also
+The hold length N_HOLD is a parameter of `rtl/gempix_seq.sv` (4096 in the product). `make rtl` also
 builds a copy with a 400-clock hold (`build/rtl/gempix_seq_hold400.vvp`), which `benches/refresh.sp` runs
 through its own `gempix_seq_rtl` subcircuit to reach a refresh.
 Wake-up (EN to READY) is about 127 clocks, 3.2 us; one repeat adds 69 clocks (4.9 us in all).
