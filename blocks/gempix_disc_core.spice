@@ -73,9 +73,10 @@ XMRB DR REF TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps
 * cascodes, gate on VSSA: body effect sets DG, DR ~0.35 V under TS, no bias line; stop the Miller kick into G
 XMCG OG VSSA DG VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCR OR VSSA DR VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* loads ~200 kOhm: outputs ~0.6 V at tt, gain ~8, ~3 ns
-XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=210
-XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=210
+* loads ~100 kOhm: outputs ~0.3 V at tt, gain ~5. The Cs bottom plates put ~15 fF more on each output,
+* and at 200 kOhm the slow outputs doubled the jitter
+XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=105
+XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=105
 
 * ---- OFFSET STORAGE
 * Cs ~105 fF each: 0.87 of the swing across the ~15 fF push-pull gates; A and B on the top plate.

@@ -392,13 +392,13 @@ foreach x {-1.75 1.75 -14.5} {v2 $x 34.75}
 vw m2 -14.5 19.8 34.75 0.3
 
 # ---- LOADS
-# two 210 um res_high_po snakes (14 legs), ends at the bottom: the outer ends on OG and OR, the inner ends
+# two 105 um res_high_po snakes (14 legs), ends at the bottom: the outer ends on OG and OR, the inner ends
 # on the VSSA ring around both
-set yr 44.2
-dev XRLG res_high_po_0p35 -6.6 $yr l 15.18 nx 14 snake 1 guard 0
-dev XRLR res_high_po_0p35  6.6 $yr l 15.18 nx 14 snake 1 guard 0
+set yr 40.45
+dev XRLG res_high_po_0p35 -6.6 $yr l 7.68 nx 14 snake 1 guard 0
+dev XRLR res_high_po_0p35  6.6 $yr l 7.68 nx 14 snake 1 guard 0
 ring psc psd -13.2 35.6 13.2 52.6
-set yt [expr {$yr-6.575}]
+set yt 37.625
 foreach {x y} [list -11.995 34.75 11.995 33.8] {
     up $x $yt 0 2
     vw m2 $x $y $yt 0.3
