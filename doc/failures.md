@@ -110,7 +110,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M6 | `thresh`'s threshold read ~0.5 mV high | the first discriminator lagged a 2 mV/us ramp by ~0.25 us | D14: 0.09 mV in the block's deck |
 | M8 | thr_noise_e read 50 e at ff_hot, 63 e once corrected | `jitter`'s calibration pulse of 1500 e crossed the ff_hot threshold (1276 e); the DOUT edge's kick on csa_out added to its peak (gain 14.3 instead of 11.26 uV/e) | 1000 e, as in `thresh` |
 | M7 | raw_e lost its meaning with the second discriminator | the push-pull inputs now sit ~0.2 V apart by design in AZ, which the formula took as offset | raw_e from the preamp's offset alone (the push-pull's is a seventh as large at the input) |
-| M9 | one sample's threshold moved by 16 to 44 e with the time-step limit (0.5, 1 or 2.5 ns; `thresh` at tt, samples 1 and 2), so the dispersion figures carried numerical noise of their own size | ngspice's default reltol (1e-3) lets the held nodes (REF, A, B) take errors of tens of uV at each step, and a floating node keeps them | reltol 1e-4 for every run (signoff configuration): the same samples agree within 1 e at 1 and 2.5 ns; KLU in the transient decks keeps the time per sample (59-68 s at tt) |
+| M9 | one sample's threshold moved by 16 to 44 e with the time-step limit (0.5, 1 or 2.5 ns; `thresh` at tt, samples 1 and 2), so the dispersion figures carried numerical noise of their own size | the time step's charge tolerance: at ngspice's default chgtol the held nodes (REF, A, B) take errors of tens of uV | reltol 1e-4 first (within 1 e), but operating points then failed at ss_cold on 3 of 4 samples; chgtol 1e-16 for every run: the same samples agree within 1.4 e at 1 and 2.5 ns (the drawn core's bench found the same, K-rows) |
 
 ## Rows still missed, with their attempts
 
