@@ -7,39 +7,46 @@ its rising edge is the time of arrival (ToA), its width the time over threshold 
 outside the macro against the 40 MHz clock. The main figure is the threshold dispersion after correction,
 no trim: at most 80 e rms at a 1500 e threshold.
 
-This is the first cut: every analog block is hand-written SPICE on the kit's devices (nfet_01v8, pfet_01v8,
-cap_mim_m3_1, res_high_po), the wake-up sequencer is SystemVerilog run inside ngspice through d_cosim
-(Icarus). The whole macro gives one clean pulse for a 2 fC hit after READY at tt, ss_cold and ff_hot, and
-its threshold dispersion after correction is within 80 e at the three corners (schematic). Rows still
-missed (the mean threshold at ss_cold, and three of the project's own rows), the drawn core, the real-number
-model, the sequencer's own bench and flow, and the planted faults are listed in `signoff/pending`.
+Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, pfet_01v8, cap_mim_m3_1,
+res_high_po). The discriminator's matched core is drawn in Magic from one Tcl script with the kit's device
+generators, passes DRC and LVS, and every bench simulates it extracted (capacitance only). The wake-up
+sequencer is SystemVerilog, run inside ngspice through d_cosim (Icarus). Rows still missed, the parts not
+built yet (the real-number model, the sequencer's own bench, flow and kit cells) and the open review cases
+are listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
 ```
  sensor (bench)     INJ --||-- Cinj 5 fF                      VTHL/VTHH --[TGs]--||-- Cth_up, Cth_dn
  Iq + 100 fF + IL     |                                                             |
- IN ------+------> [ gempix_csa ] -- csa_out --> [ gempix_disc ] ----------------- REF
+ IN ------+------> [ gempix_csa ] -- csa_out --> [ gempix_disc_core (drawn) ] ----- REF (held on Ch)
                    folded cascode                 G (on REF in AZ, WAIT) -> PMOS preamp -> Cs, Cs (MIM)
-                   Cf 15 fF, RST, OFF clamp       -> push-pull (reset in AZ) -> replica -> DCHK
-                   Krummenacher pair + fast       -> output gate (READY) -------------------> DOUT
-                   leakage mirror   ^ VBL                  ^ AZ AZI CHK THR READY      |
- IREF -[series sw]-> [ gempix_bias ] VBP VCP VBN VCN VBK --+                           | DCHK
-                      ^ BIAS_EN                                                        v
+                   Cf 15 fF, RST, OFF clamp       -> push-pull -> replica -> Y
+                   Krummenacher pair + fast       [ gempix_disc_ctl ] switch drives, 1 MOhm filter, hit watch,
+                   leakage mirror   ^ VBL           local bias copies, hysteresis, output gate ---> DOUT
+ IREF -[series sw]-> [ gempix_bias ] VBP VCP VBN VCN VBK                                   | DCHK
+                      ^ BIAS_EN                                                            v
  EN, CLK40, RST_N --> [ gempix_seq (SystemVerilog; d_cosim + kit buffers) ] --> BIAS_EN RST AZ AZI CHK THR READY
 ```
 
-Files: `blocks/gempix_csa.spice`, `blocks/gempix_disc.spice`, `blocks/gempix_bias.spice` (the leaf
-blocks), `blocks/gempix_pixel.spice` (top level, with the wire estimates between blocks),
-`blocks/gempix_seq_cosim.spice` (the sequencer RTL in d_cosim with kit-cell drivers), `rtl/gempix_seq.sv`.
-Nets between blocks and the correction sequence: `doc/interfaces.md`. Benches: `benches/*.sp` (the
-block designers' own decks in `benches/blocks/`). Measurement code: `scripts/gempix_meas.py`, tested by
-`tests/test_gempix_meas.py`.
+| file | what it holds |
+|---|---|
+| `blocks/gempix_csa.spice`, `blocks/gempix_bias.spice` | CSA and bias cell (listed leaf cells, schematic) |
+| `blocks/gempix_disc_core.spice`, `layout/gempix_disc_core.tcl` | the discriminator's matched core and its layout script (`make layout`) |
+| `blocks/gempix_disc_ctl.spice`, `blocks/gempix_disc.spice` | the discriminator's control leaf and the parent that benches include |
+| `blocks/gempix_pixel.spice`, `blocks/gempix_seq_cosim.spice`, `rtl/gempix_seq.sv` | top level with its wire estimates, the sequencer in d_cosim |
+| `benches/*.sp`, `scripts/gempix_meas.py` | benches of both configurations and their measurement code (`tests/`) |
+| `doc/interfaces.md`, `doc/design_review.rst`, `doc/failures.md`, `doc/crossings.md` | nets and sequence, the review table, design failures with their attempts, crossings |
+
+![discriminator core layout](doc/layout_gempix_disc_core.png)
 
 ## Results
 
-Schematic figures of the first cut. "Run" names the bench and how it was run; `signoff run` is the whole
-sign-off of `signoff/gempix.toml` (every corner, 40 fixed-seed mismatch samples a corner for `thresh`).
+`signoff run` covers `signoff/gempix.toml` (the macro, kind models: four corners, 40 fixed-seed mismatch
+samples a corner for the threshold rows) and `signoff/gempix_disc.toml` (the drawn core, kind analog: DRC,
+LVS and the core's own dispersion). `.noise` rows are estimates, because ngspice's devices are silent in
+transient. The combined dispersion beside thr_disp adds the noise a correction freezes (thr_noise_e, a
+`.noise` estimate) in quadrature; it is an estimate, not a row.
 <!-- results begin -->
 Figures from `signoff run signoff/gempix.toml in CI (.ci/run on a clean clone, 2026-12-20)` (schematic unless the cell says otherwise); statuses are the sign-off's.
 Generated by `scripts/results_table.py` from that run's `spec/values.csv` and `spec/table.md`.
@@ -78,15 +85,14 @@ Generated by `scripts/results_table.py` from that run's `spec/values.csv` and `s
 ## Set-up
 
 ```
-make            # builds the sequencer for d_cosim and runs the pixel bench at typical: prints ToA and ToT
-make test       # what CI runs (.ci/run): measurement-code tests, build, `signoff run`, the pending list
+make            # builds the sequencer and the core's layout, runs the pixel bench at typical: ToA and ToT
+make test       # what CI runs (.ci/run): measurement-code tests, build, `signoff run` on both configurations
+make frozen     # brute-force frozen noise over 20 seeds a corner (outside CI)
+make crossings  # each block's shortest bench at the crossings of tests/cases/crossings.toml (outside CI)
+make results    # after a whole run: the results table above, from its figures
 ```
 
 The project needs the sign-off command `signoff` (installed on the machine, with ngspice 45 built with
-d_cosim/Icarus, Icarus Verilog and the SKY130 kit under `PDK_ROOT`). `signoff run signoff/gempix.toml` ends
-with one verdict line: only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every
-failing item is listed, with its reason and best figure, in `signoff/pending`, which CI prints.
-
-Documents: `doc/interfaces.md` (ports, bias nets, sequence), `doc/review.md` (the project's review
-table: each finding of the design reviews, the run that shows it, its figure and status),
-`doc/failures.md` (each design failure with its cause and fix, and the attempts on rows still missed).
+d_cosim/Icarus, Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit under `PDK_ROOT`). Each
+`signoff run` ends with one verdict line, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that every failing item is listed, with its reason and best figure, in `signoff/pending`.
