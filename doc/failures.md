@@ -125,12 +125,21 @@ mark it out of reach.
     49.3 e (ss_cold), 52.1 e (ff_hot), 59.1 e (ss_hot): met.
   - Brute force (`make frozen`: the CSA's input-referred `.noise` spectrum injected at IN as seeded tones,
     20 mismatch samples a corner, each run without and with the noise, one correction each, the threshold
-    measured as in thresh; the figure is the spread of the difference, with its 90% interval, beside
-    REF's own `.noise` over the peak gain, which leaves out the preamplifier's stored part of
-    thr_noise_e): tt 50.7 e (40.2 to 69.4 e) against 47.2 e.
-    The noisy runs also read 25.5 e higher on average at tt (2.3 standard errors), not explained yet: the
-    two transients of a sample differ only in the injected source, whose 2 ns grid also changes the time
-    steps.
+    measured as in thresh). The figure is the spread of the difference, with its 90% interval, beside
+    REF's own `.noise` over the peak gain, which leaves out the preamplifier's stored part of thr_noise_e:
+
+    | corner | brute force, spread | 90% interval | REF's `.noise` | thr_noise_e (`jitter`) | mean shift |
+    |---|---|---|---|---|---|
+    | tt | 50.7 e | 40.2 to 69.4 e | 47.2 e | 49.7 e | +25.5 e |
+    | ss_cold | 55.0 e | 43.6 to 75.3 e | 47.0 e | 49.3 e | +29.2 e |
+    | ff_hot | 49.9 e | 39.6 to 68.3 e | 47.9 e | 52.1 e | +19.6 e |
+    | ss_hot | 61.9 e | 49.1 to 84.8 e | 55.0 e | 59.1 e | +35.0 e |
+
+    The `.noise` estimate of REF lies inside every interval, 4 to 15% under the brute-force spread; with the
+    preamplifier's stored part added (22 e at ss_hot), the brute force at ss_hot would read ~66 e against the
+    row's 63 e. The noisy runs also read 20 to 35 e higher on average (1.8 to 2.5 standard errors at each
+    corner), not explained yet. It is not the solver: the same runs with the injected current scaled to
+    zero (`noise_gain=0`, tt, 2 samples) differ by -5.2 and +3.9 e.
 - **hold_ref** (the project's row on case 3 of the second review). Not yet attempted: -2.04 mV/ms at ff_hot
   (CI run), junction leakage on REF. Next: a p+ diffusion on REF to balance the n+ leakage, or a shorter hold.
 - **azhit_ref** (the project's row on case 2 of the second review).
