@@ -12,7 +12,7 @@ Vdda vdda 0 {vdd}
 Ven  ben 0 {vdd}
 Vrst rst 0 0
 * VBL from the column DAC through the column line (10 kOhm, 1 pF)
-Vbl  vbl_dac 0 0.55
+Vbl  vbl_dac 0 0.45
 Rbl  vbl_dac vbl 10k
 Cbl  vbl 0 1p
 * IREF: 1 uA from a kit pfet source on VDDA (mirror of the bench reference), through the column line

@@ -81,7 +81,7 @@ XCBL VBNL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- BYPASS TIMER
 * F closes the bypass once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel
-* up to 0.55 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
+* up to 0.45 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
 * local copy VBNL (~0.2 uA) into ~25 fF. AZ itself opens F, so a hit in AZ's first half clock is filtered
 * like any other.
 XNFR SSB AZ AZI FR VDDA VSSA gempix_disc_nor3

@@ -53,6 +53,9 @@ mark it out of reach.
 | D24 | a hit 10 ns into AZ reached REF unfiltered: 1 fC left the threshold 231 e high and 2 fC 600 e, more than the same hits 0.1 us later (168 e, 498 e) (`azhit`, tt) | the bypass F opened only at AZI's rise, half a clock after AZ | F and G's tie to REF both take AZ as well: 114 e and 366 e, as REF's 0.28 us filter predicts for those hits (146 e, 346 e) | 1 |
 | D25 | 1 and 2 fC hits 0.01 to 0.3 us into AZ passed the check and left the threshold high for the whole hold (second review, F9). `azhit` after D24, with the hysteresis already disarmed until THR: 1 fC +114, +168, +353 e; 2 fC +366, +497 e and one repeat (2 fC at 0.3 us), at tt; ss_cold +215 to +741 e, ff_hot +25 to +280 e, ss_hot +254 to +774 e; 1, 1, 2 and 1 of the 6 cases good | REF keeps (A/tau) exp(-T/tau) of a hit of area A on csa_out, T before AZ's end; the check at -s/2 fails only where that exceeds s/2 less the release's injection (REF 0.67 mV above csa_out at tt), ~5.7 mV or ~600 e. Every hit whose error lies between 40 e (0.38 mV) and that, a window ~0.8 us wide in hit time, passes. A check step near 40 e sits inside csa_out's noise (1.7 mV rms): each clean correction would fail a third of the time, and two repeats overrun 5 us | hit watch in gempix_disc_ctl: a comparator (4:3 PMOS pair, trip ~17-19 mV, 3 uA) between the reference filter's taps NR1 (100 kOhm from csa_out) and NR3 (100 kOhm from REF) sets a latch while AZ is high, and the latch holds DCHK low through CHK, so the correction is repeated. Its gates float in READY (on the chain they took 2-3% of a hit's peak). `azhit`: every case repeats the correction at tt, ss_cold, ff_hot and ss_hot, wake-up with the repeat 4.91 us; the repeated threshold lies 11-62 e below the clean one, because csa_out is still drifting down by ~0.45 mV after the first wake-up's AZ (clean cycle at tt). Still open: a hit of ~0.15 to ~0.4 fC, under the watch's trip, in AZ's last ~0.5 us shifts the threshold by 40 to ~150 e (estimate from the filter above, area growing as the square of the charge). Attempt 1 (the watch on NR1 and NR, its gates always on the chain) never tripped, its pair in moderate inversion with the tail in triode, and took 3.3% of the peak gain (+78 e at tt); a 3:2 pair on 2 uA (trip ~24-26 mV) missed two 1 fC cases at ss_hot (+271 e, +555 e) | 3 |
 | D26 | after a repeated correction REF ends 0.51 mV below csa_out at ss_cold, 0.39 mV below at ss_hot and 0.20 mV above at ff_hot (`azhit`, ref_err_uv, final design; tt +0.03 mV; limit 0.2 mV) | in GAP the bypass dumps REF's charge from the hit (~135 mV on ~250 fF at ss_cold) into csa_out, which dips ~9 mV and is still rising ~3 mV when the repeated AZ starts; REF's 0.28 us filter lags that rise | attempt 3 on the row (after B9's two): 100 kOhm in series with the bypass, to spread the dump: -0.64 mV at ss_cold, worse, not kept. Open | 3 |
+| D27 | thr_dispersion 82 e at ss_cold over 4 samples (`thresh`, after the CSA of C9-C12 and the control of D22-D25; 34.5 e with the first-cut discriminator): the trip lay 2.4 to 3.6 mV above REF, higher in the samples with the higher baseline (~48 mV/V) | with VBL at 0.55 V the baseline (0.55-0.58 V at ss_cold, spread by the Krummenacher branch's mismatch) sat the preamplifier's common source within ~0.3 V of VDDA at 1.7 V and -20 C: its tail left saturation, and the residual after correction followed the baseline. Neither B's AZ level (VBZ on VBN, or with 200 fF) nor the mirror size (C10 undone) moved it | VBL 0.45 V for every bench (a DAC level): 11 e over the same 4 samples at ss_cold, mean 1850 e instead of 2135 e | 1 |
+| D28 | `jitter` 189 ps at tt and 222 ps at ss_hot with the drawn core (limit 150; 101 ps on the schematic) | the Cs bottom plates (metal 3, now on the preamplifier's outputs for F11) and their wiring put ~15 fF more on OR and OG; the slope where the push-pull trips fell from 124 to 59 mV/ns at tt while the noise there stayed ~11 mV | attempt 1, loads 200 -> 100 kOhm: 143 / 170 ps (tt / ss_hot), dispersion at ff_hot 65 e (4 samples); attempt 2, the tail ~12 uA from six L=2 sources with the 100 kOhm loads (gain back to ~10): 134 ps (tt), 134 ps (ss_cold), 141 ps (ff_hot), 157 ps (ss_hot), +11 uW; ss_hot open | 2 |
+| D29 | REF drooped 2.0 mV/ms at ff_hot (`pdown`, first cut; project row hold_ref at most 1 mV/ms) | four n+ diffusions on REF (S, the G-REF switch and their dummies) leak to the substrate at 70 C | attempt 1, S a transmission gate (p+ on REF): -1.04 mV/ms; attempt 2, both REF switches transmission gates: -0.06 mV/ms; kept for the layout: S a transmission gate and a p+ junction device (gate off) as large as the G-REF switch's n+: -0.36 mV/ms with the drawn core, and the threshold 3.8 e lower after 91 us of hold (`holdend`, ff_hot) | 3 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
@@ -176,8 +179,8 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
     row's 63 e. The noisy runs also read 20 to 35 e higher on average (1.8 to 2.5 standard errors at each
     corner), not explained yet. It is not the solver: the same runs with the injected current scaled to
     zero (`noise_gain=0`, tt, 2 samples) differ by -5.2 and +3.9 e.
-- **hold_ref** (the project's row on case 3 of the second review). Not yet attempted: -2.04 mV/ms at ff_hot
-  (CI run), junction leakage on REF. Next: a p+ diffusion on REF to balance the n+ leakage, or a shorter hold.
+- **hold_ref** (the project's row on case 3 of the second review): met after D29 (-0.36 mV/ms at ff_hot, drawn
+  core); the hold-end check `holdend` reads -3.8 e after 91 us at ff_hot.
 - **azhit_ref** (the project's row on case 2 of the second review).
   - Attempt 1 (no GAP): -1.6 mV at tt (B9).
   - Attempt 2 (GAP of 16 clocks; CI run): 0.02 mV (tt), -1.63 mV (ss_cold), +0.49 mV (ff_hot).
