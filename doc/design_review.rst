@@ -80,32 +80,32 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
      - near-threshold hits fire two or three times: DOUT's rise lifts the shared VBN through the hysteresis
        stack's gates
      - serious
-     - FIX_F1
+     - two local NMOS diodes in the control leaf, each fed by one VBP unit: VBZ for B's AZ level and VBNL for the hysteresis, timer and pull-up sinks; nothing in the discriminator loads VBN
      - ``nearthr`` (rows nearthr_single, nearthr_retrigger) at every corner
    * - F2
      - csa_out undershoots after every pulse; the next hit sees a raised threshold
      - serious for rate
-     - FIX_F2
+     - the leakage mirror starved during a pulse and had to be recharged after it; a smaller mirror (0.75 um2) and a 50 nA Krummenacher tail recharge it twice as fast
      - ``tot`` (row undershoot)
    * - F3
      - ENC 204 e at ss_hot
      - serious (row)
-     - FIX_F3
+     - Cc 20 fF, input device L 0.25, the smaller mirror; ENC within 200 e at every corner, 195 e at ss_hot
      - ``enc`` at every corner (row enc)
    * - F4
      - the frozen-noise .noise estimate reads low against a brute-force transient
      - serious
-     - FIX_F4
+     - the mirror's white noise dominated REF's (65%), not 1/f; the 50 nA tail halves that power. ``make frozen`` injects the CSA's .noise spectrum as seeded tones, 20 samples a corner, and agrees with the estimate within its interval
      - ``jitter`` (row frozen_noise); ``make frozen``
    * - F5
      - mean threshold 2127 e at ss_cold
      - serious (row)
-     - FIX_F5
+     - out of reach with a MIM-ratio step: attempts 1 to 3 (VTHH, ballistic deficit, the step's injection) in the failures note; the preamplifier's headroom at ss_cold (D27, VBL 0.45 V) then took ~290 e off ss_cold, and VTHH 0.866 V centres the window
      - ``thresh`` (row thr_mean); attempts in the failures note
    * - F6
      - own rows frozen_noise, hold_ref, azhit_ref open; hold-end check not built
      - open
-     - FIX_F6
+     - frozen_noise met after F4; hold_ref met with a transmission-gate S and a p+ junction device on REF (D29); the hold-end check ``holdend`` built; azhit_ref open after three attempts (pending)
      - ``jitter``, ``pdown``, ``azhit``, ``holdend``
    * - F7
      - netlist comments disagree with the netlist; block history kept in the netlists
@@ -115,12 +115,12 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - F8
      - a refresh cuts a pulse in progress and starts AZ on it; a false ToA at READY's rise
      - serious
-     - FIX_F8
+     - the output gate is a latch that takes READY only while DCHK is low; the sequencer enters the refresh's AZ only after DCHK has been seen low with READY low; B's AZ level from the local copy VBZ; N_HOLD a parameter (a 400-clock build for the bench)
      - ``refresh`` (rows refresh_*) at every corner
    * - F9
      - the check passes a 1-2 fC hit early in AZ; the threshold stays 295-661 e high for a whole hold
      - serious
-     - FIX_F9
+     - hysteresis armed only in THR and READY; the bypass opens at AZ's rise; a hit watch on the reference filter's taps holds DCHK low after a hit in AZ, so the correction repeats. Hits under ~0.4 fC late in AZ remain (pending, estimate)
      - ``azhit`` (row azhit_cases) at every corner
    * - F10
      - the sequencer's clock power is about ten times its 5 uW budget
