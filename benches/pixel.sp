@@ -2,7 +2,7 @@ gempix pixel: wake-up from a settled OFF state, then a 2 fC hit 2 us after READY
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
-.param t_en=2u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.866
+.param t_en=2u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
 .param t_hit=7.4u qhit=2f
 .include benches/gempix_env.spice
 VVBL vbl_s 0 {vbl}

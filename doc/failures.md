@@ -157,6 +157,11 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
     0.878 V (by the fit, 0.871 V would bring tt back to 1500 e and ff_hot to ~1250 e). What remains is in the
     discriminator: a step that tracks 1/Cf (for instance a counted charge into REF rather than a MIM ratio),
     the 1.19 spread of the step's gain, and its input's load on csa_out at ss_cold.
+  - Attempt 4 (the discriminator's headroom at ss_cold, D27: VBL 0.55 -> 0.45 V; `thresh --samples 4`):
+    the residual that followed the baseline at ss_cold went from 2.4-3.6 mV to 1.3-1.9 mV above REF, and
+    with VTHH 0.866 V the means read 1806 e (ss_cold) and 1290 e (ff_hot), a ratio of 1.40. VTHH 0.861 V
+    centres the window (~1755 and ~1255 e by the step's slope of 11.1 and 6.75 e per mV of VTHH); the whole
+    run's 40-sample means are in the README's table.
 - **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). First cut: 63.4 e at
   ff_hot (60.0 tt, 58.4 ss_cold; 69.4 e at ss_hot once that corner was locked); REF's sample of the CSA's
   low-frequency noise dominates.

@@ -58,7 +58,7 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
 - **Two threshold capacitors (case 2).** Cth_up's bottom plate goes VTHL -> VTHH when THR rises (the threshold,
   REF up by s_up ~ 12.8 mV at tt). Cth_dn's bottom plate goes VTHH -> VTHL when CHK rises (REF down by
   s_dn = s_up / 2): a check at minus half the threshold, where a good correction must read DCHK high.
-- **Levels.** VBL 0.45 V (tail headroom of the preamplifier at ss_cold, doc/failures.md D27), VTHL 0.70 V, VTHH 0.866 V (benches; the chip's DACs set them; VTHH centres the mean threshold between ss_cold and ff_hot, ~1450 e at tt).
+- **Levels.** VBL 0.45 V (tail headroom of the preamplifier at ss_cold, doc/failures.md D27), VTHL 0.70 V, VTHH 0.861 V (benches; the chip's DACs set them; VTHH centres the mean threshold between ss_cold and ff_hot, ~1450 e at tt).
 - **Output gate.** DOUT is DCHK and GE, where GE is a latch that takes READY only while DCHK is low. The
   gate therefore opens and closes only between pulses: a hit whose pulse spans READY's rise gives no DOUT
   edge, and one that spans READY's fall keeps its whole pulse.
