@@ -56,6 +56,7 @@ mark it out of reach.
 | D27 | thr_dispersion 82 e at ss_cold over 4 samples (`thresh`, after the CSA of C9-C12 and the control of D22-D25; 34.5 e with the first-cut discriminator): the trip lay 2.4 to 3.6 mV above REF, higher in the samples with the higher baseline (~48 mV/V) | with VBL at 0.55 V the baseline (0.55-0.58 V at ss_cold, spread by the Krummenacher branch's mismatch) sat the preamplifier's common source within ~0.3 V of VDDA at 1.7 V and -20 C: its tail left saturation, and the residual after correction followed the baseline. Neither B's AZ level (VBZ on VBN, or with 200 fF) nor the mirror size (C10 undone) moved it | VBL 0.45 V for every bench (a DAC level): 11 e over the same 4 samples at ss_cold, mean 1850 e instead of 2135 e | 1 |
 | D28 | `jitter` 189 ps at tt and 222 ps at ss_hot with the drawn core (limit 150; 101 ps on the schematic) | the Cs bottom plates (metal 3, now on the preamplifier's outputs for F11) and their wiring put ~15 fF more on OR and OG; the slope where the push-pull trips fell from 124 to 59 mV/ns at tt while the noise there stayed ~11 mV | attempt 1, loads 200 -> 100 kOhm: 143 / 170 ps (tt / ss_hot), dispersion at ff_hot 65 e (4 samples); attempt 2, the tail ~12 uA from six L=2 sources with the 100 kOhm loads (gain back to ~10): 134 ps (tt), 134 ps (ss_cold), 141 ps (ff_hot), 157 ps (ss_hot), +11 uW; ss_hot open | 2 |
 | D29 | REF drooped 2.0 mV/ms at ff_hot (`pdown`, first cut; project row hold_ref at most 1 mV/ms) | four n+ diffusions on REF (S, the G-REF switch and their dummies) leak to the substrate at 70 C | attempt 1, S a transmission gate (p+ on REF): -1.04 mV/ms; attempt 2, both REF switches transmission gates: -0.06 mV/ms; kept for the layout: S a transmission gate and a p+ junction device (gate off) as large as the G-REF switch's n+: -0.36 mV/ms with the drawn core, and the threshold 3.8 e lower after 91 us of hold (`holdend`, ff_hot) | 3 |
+| D30 | no pulse for the 2 fC hit at the crossing ff, 1.9 V, 70 C, high-resistance poly (`make crossings`, `pixel`), and 2 of 4 core samples never tripped (`dcore`) | the ~12 uA tail of D28 through the 100 kOhm loads at the resistors' high corner puts OG and OR at 1.00 V, under the cascodes' sources at 1.05 V: the cascodes leave saturation and the gain collapses | open (listed): loads sized for that crossing, ~70 kOhm at this tail | 0 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 

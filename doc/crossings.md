@@ -1,0 +1,32 @@
+# Crossings
+
+Each block's shortest bench, run once outside CI at crossings of the specification's ranges that the four
+locked corners do not cover (`make crossings`, corners in `tests/cases/crossings.toml`). The CSA's are
+`stab` and `enc`, the drawn core's is `dcore` (4 mismatch samples, extracted), and the bias cell and the
+whole macro are judged by `pixel`. We ran them on the design of commit 7d331b9 (VBL 0.45 V); the first five
+`pixel` and `dcore` runs (ff_hot_lv, ff_cold) still had VTHH at 0.866 V instead of 0.861 V.
+
+| crossing | process, supply, temperature, passives | enc (e) | phase margin (deg) | pixel pulses | wake-up (us) | p_active (uW) | core thr_mv sigma (mV) |
+|---|---|---|---|---|---|---|---|
+| ff_hot_lv | ff, 1.7 V, 70 C, low | 177.3 | 78.0 | 1 | 3.19 | 77.2 | 0.52 |
+| ff_cold | ff, 1.9 V, -20 C, low | 150.9 | 77.1 | 1 | 3.19 | 89.6 | 0.29 |
+| sf_lv | sf, 1.7 V, 27 C, typical | 173.1 | 75.3 | 1 | 3.19 | 75.2 | 0.27 |
+| fs_lv | fs, 1.7 V, 27 C, typical | 172.9 | 75.0 | 1 | 3.19 | 76.0 | 0.35 |
+| ss_cold_rclow | ss, 1.7 V, -20 C, low | 149.3 | 74.5 | 1 | 3.19 | 72.4 | 0.44 |
+| ff_hot_rchigh | ff, 1.9 V, 70 C, high | 196.9 | 75.9 | **0** | 3.19 | 87.4 | **2 of 4 samples never trip** |
+
+The phase margin is the lower of the two detector capacitances (0 and 100 fF).
+
+## Failure at ff_hot_rchigh
+
+With fast transistors and high-resistance poly the preamplifier stops working. A hand probe of `dcore`
+sample 1 just before CHK reads the outputs OG and OR at 1.00 V, the cascodes' sources DG at 1.05 V and the
+common source TS at 1.10 V. The ~12 uA tail (fast) through the 100 kOhm loads (high corner) lifts the
+outputs into the cascodes, which leave saturation, and the gain collapses. So the 2 fC hit in `pixel` gives no
+pulse and two of four core samples never trip.
+
+This case is not mended in this change and stands in `signoff/pending` (crossing_ff_hot_rchigh). The loads
+and the tail of D28 were sized against the jitter at the locked corners, where the resistors' corner moves
+with the transistors'. The mend is a load that leaves the cascodes ~0.3 V at the fast-transistor,
+high-resistance crossing (about 70 kOhm at this tail, or a tail that follows the load), then `jitter` at
+ss_hot again.
