@@ -25,11 +25,32 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
 ESTIMATES = {"enc", "jitter", "jitter_stretch", "frozen_noise"}
 
 
-def rows(config):
-    out = []
+def load(config):
+    out = {}
     for name in (f"{config}.limits.toml", f"{config}.toml"):
         with open(os.path.join(ROOT, "signoff", name), "rb") as f:
-            out += tomllib.load(f).get("spec", [])
+            for key, value in tomllib.load(f).items():
+                out[key] = out.get(key, []) + value if isinstance(value, list) else value
+    return out
+
+
+def rows(config):
+    return load(config).get("spec", [])
+
+
+def drawn_benches(config):
+    """Benches that simulate the drawn core extracted: the core has a layout key and the deck includes it."""
+    settings = load(config)
+    drawn = any(c.get("layout") for c in settings.get("cell", []) if c.get("name") == "gempix_disc_core")
+    drawn = drawn or (settings.get("library", {}).get("layout") and config == "gempix_disc")
+    out = set()
+    for bench in settings.get("bench", []):
+        deck = bench.get("deck")
+        if drawn and deck:
+            with open(os.path.join(ROOT, deck)) as f:
+                text = f.read()
+            if "gempix_disc" in text:
+                out.add(bench["name"])
     return out
 
 
@@ -74,9 +95,11 @@ def worst_at(row, vals, corner):
     return max(hits, key=lambda v: v[0]) if "max" in row else min(hits, key=lambda v: v[0])
 
 
-def source(name, netlist):
+def source(name, netlist, drawn):
     if name in ESTIMATES:
-        return "estimate"
+        return "estimate, core extracted" if drawn else "estimate"
+    if drawn:
+        return "core extracted, rest schematic"
     return "schematic" if netlist == "schematic" else "extracted"
 
 
@@ -86,16 +109,17 @@ def table(run_name):
              "| row | " + " | ".join(CORNERS) + " | limit | unit | source | status |",
              "|---" * (len(CORNERS) + 5) + "|"]
     for config in CONFIGS:
-        st, fig = statuses(config), figures(config)
+        st, fig, drawn = statuses(config), figures(config), drawn_benches(config)
         for row in rows(config):
             name = row["name"]
+            on_core = row["figure"].split(".")[0] in drawn
             vals = fig.get(name, {})
             cells, sources = [], set()
             for c in CORNERS:
                 w = worst_at(row, vals, c)
                 cells.append("" if w is None else f"{w[0]:.4g}")
                 if w is not None:
-                    sources.add(source(name, w[1]))
+                    sources.add(source(name, w[1], on_core))
             status = st.get(row.get("about", ""), "not run")
             lines.append(f"| {name} | {' | '.join(cells)} | {limit_text(row)} | {row.get('unit', '')} | "
                          f"{', '.join(sorted(sources))} | {status} |")

@@ -57,6 +57,7 @@ mark it out of reach.
 | D28 | `jitter` 189 ps at tt and 222 ps at ss_hot with the drawn core (limit 150; 101 ps on the schematic) | the Cs bottom plates (metal 3, now on the preamplifier's outputs for F11) and their wiring put ~15 fF more on OR and OG; the slope where the push-pull trips fell from 124 to 59 mV/ns at tt while the noise there stayed ~11 mV | attempt 1, loads 200 -> 100 kOhm: 143 / 170 ps (tt / ss_hot), dispersion at ff_hot 65 e (4 samples); attempt 2, the tail ~12 uA from six L=2 sources with the 100 kOhm loads (gain back to ~10): 134 ps (tt), 134 ps (ss_cold), 141 ps (ff_hot), 157 ps (ss_hot), +11 uW; ss_hot open | 2 |
 | D29 | REF drooped 2.0 mV/ms at ff_hot (`pdown`, first cut; project row hold_ref at most 1 mV/ms) | four n+ diffusions on REF (S, the G-REF switch and their dummies) leak to the substrate at 70 C | attempt 1, S a transmission gate (p+ on REF): -1.04 mV/ms; attempt 2, both REF switches transmission gates: -0.06 mV/ms; kept for the layout: S a transmission gate and a p+ junction device (gate off) as large as the G-REF switch's n+: -0.36 mV/ms with the drawn core, and the threshold 3.8 e lower after 91 us of hold (`holdend`, ff_hot) | 3 |
 | D30 | no pulse for the 2 fC hit at the crossing ff, 1.9 V, 70 C, high-resistance poly (`make crossings`, `pixel`), and 2 of 4 core samples never tripped (`dcore`) | the ~12 uA tail of D28 through the 100 kOhm loads at the resistors' high corner puts OG and OR at 1.00 V, under the cascodes' sources at 1.05 V: the cascodes leave saturation and the gain collapses | open (listed): loads sized for that crossing, ~70 kOhm at this tail | 0 |
+| D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, ~40 ns after CHK fell and with AZ long low, although its set input is gated by AZ; a glitch into the latch, not traced yet | open (listed) | 0 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
@@ -187,6 +188,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
     zero (`noise_gain=0`, tt, 2 samples) differ by -5.2 and +3.9 e.
 - **hold_ref** (the project's row on case 3 of the second review): met after D29 (-0.36 mV/ms at ff_hot, drawn
   core); the hold-end check `holdend` reads -3.8 e after 91 us at ff_hot.
-- **azhit_ref** (the project's row on case 2 of the second review).
+- **azhit_ref** (the project's row on case 2 of the second review): met at every corner in the CI run of this
+  change, after VBL moved to 0.45 V (D27); the attempts before it follow.
   - Attempt 1 (no GAP): -1.6 mV at tt (B9).
   - Attempt 2 (GAP of 16 clocks; CI run): 0.02 mV (tt), -1.63 mV (ss_cold), +0.49 mV (ff_hot).
