@@ -1,24 +1,9 @@
-// gempix_seq: wake-up and offset-correction sequencer of the gempix pixel front-end.
-// 40 MHz clk. Phases (clocks): OFF, WAIT 64 (rst for the first 16), AZ 32, release 1, CHK 20,
-// THR 8, READY (hold N_HOLD = 4096, then refresh through AZ). A failed check goes through GAP (16 clocks
-// with every output low but bias_en, so that the discriminator's bypass brings its reference back onto
-// csa_out) to AZ again. See doc/interfaces.md.
-// WAIT is 64 clocks because the bias outputs need 1.0 to 1.7 us to settle within 0.1 mV, and csa_out
-// must be still while the reference samples it in AZ; AZ is 32 clocks (2.8 time constants of the
-// reference's filter, which starts on csa_out after WAIT or GAP). GAP is 16 clocks: the reference's
-// charge, dumped into csa_out through the bypass, must have been absorbed before AZ starts. With one
-// repeat, wake-up stays within 5 us.
-// Outputs are flops. The half-clock steps (azi after az, thr after chk) come from negedge flops
-// that copy a posedge flop, so the phases never overlap.
-// en is asynchronous. It acts as a reset through a two-flop synchroniser: en low (or rst_n low)
-// clears the synchroniser at once and the whole sequencer is in OFF within a gate delay; en high
-// is taken after two clock edges and the sequence restarts at WAIT.
-// dchk (the discriminator's decision) is synchronised by two flops.
+// Wake-up, offset-correction and refresh sequencer of the gempix pixel front-end, with gated clocks.
 
 `timescale 1ns / 1ps
 
 module gempix_seq #(
-    parameter int unsigned N_HOLD = 4096   // 4096 in the product; a testbench shortens it to reach a refresh
+    parameter int unsigned N_HOLD = 4096   // READY hold in clocks, at least 16; a testbench shortens it
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -33,33 +18,64 @@ module gempix_seq #(
     output logic ready
 );
 
-  // phase lengths in clocks
-  localparam int unsigned N_WAIT  = 64;
-  localparam int unsigned N_RST   = 16;
-  localparam int unsigned N_AZ    = 32;
-  localparam int unsigned N_GAP   = 16;
-  localparam int unsigned N_CHK   = 20;
-  localparam int unsigned N_THR   = 8;
-  localparam int unsigned N_SEEN  = 2;   // dchk_s lags dchk by two clocks
+  // PHASE LENGTHS IN CLOCKS
+  localparam int unsigned N_WAIT = 64;
+  localparam int unsigned N_RST  = 16;
+  localparam int unsigned N_AZ   = 32;
+  localparam int unsigned N_GAP  = 16;
+  localparam int unsigned N_CHK  = 20;
+  localparam int unsigned N_THR  = 8;
+  localparam int unsigned N_SEEN = 2;    // dchk_s lags dchk by two clocks
+
+  // HOLD COUNTER SIZE
+  localparam int unsigned HOLD_BITS = $clog2(N_HOLD);
+  localparam logic [HOLD_BITS-1:0] HOLD_START = HOLD_BITS'(N_HOLD - 1);
+  localparam int unsigned TAP = 2;       // stage whose rise clocks the end-of-hold flop
 
   typedef enum logic [3:0] {
-    S_OFF   = 4'd0,
-    S_WAIT  = 4'd1,
-    S_AZ    = 4'd2,
-    S_REL   = 4'd3,
-    S_CHK   = 4'd4,
-    S_THR   = 4'd5,
-    S_RDY   = 4'd6,
-    S_RFR   = 4'd7,
-    S_GAP   = 4'd8
+    S_OFF  = 4'd0,
+    S_WAIT = 4'd1,
+    S_AZ   = 4'd2,
+    S_REL  = 4'd3,
+    S_CHK  = 4'd4,
+    S_THR  = 4'd5,
+    S_RDY  = 4'd6,
+    S_RFR  = 4'd7,
+    S_GAP  = 4'd8
   } state_t;
 
-  // ---- enable synchroniser: asynchronous assert of OFF, synchronous release
-  logic arst_n;
-  logic en_q1, run_n;
+  logic arst_n;      // en and rst_n: OFF at once
+  logic en_q1;
+  logic run_n;       // en synchronised, on a rising edge
+  logic run_q;       // run_n half a clock later: releases the phase logic
+  logic hold_q;      // READY hold in progress: the phase clock is stopped
+  logic hold_rst_n;
+  logic hold_done;
+  logic clk_sync, clk_main, clk_hold;
+  logic [HOLD_BITS-1:0] hold_cnt;
+  logic [HOLD_BITS-1:0] hold_tick;
+
   assign arst_n = rst_n & en;
 
-  always_ff @(posedge clk or negedge arst_n) begin
+  // CLOCK GATES
+  // Each enable may change only while its gate holds the clock off. run_q and hold_q change just after a
+  // falling edge (or hold_q is cleared by hold_done, a few stage delays after one), so the two AND gates
+  // pass whole high phases. ready changes just after a rising edge, while the hold gate's output is low.
+  // Plain gates are used rather than the kit's latch-based gate (dlclkp), whose clock pin alone costs
+  // 26 fJ a cycle while disabled.
+`ifdef GEMPIX_KIT_CELLS
+  sky130_fd_sc_hd__and2b_1 u_gate_sync (.A_N(run_q), .B(clk), .X(clk_sync));
+  sky130_fd_sc_hd__and3b_1 u_gate_main (.A_N(hold_q), .B(run_q), .C(clk), .X(clk_main));
+  sky130_fd_sc_hd__nor2b_1 u_gate_hold (.A(clk), .B_N(ready), .Y(clk_hold));
+`else
+  assign clk_sync = clk & ~run_q;
+  assign clk_main = clk & run_q & ~hold_q;
+  assign clk_hold = ~clk & ready;
+`endif
+
+  // ENABLE SYNCHRONISER
+  // The only flops clocked in OFF. Their clock stops on the falling edge that sets run_q.
+  always_ff @(posedge clk_sync or negedge arst_n) begin
     if (!arst_n) begin
       en_q1 <= 1'b0;
       run_n <= 1'b0;
@@ -69,10 +85,15 @@ module gempix_seq #(
     end
   end
 
-  // ---- dchk synchroniser
+  always_ff @(negedge clk_sync or negedge arst_n) begin
+    if (!arst_n) run_q <= 1'b0;
+    else         run_q <= run_n;
+  end
+
+  // DCHK SYNCHRONISER
   logic dchk_q1, dchk_s;
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) begin
+  always_ff @(posedge clk_main or negedge run_q) begin
+    if (!run_q) begin
       dchk_q1 <= 1'b0;
       dchk_s  <= 1'b0;
     end else begin
@@ -81,13 +102,14 @@ module gempix_seq #(
     end
   end
 
-  // ---- phase state, counter and posedge outputs
-  state_t      state;
-  logic [11:0] cnt;    // clocks spent in the phase, minus one
-  logic        thr_p;  // thr before its half-clock delay
+  // PHASE STATE, COUNTER AND RISING-EDGE OUTPUTS
+  (* fsm_encoding = "none" *)
+  state_t     state;   // binary: one-hot recoding would add five flops on the phase clock
+  logic [5:0] cnt;     // clocks spent in the phase, minus one
+  logic       thr_p;   // thr before its half-clock delay
 
-  always_ff @(posedge clk or negedge run_n) begin
-    if (!run_n) begin
+  always_ff @(posedge clk_main or negedge run_q) begin
+    if (!run_q) begin
       state   <= S_OFF;
       cnt     <= '0;
       bias_en <= 1'b0;
@@ -98,15 +120,15 @@ module gempix_seq #(
       ready   <= 1'b0;
     end else begin
       case (state)
-        S_OFF: begin                         // enable taken: bias on, CSA held in reset
+        S_OFF: begin
           state   <= S_WAIT;
           cnt     <= '0;
           bias_en <= 1'b1;
           rst     <= 1'b1;
         end
         S_WAIT: begin
-          if (cnt == 12'(N_RST - 1)) rst <= 1'b0;
-          if (cnt == 12'(N_WAIT - 1)) begin
+          if (cnt == 6'(N_RST - 1)) rst <= 1'b0;
+          if (cnt == 6'(N_WAIT - 1)) begin
             state <= S_AZ;
             cnt   <= '0;
             az    <= 1'b1;
@@ -115,7 +137,7 @@ module gempix_seq #(
           end
         end
         S_AZ: begin
-          if (cnt == 12'(N_AZ - 1)) begin    // az falls; azi follows on the falling edge
+          if (cnt == 6'(N_AZ - 1)) begin
             state <= S_REL;
             cnt   <= '0;
             az    <= 1'b0;
@@ -123,19 +145,19 @@ module gempix_seq #(
             cnt <= cnt + 1'b1;
           end
         end
-        S_REL: begin                         // one clock after az falls: chk rises
+        S_REL: begin
           state <= S_CHK;
           cnt   <= '0;
           chk   <= 1'b1;
         end
         S_CHK: begin
-          if (cnt == 12'(N_CHK - 1)) begin
+          if (cnt == 6'(N_CHK - 1)) begin
             cnt <= '0;
             chk <= 1'b0;
-            if (dchk_s) begin                // correction good: threshold up
+            if (dchk_s) begin
               state <= S_THR;
               thr_p <= 1'b1;
-            end else begin                   // correction failed: gap, then AZ again
+            end else begin
               state <= S_GAP;
             end
           end else begin
@@ -143,7 +165,7 @@ module gempix_seq #(
           end
         end
         S_THR: begin
-          if (cnt == 12'(N_THR - 1)) begin
+          if (cnt == 6'(N_THR - 1)) begin
             state <= S_RDY;
             cnt   <= '0;
             ready <= 1'b1;
@@ -151,17 +173,14 @@ module gempix_seq #(
             cnt <= cnt + 1'b1;
           end
         end
-        S_RDY: begin                         // hold, then refresh
-          if (cnt != 12'(N_HOLD - 1)) begin
-            cnt <= cnt + 1'b1;
-          end else begin
-            state <= S_RFR;
-            cnt   <= '0;
-            ready <= 1'b0;
-          end
+        // The phase clock is stopped through the hold: its next edge is the hold's end.
+        S_RDY: begin
+          state <= S_RFR;
+          cnt   <= '0;
+          ready <= 1'b0;
         end
-        S_GAP: begin                         // all low: the reference is brought back onto csa_out
-          if (cnt == 12'(N_GAP - 1)) begin
+        S_GAP: begin
+          if (cnt == 6'(N_GAP - 1)) begin
             state <= S_AZ;
             cnt   <= '0;
             az    <= 1'b1;
@@ -169,16 +188,15 @@ module gempix_seq #(
             cnt <= cnt + 1'b1;
           end
         end
-        // Refresh: ready is low and the discriminator's output gate keeps a pulse in progress whole.
-        // thr stays up until dchk, sampled after ready fell, reads low; GAP then tracks csa_out's
-        // return after that pulse fast before AZ, so a refresh never starts on a pulse.
+        // Refresh: thr stays up until dchk, sampled after ready fell, reads low, so a pulse in progress
+        // ends whole and AZ never starts on one. GAP then tracks csa_out's return.
         S_RFR: begin
-          if (cnt != 12'(N_SEEN)) begin
+          if (cnt != 6'(N_SEEN)) begin
             cnt <= cnt + 1'b1;
           end else if (!dchk_s) begin
             state <= S_GAP;
             cnt   <= '0;
-            thr_p <= 1'b0;                   // thr falls on the next falling edge
+            thr_p <= 1'b0;
           end
         end
         default: begin
@@ -189,15 +207,44 @@ module gempix_seq #(
     end
   end
 
-  // ---- half-clock outputs: negedge copies of az and thr_p
-  always_ff @(negedge clk or negedge run_n) begin
-    if (!run_n) begin
+  // HALF-CLOCK OUTPUTS
+  always_ff @(negedge clk_main or negedge run_q) begin
+    if (!run_q) begin
       azi <= 1'b0;
       thr <= 1'b0;
     end else begin
       azi <= az;
       thr <= thr_p;
     end
+  end
+
+  // PHASE CLOCK STOP
+  // Set on the falling edge after ready rises, cleared by the end of the hold.
+  assign hold_rst_n = run_q & ~hold_done;
+
+  always_ff @(negedge clk_main or negedge hold_rst_n) begin
+    if (!hold_rst_n) hold_q <= 1'b0;
+    else             hold_q <= ready;
+  end
+
+  // HOLD COUNTER
+  // Ripple down-counter on the falling clock edges of the hold, loaded with N_HOLD - 1 while ready is
+  // low. Only its first stage runs at 40 MHz. The end-of-hold flop samples the upper stages on the rise
+  // of stage TAP, when the lower stages wrap from zero, so hold_done follows the N_HOLD-th falling edge
+  // after TAP + 2 clock-to-output delays instead of the whole ripple, and the phase clock's next edge
+  // ends READY exactly N_HOLD clocks after it rose.
+  assign hold_tick = {hold_cnt[HOLD_BITS-2:0], clk_hold};
+
+  for (genvar k = 0; k < HOLD_BITS; k++) begin : g_hold
+    always_ff @(posedge hold_tick[k] or negedge ready) begin
+      if (!ready) hold_cnt[k] <= HOLD_START[k];
+      else        hold_cnt[k] <= ~hold_cnt[k];
+    end
+  end
+
+  always_ff @(posedge hold_cnt[TAP] or negedge ready) begin
+    if (!ready) hold_done <= 1'b0;
+    else        hold_done <= (hold_cnt[HOLD_BITS-1:TAP+1] == '0);
   end
 
 endmodule
