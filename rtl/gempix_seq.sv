@@ -29,8 +29,8 @@ module gempix_seq #(
 
   // HOLD COUNTER SIZE
   localparam int unsigned HOLD_BITS = $clog2(N_HOLD);
-  localparam logic [HOLD_BITS-1:0] HOLD_START = HOLD_BITS'(N_HOLD - 1);
-  localparam int unsigned TAP = 2;       // stage whose rise clocks the end-of-hold flop
+  localparam logic [HOLD_BITS-1:0] HOLD_START = HOLD_BITS'((1 << HOLD_BITS) - N_HOLD);
+  localparam int unsigned TAP = 2;       // stage whose fall clocks the end-of-hold flop
 
   typedef enum logic [3:0] {
     S_OFF  = 4'd0,
@@ -53,7 +53,6 @@ module gempix_seq #(
   logic hold_done;
   logic clk_sync, clk_main, clk_hold;
   logic [HOLD_BITS-1:0] hold_cnt;
-  logic [HOLD_BITS-1:0] hold_tick;
 
   assign arst_n = rst_n & en;
 
@@ -228,23 +227,25 @@ module gempix_seq #(
   end
 
   // HOLD COUNTER
-  // Ripple down-counter on the falling clock edges of the hold, loaded with N_HOLD - 1 while ready is
-  // low. Only its first stage runs at 40 MHz. The end-of-hold flop samples the upper stages on the rise
-  // of stage TAP, when the lower stages wrap from zero, so hold_done follows the N_HOLD-th falling edge
-  // after TAP + 2 clock-to-output delays instead of the whole ripple, and the phase clock's next edge
-  // ends READY exactly N_HOLD clocks after it rose.
-  assign hold_tick = {hold_cnt[HOLD_BITS-2:0], clk_hold};
+  // Ripple up-counter of the falling clock edges in READY, loaded while ready is low so that it wraps on
+  // the N_HOLD-th. Only its first stage runs at 40 MHz. The end-of-hold flop samples the upper stages
+  // when stage TAP falls, so hold_done follows that edge after TAP + 2 clock-to-output delays, not the
+  // whole ripple, and is in place before the next rising edge ends READY.
+  always_ff @(posedge clk_hold or negedge ready) begin
+    if (!ready) hold_cnt[0] <= HOLD_START[0];
+    else        hold_cnt[0] <= ~hold_cnt[0];
+  end
 
-  for (genvar k = 0; k < HOLD_BITS; k++) begin : g_hold
-    always_ff @(posedge hold_tick[k] or negedge ready) begin
+  for (genvar k = 1; k < HOLD_BITS; k++) begin : g_hold
+    always_ff @(negedge hold_cnt[k-1] or negedge ready) begin
       if (!ready) hold_cnt[k] <= HOLD_START[k];
       else        hold_cnt[k] <= ~hold_cnt[k];
     end
   end
 
-  always_ff @(posedge hold_cnt[TAP] or negedge ready) begin
+  always_ff @(negedge hold_cnt[TAP] or negedge ready) begin
     if (!ready) hold_done <= 1'b0;
-    else        hold_done <= (hold_cnt[HOLD_BITS-1:TAP+1] == '0);
+    else        hold_done <= &hold_cnt[HOLD_BITS-1:TAP+1];
   end
 
 endmodule
