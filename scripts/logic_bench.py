@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """The sequencer's logic bench: its self-checking testbench around the model, and its reset test.
 
-Both testbenches are compiled with Icarus (iverilog -g2012) and run with vvp in FOLDER ($SIGNOFF_DIR, or
-build/logic), from the project's root. Each one's output is kept in FOLDER (logic.log, reset.log), its
-case lines and failed checks are echoed, and two figures are printed as `name = value` lines:
+The testbenches are compiled with Icarus (iverilog -g2012) and run with vvp in FOLDER ($SIGNOFF_DIR, or
+build/logic), from the project's root. The reset test runs twice, on the RTL as written and with its
+clock gates as the kit's cells (GEMPIX_KIT_CELLS, the kit's functional Verilog models). Each run's output
+is kept in FOLDER (logic.log, reset.log, reset_kit.log), its case lines and failed checks are echoed, and
+two figures are printed as `name = value` lines:
 
-    failures         checks of the self-checking testbench that failed
-    unknown_outputs  outputs of the sequencer seen unknown after a reset event
+    failures         failed checks of the testbench around the model, plus clock edges at which the
+                     sequencer left the phase table in either reset test
+    unknown_outputs  outputs of the sequencer seen unknown after a reset event, both reset tests
 
 A compilation that fails, a simulation that does not end in $finish, a testbench time-out, or a figure line
 that is missing, repeated or not a count makes the script exit non-zero without printing that figure.
@@ -30,8 +33,19 @@ LOGIC_SOURCES = [
 ]
 RESET_SOURCES = [
     "rtl/gempix_seq.sv",
+    "tests/logic/gempix_seq_check.sv",
     "tests/logic/gempix_reset_tb.sv",
 ]
+KIT_DEFINES = ["-DGEMPIX_KIT_CELLS", "-DFUNCTIONAL"]
+
+
+def kit_models():
+    """The kit's standard-cell Verilog models, under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set: the kit's cell models are needed")
+    folder = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "verilog")
+    return [os.path.join(folder, "primitives.v"), os.path.join(folder, "sky130_fd_sc_hd.v")]
 
 
 class BenchError(Exception):
@@ -74,12 +88,14 @@ def run(command, log_path):
     return result.stdout
 
 
-def build_and_run(label, sources, folder):
+def build_and_run(label, sources, folder, defines=()):
     for path in sources:
         if not os.path.isfile(path):
             raise BenchError(f"{label}: missing source {path}")
     image = os.path.join(folder, label + ".vvp")
-    run([IVERILOG, "-g2012", "-Wall", "-o", image] + sources, os.path.join(folder, label + "_build.log"))
+    warnings = [] if defines else ["-Wall"]
+    run([IVERILOG, "-g2012"] + warnings + list(defines) + ["-o", image] + sources,
+        os.path.join(folder, label + "_build.log"))
     text = run([VVP, "-n", image], os.path.join(folder, label + ".log"))
     check_ending(text, label)
     return text
@@ -93,24 +109,28 @@ def main(argv):
         failures = parse_count(logic, "failures")
         cases = parse_count(logic, "cases")
         checks = parse_count(logic, "checks")
-        reset = build_and_run("reset", RESET_SOURCES, folder)
-        unknown = parse_count(reset, "unknown_outputs")
-        events = parse_count(reset, "events")
+        resets = {}
+        for label, sources, defines in (("reset", RESET_SOURCES, ()),
+                                        ("reset_kit", kit_models() + RESET_SOURCES, KIT_DEFINES)):
+            text = build_and_run(label, sources, folder, defines)
+            resets[label] = (text, parse_count(text, "unknown_outputs"),
+                             parse_count(text, "sequence_mismatches"), parse_count(text, "events"))
     except BenchError as err:
         print(f"logic bench: {err}", file=sys.stderr)
         return 1
 
     for line in logic.splitlines():
-        if line.startswith("case ") or "FAIL" in line or "mismatch" in line:
+        if line.startswith("case ") or "FAIL" in line or "mismatch at" in line:
             print(line)
-    for line in reset.splitlines():
-        if line.startswith("event ") or line.startswith("unknown:") or line.startswith("not OFF"):
-            print(line)
+    for label, (text, unknown, mismatches, events) in resets.items():
+        print(f"{label}: {events} events, {unknown} outputs unknown, {mismatches} edges off the phase table")
+        for line in text.splitlines():
+            if line.startswith("unknown:") or line.startswith("not OFF") or "mismatch at" in line:
+                print(line)
     print(f"cases = {cases}")
     print(f"checks = {checks}")
-    print(f"reset_events = {events}")
-    print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
+    print(f"failures = {failures + sum(r[2] for r in resets.values())}")
+    print(f"unknown_outputs = {sum(r[1] for r in resets.values())}")
     return 0
 
 

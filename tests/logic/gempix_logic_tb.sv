@@ -132,6 +132,7 @@ module gempix_logic_tb;
   int n0, corrections0, failed0;
   phase_t phases [8] = '{P_WAIT, P_AZ, P_REL, P_CHK, P_THR, P_READY, P_REFRESH, P_GAP};
   string phase_names [8] = '{"WAIT", "AZ", "release", "CHK", "THR", "READY", "refresh", "GAP"};
+  string low_names [2] = '{"2.3 clocks", "4 ns"};
 
   initial begin
     // RST_N low at power-up, EN unknown until then
@@ -225,7 +226,7 @@ module gempix_logic_tb;
     // EN low for 2.3 clocks, then for 4 ns, in every phase
     for (int lowtime = 0; lowtime < 2; lowtime++) begin
       for (int p = 0; p < 8; p++) begin
-        begin_case($sformatf("EN low for %s in %s", lowtime == 0 ? "2.3 clocks" : "4 ns", phase_names[p]));
+        begin_case({"EN low for ", low_names[lowtime], " in ", phase_names[p]});
         if (phases[p] == P_WAIT) begin
           en = 1'b0;
           #30.0 en = 1'b1;

@@ -18,6 +18,10 @@ module gempix_reset_tb;
 
   always #(T_CLK / 2) clk = ~clk;
 
+  gempix_seq_check #(.N_HOLD(N_HOLD), .NAME("sequencer")) ref_seq (
+      .clk, .rst_n, .en, .dchk, .bias_en, .rst, .az, .azi, .chk, .thr, .ready
+  );
+
   // UNKNOWN OUTPUT WATCH
   // Armed by the first RST_N low. Every output is looked at 0.1 ns after each clock edge and after each
   // change of an output; an output counts once for each event after which it was seen unknown.
@@ -146,6 +150,8 @@ module gempix_reset_tb;
     $display("events = %0d", event_index);
     $display("off_misses = %0d", off_misses);
     $display("unknown_samples = %0d", unknown_samples);
+    $display("uncompared_edges = %0d", ref_seq.uncompared);
+    $display("sequence_mismatches = %0d", ref_seq.mismatches);
     $display("unknown_outputs = %0d", unknown_outputs + off_misses);
     $finish;
   end
@@ -154,6 +160,7 @@ module gempix_reset_tb;
   initial begin
     #200000;
     $display("timeout at %0.1f ns after event %0d", $realtime, event_index);
+    $display("sequence_mismatches = %0d", ref_seq.mismatches + 1);
     $display("unknown_outputs = %0d", unknown_outputs + off_misses + 1);
     $finish;
   end

@@ -42,12 +42,24 @@ module gempix_seq_check #(
   logic thr_expected = 1'b0;
 
   int mismatches = 0;
+  int uncompared = 0;        // clock edges left out after an ambiguous start
   int corrections = 0;       // AZ phases begun
   int checks_passed = 0;
   int checks_failed = 0;
   int refreshes = 0;
 
   wire run = (rst_n === 1'b1) && (en === 1'b1);
+
+  // EN rising in the same time step as a rising clock edge may be taken on that edge or on the next, so
+  // the reference is not compared until EN or RST_N falls again.
+  realtime t_run_rise = -1.0;
+  realtime t_clock_rise = -2.0;
+  logic unsure = 1'b0;
+
+  always @(posedge run) begin
+    t_run_rise = $realtime;
+    if (t_run_rise == t_clock_rise) unsure = 1'b1;
+  end
 
   function automatic string phase_name(input phase_t p);
     case (p)
@@ -90,6 +102,7 @@ module gempix_seq_check #(
 
   // OFF AT ONCE
   always @(negedge run) begin
+    unsure = 1'b0;
     phase = P_OFF;
     left = 0;
     since = 0;
@@ -100,6 +113,8 @@ module gempix_seq_check #(
 
   // REFERENCE STEP
   always @(posedge clk) begin
+    t_clock_rise = $realtime;
+    if (t_run_rise == t_clock_rise) unsure = 1'b1;
     if (run) begin
       if (taken < EN_EDGES) begin
         taken++;
@@ -148,7 +163,9 @@ module gempix_seq_check #(
     logic [6:0] got, want;
     got  = {bias_en, rst, az, azi, chk, thr, ready};
     want = expected();
-    if (got !== want) begin
+    if (unsure) begin
+      uncompared++;
+    end else if (got !== want) begin
       mismatches++;
       if (mismatches <= 5)
         $display("%s mismatch at %0.2f ns (%s, %s): bias_en rst az azi chk thr ready %b, expected %b",
