@@ -1,15 +1,13 @@
 * enc: equivalent noise charge of gempix_csa with a 100 fF detector and 5 nA leakage
-* A .noise estimate (ngspice's devices are silent in transient): ENC = (output noise at OUT, integrated
-* from 1 kHz to 10 GHz) / (near-threshold peak gain), the gain measured in this deck by a transient with a
-* 1500 e sensor pulse of 1 ns: peak of OUT above its baseline, over 1500 e.
-* The leakage is a DC source (noiseless in ngspice); its shot noise 2*q*IL is added by a resistor of
-* 2*kT/(q*IL) at 27 C (instance temperature fixed, so 4kT/R = 2*q*IL at every corner), AC-coupled to IN
-* so that it carries no DC current.
-* Prints enc_e, gain_uv_per_e, vnoise_uv, and the shares of the output noise power of the input device
-* (noise_in_dev_pct), the Krummenacher pair, tail and mirror (noise_krum_pct) and the leakage (noise_leak_pct).
+
+* ENC = output noise at OUT (.noise, 1 kHz to 10 GHz) over the peak gain of a 1500 e, 1 ns pulse.
+* The leakage source is noiseless in ngspice, so its shot noise 2*q*IL comes from a resistor of
+* 2*kT/(q*IL) held at 27 C and AC-coupled to IN.
+.param cdet=100f
 
 Vdda vdda 0 {vdd}
-* controls: active state, reset open
+* CONTROLS
+* active state, reset open
 Ven  ben 0 {vdd}
 Vrst rst 0 0
 * VBL from the column DAC through the column line (10 kOhm, 1 pF)
@@ -25,8 +23,9 @@ Ccol col 0 1p
 XBIAS iref ben vbp vcp vbn vcn vbk vdda 0 gempix_bias
 
 XCSA in inj out out vbl rst ben vbp vcp vbn vcn vbk vdda 0 gempix_csa
-* sensor: 100 fF, 5 nA leakage out of IN, its shot noise, and the signal: 1500 e in 1 ns out of IN
-Cdet in 0 100f
+* SENSOR
+* detector, leakage out of IN with its shot noise, and 1500 e in 1 ns out of IN
+Cdet in 0 {cdet}
 Ileak in 0 5n
 Rshot in nshot {2*1.380649e-23*300.15/(1.602177e-19*5n)} temp=27
 Cshot nshot 0 10n
