@@ -61,7 +61,7 @@ module gempix_seq #(
   // falling edge (or hold_q is cleared by hold_done, a few stage delays after one), so the two AND gates
   // pass whole high phases. ready changes just after a rising edge, while the hold gate's output is low.
   // Plain gates are used rather than the kit's latch-based gate (dlclkp), whose clock pin alone costs
-  // 26 fJ a cycle while disabled.
+  // 26 fJ a cycle while disabled. Synthesis defines GEMPIX_KIT_CELLS, so that the gates stay whole cells.
 `ifdef GEMPIX_KIT_CELLS
   sky130_fd_sc_hd__and2b_1 u_gate_sync (.A_N(run_q), .B(clk), .X(clk_sync));
   sky130_fd_sc_hd__and3b_1 u_gate_main (.A_N(hold_q), .B(run_q), .C(clk), .X(clk_main));
