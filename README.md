@@ -10,8 +10,9 @@ no trim: at most 80 e rms at a 1500 e threshold.
 Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, pfet_01v8, cap_mim_m3_1,
 res_high_po). The discriminator's matched core is drawn in Magic from one Tcl script with the kit's device
 generators, passes DRC and LVS, and every bench simulates it extracted (capacitance only). The wake-up
-sequencer is SystemVerilog, run inside ngspice through d_cosim (Icarus). Rows still missed, the parts not
-built yet (the real-number model, the sequencer's own bench, flow and kit cells) and the open review cases
+sequencer is SystemVerilog on gated clocks, run inside ngspice through d_cosim (Icarus), and has its own
+self-checking bench around the real-number model and a reset test (`logic`). Rows still missed, the parts
+not built yet (the real-number model's rows, the sequencer's flow and kit cells) and the open review cases
 are listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -36,6 +37,7 @@ are listed in `signoff/pending`, which CI prints.
 | `blocks/gempix_disc_ctl.spice`, `blocks/gempix_disc.spice` | the discriminator's control leaf and the parent that benches include |
 | `blocks/gempix_pixel.spice`, `blocks/gempix_seq_cosim.spice`, `rtl/gempix_seq.sv` | top level with its wire estimates, the sequencer in d_cosim |
 | `benches/*.sp`, `scripts/gempix_meas.py` | benches of both configurations and their measurement code (`tests/`) |
+| `tests/logic/*.sv`, `scripts/logic_bench.py` | the sequencer's testbench around the model, its scoreboard and reset test, and the bench's runner |
 | `doc/interfaces.md`, `doc/design_review.rst`, `doc/failures.md`, `doc/crossings.md` | nets and sequence, the review table, design failures with their attempts, crossings |
 
 ![discriminator core layout](doc/layout_gempix_disc_core.png)

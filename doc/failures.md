@@ -74,6 +74,9 @@ mark it out of reach.
 | B9 | after a failed check the repeated correction left REF 1.6 mV off csa_out (`azhit`, tt) | REF, pulled ~200 mV up by the hit, was returned through the 1 MOhm only | a GAP of all-low controls before the repeat, so the bypass F brings REF back (8 clocks: REF's charge dumped into csa_out kicked it by 60 mV and it had not settled in AZ; 16 clocks: 0.25 mV) | 2 |
 | B10 | no bench could reach a refresh: the hold is 4096 clocks (102 us) | a fixed localparam | N_HOLD a module parameter (4096 in the product); `make rtl` also builds a 400-clock copy for `refresh`, which defines its own gempix_seq_rtl on it | 1 |
 | B11 | a refresh began while a pulse was in progress (F8; `refresh` at tt, see D23) | READY fell on a DCHK sampled two clocks earlier, and AZ rose one clock after | READY falls at the hold's end; THR stays up until the synchronised DCHK, taken at least one clock after READY fell, is low; then GAP (16 clocks, so the reference tracks csa_out's return after the pulse fast) and AZ | 1 |
+| B12 | the sequencer's clock drew ~46 uW in every state against the 5 uW logic budget (second review, F10; kit Liberty, tt) | 28 flops on the free-running 40 MHz clock, 12 of them a synchronous hold counter | attempt 1 (not built): the kit's dlclkp on three domains, ~7.2 uW of clock in READY, because a dlclkp's clock pin costs 26 fJ a cycle while disabled. Built: plain and2b/and3b/nor2b gates whose enables change only while their gate holds the clock off, the EN synchroniser alone clocked in OFF, the hold a ripple counter on a gated copy of CLK: 5.2 uW of clock network and 3.7 uW of counter nodes in READY by the Liberty (doc/interfaces.md); unmet, p_active_logic | 2 |
+| B13 | the first ripple hold counter took its end from the carry out of all twelve stages: ~13 clock-to-output delays, near the 12.5 ns low half-clock at the slow corner (estimate from the design, not simulated) | the carry ripples through every stage at the wrap | the end-of-hold flop samples the upper stages when stage 2 falls: four delays | 1 |
+| B14 | the down-counted hold loaded N_HOLD - 1 = 4095, so all twelve stages were set flops (dfstp: 24 fJ a Q edge against 18 for dfrtp) | the load value | counted up from 2^12 - N_HOLD, zero for the product's hold | 1 |
 
 ## Core layout (gempix_disc_core)
 
@@ -116,6 +119,9 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M8 | thr_noise_e read 50 e at ff_hot, 63 e once corrected | `jitter`'s calibration pulse of 1500 e crossed the ff_hot threshold (1276 e); the DOUT edge's kick on csa_out added to its peak (gain 14.3 instead of 11.26 uV/e) | 1000 e, as in `thresh` |
 | M7 | raw_e lost its meaning with the second discriminator | the push-pull inputs now sit ~0.2 V apart by design in AZ, which the formula took as offset | raw_e from the preamp's offset alone (the push-pull's is a seventh as large at the input) |
 | M9 | one sample's threshold moved by 16 to 44 e with the time-step limit (0.5, 1 or 2.5 ns; `thresh` at tt, samples 1 and 2), so the dispersion figures carried numerical noise of their own size | the time step's charge tolerance: at ngspice's default chgtol the held nodes (REF, A, B) take errors of tens of uV | reltol 1e-4 first (within 1 e), but operating points then failed at ss_cold on 3 of 4 samples; chgtol 1e-16 for every run: the same samples agree within 1.4 e at 1 and 2.5 ns (the drawn core's bench found the same, K-rows) |
+| M10 | the logic testbench read the sequencer's outputs unknown after the power-up reset (Icarus) | EN held low from time zero gives the RTL's asynchronous resets no edge in simulation, though a chip's reset acts on its level | EN and RST_N start unknown and are driven low at 1 ns |
+| M11 | two refresh checks of the logic testbench read AZ's rise 4.6 us early | a case's wait resumed in the same time step as the edge, before the process that records its time | 0.1 ns after each such wait before edge times are read |
+| M12 | the reset test's scoreboard flagged 14 clock edges when EN rose exactly on a rising clock edge | the reference and the RTL took EN on different edges, both correct for an input that changes on the edge | the scoreboard leaves such a start uncompared until EN or RST_N falls, and says how many edges it left out |
 
 ## Rows still missed, with their attempts
 

@@ -92,8 +92,59 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
 | READY | 4096 (N_HOLD) | READY 1; at the end of the hold READY falls (refresh, case 3) |
 | refresh | 3 or more, then GAP | THR stays high until DCHK (synchronised) has been seen low with READY already low, then THR falls, GAP (16 clocks, so the reference tracks csa_out's return after a pulse fast) and AZ again |
 
-EN low returns to OFF within two clocks from any state; EN high again restarts at WAIT. RST_N low is OFF.
+EN low (or RST_N low) returns every output to OFF at once, from any state, through the asynchronous reset
+of the synchroniser. EN high again is taken on the second rising edge and the sequence restarts at WAIT on
+the third.
 The hold length N_HOLD is a parameter of `rtl/gempix_seq.sv` (4096 in the product). `make rtl` also
 builds a copy with a 400-clock hold (`build/rtl/gempix_seq_hold400.vvp`), which `benches/refresh.sp` runs
 through its own `gempix_seq_rtl` subcircuit to reach a refresh.
-Wake-up (EN to READY) is about 127 clocks, 3.2 us; one repeat adds 69 clocks (4.9 us in all).
+Wake-up is 127 clocks from the first rising edge after EN (3.18 to 3.2 us from EN); one repeat adds 69
+clocks (4.9 us in all). READY stays high exactly N_HOLD clocks: the hold is counted on the clock's falling
+edges by a ripple counter, and its end reaches the phase logic before the next rising edge (see below).
+
+## Sequencer clocks
+The sequencer runs on three gated copies of CLK, so that READY, where the macro spends 98% of its time,
+clocks only a ripple counter.
+
+| clock | gate | runs in | clocks |
+|---|---|---|---|
+| clk_sync | CLK and not run_q (and2b) | OFF, until EN is taken | the EN synchroniser: en_q1, run_n on rising edges, run_q on the falling edge after |
+| clk_main | CLK and run_q and not hold_q (and3b) | WAIT to THR, the rising edge that starts READY, refresh, GAP | phase state and counter, the rising-edge outputs, the DCHK synchroniser; azi, thr and hold_q on falling edges |
+| clk_hold | not CLK and READY (nor2b) | READY | the hold counter's first stage, on CLK's falling edges |
+
+- Each gate's enable changes only while the gate holds its output off. run_q and hold_q change just after
+  a falling edge, READY just after a rising edge. The kit's latch-based clock gate (dlclkp) was not used:
+  its clock pin costs 26 fJ a cycle while disabled, as much as two thirds of a flop.
+- hold_q is set on the falling edge after READY rises and stops clk_main. The hold counter is an up-counter
+  of HOLD_BITS = ceil(log2(N_HOLD)) stages, loaded with 2^HOLD_BITS - N_HOLD while READY is low, each stage
+  clocked by the fall of the one before. hold_done samples the stages above the third when the third falls
+  and clears hold_q asynchronously, so clk_main's next rising edge ends READY.
+- Timing for the flow: hold_done must clear hold_q within the low half of the clock after the N_HOLD-th
+  falling edge. That path is the gate, four clock-to-output delays (stages 0 to 2 and hold_done) and
+  hold_q's reset, not the whole ripple. The ripple stages are generated clocks (divide by 2, 4, ...) of
+  CLK's falling edge. The gates need clock-gating checks: the AND gates pass CLK's high phase, the nor2b
+  its low phase.
+- Synthesis defines GEMPIX_KIT_CELLS: the three gates are then the kit's cells (and2b_1, and3b_1, nor2b_1)
+  and stay whole; without it they are continuous assignments, which Icarus and the d_cosim benches use.
+  The phase state keeps its binary encoding (fsm_encoding "none"): one-hot would add five flops on clk_main.
+
+### Clock power by the kit's Liberty
+Estimate from sky130_fd_sc_hd tt_025C_1v80 (internal energy at the smallest slew and load, plus C V^2 of
+the pins at 1.8 V, wires left out), per 40 MHz cycle. Yosys maps the RTL to 37 flops: 20 dfrtp, 16 dfrtn
+and 1 dfstp (rst). The measured figure comes with the kit-cell sequencer in `pixel`.
+
+| part | READY | OFF |
+|---|---|---|
+| CLK inputs of the three gates (5.6 fF) | 18.0 fJ | 18.0 fJ |
+| the enabled gate's switching and the clock pins it drives | 16.9 fJ (nor2b, one pin) | 36.5 fJ (and2b, three pins) |
+| flop clock pins, internal, and the ripple stages' pins | 94.0 fJ: stage 0 at 40 MHz, stages 1 to 11 at 20 MHz and down, hold_done at 5 MHz | 123.4 fJ: en_q1, run_n, run_q |
+| clock network | 128.9 fJ, 5.2 uW (4.4 uW without the CLK inputs) | 178.1 fJ, 7.1 uW |
+| hold counter's Q, inverter and D nodes | 93.0 fJ, 3.7 uW | none |
+| total | 8.9 uW | 7.1 uW |
+
+The first cut clocked 28 flops on CLK in every state, 46 uW of clock pins alone in READY (second review,
+F10). Here WAIT to THR and each refresh clock 21 flops on clk_main, ~40 uW, for 127 and at least 80
+clocks; a refresh every 4096 clocks adds ~0.8 uW on average. A ripple counter's clock energy is about twice
+its first stage's, whatever its length, so a hold counted in 40 MHz clocks costs at least ~3.3 uW of flop
+clock pins with the kit's flops. The 5 uW budget for the clocked logic is therefore met by neither the
+clock network with its input pins nor the whole logic (p_active_logic in signoff/pending).
