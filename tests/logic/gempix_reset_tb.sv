@@ -22,6 +22,19 @@ module gempix_reset_tb;
       .clk, .rst_n, .en, .dchk, .bias_en, .rst, .az, .azi, .chk, .thr, .ready
   );
 
+  // the product's hold, on the same inputs, checked by its own scoreboard
+  logic [6:0] product;
+  gempix_seq dut_product (
+      .clk, .rst_n, .en, .dchk,
+      .bias_en(product[6]), .rst(product[5]), .az(product[4]), .azi(product[3]), .chk(product[2]),
+      .thr(product[1]), .ready(product[0])
+  );
+
+  gempix_seq_check #(.N_HOLD(4096), .NAME("product sequencer")) ref_product (
+      .clk, .rst_n, .en, .dchk, .bias_en(product[6]), .rst(product[5]), .az(product[4]),
+      .azi(product[3]), .chk(product[2]), .thr(product[1]), .ready(product[0])
+  );
+
   // UNKNOWN OUTPUT WATCH
   // Armed by the first RST_N low. Every output is looked at 0.1 ns after each clock edge and after each
   // change of an output; an output counts once for each event after which it was seen unknown.
@@ -147,20 +160,29 @@ module gempix_reset_tb;
     wait (ready === 1'b1);
     clocks(4);
 
+    next_event("the product's hold of 4096 clocks, its refresh and the next READY");
+    wait (product[0] === 1'b1);
+    wait (product[0] === 1'b0);
+    dchk = 1'b0;
+    wait (product[4] === 1'b1);
+    dchk = 1'b1;
+    wait (product[0] === 1'b1);
+    clocks(4);
+
     $display("events = %0d", event_index);
     $display("off_misses = %0d", off_misses);
     $display("unknown_samples = %0d", unknown_samples);
-    $display("uncompared_edges = %0d", ref_seq.uncompared);
-    $display("sequence_mismatches = %0d", ref_seq.mismatches);
+    $display("uncompared_edges = %0d", ref_seq.uncompared + ref_product.uncompared);
+    $display("sequence_mismatches = %0d", ref_seq.mismatches + ref_product.mismatches);
     $display("unknown_outputs = %0d", unknown_outputs + off_misses);
     $finish;
   end
 
   // A wait above that never ends is a failure, not a hang.
   initial begin
-    #200000;
+    #400000;
     $display("timeout at %0.1f ns after event %0d", $realtime, event_index);
-    $display("sequence_mismatches = %0d", ref_seq.mismatches + 1);
+    $display("sequence_mismatches = %0d", ref_seq.mismatches + ref_product.mismatches + 1);
     $display("unknown_outputs = %0d", unknown_outputs + off_misses + 1);
     $finish;
   end
