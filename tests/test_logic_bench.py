@@ -1,4 +1,5 @@
-"""Tests of scripts/logic_bench.py: figure parsing, endings, and a bench whose sources are missing."""
+"""Tests of scripts/logic_bench.py (figure parsing, endings, missing sources) and of the scoreboard that the
+logic testbenches share, on known answers in Icarus."""
 import io
 import os
 import sys
@@ -68,6 +69,22 @@ class MissingSources(unittest.TestCase):
         self.assertNotEqual(rc, 0)
         self.assertNotIn("failures =", out.getvalue())
         self.assertIn("missing source", err.getvalue())
+
+
+class ScoreboardKnownAnswer(unittest.TestCase):
+    """One wake-up of the sequencer, seen by three scoreboards: as it is, with AZ one clock late (two samples
+    wrong at each of AZ's edges), and with CHK unknown (every sample wrong: 268 clock edges in the run)."""
+
+    def test_counts(self):
+        root = os.path.join(os.path.dirname(__file__), "..")
+        sources = [os.path.join(root, p) for p in
+                   ("rtl/gempix_seq.sv", "tests/logic/gempix_seq_check.sv", "tests/logic/gempix_seq_check_tb.sv")]
+        with tempfile.TemporaryDirectory() as folder:
+            text = lb.build_and_run("check", sources, folder)
+        self.assertEqual(lb.parse_count(text, "corrections"), 1)
+        self.assertEqual(lb.parse_count(text, "clean_mismatches"), 0)
+        self.assertEqual(lb.parse_count(text, "late_mismatches"), 4)
+        self.assertEqual(lb.parse_count(text, "unknown_mismatches"), 268)
 
 
 if __name__ == "__main__":
