@@ -125,8 +125,8 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - F10
      - the sequencer's clock power is about ten times its 5 uW budget
      - serious (row)
-     - not in this cut: clock gating and a ripple hold counter come with the sequencer as kit cells
-     - pending (p_active_logic)
+     - three gated clocks (plain gates, enables changed only while the clock is held off), the EN synchroniser alone clocked in OFF, the hold a ripple counter: by the kit's Liberty 5.2 uW of clock network and 8.9 uW of logic in all in READY, against ~46 uW of clock pins before. Still over 5 uW; not yet measured on kit cells
+     - ``logic`` (phase table, hold length, refresh); pending (p_active_logic, seq_kit_cells)
    * - F11
      - the Cs storage nodes sit on the MIM's metal-3 plate, under which the core routes
      - minor
