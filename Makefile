@@ -4,7 +4,7 @@ IVERILOG   ?= iverilog
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png pixel test unit signoff pending results frozen crossings clean
+.PHONY: all rtl layout layout-png pixel logic test unit signoff pending results frozen crossings clean
 
 all: pixel
 
@@ -38,6 +38,11 @@ pixel: rtl layout
 	signoff sim signoff/gempix.toml pixel --corner tt | tee build/pixel_tt.log
 	@grep -o "toa_ns=[^,]*" build/pixel_tt.log && grep -o "tot_ns=[^,]*" build/pixel_tt.log || \
 	  { echo "pixel: no ToA/ToT printed (see build/signoff/gempix.sim.pixel/spec/pixel/tt/)"; exit 1; }
+
+# ---- SEQUENCER LOGIC
+# The `logic` bench outside signoff: testbench around the model, reset tests, figures on the last lines.
+logic:
+	$(PYTHON) scripts/logic_bench.py build/logic
 
 # ---- CI
 unit:

@@ -105,6 +105,7 @@ threshold rows have no ss_hot column. Crossings outside the locked corners are i
 
 ```
 make            # builds the sequencer and the core's layout, runs the pixel bench at typical: ToA and ToT
+make logic      # the sequencer's testbench around the model and its reset tests (bench `logic`)
 make test       # what CI runs (.ci/run): measurement-code tests, build, `signoff run` on both configurations
 make frozen     # brute-force frozen noise over 20 seeds a corner (outside CI)
 make crossings  # each block's shortest bench at the crossings of tests/cases/crossings.toml (outside CI)
