@@ -74,7 +74,7 @@ mark it out of reach.
 | B9 | after a failed check the repeated correction left REF 1.6 mV off csa_out (`azhit`, tt) | REF, pulled ~200 mV up by the hit, was returned through the 1 MOhm only | a GAP of all-low controls before the repeat, so the bypass F brings REF back (8 clocks: REF's charge dumped into csa_out kicked it by 60 mV and it had not settled in AZ; 16 clocks: 0.25 mV) | 2 |
 | B10 | no bench could reach a refresh: the hold is 4096 clocks (102 us) | a fixed localparam | N_HOLD a module parameter (4096 in the product); `make rtl` also builds a 400-clock copy for `refresh`, which defines its own gempix_seq_rtl on it | 1 |
 | B11 | a refresh began while a pulse was in progress (F8; `refresh` at tt, see D23) | READY fell on a DCHK sampled two clocks earlier, and AZ rose one clock after | READY falls at the hold's end; THR stays up until the synchronised DCHK, taken at least one clock after READY fell, is low; then GAP (16 clocks, so the reference tracks csa_out's return after the pulse fast) and AZ | 1 |
-| B12 | the sequencer's clock drew ~46 uW in every state against the 5 uW logic budget (second review, F10; kit Liberty, tt) | 28 flops on the free-running 40 MHz clock, 12 of them a synchronous hold counter | attempt 1 (not built): the kit's dlclkp on three domains, ~7.2 uW of clock in READY, because a dlclkp's clock pin costs 26 fJ a cycle while disabled. Built: plain and2b/and3b/nor2b gates whose enables change only while their gate holds the clock off, the EN synchroniser alone clocked in OFF, the hold a ripple counter on a gated copy of CLK: 5.2 uW of clock network and 3.7 uW of counter nodes in READY by the Liberty (doc/interfaces.md); unmet, p_active_logic | 2 |
+| B12 | the sequencer's clock drew ~46 uW in every state against the 5 uW logic budget (second review, F10; kit Liberty, tt) | 28 flops on the free-running 40 MHz clock, 12 of them a synchronous hold counter | attempt 1 (estimated, not built): the kit's dlclkp on three domains, ~7 uW of clock in READY, because a dlclkp's clock pin costs 26 fJ a cycle while disabled. Built: plain and2b/and3b/nor2b gates whose enables change only while their gate holds the clock off, the EN synchroniser alone clocked in OFF, the hold a ripple counter on a gated copy of CLK: 5.2 uW of clock network and 3.7 uW of counter nodes in READY by the Liberty (doc/interfaces.md); unmet, p_active_logic | 2 |
 | B13 | the first ripple hold counter took its end from the carry out of all twelve stages: ~13 clock-to-output delays, near the 12.5 ns low half-clock at the slow corner (estimate from the design, not simulated) | the carry ripples through every stage at the wrap | the end-of-hold flop samples the upper stages when stage 2 falls: four delays | 1 |
 | B14 | the down-counted hold loaded N_HOLD - 1 = 4095, so all twelve stages were set flops (dfstp: 24 fJ a Q edge against 18 for dfrtp) | the load value | counted up from 2^12 - N_HOLD, zero for the product's hold | 1 |
 
