@@ -5,9 +5,10 @@
 module gempix_fe #(
     // CSA
     parameter real GAIN         = 6.0e13,    // V/C, charge held on the feedback capacitance to csa_out
-    parameter real T_RISE       = 4.0e-9,    // s, transfer of a hit's charge from IN onto the feedback
-    parameter real I_TAIL       = 50e-9,     // A, Krummenacher tail: the return saturates at I_TAIL - I_LEAK
-    parameter real V_PAIR       = 45e-3,     // V, the pair's n kT/q: small-signal return I_TAIL / (2 V_PAIR)
+    parameter real T_RISE       = 1.5e-9,    // s, each of two lags from IN onto the feedback
+    parameter real I_TAIL       = 40e-9,     // A, Krummenacher tail: the return saturates at I_TAIL - I_LEAK
+    parameter real V_PAIR       = 32e-3,     // V, the pair's n kT/q at csa_out
+    parameter real T_MIRROR     = 13e-9,     // s, the leakage mirror's time constant at its rest current
     parameter real I_LEAK       = 5e-9,      // A, sensor leakage out of IN
     parameter real V_BASE       = 0.45,      // V, csa_out at rest
     parameter real T_SETTLE     = 0.2e-6,    // s, csa_out's approach to V_BASE once the bias is on
@@ -44,7 +45,9 @@ module gempix_fe #(
 
   // ---- STATE
   real q_in;           // C, hit charge not yet on the feedback
+  real q_mid;          // C, the same, past the first lag
   real q_f;            // C, charge on the feedback
+  real i_mirror;       // A, the leakage mirror's output into VSSA, out of IN
   real v_rest;         // V, csa_out's approach to V_BASE
   real v_noise;        // V
   real v_ref;          // V, the reference node
@@ -64,17 +67,23 @@ module gempix_fe #(
     gauss = $dist_normal(seed, 0, 1_000_000) / 1.0e6;
   endfunction
 
-  // Krummenacher return into IN over its value at rest: the pair splits I_TAIL, the mirror copies one side
-  function automatic real i_return(input real v_signal);
-    real v_leak;
-    v_leak = 2.0 * V_PAIR * $atanh(I_LEAK / I_TAIL);
-    i_return = I_TAIL * $tanh((v_signal + v_leak) / (2.0 * V_PAIR)) - I_LEAK;
+  // ---- KRUMMENACHER PAIR
+  // K2 (gate on VBL) feeds IN, K1 (gate on csa_out) feeds the mirror; weak inversion splits I_TAIL by
+  // exp(v / V_PAIR). At rest K2 - K1 = I_LEAK, so the signal v moves the split from there.
+  localparam real SHARE_REST = (1.0 + I_LEAK / I_TAIL) / 2.0;
+  localparam real V_REST = V_PAIR * $ln(SHARE_REST / (1.0 - SHARE_REST));
+  localparam real I_MIRROR_REST = (I_TAIL - I_LEAK) / 2.0;
+
+  function automatic real i_k2(input real v_signal);
+    i_k2 = I_TAIL / (1.0 + $exp(-(v_signal + V_REST) / V_PAIR));
   endfunction
 
   initial begin
     seed = SEED;
     q_in = 0.0;
+    q_mid = 0.0;
     q_f = 0.0;
+    i_mirror = I_MIRROR_REST;
     v_rest = 0.0;
     v_noise = 0.0;
     v_ref = 0.0;
@@ -93,7 +102,7 @@ module gempix_fe #(
   end
 
   always #(DT * 1.0e9) begin : step
-    real t, v_signal, transfer, v_trip, v_in;
+    real t, v_signal, i_pair, transfer, passed, v_trip, v_in;
     logic bypass, active;
     t = $realtime * 1.0e-9;
 
@@ -101,19 +110,30 @@ module gempix_fe #(
     if (!bias_en) begin
       // OFF: Cf shorted, OUT clamped to VSSA
       q_in = 0.0;
+      q_mid = 0.0;
       q_f = 0.0;
+      i_mirror = I_MIRROR_REST;
       v_rest = 0.0;
       v_noise = 0.0;
     end else begin
       v_rest = v_rest + (V_BASE - v_rest) * (1.0 - $exp(-DT / T_SETTLE));
       if (rst) begin
         q_in = 0.0;
+        q_mid = 0.0;
         q_f = 0.0;
+        i_mirror = I_MIRROR_REST;
       end else begin
+        // hit, leakage and the pair's return at IN; two lags onto the feedback
         v_signal = GAIN * q_f;
+        i_pair = i_k2(v_signal);
         transfer = q_in * (1.0 - $exp(-DT / T_RISE));
-        q_in = q_in + (i_in - i_return(v_signal)) * DT - transfer;
-        q_f = q_f + transfer;
+        passed = q_mid * (1.0 - $exp(-DT / T_RISE));
+        q_in = q_in + (i_in + I_LEAK - i_pair + i_mirror) * DT - transfer;
+        q_mid = q_mid + transfer - passed;
+        q_f = q_f + passed;
+        // KM charges from K1 into a diode: its current moves at a rate in proportion to itself
+        i_mirror = i_mirror + (I_TAIL - i_pair - i_mirror) * i_mirror / I_MIRROR_REST * DT / T_MIRROR;
+        if (i_mirror < 1e-15) i_mirror = 1e-15;
       end
       if (V_NOISE > 0.0)
         v_noise = v_noise * $exp(-DT / T_NOISE)

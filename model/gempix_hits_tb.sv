@@ -74,7 +74,7 @@ module gempix_hits_tb #(
       end
     end
     $display("done");
-    $finish;
+    $finish(0);
   end
 
 endmodule

@@ -1,0 +1,228 @@
+"""Tests of scripts/model_bench.py: CSA and discriminator extraction on signals with known answers, the
+model's printout, and bad input."""
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import gempix_meas as gm  # noqa: E402
+import model_bench as mb  # noqa: E402
+
+VDD = 1.8
+
+
+def grid(t0, t1, dt):
+    n = int(round((t1 - t0) / dt))
+    return [t0 + k * dt for k in range(n + 1)]
+
+
+# ---- CSA STAND-IN
+# Each hit: a 10 ns linear rise to GAIN * q, a fall at SLOPE to UNDER below the baseline, 100 ns back.
+BASE = 0.46
+GAIN = 6e13
+SLOPE = 2e6
+UNDER = 8e-3
+
+
+def pulse(x, q):
+    amp = GAIN * q
+    if x < 0:
+        return 0.0
+    if x < 10e-9:
+        return amp * x / 10e-9
+    t_low = 10e-9 + (amp + UNDER) / SLOPE
+    if x < t_low:
+        return amp - SLOPE * (x - 10e-9)
+    if x < t_low + 100e-9:
+        return -UNDER * (1 - (x - t_low) / 100e-9)
+    return 0.0
+
+
+def csa_wave(gain=GAIN):
+    t = grid(0, mb.CSA_STOP, 0.1e-9)
+    out = [BASE + sum(gain / GAIN * pulse(x - th, q) for th, q in mb.CSA_HITS) for x in t]
+    return t, out
+
+
+class CsaShape(unittest.TestCase):
+    def test_known_figures(self):
+        t, out = csa_wave()
+        s = mb.csa_shape(t, out, mb.CSA_HITS)
+        self.assertAlmostEqual(s["peak4"], GAIN * 4e-15, delta=1e-4)
+        self.assertAlmostEqual(s["slope8"], SLOPE, delta=0.01 * SLOPE)
+        self.assertAlmostEqual(s["fall1"], 0.6 * GAIN * 1e-15 / SLOPE, delta=0.3e-9)
+        self.assertAlmostEqual(s["under4"], UNDER, delta=1e-5)
+        self.assertAlmostEqual(s["base"], BASE, delta=1e-6)
+
+    def test_gain_follows_amplitude(self):
+        t, out = csa_wave(2 * GAIN)
+        self.assertAlmostEqual(mb.csa_shape(t, out, mb.CSA_HITS)["peak4"], 2 * GAIN * 4e-15, delta=1e-4)
+
+    def test_inverted_pulses_fail(self):
+        t, out = csa_wave()
+        with self.assertRaises(gm.MeasureError):
+            mb.csa_shape(t, [2 * BASE - v for v in out], mb.CSA_HITS)
+
+    def test_wrong_hit_list_fails(self):
+        t, out = csa_wave()
+        with self.assertRaises(gm.MeasureError):
+            mb.csa_shape(t, out, mb.CSA_HITS[::-1])
+
+
+class CsaParams(unittest.TestCase):
+    def test_gain_counts_the_returned_charge(self):
+        # a feedback current of 10 nA from each hit to its peak: 0.1 fC of 1 fC returned by the 1 fC peak
+        t, out = csa_wave()
+        i_fb = [5e-9 + (10e-9 if any(0 <= x - th < 10e-9 for th, _ in mb.CSA_HITS) else 0.0) for x in t]
+        p = mb.csa_params(t, out, i_fb, mb.CSA_HITS)
+        self.assertAlmostEqual(p["gain"], GAIN * 1e-15 / 0.9e-15, delta=0.01 * GAIN)
+        self.assertAlmostEqual(p["i_dis"], SLOPE / p["gain"], delta=0.02 * p["i_dis"])
+        self.assertAlmostEqual(p["i_tail"] - p["i_dis"], mb.I_LEAK, delta=1e-12)
+
+
+class FitStep(unittest.TestCase):
+    def test_each_parameter_moves_the_right_way(self):
+        p = {"gain": 6e13, "i_tail": 45e-9, "v_pair": 40e-3, "t_mirror": 13e-9, "i_dis": 40e-9}
+        target = {"peak4": 0.24, "slope8": 2e6, "fall1": 40e-9, "under4": 8e-3}
+        got = {"peak4": 0.48, "slope8": 1e6, "fall1": 20e-9, "under4": 2e-3}
+        q = mb.fit_step(p, target, got)
+        self.assertAlmostEqual(q["gain"], 3e13)
+        self.assertAlmostEqual(q["i_tail"] - mb.I_LEAK, 80e-9)
+        self.assertAlmostEqual(q["v_pair"], 80e-3)
+        self.assertAlmostEqual(q["t_mirror"], 26e-9)
+        self.assertAlmostEqual(mb.fit_error(target, got), 100.0)
+
+
+# ---- DISCRIMINATOR STAND-IN
+# An ideal comparator with a known trip, hysteresis and delays, driven by the disc deck's INP.
+V_B = 0.46
+V_STEP = 12e-3
+V_OFS = 1e-3
+V_HYST = 4e-3
+T_DR = 12e-9
+T_DF = 20e-9
+
+
+def disc_wave(csa_pulse):
+    d = mb.DISC
+    pts = [(0, 0), (d["t_c0"], 0), (d["t_c0"] + 1e-9, d["v_c0"]), (d["t_c1"], d["v_c1"]), (d["t_cback"], 0),
+           (d["t_s0"], 0), (d["t_s1"], d["v_s1"]), (d["t_s2"], d["v_s2"]), (d["t_s3"], d["v_s3"]),
+           (d["t_s3"] + 0.1e-6, 0)] + [(d["t_f0"] + a, b) for a, b in csa_pulse] + [(d["t_stop"] + 1e-6, 0)]
+    t = grid(0, d["t_stop"], 0.1e-9)
+    inp = [V_B + gm.interp_at([a for a, _ in pts], [b for _, b in pts], x) for x in t]
+    dchk, dout = [], []
+    fired, out, t_change = False, False, 0.0
+    for x, v in zip(t, inp):
+        chk = d["t_chr"] <= x < d["t_chf"]
+        rdy = x >= d["t_rdy"]
+        if chk:
+            trip = V_B + V_OFS - V_STEP / 2
+        else:
+            trip = V_B + V_OFS + V_STEP - (V_HYST if fired and rdy else 0.0)
+        want = v > trip
+        if want != fired:
+            fired, t_change = want, x
+        if out != fired and x - t_change >= (T_DR if fired else T_DF) - 1e-12:
+            out = fired
+        dchk.append(VDD if out else 0.0)
+        dout.append(VDD if out and rdy else 0.0)
+    return t, inp, dchk, dout
+
+
+def triangle():
+    # 240 mV in 10 ns, then down at 2 mV/ns to -9 mV and back over 100 ns
+    return [(k * 1e-9, pulse(k * 1e-9, 4e-15)) for k in range(401)]
+
+
+class DiscParams(unittest.TestCase):
+    def test_known_levels_and_delays(self):
+        t, inp, dchk, dout = disc_wave(triangle())
+        p = mb.disc_params(t, inp, dchk, dout, VDD, mb.DISC, mb.SLOW)
+        self.assertAlmostEqual(p["v_thr"], V_OFS + V_STEP, delta=0.05e-3)
+        self.assertAlmostEqual(p["v_step"], V_STEP, delta=0.1e-3)
+        self.assertAlmostEqual(p["v_offset"], V_OFS, delta=0.1e-3)
+        self.assertAlmostEqual(p["v_hyst"], V_HYST, delta=0.1e-3)
+        self.assertAlmostEqual(p["t_delay_rise"], T_DR, delta=0.3e-9)
+        self.assertAlmostEqual(p["t_delay_fall"], T_DF, delta=0.3e-9)
+
+    def test_no_pulse_fails(self):
+        t, inp, dchk, dout = disc_wave(triangle())
+        with self.assertRaises(gm.MeasureError):
+            mb.disc_params(t, inp, dchk, [0.0] * len(t), VDD, mb.DISC, mb.SLOW)
+
+
+class ModelPrintout(unittest.TestCase):
+    GOOD = ("ready t_s=3.3e-06\n"
+            "hit q_c=1.000000e-15 pulses=1 toa_s=1.0e-08 tot_s=8.0e-08 peak_v=6.0e-02 t_peak_s=1.1e-08\n"
+            "hit q_c=4.000000e-15 pulses=1 toa_s=1.0e-08 tot_s=1.4e-07 peak_v=2.4e-01 t_peak_s=1.1e-08\n"
+            "hit q_c=8.000000e-15 pulses=1 toa_s=1.0e-08 tot_s=2.4e-07 peak_v=4.8e-01 t_peak_s=1.2e-08\n"
+            "done\n")
+
+    def test_parses_hits(self):
+        hits = mb.parse_hits(self.GOOD)
+        self.assertEqual(len(hits), 3)
+        charges, tots = mb.tot_curve(hits)
+        self.assertAlmostEqual(mb.tot_at(charges, tots, 4e-15), 1.4e-7)
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            mb.parse_hits(self.GOOD.replace("tot_s=1.4e-07", "tot_s=abc"))
+
+    def test_unfinished_run_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            mb.parse_hits(self.GOOD.replace("done\n", ""))
+
+    def test_missed_hit_fails(self):
+        text = self.GOOD.replace("pulses=1 toa_s=1.0e-08 tot_s=8.0e-08 ", "pulses=0 ")
+        with self.assertRaises(gm.MeasureError):
+            mb.tot_curve(mb.parse_hits(text))
+
+    def test_missing_charge_fails(self):
+        charges, tots = mb.tot_curve(mb.parse_hits(self.GOOD))
+        with self.assertRaises(gm.MeasureError):
+            mb.tot_at(charges, tots, 5e-15)
+
+    def test_table_needs_done(self):
+        self.assertEqual(mb.read_table("time csa_out\n0 0.4\n1e-9 0.5\ndone\n")["csa_out"], [0.4, 0.5])
+        with self.assertRaises(gm.MeasureError):
+            mb.read_table("time csa_out\n0 0.4\n1e-9 0.5\n")
+        with self.assertRaises(gm.MeasureError):
+            mb.read_table("time csa_out\n0 0.4\n1e-9\ndone\n")
+
+
+class Tot4Error(unittest.TestCase):
+    def test_magnitude_either_side(self):
+        self.assertAlmostEqual(mb.tot4_error_pct(110.0, 100.0), 10.0)
+        self.assertAlmostEqual(mb.tot4_error_pct(90.0, 100.0), 10.0)
+        self.assertAlmostEqual(mb.tot4_error_pct(200.0, 100.0), 100.0)
+
+    def test_bad_transistor_figure_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            mb.tot4_error_pct(100.0, 0.0)
+
+
+class Decks(unittest.TestCase):
+    def test_defparams_name_every_parameter(self):
+        p = {k: 1.0 for _, k in mb.CSA_FIELDS + mb.DISC_FIELDS}
+        p["v_offset"] = 2e-3
+        text = mb.model_defparams("gempix_hits_tb", p)
+        for name, _ in mb.CSA_FIELDS + mb.DISC_FIELDS:
+            self.assertIn(f"gempix_hits_tb.dut.u_fe.{name} =", text)
+        self.assertIn("gempix_hits_tb.dut.V_OFFSET = 2.000000e-03;", text)
+
+    def test_missing_parameter_fails(self):
+        with self.assertRaises(KeyError):
+            mb.model_defparams("gempix_csa_tb", {"gain": 6e13})
+
+    def test_bench_needs_signoff(self):
+        saved = os.environ.pop("SIGNOFF_DIR", None)
+        try:
+            with self.assertRaises(mb.BenchError):
+                mb.bench()
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_DIR"] = saved
+
+
+if __name__ == "__main__":
+    unittest.main()
