@@ -4,7 +4,7 @@ IVERILOG   ?= iverilog
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png pixel test unit signoff pending results frozen crossings clean
+.PHONY: all rtl layout layout-png pixel test unit signoff pending results frozen crossings model-curve clean
 
 all: pixel
 
@@ -87,6 +87,16 @@ crossings: rtl layout
 	  signoff sim tests/cases/crossings_disc.toml dcore --corner $$c --samples 4 -j 2 \
 	    --out build/crossings/disc_$$c > build/crossings/disc_$$c.log 2>&1; \
 	done; grep -h "^row" build/crossings/*.log
+
+# The real-number model's ToT curve (0.5 to 10 fC) and threshold scans (three seeds, noise on), from its
+# parameters extracted at one corner by the bench `model` (~5 min), into build/model/*.csv.
+MODEL_CORNER ?= tt
+
+model-curve: rtl layout
+	@mkdir -p build/model
+	signoff sim signoff/gempix.toml model --corner $(MODEL_CORNER) --out build/model/sim_$(MODEL_CORNER)
+	$(PYTHON) scripts/model_bench.py curve build/model/gempix_model_$(MODEL_CORNER) \
+	  --params $$(find build/model/sim_$(MODEL_CORNER) -name model_params.txt | head -n 1)
 
 clean:
 	rm -rf build

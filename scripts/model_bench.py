@@ -428,7 +428,7 @@ Cw_dout dout 0 20f
 xbufdchk dchk 0 0 vddd vddd dchkq sky130_fd_sc_hd__buf_1
 
 .save v(inp) v(dchk) v(dout)
-.tran 0.2n {d['t_stop']:g}
+.tran 1n {d['t_stop']:g}
 .control
 set num_threads=1
 run
@@ -585,15 +585,20 @@ def read_table(text):
 
 
 def fit_csa(folder, p, target):
-    """The CSA's parameters fitted so that the model's CSA gives the block's figures (csa_shape)."""
+    """The CSA's parameters fitted so that the model's CSA gives the block's figures (csa_shape). Returns the
+    best round's parameters, its figures and its error in %; the error is printed beside the figures, so a
+    circuit that the model cannot follow shows there and in the ToT at 4 fC, not as a crash."""
+    best = None
     for _ in range(FIT_ROUNDS):
         data = read_table(run_model(folder, "gempix_csa_tb", p))
         got = csa_shape(data["time"], data["csa_out"], CSA_HITS)
         err = fit_error(target, got)
+        if best is None or err < best[2]:
+            best = (p, got, err)
         if err <= FIT_TOLERANCE:
-            return p, got, err
+            break
         p = fit_step(p, target, got)
-    raise BenchError(f"the CSA's fit missed by {err:.3g}% after {FIT_ROUNDS} rounds")
+    return best
 
 
 def fmt(v):
