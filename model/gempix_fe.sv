@@ -3,25 +3,25 @@
 `timescale 1ns / 1ps
 
 module gempix_fe #(
-    // CSA
-    parameter real GAIN         = 6.0e13,    // V/C, charge held on the feedback capacitance to csa_out
-    parameter real T_RISE       = 1.5e-9,    // s, each of two lags from IN onto the feedback
-    parameter real I_TAIL       = 40e-9,     // A, Krummenacher tail: the return saturates at I_TAIL - I_LEAK
-    parameter real V_PAIR       = 32e-3,     // V, the pair's n kT/q at csa_out
-    parameter real T_MIRROR     = 13e-9,     // s, the leakage mirror's time constant at its rest current
+    // CSA (defaults: the bench model's extraction at tt)
+    parameter real GAIN         = 6.31e13,   // V/C, charge held on the feedback capacitance to csa_out
+    parameter real T_RISE       = 1.53e-9,   // s, each of two lags from IN onto the feedback
+    parameter real I_TAIL       = 46.6e-9,   // A, Krummenacher tail: the return saturates at I_TAIL - I_LEAK
+    parameter real V_PAIR       = 46.7e-3,   // V, the pair's n kT/q at csa_out
+    parameter real T_MIRROR     = 20.3e-9,   // s, the leakage mirror's time constant at its rest current
     parameter real I_LEAK       = 5e-9,      // A, sensor leakage out of IN
-    parameter real V_BASE       = 0.45,      // V, csa_out at rest
+    parameter real V_BASE       = 0.464,     // V, csa_out at rest
     parameter real T_SETTLE     = 0.2e-6,    // s, csa_out's approach to V_BASE once the bias is on
     parameter real V_NOISE      = 1.7e-3,    // V rms, noise at csa_out
-    parameter real T_NOISE      = 20e-9,     // s, correlation time of that noise
+    parameter real T_NOISE      = 11e-9,     // s, correlation time of that noise (the peaking time)
     // discriminator
-    parameter real V_STEP       = 12.8e-3,   // V, REF's lift in THR; CHK lowers it by half
+    parameter real V_STEP       = 12.4e-3,   // V, REF's lift in THR; CHK lowers it by half
     parameter real V_OFFSET     = 1.0e-3,    // V, mean residual offset after the correction
     parameter real SIGMA_OFFSET = 0.25e-3,   // V rms, residual offset spread, one draw a pixel
-    parameter real SIGMA_FROZEN = 0.3e-3,    // V rms, noise frozen on REF, one draw a correction
-    parameter real V_HYST       = 1.0e-3,    // V, armed while THR or READY is high
-    parameter real T_DELAY_RISE = 3.0e-9,    // s, crossing to DCHK's rise
-    parameter real T_DELAY_FALL = 3.0e-9,    // s, crossing to DCHK's fall
+    parameter real SIGMA_FROZEN = 0.45e-3,   // V rms, noise frozen on REF, one draw a correction
+    parameter real V_HYST       = 5.2e-3,    // V, armed while THR or READY is high
+    parameter real T_DELAY_RISE = 14.5e-9,   // s, crossing to DCHK's rise
+    parameter real T_DELAY_FALL = 23.0e-9,   // s, crossing to DCHK's fall, after a 4 fC pulse
     parameter real T_REF        = 0.28e-6,   // s, reference filter (1 MOhm on REF) in AZ
     parameter real T_BYPASS     = 60e-9,     // s, every control low this long closes the bypass
     parameter real V_WATCH      = 22e-3,     // V, csa_out above REF in AZ that sets the hit watch

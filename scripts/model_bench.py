@@ -640,9 +640,10 @@ def bench():
     p.update(disc_params(data["time"], gm.column(data, "inp"), gm.column(data, "dchk"),
                          gm.column(data, "dout"), vdd, DISC, SLOW))
 
-    # ---- the model's sweep
-    p["sigma_offset"] = p["sigma_frozen"] = 0.0
-    out = run_model(folder, "gempix_hits_tb", p, {"N_CHARGES": 15, "Q_FIRST": 1e-15, "Q_LAST": 8e-15})
+    # ---- the model's sweep, as silent as the transistors' transient
+    p["sigma_offset"], p["sigma_frozen"] = SIGMA_OFFSET, SIGMA_FROZEN
+    quiet = dict(p, v_noise=0.0, sigma_offset=0.0, sigma_frozen=0.0)
+    out = run_model(folder, "gempix_hits_tb", quiet, {"N_CHARGES": 15, "Q_FIRST": 1e-15, "Q_LAST": 8e-15})
     charges, tots = tot_curve(parse_hits(out))
     inl = gm.inl_pct(charges, tots)
     tot4_model = tot_at(charges, tots, 4e-15)
