@@ -36,7 +36,8 @@ are listed in `signoff/pending`, which CI prints.
 | `blocks/gempix_disc_ctl.spice`, `blocks/gempix_disc.spice` | the discriminator's control leaf and the parent that benches include |
 | `blocks/gempix_pixel.spice`, `blocks/gempix_seq_cosim.spice`, `rtl/gempix_seq.sv` | top level with its wire estimates, the sequencer in d_cosim |
 | `benches/*.sp`, `scripts/gempix_meas.py` | benches of both configurations and their measurement code (`tests/`) |
-| `doc/interfaces.md`, `doc/design_review.rst`, `doc/failures.md`, `doc/crossings.md` | nets and sequence, the review table, design failures with their attempts, crossings |
+| `model/gempix_fe.sv`, `model/gempix_pixel.sv`, `scripts/model_bench.py` | the real-number model (front end, and the macro around the sequencer's RTL) and the bench `model` that extracts its parameters |
+| `doc/interfaces.md`, `doc/design_review.rst`, `doc/failures.md`, `doc/crossings.md`, `doc/model.md` | nets and sequence, the review table, design failures with their attempts, crossings, the model's parameters |
 
 ![discriminator core layout](doc/layout_gempix_disc_core.png)
 
@@ -99,6 +100,19 @@ that run because sample 31 never reported a trip (listed in `signoff/pending`); 
 sigma of 0.250 mV (read from the run's logs). The mismatch rows run only at the corners they name, so the
 threshold rows have no ss_hot column. Crossings outside the locked corners are in `doc/crossings.md`.
 
+## Model
+
+The real-number model (`model/gempix_fe.sv`, SystemVerilog for Icarus) follows the circuit's equations: the
+CSA as a charge integrator with two lags, the Krummenacher pair's weak-inversion split and its leakage
+mirror as a diode node, a reference filtered in AZ and held, the check and threshold steps, the residual
+offset and frozen noise, a comparator with hysteresis and two delays, the hit watch and the output gate.
+`model/gempix_pixel.sv` wraps it with the sequencer's own RTL. The command bench `model` takes every
+parameter from block simulations at the corner (the CSA with its bias, its `.noise`, and the discriminator
+with the drawn core extracted), runs the model over 15 charges from 1 to 8 fC for `tot_inl_pct`, and
+compares its ToT at 4 fC with a run of the whole macro on transistors for `tot4_err_pct`. `doc/model.md`
+lists the parameters and their extraction. `make model-curve` writes the model's full ToT curve and
+threshold scans into `build/model/`.
+
 ## Set-up
 
 ```
@@ -107,6 +121,7 @@ make test       # what CI runs (.ci/run): measurement-code tests, build, `signof
 make frozen     # brute-force frozen noise over 20 seeds a corner (outside CI)
 make crossings  # each block's shortest bench at the crossings of tests/cases/crossings.toml (outside CI)
 make results    # after a whole run: the results table above, from its figures
+make model-curve  # the model's ToT curve and threshold scans at MODEL_CORNER (default tt), outside CI
 ```
 
 The project needs the sign-off command `signoff` (installed on the machine, with ngspice 45 built with

@@ -1,0 +1,79 @@
+# gempix: the real-number model
+
+`model/gempix_fe.sv` models the analog front end in real numbers, one step of 0.1 ns at a time, and
+`model/gempix_pixel.sv` connects it to the sequencer's RTL (`rtl/gempix_seq.sv`) as the macro does. Icarus
+compiles both with `-g2012 -Wall` and no warning. The model's ports are those of the macro (`gempix_pixel`:
+`clk`, `rst_n`, `en`, `i_in` in amperes, `dout`, `ready`) and of the sequencer's phases (`gempix_fe`:
+`bias_en`, `rst`, `az`, `azi`, `chk`, `thr`, `ready`, `i_in`; out `dout`, `dchk`, `csa_out` in volts).
+
+## Equations
+
+- **CSA.** A hit's charge reaches the feedback capacitance through two equal lags (T_RISE), and csa_out is
+  V_BASE + GAIN times that charge. The Krummenacher pair splits I_TAIL as a weak-inversion pair,
+  I_K2 = I_TAIL / (1 + exp(-(v + V_REST) / V_PAIR)), where V_REST balances I_LEAK at rest. K2 feeds IN and
+  K1 feeds the leakage mirror, whose output moves towards K1's current at a rate in proportion to itself
+  (a diode node charged by K1, time constant T_MIRROR at its rest current). The mirror's lag after a pulse
+  gives the undershoot of failure C10.
+- **Reference.** In OFF, WAIT and GAP (every control low for T_BYPASS) REF is csa_out. In AZ it follows
+  csa_out through T_REF, and from AZ's fall it holds. The hit watch sets while AZ is high and csa_out runs
+  more than V_WATCH above REF, holds DCHK low, and clears with the bypass.
+- **Comparator.** It decides while AZI is low and trips at REF + V_OFFSET + the pixel's own offset (one draw
+  of SIGMA_OFFSET) + the frozen noise of the last correction (one draw of SIGMA_FROZEN at each AZ fall),
+  lowered by V_STEP / 2 in CHK, lifted by V_STEP in THR and READY, and lowered by V_HYST while fired in
+  THR or READY. DCHK follows the decision after T_DELAY_RISE or T_DELAY_FALL (a shorter pulse is lost).
+- **Output gate.** A latch takes READY only while DCHK is low, and DOUT is DCHK and that latch, so a pulse
+  in progress is kept whole.
+- **Noise.** csa_out carries a seeded noise of V_NOISE rms with a correlation time T_NOISE.
+
+A failed check can be had as on the transistors: a hit in AZ (the watch, or REF left high), or V_OFFSET
+above V_STEP / 2 on `gempix_pixel`, which fails every check.
+
+## Parameters and their extraction
+
+The bench `model` (`scripts/model_bench.py`) runs at each corner and passes the parameters to the model as
+defparams. The defaults in `gempix_fe.sv` are its extraction at tt.
+
+| parameter | unit | default (tt) | from |
+|---|---|---|---|
+| GAIN | V/C | 6.31e13 | fit: the CSA's 4 fC peak (first estimate: the 1 fC peak over the charge not yet returned) |
+| T_RISE | s | 1.53e-9 | the CSA's 4 fC rise, 10 to 90%, over 3.36 |
+| I_TAIL | A | 46.6e-9 | fit: the CSA's 8 fC slope between 80% and 50% of its height, plus I_LEAK |
+| V_PAIR | V | 46.7e-3 | fit: the CSA's 1 fC fall from 80% to 20% |
+| T_MIRROR | s | 20.3e-9 | fit: the CSA's undershoot after 4 fC |
+| V_BASE | V | 0.464 | the CSA's baseline |
+| I_LEAK | A | 5e-9 | the benches' leakage |
+| V_NOISE | V | 1.69e-3 | `.noise` of the CSA's output, 1 kHz to 10 GHz (an estimate) |
+| T_NOISE | s | 11e-9 | the CSA's peaking time at 1 fC |
+| V_STEP | V | 12.4e-3 | the discriminator: trips after THR and in CHK, (THR - CHK) / 1.5 |
+| V_OFFSET | V | 1.03e-3 | the discriminator: THR trip less V_STEP |
+| V_HYST | V | 5.2e-3 | the discriminator: rising trip less falling trip on a 20 mV/us ramp |
+| T_DELAY_RISE, T_DELAY_FALL | s | 14.5e-9, 23.0e-9 | the discriminator fed the CSA's own 4 fC pulse |
+| SIGMA_OFFSET | V | 0.25e-3 | not extracted: the drawn core's spread at tt (`dcore`, 39 samples) |
+| SIGMA_FROZEN | V | 0.45e-3 | not extracted: about 45 e of frozen noise at tt (`jitter`, thr_noise_e) |
+| T_REF, T_BYPASS, V_WATCH | s, s, V | 0.28e-6, 60e-9, 22e-3 | the design's values (doc/interfaces.md) |
+
+The CSA's four fitted parameters are scaled in turn by the ratio of the figure each sets most, up to
+twelve rounds, until every figure lies within 1% (csa_fit_err_pct is printed). The discriminator's levels
+come from slow ramps (20 mV/us, each corrected by its delay), with the drawn core extracted. The bench
+also runs the whole macro, sequencer included, with one 4 fC hit after READY: tot4_err_pct is the
+magnitude of the model's ToT at 4 fC against that run's, in %. The model's sweep for both figures runs
+with noise and offset spread off, because the transistors' transient is silent too.
+
+## Figures
+
+`signoff sim signoff/gempix.toml model`, one corner at a time:
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| tot_inl_pct | | | | |
+| tot4_err_pct | | | | |
+| model ToT at 1 / 4 / 8 fC (ns) | | | | |
+| transistor ToT at 4 fC (ns) | | | | |
+
+## Limits
+
+- The discriminator's delays are taken at 4 fC. At 1 fC the transistors' falling edge comes later (their
+  ToT is 84 ns at tt against the model's 77 ns), and at 8 fC sooner.
+- The gain is fitted at 4 fC. The CSA's 8 fC peak lies 1.8% below eight times its 1 fC peak (the bench's
+  CSA run at tt), which the model leaves out, so its 8 fC ToT runs long.
+- SIGMA_OFFSET and SIGMA_FROZEN come from the mismatch and noise rows at tt, not from the corner.
