@@ -108,8 +108,9 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | # | failure | cause | fix | attempt |
 |---|---|---|---|---|
 | V1 | the model's ToT at 4 fC 7.7% short of the macro's (132.3 against 143.3 ns) and its INL 5.2% (limit 5%), first bench at tt | the discriminator's delays came from a 150 mV pulse held 30 ns: 4.8 ns to fall. After a real 4 fC pulse the push-pull recovers from its overdrive far later: in the macro DOUT fell 28 ns after csa_out crossed the threshold, with csa_out 8.8 mV below its baseline | the discriminator's deck is fed the CSA block's own 4 fC pulse: fall delay 23.0 ns, rise 14.5 ns; 4.0% and 2.3% with the CSA model of V2's first attempt | 1 |
-| V2 | the model's CSA decayed slowly near its baseline and gave no undershoot (4 fC: +6 mV 150 ns after the hit where the CSA block was at -3.5 mV); its 4 fC peak was 2.3% high | the return was a tanh of csa_out with an instant mirror; the pair's width (V_PAIR 31.7 mV from the 0.25 fC pulse's return) and the tail (35 nA from the 8 fC slope over the 1 fC gain) were read one figure each. The mirror lags after every pulse (C10), and the CSA returns 0.35 fC before its 4 fC peak | the mirror as a diode node charged by K1, and the gain, tail, pair and mirror fitted to the CSA block's 4 fC peak, 8 fC slope, 1 fC fall and 4 fC undershoot (within 0.4% at tt): tot4_err_pct 2.4%, tot_inl_pct 3.0% at tt | 1 |
+| V2 | the model's CSA decayed slowly near its baseline and gave no undershoot (4 fC: +6 mV 150 ns after the hit where the CSA block was at -3.5 mV); its 4 fC peak was 2.3% high | the return was a tanh of csa_out with an instant mirror; the pair's width (V_PAIR 31.7 mV from the 0.25 fC pulse's return) and the tail (35 nA from the 8 fC slope over the 1 fC gain) were read one figure each. The mirror lags after every pulse (C10), and the CSA returns 0.35 fC before its 4 fC peak | the mirror as a diode node charged by K1, and the gain, tail, pair and mirror fitted to the CSA block's 4 fC peak, 8 fC slope, 1 fC fall and 4 fC undershoot (within 0.4% at tt): tot4_err_pct 2.4%, tot_inl_pct 3.0% at tt, with V4 still open | 1 |
 | V3 | the fit's error swung between 0.9% and 3% from its fifth round on (tt, undamped) | the mirror's time constant sets the undershoot, which the pair's width moves as well | the mirror's step damped (square root of the ratio): 0.4% at tt | 1 |
+| V4 | tot_inl_pct 3.0% at tt and 2.7% at ss_cold where the model itself is linear to ~1% | the sweep ran with the model's csa_out noise on (1.7 mV rms, seeded), which moved each ToT by a few ns at the threshold's slope | the sweep runs with noise and offset spread off, as silent as the transistors' transient: tot_inl_pct 1.15% (tt) and 1.06% (ss_cold), tot4_err_pct 2.0% and 0.8% | 1 |
 
 ## Benches and method
 

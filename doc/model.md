@@ -61,14 +61,20 @@ with noise and offset spread off, because the transistors' transient is silent t
 
 ## Figures
 
-`signoff sim signoff/gempix.toml model`, one corner at a time:
+`signoff sim signoff/gempix.toml model --corner C`, one corner at a time (drawn core extracted, the other
+blocks schematic), all four from the same code:
 
-| figure | tt | ss_cold | ff_hot | ss_hot |
-|---|---|---|---|---|
-| tot_inl_pct | | | | |
-| tot4_err_pct | | | | |
-| model ToT at 1 / 4 / 8 fC (ns) | | | | |
-| transistor ToT at 4 fC (ns) | | | | |
+| figure | tt | ss_cold | ff_hot | ss_hot | limit |
+|---|---|---|---|---|---|
+| tot_inl_pct | 1.15 | 1.06 | 1.70 | 1.56 | 5 |
+| tot4_err_pct | 2.01 | 0.78 | 2.75 | 1.62 | 5 |
+| model ToT at 1 / 4 / 8 fC (ns) | 76.8 / 146.2 / 243.2 | 72.6 / 144.9 / 242.1 | 77.0 / 145.7 / 243.7 | 96.8 / 169.3 / 266.6 | |
+| macro ToT at 4 fC (ns) | 143.3 | 143.8 | 141.8 | 166.6 | |
+| csa_fit_err_pct | 0.40 | 0.58 | 0.77 | 0.18 | |
+| gain_uv_per_e | 10.10 | 8.63 | 11.90 | 8.61 | |
+| i_dis_na | 41.6 | 41.0 | 42.4 | 39.9 | |
+| thr_e (the discriminator's trip over the fitted gain) | 1330 | 1624 | 1170 | 1600 | |
+| t_delay_rise_ns / t_delay_fall_ns | 14.5 / 23.0 | 15.4 / 24.2 | 14.2 / 22.2 | 15.9 / 29.5 | |
 
 ## Limits
 
