@@ -9,7 +9,8 @@ for the corner (the drawn core extracted), and run in SIGNOFF_DIR:
     csa.sp    gempix_csa and gempix_bias, bias on from the start: hits of 0.25, 1, 4 and 8 fC
     noise.sp  the same, .noise at OUT
     disc.sp   gempix_disc and gempix_bias with the sequencer's phases from sources and csa_out from a source
-    tot4.sp   the whole macro (sequencer in d_cosim) woken from OFF, one 4 fC hit after READY
+    tot4.sp   the whole macro (sequencer in d_cosim) woken from OFF, one 4 fC hit after READY (room for
+              one repeated correction)
 
 The model (model/gempix_fe.sv) then runs in Icarus with those parameters over 15 charges from 1 to 8 fC,
 noise and offset spread off, since the transistors' transient is silent too.
@@ -60,8 +61,8 @@ DISC = {
 }
 SLOW = 20e3             # V/s, the slow ramps
 
-TOT4_HIT = 5.0e-6       # s, the 4 fC hit in tot4.sp, ~0.8 us after READY
-TOT4_STOP = 5.6e-6
+TOT4_HIT = 6.1e-6       # s, the 4 fC hit in tot4.sp: READY rises at 4.19 us, or 5.91 us after one repeat
+TOT4_STOP = 6.7e-6
 
 MODEL_FILES = ["model/gempix_hits_tb.sv", "model/gempix_pixel.sv", "model/gempix_fe.sv", "rtl/gempix_seq.sv"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]
@@ -230,8 +231,11 @@ def csa_pulse_shape(t, out, t_hit, span=400e-9, step=1e-9):
     return [(k * step, gm.interp_at(t, out, t_hit + k * step) - base) for k in range(n + 1)]
 
 
-def tot_of_pixel(t, dout, vdd, t_hit, t_stop):
-    """ToT of the one DOUT pulse after the hit."""
+def tot_of_pixel(t, dout, ready, vdd, t_hit, t_stop):
+    """ToT of the one DOUT pulse after the hit, which must come after READY's rise."""
+    t_ready = gm.first_crossing(t, ready, vdd / 2, +1, None, t_hit)
+    if t_ready is None:
+        raise gm.MeasureError(f"READY had not risen by the 4 fC hit at {t_hit:g} s")
     found = gm.pulses(t, dout, vdd, t_hit, t_stop)
     if len(found) != 1 or found[0][1] is None:
         raise gm.MeasureError(f"{len(found)} DOUT pulses after the 4 fC hit, one whole pulse expected")
@@ -630,7 +634,8 @@ def bench():
     p, got, fit_err = fit_csa(folder, p, target)
     p["v_noise"] = read_noise(os.path.join(folder, "noise.txt"))
     pixel = gm.read_wrdata(os.path.join(folder, "tot4.dat"))
-    tot4_tr = tot_of_pixel(pixel["time"], gm.column(pixel, "dout"), vdd, TOT4_HIT, TOT4_STOP)
+    tot4_tr = tot_of_pixel(pixel["time"], gm.column(pixel, "dout"), gm.column(pixel, "ready"), vdd,
+                           TOT4_HIT, TOT4_STOP)
 
     # ---- discriminator, fed the CSA's own 4 fC pulse
     text = disc_deck(env, csa_pulse_shape(data["time"], gm.column(data, "out"), CSA_HITS[2][0])) \

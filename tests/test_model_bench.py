@@ -190,6 +190,30 @@ class ModelPrintout(unittest.TestCase):
             mb.read_table("time csa_out\n0 0.4\n1e-9\ndone\n")
 
 
+class MacroTot(unittest.TestCase):
+    def waves(self, t_ready):
+        t = grid(0, mb.TOT4_STOP, 1e-9)
+        ready = [VDD if x >= t_ready else 0.0 for x in t]
+        dout = [VDD if mb.TOT4_HIT + 15e-9 <= x < mb.TOT4_HIT + 160e-9 else 0.0 for x in t]
+        return t, dout, ready
+
+    def test_known_width(self):
+        t, dout, ready = self.waves(4.19e-6)
+        self.assertAlmostEqual(mb.tot_of_pixel(t, dout, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP), 145e-9,
+                               delta=1e-9)
+
+    def test_hit_before_ready_fails(self):
+        t, dout, ready = self.waves(mb.TOT4_HIT + 1e-6)
+        with self.assertRaises(gm.MeasureError):
+            mb.tot_of_pixel(t, dout, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP)
+
+    def test_two_pulses_fail(self):
+        t, dout, ready = self.waves(4.19e-6)
+        dout = [VDD if (mb.TOT4_HIT + 200e-9 <= x < mb.TOT4_HIT + 210e-9) else v for x, v in zip(t, dout)]
+        with self.assertRaises(gm.MeasureError):
+            mb.tot_of_pixel(t, dout, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP)
+
+
 class Tot4Error(unittest.TestCase):
     def test_magnitude_either_side(self):
         self.assertAlmostEqual(mb.tot4_error_pct(110.0, 100.0), 10.0)
