@@ -15,11 +15,10 @@ for the corner (the drawn core extracted), and run in SIGNOFF_DIR:
 The model (model/gempix_fe.sv) then runs in Icarus with those parameters over 15 charges from 1 to 8 fC,
 noise and offset spread off, since the transistors' transient is silent too.
 
-    python3 scripts/model_bench.py            the bench
-    python3 scripts/model_bench.py curve OUT  outside CI: the model's ToT curve and threshold scans into the
-                                              CSV files OUT_tot.csv and OUT_scan.csv, tt parameters given
-                                              by the model's defaults unless a run's params file is named
-                                              with --params
+    python3 scripts/model_bench.py                                the bench
+    python3 scripts/model_bench.py curve OUT [--params FILE]     outside CI: the model's ToT curve and
+        threshold scans into OUT_tot.csv and OUT_scan.csv, with the parameters of a run (its
+        model_params.txt) or else the model's own defaults
 
 Every failure (a simulation error, a missing waveform, an unmeasurable figure) ends the run with a non-zero
 exit and prints no figure for it.
@@ -27,7 +26,6 @@ exit and prints no figure for it.
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -36,13 +34,13 @@ import gempix_meas as gm  # noqa: E402
 
 E_CHARGE = 1.602176634e-19
 I_LEAK = 5e-9
+C_LOAD = 25e-15         # F, the discriminator's input and csa_out's wire, on the CSA alone
 T_MIRROR = 13e-9        # s, the leakage mirror's first estimate: ~6.5 fF on KM at ~17 nA
 FIT_ROUNDS = 12
+FIT_TOLERANCE = 1.0     # %, every fitted figure
 SIGMA_OFFSET = 0.25e-3  # V rms, the drawn core's spread at tt (core_thr_disp), not extracted here
 SIGMA_FROZEN = 0.45e-3  # V rms, ~45 e of frozen noise at tt (jitter.thr_noise_e), not extracted here
 SCAN_SEEDS = (1, 2, 3)
-FIT_TOLERANCE = 1.0     # %, every fitted figure
-C_LOAD = 25e-15          # the discriminator's input and csa_out's wire, on the CSA alone
 
 # CSA deck: hit charges (C) and times (s)
 CSA_HITS = [(0.3e-6, 0.25e-15), (1.3e-6, 1e-15), (2.3e-6, 4e-15), (3.3e-6, 8e-15)]
@@ -64,7 +62,6 @@ SLOW = 20e3             # V/s, the slow ramps
 TOT4_HIT = 6.1e-6       # s, the 4 fC hit in tot4.sp: READY rises at 4.19 us, or 5.91 us after one repeat
 TOT4_STOP = 6.7e-6
 
-MODEL_FILES = ["model/gempix_hits_tb.sv", "model/gempix_pixel.sv", "model/gempix_fe.sv", "rtl/gempix_seq.sv"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]
 
 NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
