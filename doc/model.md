@@ -76,6 +76,14 @@ blocks schematic), all four from the same code:
 | thr_e (the discriminator's trip over the fitted gain) | 1330 | 1624 | 1170 | 1600 | |
 | t_delay_rise_ns / t_delay_fall_ns | 14.5 / 23.0 | 15.4 / 24.2 | 14.2 / 22.2 | 15.9 / 29.5 | |
 
+## Planted fault
+
+`tests/faults/pixel_tail_bias.patch` ties the CSA's Krummenacher tail gate to VBP in the macro's top level.
+The blocks' runs do not include the top level, so the model keeps its parameters while the macro's pulses
+shrink: applied to a copy of the tree, `signoff sim signoff/gempix.toml model --corner tt` printed
+tot4_err_pct = 1526 (the macro's 4 fC ToT 9.0 ns against the model's 146.2 ns), and the row model_tot4
+failed.
+
 ## Limits
 
 - The discriminator's delays are taken at 4 fC. At 1 fC the transistors' falling edge comes later (their
