@@ -67,7 +67,7 @@ blocks schematic), all four from the same code:
 | figure | tt | ss_cold | ff_hot | ss_hot | limit |
 |---|---|---|---|---|---|
 | tot_inl_pct | 1.15 | 1.06 | 1.70 | 1.56 | 5 |
-| tot4_err_pct | 2.01 | 0.78 | 2.75 | 1.62 | 5 |
+| tot4_err_pct | 2.02 | 0.77 | 2.75 | 1.62 | 5 |
 | model ToT at 1 / 4 / 8 fC (ns) | 76.8 / 146.2 / 243.2 | 72.6 / 144.9 / 242.1 | 77.0 / 145.7 / 243.7 | 96.8 / 169.3 / 266.6 | |
 | macro ToT at 4 fC (ns) | 143.3 | 143.8 | 141.8 | 166.6 | |
 | csa_fit_err_pct | 0.40 | 0.58 | 0.77 | 0.18 | |
