@@ -80,9 +80,9 @@ blocks schematic), all four from the same code:
 
 `tests/faults/pixel_tail_bias.patch` ties the CSA's Krummenacher tail gate to VBP in the macro's top level.
 The blocks' runs do not include the top level, so the model keeps its parameters while the macro's pulses
-shrink: applied to a copy of the tree, `signoff sim signoff/gempix.toml model --corner tt` printed
-tot4_err_pct = 1526 (the macro's 4 fC ToT 9.0 ns against the model's 146.2 ns), and the row model_tot4
-failed.
+shrink. Applied to a copy of the tree, `signoff sim signoff/gempix.toml model` printed tot4_err_pct = 1526
+at tt (the macro's 4 fC ToT 9.0 ns against the model's 146.2 ns) and 879 at ss_cold (14.8 against
+144.9 ns), and the row model_tot4 failed at both.
 
 ## Limits
 
@@ -91,3 +91,8 @@ failed.
 - The gain is fitted at 4 fC. The CSA's 8 fC peak lies 1.8% below eight times its 1 fC peak (the bench's
   CSA run at tt), which the model leaves out, so its 8 fC ToT runs long.
 - SIGMA_OFFSET and SIGMA_FROZEN come from the mismatch and noise rows at tt, not from the corner.
+- The comparator's delays are inertial: a crossing shorter than T_DELAY_RISE is lost. Near the threshold a
+  pulse stays above the trip for only a few ns, so the model's threshold for real hits lies well above its
+  slow-ramp trip: in `make model-curve` at tt half the hits fired at 0.27 to 0.31 fC (1700 to 1900 e, each
+  of three seeds with 50 hits a charge), against thr_e = 1330 e. The transistors' threshold for real hits (bench `nearthr`) has not
+  been compared with it, so the scans' absolute threshold is not yet a figure of the macro.
