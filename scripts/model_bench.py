@@ -229,14 +229,17 @@ def csa_pulse_shape(t, out, t_hit, span=400e-9, step=1e-9):
 
 
 def tot_of_pixel(t, dout, ready, vdd, t_hit, t_stop):
-    """ToT of the one DOUT pulse after the hit, which must come after READY's rise."""
+    """ToT of the macro after the hit, which must come after READY's rise: from DOUT's first rise to its last
+    fall, so a pulse broken in two reads as its whole span. Returns (ToT, number of pulses)."""
     t_ready = gm.first_crossing(t, ready, vdd / 2, +1, None, t_hit)
     if t_ready is None:
         raise gm.MeasureError(f"READY had not risen by the 4 fC hit at {t_hit:g} s")
     found = gm.pulses(t, dout, vdd, t_hit, t_stop)
-    if len(found) != 1 or found[0][1] is None:
-        raise gm.MeasureError(f"{len(found)} DOUT pulses after the 4 fC hit, one whole pulse expected")
-    return found[0][1] - found[0][0]
+    if not found:
+        raise gm.MeasureError("no DOUT pulse after the 4 fC hit")
+    if found[-1][1] is None:
+        raise gm.MeasureError("DOUT still high at the end of the record")
+    return found[-1][1] - found[0][0], len(found)
 
 
 HIT_LINE = re.compile(r"^hit q_c=(\S+) pulses=(\d+)(?: toa_s=(\S+) tot_s=(\S+))? peak_v=(\S+) t_peak_s=(\S+)$")
@@ -631,8 +634,8 @@ def bench():
     p, got, fit_err = fit_csa(folder, p, target)
     p["v_noise"] = read_noise(os.path.join(folder, "noise.txt"))
     pixel = gm.read_wrdata(os.path.join(folder, "tot4.dat"))
-    tot4_tr = tot_of_pixel(pixel["time"], gm.column(pixel, "dout"), gm.column(pixel, "ready"), vdd,
-                           TOT4_HIT, TOT4_STOP)
+    tot4_tr, tot4_pulses = tot_of_pixel(pixel["time"], gm.column(pixel, "dout"), gm.column(pixel, "ready"),
+                                         vdd, TOT4_HIT, TOT4_STOP)
 
     # ---- discriminator, fed the CSA's own 4 fC pulse
     text = disc_deck(env, csa_pulse_shape(data["time"], gm.column(data, "out"), CSA_HITS[2][0])) \
@@ -656,6 +659,7 @@ def bench():
         "tot4_err_pct": tot4_error_pct(tot4_model, tot4_tr),
         "tot4_model_ns": tot4_model * 1e9,
         "tot4_tr_ns": tot4_tr * 1e9,
+        "tot4_tr_pulses": tot4_pulses,
         "tot1_model_ns": tots[0] * 1e9,
         "tot8_model_ns": tots[-1] * 1e9,
         "gain_v_per_c": p["gain"],

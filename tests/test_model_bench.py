@@ -199,19 +199,29 @@ class MacroTot(unittest.TestCase):
 
     def test_known_width(self):
         t, dout, ready = self.waves(4.19e-6)
-        self.assertAlmostEqual(mb.tot_of_pixel(t, dout, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP), 145e-9,
-                               delta=1e-9)
+        tot, n = mb.tot_of_pixel(t, dout, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP)
+        self.assertAlmostEqual(tot, 145e-9, delta=1e-9)
+        self.assertEqual(n, 1)
 
     def test_hit_before_ready_fails(self):
         t, dout, ready = self.waves(mb.TOT4_HIT + 1e-6)
         with self.assertRaises(gm.MeasureError):
             mb.tot_of_pixel(t, dout, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP)
 
-    def test_two_pulses_fail(self):
+    def test_broken_pulse_reads_its_span(self):
         t, dout, ready = self.waves(4.19e-6)
         dout = [VDD if (mb.TOT4_HIT + 200e-9 <= x < mb.TOT4_HIT + 210e-9) else v for x, v in zip(t, dout)]
+        tot, n = mb.tot_of_pixel(t, dout, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP)
+        self.assertAlmostEqual(tot, 195e-9, delta=1e-9)
+        self.assertEqual(n, 2)
+
+    def test_no_pulse_or_no_end_fails(self):
+        t, dout, ready = self.waves(4.19e-6)
         with self.assertRaises(gm.MeasureError):
-            mb.tot_of_pixel(t, dout, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP)
+            mb.tot_of_pixel(t, [0.0] * len(t), ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP)
+        stuck = [VDD if x >= mb.TOT4_HIT + 15e-9 else 0.0 for x in t]
+        with self.assertRaises(gm.MeasureError):
+            mb.tot_of_pixel(t, stuck, ready, VDD, mb.TOT4_HIT, mb.TOT4_STOP)
 
 
 class Tot4Error(unittest.TestCase):

@@ -56,7 +56,8 @@ The CSA's four fitted parameters are scaled in turn by the ratio of the figure e
 twelve rounds, until every figure lies within 1% (csa_fit_err_pct is printed). The discriminator's levels
 come from slow ramps (20 mV/us, each corrected by its delay), with the drawn core extracted. The bench
 also runs the whole macro, sequencer included, with one 4 fC hit after READY: tot4_err_pct is the
-magnitude of the model's ToT at 4 fC against that run's, in %. The model's sweep for both figures runs
+magnitude of the model's ToT at 4 fC against that run's, in %. The macro's ToT runs from DOUT's first rise
+to its last fall, so a pulse broken in two reads as its span (tot4_tr_pulses is printed beside it). The model's sweep for both figures runs
 with noise and offset spread off, because the transistors' transient is silent too.
 
 ## Figures
