@@ -112,6 +112,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | V3 | the fit's error swung between 0.9% and 3% from its fifth round on (tt, undamped) | the mirror's time constant sets the undershoot, which the pair's width moves as well | the mirror's step damped (square root of the ratio): 0.4% at tt | 1 |
 | V4 | tot_inl_pct 3.0% at tt and 2.7% at ss_cold where the model itself is linear to ~1% | the sweep ran with the model's csa_out noise on (1.7 mV rms, seeded), which moved each ToT by a few ns at the threshold's slope | the sweep runs with noise and offset spread off, as silent as the transistors' transient: tot_inl_pct 1.15% (tt) and 1.06% (ss_cold), tot4_err_pct 2.0% and 0.8% | 1 |
 | V5 | the first planted fault for the model (csa_out's wire estimate in the top level at 3 pF instead of 3 fF) gave no figure, so no catch: the macro needed a repeated correction (READY at 5.91 us, after the bench's 4 fC hit at 5.0 us), and in `tot` its 4 fC hit fired twice (252 ns, then 160 ns) | the CSA slews onto 3 pF: csa_out still rose through AZ, and its slow return retriggered the discriminator | the macro's 4 fC hit at 6.1 us, after a wake-up with one repeat as well; the planted fault moved to the tail's bias line in the top level (tests/faults), which leaves one short pulse | 1 |
+| V6 | the planted fault of V5's fix gave no figure at ff_hot (caught at tt, ss_cold and ss_hot): the bench stopped on two DOUT pulses after the macro's 4 fC hit | with the tail far above 50 nA the 4 fC pulse ends fast and its undershoot retriggers the discriminator | the macro's ToT read from DOUT's first rise to its last fall, the pulse count printed beside it: tot4_err_pct 427% at ff_hot (27.6 ns over two pulses) | 1 |
 
 ## Benches and method
 

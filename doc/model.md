@@ -81,9 +81,14 @@ blocks schematic), all four from the same code:
 
 `tests/faults/pixel_tail_bias.patch` ties the CSA's Krummenacher tail gate to VBP in the macro's top level.
 The blocks' runs do not include the top level, so the model keeps its parameters while the macro's pulses
-shrink. Applied to a copy of the tree, `signoff sim signoff/gempix.toml model` printed tot4_err_pct = 1526
-at tt (the macro's 4 fC ToT 9.0 ns against the model's 146.2 ns) and 879 at ss_cold (14.8 against
-144.9 ns), and the row model_tot4 failed at both.
+shrink. Applied to a copy of the tree, `signoff sim signoff/gempix.toml model --corner C` failed the row
+model_tot4 at every corner:
+
+| corner | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| tot4_err_pct | 1526 | 879 | 427 | 1001 |
+| macro ToT at 4 fC (ns) | 9.0 | 14.8 | 27.6 (two pulses) | 15.4 |
+| model ToT at 4 fC (ns) | 146.2 | 144.9 | 145.7 | 169.3 |
 
 ## Limits
 
