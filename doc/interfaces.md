@@ -127,6 +127,9 @@ clocks only a ripple counter.
 - Synthesis defines GEMPIX_KIT_CELLS: the three gates are then the kit's cells (and2b_1, and3b_1, nor2b_1)
   and stay whole; without it they are continuous assignments, which Icarus and the d_cosim benches use.
   The phase state keeps its binary encoding (fsm_encoding "none"): one-hot would add five flops on clk_main.
+- The outputs follow the phase table clock for clock as before: `logic` checks them on every clock edge,
+  and `pixel`, `refresh` and `azhit` at tt (signoff sim, schematic) print the same figures as with the
+  first cut's sequencer (wake-up 3.187 us, 4.912 us with one repeat; az_after_ns 453.6).
 
 ### Clock power by the kit's Liberty
 Estimate from sky130_fd_sc_hd tt_025C_1v80 (internal energy at the smallest slew and load, plus C V^2 of
