@@ -122,6 +122,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M10 | the logic testbench read the sequencer's outputs unknown after the power-up reset (Icarus) | EN held low from time zero gives the RTL's asynchronous resets no edge in simulation, though a chip's reset acts on its level | EN and RST_N start unknown and are driven low at 1 ns |
 | M11 | two refresh checks of the logic testbench read AZ's rise 4.6 us early | a case's wait resumed in the same time step as the edge, before the process that records its time | 0.1 ns after each such wait before edge times are read |
 | M12 | the reset test's scoreboard flagged 14 clock edges when EN rose exactly on a rising clock edge | the reference and the RTL took EN on different edges, both correct for an input that changes on the edge | the scoreboard leaves such a start uncompared until EN or RST_N falls, and says how many edges it left out |
+| M13 | `seqpower` printed 0.012 uW for the energy that charges the clock gates' inputs, where C V^2 f gives 0.72 uW | an ideal pulse source with 1 ns ramps through 100 Ohm charges a few fF adiabatically and takes the charge back on the fall | the clock comes from kit clkbuf_1 drivers, a loaded one less an unloaded twin; that deck ran past signoff's 30-minute limit at tt, so the bench allows 60 minutes (not yet run) |
 
 ## Rows still missed, with their attempts
 

@@ -151,3 +151,11 @@ clocks; a refresh every 4096 clocks adds ~0.8 uW on average. A ripple counter's 
 its first stage's, whatever its length, so a hold counted in 40 MHz clocks costs at least ~3.3 uW of flop
 clock pins with the kit's flops. The 5 uW budget for the clocked logic is therefore met by neither the
 clock network with its input pins nor the whole logic (p_active_logic in signoff/pending).
+
+The kit's transistors give less than its Liberty. `seqpower` (signoff sim, tt) simulates the cells that
+READY and OFF clock, hand-netlisted from the kit's SPICE: 4.34 uW in READY and 3.72 uW in OFF from the
+cells' own supply. To these the CLK inputs add 0.72 uW (5.6 fF, C V^2 f, computed): ~5.1 uW in READY,
+~4.4 uW in OFF, against 8.9 and 7.1 uW by the Liberty. That run used an earlier version of the deck whose
+clock came from an ideal pulse source, which returns a capacitive load's charge, so its own clock-input
+figure (0.012 uW) was void. The committed deck drives the clock from kit buffers and has not yet finished
+a run: it stopped at signoff's 30-minute limit, and its bench now allows 60.
