@@ -89,9 +89,9 @@ def tot_points(run):
 def model_curve(path):
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
-    if not rows or "q_fc" not in rows[0] or "tot_ns" not in rows[0]:
-        raise SystemExit(f"datasheet_plots: {path} needs columns q_fc and tot_ns")
-    return [float(r["q_fc"]) for r in rows], [float(r["tot_ns"]) for r in rows]
+    if not rows or "charge_fc" not in rows[0] or "tot_ns" not in rows[0]:
+        raise SystemExit(f"datasheet_plots: {path} needs columns charge_fc and tot_ns")
+    return [float(r["charge_fc"]) for r in rows], [float(r["tot_ns"]) for r in rows]
 
 
 def plot_tot(points, curve, out):
