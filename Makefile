@@ -4,7 +4,7 @@ IVERILOG   ?= iverilog
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png pixel test unit signoff pending results frozen crossings clean
+.PHONY: all rtl layout layout-png flow seq-netlist pixel test unit signoff pending results frozen crossings clean
 
 all: pixel
 
@@ -31,6 +31,15 @@ layout-png: doc/layout_gempix_disc_core.png
 
 doc/layout_gempix_disc_core.png: build/layout/gempix_disc_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# ---- SEQUENCER THROUGH ORFS
+# Both run the whole flow under build/flow (about 5 min on 2 cores). `flow` checks that the committed
+# kit-cell netlist has this run's cells; `seq-netlist` writes it afresh after an RTL change.
+flow:
+	flow/run.sh
+
+seq-netlist:
+	flow/run.sh --write-netlist
 
 # ---- TYPICAL PIXEL RUN
 pixel: rtl layout

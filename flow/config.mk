@@ -1,0 +1,30 @@
+export DESIGN_NAME     = gempix_seq
+export DESIGN_NICKNAME = gempix_seq
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(GEMPIX_ROOT)/rtl/gempix_seq.sv
+export SDC_FILE      = $(GEMPIX_ROOT)/flow/gempix_seq.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ---- CORNERS
+# Repair and report at both ends, not at the platform's typical library alone.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# ---- FLOORPLAN
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.6
+
+# ---- LOW POWER
+# The tree runs at 40 MHz on a few tens of sinks: small clock buffers cut its power several times over
+# the default clkbuf_16.
+# The tree builder's dummy loads, which only balance it, are left out too.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
+
+# ---- PORTS
+# The outputs drive analog switch drivers: buf_2 at every port, as in the RTL's cosimulation wrapper,
+# in place of the delay buffers that buffer_ports picks by default.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
