@@ -1,9 +1,11 @@
 * gempix bench supplies and DACs
 
 * ---- SUPPLIES
-* VIREFSUP feeds only the IREF column source, so its current is counted with VDDA's
+* VIREFSUP feeds only the IREF column source, so its current is counted with VDDA's. VDDDM feeds only the
+* macro's VDDD, so the logic's current is measured apart from the bench's own cells on VDDD.
 VDDA  vdda 0 {vdd}
 VDDD  vddd 0 {vddd}
+VDDDM vdddm 0 {vddd}
 VIREFSUP irefsup 0 {vdd}
 VDACSUP  dacsup 0 {vdd}
 

@@ -1,8 +1,9 @@
 * gempix_pixel: top level of the gempix pixel front-end
 
-* The sequencer runs from its RTL through d_cosim until its routed netlist exists.
+* Two files define gempix_seq, and the bench includes one: the routed kit cells (gempix_seq.spice) in `pixel`,
+* the RTL through d_cosim (gempix_seq_cosim.spice) in the longer benches.
 .subckt gempix_pixel IN INJ DOUT READY EN CLK RST_N IREF VBL VTHL VTHH VDDA VSSA VDDD VSSD
-xseq  CLK RST_N EN dchk bias_en rst az azi chk thr READY VDDD VSSD gempix_seq_cosim
+xseq  CLK RST_N EN dchk bias_en rst az azi chk thr READY VDDD VSSD gempix_seq
 xbias IREF bias_en vbp vcp vbn vcn vbk VDDA VSSA gempix_bias
 * FB on OUT here: stab breaks the loop at this wire
 xcsa  IN INJ csa_out csa_out VBL rst bias_en vbp vcp vbn vcn vbk VDDA VSSA gempix_csa

@@ -1,4 +1,4 @@
-* gempix_seq_cosim: the wake-up sequencer (rtl/gempix_seq.sv) run by Icarus inside ngspice (d_cosim),
+* gempix_seq (cosimulation): the wake-up sequencer (rtl/gempix_seq.sv) run by Icarus inside ngspice (d_cosim),
 * with kit standard cells as its real drivers and receiver.
 * Ports: CLK RST_N EN DCHK (inputs), BIAS_EN RST AZ AZI CHK THR READY (outputs), VDDD VSSD.
 * Inputs CLK, RST_N, EN are taken by adc_bridges at VDDD/2 (VSSD at ground), with no band between
@@ -12,7 +12,7 @@
 * defines its own gempix_seq_rtl on a short-hold build before it includes this file: ngspice keeps the
 * first definition of a subcircuit and warns about the second.
 
-.subckt gempix_seq_cosim CLK RST_N EN DCHK BIAS_EN RST AZ AZI CHK THR READY VDDD VSSD
+.subckt gempix_seq CLK RST_N EN DCHK BIAS_EN RST AZ AZI CHK THR READY VDDD VSSD
 
 * DCHK receiver: kit buffer on VDDD (A VGND VNB VPB VPWR X)
 XRXD DCHK VSSD VSSD VDDD VDDD dchk_b sky130_fd_sc_hd__buf_1
@@ -36,7 +36,7 @@ XTXI a_azi     VSSD VSSD VDDD VDDD AZI     sky130_fd_sc_hd__buf_2
 XTXC a_chk     VSSD VSSD VDDD VDDD CHK     sky130_fd_sc_hd__buf_2
 XTXT a_thr     VSSD VSSD VDDD VDDD THR     sky130_fd_sc_hd__buf_2
 XTXY a_ready   VSSD VSSD VDDD VDDD READY   sky130_fd_sc_hd__buf_2
-.ends gempix_seq_cosim
+.ends gempix_seq
 
 .subckt gempix_seq_rtl CLK RST_N EN DCHK BIAS_EN RST AZ AZI CHK THR READY
 ASEQ [CLK RST_N EN DCHK] [BIAS_EN RST AZ AZI CHK THR READY] seq_rtl

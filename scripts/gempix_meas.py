@@ -230,8 +230,10 @@ def _edges(t, y, vdd, direction, t_to=None):
     return [w for w, d in crossings(t, y, vdd / 2, 0.05 * vdd, None, t_to) if d == direction]
 
 
-def measure_pixel(data, vdd, t_en, t_hit):
-    """Figures of the `pixel` bench: one wake-up from a settled OFF state, a 2 fC hit at t_hit."""
+def measure_pixel(data, vdd, t_en, t_hit, vddd=None):
+    """Figures of the `pixel` bench: one wake-up from a settled OFF state, a 2 fC hit at t_hit. With vddd
+    (the sequencer as kit cells), the macro's own VDDD current i_vddd counts in the active power, and the
+    logic's power is printed in READY and in OFF."""
     t = column(data, "time")
     fig = {}
     t_ready = _ready_rise(data, vdd)
@@ -248,12 +250,22 @@ def measure_pixel(data, vdd, t_en, t_hit):
         fig["edge_ps"] = edge_10_90(t, dout, vdd, rise) * 1e12
     elif early:
         print(f"note: {len(early)} DOUT pulse(s) before the hit", file=sys.stderr)
-    # active power, analog supplies: VDDA and the IREF column source, over 1.5 us of READY before the hit
+    # active power over 1.5 us of READY before the hit: VDDA and the IREF column source, and VDDD
     i_tot = [-(a + b) for a, b in zip(column(data, "i_vdda"), column(data, "i_iref"))]
     t0, t1 = t_hit - 1.6e-6, t_hit - 0.1e-6
     if t0 <= t_ready:
         raise MeasureError("READY rose less than 1.6 us before the hit: no quiet window for power")
-    fig["p_active_uw"] = vdd * average(t, i_tot, t0, t1) * 1e6
+    p_active = vdd * average(t, i_tot, t0, t1)
+    if vddd is not None:
+        i_logic = [-i for i in column(data, "i_vddd")]
+        off0, off1 = t_en - 0.9e-6, t_en - 0.1e-6
+        if off0 < t[0]:
+            raise MeasureError("EN rose less than 0.9 us into the run: no OFF window for the logic's power")
+        p_logic = vddd * average(t, i_logic, t0, t1)
+        fig["p_logic_ready_uw"] = p_logic * 1e6
+        fig["p_logic_off_uw"] = vddd * average(t, i_logic, off0, off1) * 1e6
+        p_active += p_logic
+    fig["p_active_uw"] = p_active * 1e6
     # drift: csa_out at the hit minus at the end of AZ (last falling edge of AZ before READY)
     az_falls = _edges(t, column(data, "az"), vdd, -1, t_ready)
     if not az_falls:
@@ -687,8 +699,8 @@ def measure(bench, folder):
     data = read_wrdata(os.path.join(folder, f"{bench}.dat"))
     args = read_args(os.path.join(folder, f"{bench}.args"))
     if bench == "pixel":
-        vdd, t_en, t_hit = _need(args, "vdd", "t_en", "t_hit")
-        return measure_pixel(data, vdd, t_en, t_hit)
+        vdd, vddd, t_en, t_hit = _need(args, "vdd", "vddd", "t_en", "t_hit")
+        return measure_pixel(data, vdd, t_en, t_hit, vddd)
     if bench == "azhit":
         vdd, t_en, t_hit, t_c1 = _need(args, "vdd", "t_en", "t_hit", "t_c1")
         fig = measure_azhit(window(data, 0.0, t_c1 - 1.05e-6), vdd, t_en, t_hit)

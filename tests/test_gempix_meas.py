@@ -139,8 +139,9 @@ def pixel_record(t_en=1e-6, t_ready=4e-6, t_hit=6e-6, tot=100e-9, extra=None, az
     ref = [0.6 + (-30e-6 if x < 3.0e-6 else 50e-6) for x in t]   # 50 uV above csa_out when AZ falls
     i_a = [-25e-6 for _ in t]
     i_r = [-1e-6 for _ in t]
+    i_d = [-(2e-6 if x < t_en else 30e-6) for x in t]            # logic: 2 uA in OFF, 30 uA running
     return write({"time": t, "ready": ready, "dout": dout, "az": az, "csa_out": csa, "ref": ref,
-                  "i_vdda": i_a, "i_iref": i_r})
+                  "i_vdda": i_a, "i_iref": i_r, "i_vddd": i_d})
 
 
 class Pixel(unittest.TestCase):
@@ -154,6 +155,25 @@ class Pixel(unittest.TestCase):
         self.assertAlmostEqual(f["tot_ns"], 100.0, delta=0.01)
         self.assertAlmostEqual(f["p_active_uw"], 26e-6 * VDD * 1e6, places=6)
         self.assertAlmostEqual(f["drift_uv"], 20.0, delta=0.5)
+
+    def test_logic_power(self):
+        # VDDD 1.7 V apart from VDD, so that a swapped supply shows
+        d = gm.read_wrdata(pixel_record())
+        f = gm.measure_pixel(d, VDD, t_en=1e-6, t_hit=6e-6, vddd=1.7)
+        self.assertAlmostEqual(f["p_logic_ready_uw"], 30e-6 * 1.7 * 1e6, places=6)
+        self.assertAlmostEqual(f["p_logic_off_uw"], 2e-6 * 1.7 * 1e6, places=6)
+        self.assertAlmostEqual(f["p_active_uw"], (26e-6 * VDD + 30e-6 * 1.7) * 1e6, places=6)
+
+    def test_logic_power_needs_its_current(self):
+        d = gm.read_wrdata(pixel_record())
+        del d["i_vddd"]
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_pixel(d, VDD, 1e-6, 6e-6, vddd=1.8)
+
+    def test_logic_power_needs_an_off_window(self):
+        d = gm.read_wrdata(pixel_record())
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_pixel(d, VDD, 0.5e-6, 6e-6, vddd=1.8)
 
     def test_pulse_before_hit_counts(self):
         d = gm.read_wrdata(pixel_record(extra=[(5e-6, VDD), (5.1e-6, 0.0)]))
@@ -558,10 +578,11 @@ class CommandLine(unittest.TestCase):
         return d
 
     def test_prints_figures(self):
-        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
+        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
         self.assertEqual(rc, 0)
         self.assertIn("pulses = 1", out)
         self.assertIn("t_wake_us = 3", out)
+        self.assertIn("p_logic_off_uw = 3.6", out)
 
     def test_missing_file_prints_nothing_and_fails(self):
         rc, out, err = self.run_main(["pixel", tempfile.mkdtemp()])
@@ -570,13 +591,19 @@ class CommandLine(unittest.TestCase):
         self.assertIn("cannot read", err)
 
     def test_missing_setting_fails(self):
-        rc, out, err = self.run_main(["pixel", self.folder("vdd 1.8\nt_en 1e-6\n")])
+        rc, out, err = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\n")])
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
         self.assertIn("t_hit", err)
 
+    def test_missing_vddd_fails(self):
+        rc, out, err = self.run_main(["pixel", self.folder("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
+        self.assertNotEqual(rc, 0)
+        self.assertEqual(out, "")
+        self.assertIn("vddd", err)
+
     def test_garbled_setting_fails(self):
-        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nt_en one\nt_hit 6e-6\n")])
+        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en one\nt_hit 6e-6\n")])
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
 

@@ -1,4 +1,4 @@
-* seq_wake: gempix_seq through d_cosim (gempix_seq_cosim): wake-up, repeat, return to OFF
+* seq_wake: gempix_seq through d_cosim (blocks/gempix_seq_cosim.spice): wake-up, repeat, return to OFF
 * 40 MHz clock with 1 ns edges through 1 kOhm; EN, RST_N and the DCHK stand-in through 1 kOhm.
 * Run 1: EN rises at 0.1 us with DCHK high: READY ~3.0 us later; EN falls at 3.6 us: OFF.
 * Run 2: EN rises at 4.0 us with DCHK low at the end of the first CHK: one repeat, DCHK high
@@ -16,7 +16,7 @@ REN en_s en 1k
 VDCHK dchk_s 0 PWL(0 {vdd} 3.5u {vdd} 3.501u 0 7.5u 0 7.501u {vdd})
 RDCHK dchk_s dchk 1k
 
-XSEQ clk rst_n en dchk bias_en rst az azi chk thr ready vddd 0 gempix_seq_cosim
+XSEQ clk rst_n en dchk bias_en rst az azi chk thr ready vddd 0 gempix_seq
 
 CL1 bias_en 0 30f
 CL2 rst 0 30f

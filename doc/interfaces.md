@@ -32,7 +32,7 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
 | gempix_csa | IN INJ OUT FB VBL RST BIAS_EN VBP VCP VBN VCN VBK VDDA VSSA |
 | gempix_disc | INP OUT DCHK AZ AZI CHK THR READY VTHL VTHH BIAS_EN VBP VBN VCP VCN VDDA VSSA |
 | gempix_bias | IREF BIAS_EN VBP VCP VBN VCN VBK VDDA VSSA |
-| gempix_seq_cosim | CLK RST_N EN DCHK BIAS_EN RST AZ AZI CHK THR READY VDDD VSSD |
+| gempix_seq | CLK RST_N EN DCHK BIAS_EN RST AZ AZI CHK THR READY VDDD VSSD |
 | gempix_pixel | IN INJ DOUT READY EN CLK RST_N IREF VBL VTHL VTHH VDDA VSSA VDDD VSSD |
 
 - CSA: OUT is csa_out; FB is Cf's output plate and the Krummenacher pair's sense input, tied to OUT at the top
