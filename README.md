@@ -10,9 +10,10 @@ no trim: at most 80 e rms at a 1500 e threshold.
 Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, pfet_01v8, cap_mim_m3_1,
 res_high_po). The discriminator's matched core is drawn in Magic from one Tcl script with the kit's device
 generators, passes DRC and LVS, and every bench simulates it extracted (capacitance only). The wake-up
-sequencer is SystemVerilog, run inside ngspice through d_cosim (Icarus). Rows still missed, the parts not
-built yet (the real-number model, the sequencer's own bench, flow and kit cells) and the open review cases
-are listed in `signoff/pending`, which CI prints.
+sequencer is SystemVerilog. It goes through the kit's stock OpenROAD flow (ORFS, sky130hd), and `pixel`
+simulates its routed netlist as kit cells; the longer benches run the RTL inside ngspice through d_cosim
+(Icarus). Rows still missed, the parts not built yet (the real-number model, the sequencer's own bench) and
+the open review cases are listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -26,7 +27,7 @@ are listed in `signoff/pending`, which CI prints.
                    leakage mirror   ^ VBL           local bias copies, hysteresis, output gate ---> DOUT
  IREF -[series sw]-> [ gempix_bias ] VBP VCP VBN VCN VBK                                   | DCHK
                       ^ BIAS_EN                                                            v
- EN, CLK40, RST_N --> [ gempix_seq (SystemVerilog; d_cosim + kit buffers) ] --> BIAS_EN RST AZ AZI CHK THR READY
+ EN, CLK40, RST_N --> [ gempix_seq (SystemVerilog; kit cells or d_cosim) ] --> BIAS_EN RST AZ AZI CHK THR READY
 ```
 
 | file | what it holds |
@@ -34,7 +35,9 @@ are listed in `signoff/pending`, which CI prints.
 | `blocks/gempix_csa.spice`, `blocks/gempix_bias.spice` | CSA and bias cell (listed leaf cells, schematic) |
 | `blocks/gempix_disc_core.spice`, `layout/gempix_disc_core.tcl` | the discriminator's matched core and its layout script (`make layout`) |
 | `blocks/gempix_disc_ctl.spice`, `blocks/gempix_disc.spice` | the discriminator's control leaf and the parent that benches include |
-| `blocks/gempix_pixel.spice`, `blocks/gempix_seq_cosim.spice`, `rtl/gempix_seq.sv` | top level with its wire estimates, the sequencer in d_cosim |
+| `blocks/gempix_pixel.spice`, `rtl/gempix_seq.sv` | top level with its wire estimates, the sequencer's RTL |
+| `blocks/gempix_seq.spice`, `blocks/gempix_seq_cosim.spice` | the two definitions of gempix_seq: routed kit cells (generated, `make seq-netlist`) for `pixel`, the RTL in d_cosim for the rest |
+| `flow/run.sh`, `flow/config.mk`, `flow/gempix_seq.sdc`, `scripts/flow_figures.py`, `scripts/seq_netlist.py` | the sequencer through ORFS (bench `flow`), its figures and its kit-cell netlist |
 | `benches/*.sp`, `scripts/gempix_meas.py` | benches of both configurations and their measurement code (`tests/`) |
 | `doc/interfaces.md`, `doc/design_review.rst`, `doc/failures.md`, `doc/crossings.md` | nets and sequence, the review table, design failures with their attempts, crossings |
 
@@ -104,12 +107,15 @@ threshold rows have no ss_hot column. Crossings outside the locked corners are i
 ```
 make            # builds the sequencer and the core's layout, runs the pixel bench at typical: ToA and ToT
 make test       # what CI runs (.ci/run): measurement-code tests, build, `signoff run` on both configurations
+make flow       # the sequencer through ORFS under build/flow (~5 min): slack, violations, cells
+make seq-netlist  # the same run, then blocks/gempix_seq.spice written afresh (after an RTL change)
 make frozen     # brute-force frozen noise over 20 seeds a corner (outside CI)
 make crossings  # each block's shortest bench at the crossings of tests/cases/crossings.toml (outside CI)
 make results    # after a whole run: the results table above, from its figures
 ```
 
 The project needs the sign-off command `signoff` (installed on the machine, with ngspice 45 built with
-d_cosim/Icarus, Icarus Verilog, Magic, netgen, KLayout and the SKY130 kit under `PDK_ROOT`). Each
+d_cosim/Icarus, Icarus Verilog, Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under
+`FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`). Each
 `signoff run` ends with one verdict line, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that every failing item is listed, with its reason and best figure, in `signoff/pending`.
