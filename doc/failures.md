@@ -74,6 +74,7 @@ mark it out of reach.
 | B9 | after a failed check the repeated correction left REF 1.6 mV off csa_out (`azhit`, tt) | REF, pulled ~200 mV up by the hit, was returned through the 1 MOhm only | a GAP of all-low controls before the repeat, so the bypass F brings REF back (8 clocks: REF's charge dumped into csa_out kicked it by 60 mV and it had not settled in AZ; 16 clocks: 0.25 mV) | 2 |
 | B10 | no bench could reach a refresh: the hold is 4096 clocks (102 us) | a fixed localparam | N_HOLD a module parameter (4096 in the product); `make rtl` also builds a 400-clock copy for `refresh`, which defines its own gempix_seq_rtl on it | 1 |
 | B11 | a refresh began while a pulse was in progress (F8; `refresh` at tt, see D23) | READY fell on a DCHK sampled two clocks earlier, and AZ rose one clock after | READY falls at the hold's end; THR stays up until the synchronised DCHK, taken at least one clock after READY fell, is low; then GAP (16 clocks, so the reference tracks csa_out's return after the pulse fast) and AZ | 1 |
+| B12 | the flow's first run built the clock tree from five clkbuf_16 and three dummy loads, and buffered the ports with clkdlybuf4s15_1 delay cells | the stock flow's defaults: the tree builder's buffer list and dummy loads, buffer_ports' smallest footprint | CTS_ARGS with clkbuf_2 and clkbuf_4 only and -dont_use_dummy_load (5 clkbuf_4 for 33 sinks); buf_2 at every port, as in the cosimulation wrapper (`flow/config.mk`) | 2 |
 
 ## Core layout (gempix_disc_core)
 
@@ -116,6 +117,8 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M8 | thr_noise_e read 50 e at ff_hot, 63 e once corrected | `jitter`'s calibration pulse of 1500 e crossed the ff_hot threshold (1276 e); the DOUT edge's kick on csa_out added to its peak (gain 14.3 instead of 11.26 uV/e) | 1000 e, as in `thresh` |
 | M7 | raw_e lost its meaning with the second discriminator | the push-pull inputs now sit ~0.2 V apart by design in AZ, which the formula took as offset | raw_e from the preamp's offset alone (the push-pull's is a seventh as large at the input) |
 | M9 | one sample's threshold moved by 16 to 44 e with the time-step limit (0.5, 1 or 2.5 ns; `thresh` at tt, samples 1 and 2), so the dispersion figures carried numerical noise of their own size | the time step's charge tolerance: at ngspice's default chgtol the held nodes (REF, A, B) take errors of tens of uV | reltol 1e-4 first (within 1 e), but operating points then failed at ss_cold on 3 of 4 samples; chgtol 1e-16 for every run: the same samples agree within 1.4 e at 1 and 2.5 ns (the drawn core's bench found the same, K-rows) |
+| M10 | `pixel` stopped with "Undefined parameter [rrdl]" (and cp1f, crdlm5 and others) and a fatal error once the bench environment chose its clock with `.if` | with an `.if` block in the deck, ngspice keeps the kit's unused resistor and capacitor models, whose parameters the typical rescap file does not define | no `.if`: a sine and a pulse source in series, the unused one at zero amplitude and the idle pulse's period 1 s (`clk_edges`) |
+| M11 | `pixel` with the sequencer as kit cells had not finished after 30 min at tt (signoff's time-out, with three other simulations on the machine) | the logic's ~2,000 transistors: a hand run of the sequencer alone took 65 s for 0.5 us (1,196 time points, 4.5 iterations each, 13 ms of device loading an iteration) | the bench's time-out raised to 45 min; the run time is in the report of this change |
 
 ## Rows still missed, with their attempts
 

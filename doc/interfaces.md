@@ -9,6 +9,10 @@ departs from it and why (the second review of the plan, cases 1 to 3), and fixes
   (sky130_fd_sc_hd__buf_2 on VDDD): 0 / VDDD levels, real edges. Each block makes its own complements with
   local inverters on VDDA.
 - DCHK leaves the discriminator on VDDA levels and enters the sequencer through a kit buffer on VDDD.
+- The sequencer has two definitions of one subcircuit, gempix_seq, and each bench includes one. The routed
+  netlist as kit cells (`blocks/gempix_seq.spice`, generated from the flow's run) serves `pixel`; its ports
+  are buffered by buf_2 on both sides. The RTL through d_cosim (`blocks/gempix_seq_cosim.spice`, buf_1 on
+  DCHK and buf_2 on the outputs) serves the longer benches, whose clock is a sine.
 
 ## Bias distribution (gempix_bias outputs, voltage mode)
 | net | meaning | OFF (BIAS_EN low) |
