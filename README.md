@@ -10,10 +10,11 @@ no trim: at most 80 e rms at a 1500 e threshold.
 Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, pfet_01v8, cap_mim_m3_1,
 res_high_po). The discriminator's matched core is drawn in Magic from one Tcl script with the kit's device
 generators, passes DRC and LVS, and every bench simulates it extracted (capacitance only). The wake-up
-sequencer is SystemVerilog. It goes through the kit's stock OpenROAD flow (ORFS, sky130hd), and `pixel`
+sequencer is SystemVerilog on gated clocks and has its own self-checking bench around the real-number model
+and a reset test (`logic`). It goes through the kit's stock OpenROAD flow (ORFS, sky130hd), and `pixel`
 simulates its routed netlist as kit cells; the longer benches run the RTL inside ngspice through d_cosim
-(Icarus). Rows still missed, the parts not built yet (the real-number model, the sequencer's own bench) and
-the open review cases are listed in `signoff/pending`, which CI prints.
+(Icarus). Rows still missed, the parts not built yet (the real-number model's rows) and the open review cases
+are listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -39,6 +40,7 @@ the open review cases are listed in `signoff/pending`, which CI prints.
 | `blocks/gempix_seq.spice`, `blocks/gempix_seq_cosim.spice` | the two definitions of gempix_seq: routed kit cells (generated, `make seq-netlist`) for `pixel`, the RTL in d_cosim for the rest |
 | `flow/run.sh`, `flow/config.mk`, `flow/gempix_seq.sdc`, `scripts/flow_figures.py`, `scripts/seq_netlist.py` | the sequencer through ORFS (bench `flow`), its figures and its kit-cell netlist |
 | `benches/*.sp`, `scripts/gempix_meas.py` | benches of both configurations and their measurement code (`tests/`) |
+| `tests/logic/*.sv`, `scripts/logic_bench.py` | the sequencer's testbench around the model, its scoreboard and reset test, and the bench's runner |
 | `doc/interfaces.md`, `doc/design_review.rst`, `doc/failures.md`, `doc/crossings.md` | nets and sequence, the review table, design failures with their attempts, crossings |
 
 ![discriminator core layout](doc/layout_gempix_disc_core.png)
@@ -106,6 +108,7 @@ threshold rows have no ss_hot column. Crossings outside the locked corners are i
 
 ```
 make            # builds the sequencer and the core's layout, runs the pixel bench at typical: ToA and ToT
+make logic      # the sequencer's testbench around the model and its reset tests (bench `logic`)
 make test       # what CI runs (.ci/run): measurement-code tests, build, `signoff run` on both configurations
 make flow       # the sequencer through ORFS under build/flow (~5 min): slack, violations, cells
 make seq-netlist  # the same run, then blocks/gempix_seq.spice written afresh (after an RTL change)
