@@ -5,6 +5,8 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES = $(GEMPIX_ROOT)/rtl/gempix_seq.sv
 export SDC_FILE      = $(GEMPIX_ROOT)/flow/gempix_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
+# The RTL's clock gates are kit cells under this define, so that synthesis keeps each whole.
+export VERILOG_DEFINES = -D GEMPIX_KIT_CELLS
 
 # ---- CORNERS
 # Repair and report at both ends, not at the platform's typical library alone.
@@ -18,10 +20,11 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.6
 
 # ---- LOW POWER
-# The tree runs at 40 MHz on a few tens of sinks: small clock buffers cut its power several times over
-# the default clkbuf_16.
-# The tree builder's dummy loads, which only balance it, are left out too.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+# Every clock buffer toggles at up to 40 MHz against a 5 uW budget. The tree is built on clk_main alone
+# (21 sinks), in one cluster of small buffers with no dummy loads; clk and clk_sync drive three pins each
+# straight from their port and gate, where the stock flow put three clkbuf_4 on each.
+export CTS_ARGS = -clk_nets {clk_main} -sink_clustering_enable -sink_clustering_size 32 \
+                  -repair_clock_nets -dont_use_dummy_load \
                   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
 
 # ---- PORTS
