@@ -15,3 +15,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay 5.0 -clock clk $inputs
 set_output_delay 5.0 -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
+
+# ---- HOLD COUNTER
+# The ripple stages carry no generated clocks, so the flow leaves them untimed, with the path from
+# hold_done to hold_q's reset. With a generated clock on each stage, READY's release of their resets was
+# timed as a recovery check against them, and repair met it with a chain of delay cells.

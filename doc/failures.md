@@ -78,6 +78,7 @@ mark it out of reach.
 | B13 | the first ripple hold counter took its end from the carry out of all twelve stages: ~13 clock-to-output delays, near the 12.5 ns low half-clock at the slow corner (estimate from the design, not simulated) | the carry ripples through every stage at the wrap | the end-of-hold flop samples the upper stages when stage 2 falls: four delays | 1 |
 | B14 | the down-counted hold loaded N_HOLD - 1 = 4095, so all twelve stages were set flops (dfstp: 24 fJ a Q edge against 18 for dfrtp) | the load value | counted up from 2^12 - N_HOLD, zero for the product's hold | 1 |
 | B15 | the flow's first run built the clock tree from five clkbuf_16 and three dummy loads, and buffered the ports with clkdlybuf4s15_1 delay cells | the stock flow's defaults: the tree builder's buffer list and dummy loads, buffer_ports' smallest footprint | CTS_ARGS with clkbuf_2 and clkbuf_4 only and -dont_use_dummy_load (5 clkbuf_4 for 33 sinks); buf_2 at every port, as in the cosimulation wrapper (`flow/config.mk`) | 2 |
+| B16 | with a generated clock on each ripple stage of the hold counter (divide by two of the stage before, stage 0 of CLK's falling edge), the flow's worst hold slack read -18.7 ns and setup 0.75 ns, with 12 more dlygate4sd3 in the netlist (`flow` run by hand, slow and fast corners) | READY, launched on clk, releases the stages' asynchronous resets; the timer checks recovery and removal against each stage's clock at edges that READY's own timing never meets (the stages only run while READY is high), and repair padded the path | open: the committed SDC carries no generated clocks, so the ripple stages and the path from hold_done to hold_q's reset are untimed in the flow; the generated clocks need exceptions on those reset paths first | 1 |
 
 ## Core layout (gempix_disc_core)
 
