@@ -27,9 +27,17 @@ build/layout/gempix_disc_core.gds: layout/gempix_disc_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gempix_disc_core.tcl > magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "layout: Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 
-layout-png: doc/layout_gempix_disc_core.png
+layout-png: doc/layout_gempix_disc_core.png doc/layout_gempix_seq.png
 
 doc/layout_gempix_disc_core.png: build/layout/gempix_disc_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+SEQ_GDS := build/flow/results/sky130hd/gempix_seq/base/6_final.gds
+
+$(SEQ_GDS):
+	flow/run.sh
+
+doc/layout_gempix_seq.png: $(SEQ_GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # ---- SEQUENCER THROUGH ORFS

@@ -45,6 +45,8 @@ are listed in `signoff/pending`, which CI prints.
 
 ![discriminator core layout](doc/layout_gempix_disc_core.png)
 
+![sequencer, routed by ORFS (make layout-png after make flow)](doc/layout_gempix_seq.png)
+
 ## Results
 
 `signoff run` covers `signoff/gempix.toml` (the macro, kind models: four corners, 40 fixed-seed mismatch
