@@ -570,18 +570,24 @@ class CommandLine(unittest.TestCase):
             rc = gm.main(argv)
         return rc, out.getvalue(), err.getvalue()
 
-    def folder(self, args_text):
+    def folder(self, args_text, bench="pixel"):
         d = tempfile.mkdtemp()
-        os.replace(pixel_record(), os.path.join(d, "pixel.dat"))
-        with open(os.path.join(d, "pixel.args"), "w") as f:
+        os.replace(pixel_record(), os.path.join(d, f"{bench}.dat"))
+        with open(os.path.join(d, f"{bench}.args"), "w") as f:
             f.write(args_text)
         return d
 
     def test_prints_figures(self):
-        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
+        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
         self.assertEqual(rc, 0)
         self.assertIn("pulses = 1", out)
         self.assertIn("t_wake_us = 3", out)
+        self.assertNotIn("p_logic", out)
+
+    def test_kit_cell_bench_prints_logic_power(self):
+        folder = self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\nt_hit 6e-6\n", bench="pixel_cells")
+        rc, out, _ = self.run_main(["pixel_cells", folder])
+        self.assertEqual(rc, 0)
         self.assertIn("p_logic_off_uw = 3.6", out)
 
     def test_missing_file_prints_nothing_and_fails(self):
@@ -591,19 +597,20 @@ class CommandLine(unittest.TestCase):
         self.assertIn("cannot read", err)
 
     def test_missing_setting_fails(self):
-        rc, out, err = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\n")])
+        rc, out, err = self.run_main(["pixel", self.folder("vdd 1.8\nt_en 1e-6\n")])
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
         self.assertIn("t_hit", err)
 
     def test_missing_vddd_fails(self):
-        rc, out, err = self.run_main(["pixel", self.folder("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
+        folder = self.folder("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n", bench="pixel_cells")
+        rc, out, err = self.run_main(["pixel_cells", folder])
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
         self.assertIn("vddd", err)
 
     def test_garbled_setting_fails(self):
-        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en one\nt_hit 6e-6\n")])
+        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nt_en one\nt_hit 6e-6\n")])
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
 

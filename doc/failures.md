@@ -125,7 +125,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M11 | two refresh checks of the logic testbench read AZ's rise 4.6 us early | a case's wait resumed in the same time step as the edge, before the process that records its time | 0.1 ns after each such wait before edge times are read |
 | M12 | the reset test's scoreboard flagged 14 clock edges when EN rose exactly on a rising clock edge | the reference and the RTL took EN on different edges, both correct for an input that changes on the edge | the scoreboard leaves such a start uncompared until EN or RST_N falls, and says how many edges it left out |
 | M13 | `pixel` stopped with "Undefined parameter [rrdl]" (and cp1f, crdlm5 and others) and a fatal error once the bench environment chose its clock with `.if` | with an `.if` block in the deck, ngspice keeps the kit's unused resistor and capacitor models, whose parameters the typical rescap file does not define | no `.if`: a sine and a pulse source in series, the unused one at zero amplitude and the idle pulse's period 1 s (`clk_edges`) |
-| M14 | `pixel` with the sequencer as kit cells had not finished after 30 min at tt (signoff's time-out, with three other simulations on the machine) | the logic's ~2,000 transistors: a hand run of the sequencer alone took 65 s for 0.5 us (1,196 time points, 4.5 iterations each, 13 ms of device loading an iteration) | the bench's time-out raised to 45 min; the run time is in the report of this change |
+| M14 | `pixel` with the sequencer as kit cells had not finished after 30 min at tt (signoff's time-out, three other simulations on the machine), nor after 45 min with the gated-clock sequencer (44 min of CPU) | the logic's ~2,000 transistors: a hand run of the sequencer alone took 65 s for 0.5 us (1,196 time points, 4.5 iterations each, 13 ms of device loading an iteration), at ngspice's default chgtol; the bench runs at 1e-16 | open: the kit-cell deck is its own bench, `pixel_cells`, which no row reads; `pixel` keeps the RTL in d_cosim |
 
 ## Rows still missed, with their attempts
 
