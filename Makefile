@@ -4,7 +4,7 @@ IVERILOG   ?= iverilog
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png pixel logic test unit signoff pending results frozen crossings model-curve clean
+.PHONY: all rtl layout layout-png flow seq-netlist pixel logic test unit signoff pending results frozen crossings model-curve clean
 
 all: pixel
 
@@ -27,10 +27,27 @@ build/layout/gempix_disc_core.gds: layout/gempix_disc_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gempix_disc_core.tcl > magic.log 2>&1 </dev/null
 	@test -s $@ || { echo "layout: Magic wrote no GDS (see build/layout/magic.log)"; exit 1; }
 
-layout-png: doc/layout_gempix_disc_core.png
+layout-png: doc/layout_gempix_disc_core.png doc/layout_gempix_seq.png
 
 doc/layout_gempix_disc_core.png: build/layout/gempix_disc_core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+SEQ_GDS := build/flow/results/sky130hd/gempix_seq/base/6_final.gds
+
+$(SEQ_GDS):
+	flow/run.sh
+
+doc/layout_gempix_seq.png: $(SEQ_GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# ---- SEQUENCER THROUGH ORFS
+# Both run the whole flow under build/flow (about 5 min on 2 cores). `flow` checks that the committed
+# kit-cell netlist has this run's cells; `seq-netlist` writes it afresh after an RTL change.
+flow:
+	flow/run.sh
+
+seq-netlist:
+	flow/run.sh --write-netlist
 
 # ---- TYPICAL PIXEL RUN
 pixel: rtl layout
