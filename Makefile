@@ -4,7 +4,7 @@ IVERILOG   ?= iverilog
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png flow seq-netlist pixel logic test unit signoff pending results frozen crossings model-curve clean
+.PHONY: all rtl layout layout-png flow seq-netlist pixel logic test unit signoff pending results frozen crossings model-curve datasheet clean
 
 all: pixel
 
@@ -119,6 +119,24 @@ model-curve: rtl layout
 	signoff sim signoff/gempix.toml model --corner $(MODEL_CORNER) --out build/model/sim_$(MODEL_CORNER)
 	$(PYTHON) scripts/model_bench.py curve build/model/gempix_model_$(MODEL_CORNER) \
 	  --params $$(find build/model/sim_$(MODEL_CORNER) -name model_params.txt | head -n 1)
+
+# ---- DATASHEET
+# After a whole run (`make test`): ENC against the detector capacitance and the model's curve, then the
+# plots and tables of doc/datasheet.md. Plotting needs matplotlib, installed from PyPI into build/venv.
+DS_CORNERS ?= tt ss_cold ff_hot ss_hot
+RUN_NAME   ?= signoff run on both configurations
+datasheet: build/venv/bin/python rtl layout
+	@set -e; for c in $(DS_CORNERS); do \
+	  signoff sim signoff/gempix.toml enc --corner $$c --at cdet=0,50f,100f,150f,200f -j 1 \
+	    --out build/signoff/enc_cdet_$$c > build/enc_cdet_$$c.log; \
+	done
+	$(MAKE) --no-print-directory model-curve MODEL_CORNER=tt
+	build/venv/bin/python scripts/datasheet.py "$(RUN_NAME)" build/signoff/gempix/spec/pixel/tt \
+	  $$(echo $(DS_CORNERS) | sed 's|\([a-z_]*\)|build/signoff/enc_cdet_\1|g; s| |,|g') \
+	  build/model/gempix_model_tt_tot.csv
+
+build/venv/bin/python:
+	python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib
 
 clean:
 	rm -rf build

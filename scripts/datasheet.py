@@ -1,11 +1,13 @@
-"""Plots of the gempix datasheet, from a sign-off run's saved bench output.
+"""The gempix datasheet's curves and its table of characteristics, from a sign-off run.
 
-usage: datasheet_plots.py RUN PIXEL ENC_DIRS MODEL_CSV OUT
-  RUN        a `signoff run` or `signoff sim` folder holding spec/thresh and spec/tot
+usage: datasheet.py RUN_NAME PIXEL ENC_DIRS MODEL_CSV
+  RUN_NAME   the name of the `signoff run` whose folders build/signoff/gempix and build/signoff/gempix_disc
+             are read (spec/values.csv, and the saved output of thresh and tot)
   PIXEL      a `pixel` run folder (pixel.dat, pixel.args)
   ENC_DIRS   `signoff sim ... enc --at cdet=...` folders, comma-separated
   MODEL_CSV  the model's ToT curve (`make model-curve`)
-  OUT        folder for the PNGs
+
+Writes doc/ds_*.png and the block between the markers of doc/datasheet.md.
 """
 
 import csv
@@ -18,6 +20,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import results_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
 COLOURS = {"tt": "#1f5fa8", "ss_cold": "#2a9d8f", "ff_hot": "#d1495b", "ss_hot": "#e9a03b"}
@@ -37,7 +42,7 @@ def read_figures(path):
 
 def need(figures, name, where):
     if name not in figures:
-        raise SystemExit(f"datasheet_plots: {where} has no figure {name}")
+        raise SystemExit(f"datasheet: {where} has no figure {name}")
     return figures[name]
 
 
@@ -49,7 +54,7 @@ def threshold_samples(run):
         samples.setdefault(corner, []).append(
             need(read_figures(os.path.join(folder, "post.log")), "thr_e", folder))
     if not samples:
-        raise SystemExit(f"datasheet_plots: no thresh samples under {run}")
+        raise SystemExit(f"datasheet: no thresh samples under {run}")
     return samples
 
 
@@ -82,7 +87,7 @@ def tot_points(run):
             figures = read_figures(log)
             points[corner] = [(q, need(figures, f"tot{q}_ns", log)) for q in (1, 4, 8)]
     if not points:
-        raise SystemExit(f"datasheet_plots: no tot runs under {run}")
+        raise SystemExit(f"datasheet: no tot runs under {run}")
     return points
 
 
@@ -90,7 +95,7 @@ def model_curve(path):
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
     if not rows or "charge_fc" not in rows[0] or "tot_ns" not in rows[0]:
-        raise SystemExit(f"datasheet_plots: {path} needs columns charge_fc and tot_ns")
+        raise SystemExit(f"datasheet: {path} needs columns charge_fc and tot_ns")
     return [float(r["charge_fc"]) for r in rows], [float(r["tot_ns"]) for r in rows]
 
 
@@ -98,9 +103,10 @@ def plot_tot(points, curve, out):
     fig, ax = plt.subplots(figsize=FIGSIZE)
     charges, tots = curve
     ax.plot(charges, tots, color="0.3", linewidth=1.2, label="model, tt")
+    markers = {"tt": "o", "ss_cold": "s", "ff_hot": "^", "ss_hot": "D"}
     for corner, values in points.items():
-        ax.plot([q for q, _ in values], [t for _, t in values], "o", markersize=4,
-                color=COLOURS[corner], label=f"transistors, {corner}")
+        ax.plot([q for q, _ in values], [t for _, t in values], markers[corner], markersize=4,
+                fillstyle="none", color=COLOURS[corner], label=f"transistors, {corner}")
     ax.set_xlabel("charge (fC)")
     ax.set_ylabel("ToT (ns)")
     ax.set_xlim(0, 8.5)
@@ -128,11 +134,11 @@ def enc_curves(folders):
                     continue
                 match = re.match(r"(\S+) cdet=(\S+)", row["where"])
                 if not match:
-                    raise SystemExit(f"datasheet_plots: {folder}: unread point {row['where']}")
+                    raise SystemExit(f"datasheet: {folder}: unread point {row['where']}")
                 corner, cdet = match.group(1), farads(match.group(2))
                 curves.setdefault(corner, []).append((cdet * 1e15, float(row["value"])))
     if not curves:
-        raise SystemExit("datasheet_plots: no enc sweep found")
+        raise SystemExit("datasheet: no enc sweep found")
     return curves
 
 
@@ -161,7 +167,7 @@ def read_columns(path):
         for line in handle:
             values = line.split()
             if len(values) != len(names):
-                raise SystemExit(f"datasheet_plots: {path}: a line of {len(values)} values")
+                raise SystemExit(f"datasheet: {path}: a line of {len(values)} values")
             for name, value in zip(names, values):
                 columns[name].append(float(value))
     return columns
@@ -171,14 +177,14 @@ def plot_wakeup(pixel, out):
     data = read_columns(os.path.join(pixel, "pixel.dat"))
     for name in ("time", "ready", "dout", "az", "csa_out"):
         if name not in data:
-            raise SystemExit(f"datasheet_plots: pixel.dat has no column {name}")
+            raise SystemExit(f"datasheet: pixel.dat has no column {name}")
     t_en = None
     with open(os.path.join(pixel, "pixel.args")) as handle:
         for line in handle:
             if line.startswith("t_en "):
                 t_en = float(line.split()[1])
     if t_en is None:
-        raise SystemExit("datasheet_plots: pixel.args has no t_en")
+        raise SystemExit("datasheet: pixel.args has no t_en")
     time_us = [(t - t_en) * 1e6 for t in data["time"]]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(5.2, 4.0), sharex=True,
                                       gridspec_kw={"height_ratios": [1, 1.4]})
@@ -196,15 +202,107 @@ def plot_wakeup(pixel, out):
     plt.close(fig)
 
 
+# ---- TABLE OF CHARACTERISTICS
+# (label, configuration, row, unit); min and max over every corner and point run, typ the worst at tt
+CHARACTERISTICS = [
+    ("threshold, mean of 40 samples", "gempix", "thr_mean", "e"),
+    ("threshold dispersion after correction", "gempix", "thr_disp", "e rms"),
+    ("threshold dispersion before correction", "gempix", "thr_raw", "e rms"),
+    ("noise frozen by a correction", "gempix", "frozen_noise", "e rms"),
+    ("ENC, 100 fF and 5 nA", "gempix", "enc", "e rms"),
+    ("ToA jitter at 2 fC", "gempix", "jitter", "ps rms"),
+    ("ToT nonlinearity, 1, 4 and 8 fC", "gempix", "tot_lin_tr", "%"),
+    ("ToT nonlinearity, 1 to 8 fC on the model", "gempix", "tot_inl", "%"),
+    ("model against transistors, ToT at 4 fC", "gempix", "model_tot4", "%"),
+    ("8 fC peak short of eight times 1 fC", "gempix", "swing", "%"),
+    ("csa_out 200 ns after an 8 fC pulse", "gempix", "undershoot", "mV"),
+    ("wake-up, EN to READY", "gempix", "wakeup", "us"),
+    ("wake-up with one repeated correction", "gempix", "azhit_wakeup", "us"),
+    ("active power", "gempix", "p_active", "uW"),
+    ("power-down current, VDDA", "gempix", "ipd", "nA"),
+    ("CSA phase margin, 0 and 100 fF", "gempix", "csa_pm", "deg"),
+    ("held reference droop", "gempix", "hold_ref", "mV/ms"),
+    ("threshold shift at the end of a hold", "gempix", "hold_end", "e"),
+    ("threshold shift across a refresh", "gempix", "refresh_thr", "e"),
+    ("drawn core alone, trip spread", "gempix_disc", "core_thr_disp", "mV rms"),
+]
+
+
+def characteristics(run_name, run):
+    figures = {config: results_table.figures(config) for config in results_table.CONFIGS}
+    limits = {config: {r["name"]: r for r in results_table.rows(config)} for config in results_table.CONFIGS}
+    drawn = {config: results_table.drawn_benches(config) for config in results_table.CONFIGS}
+    lines = [f"Generated by `scripts/datasheet.py` from `{run_name}` (`spec/values.csv` of both "
+             "configurations, and the saved output of `tot`). Typical is tt; min and max run over the corners "
+             "that each row names.", "",
+             "| parameter | min | typ | max | unit | limit | source |", "|---|---|---|---|---|---|---|"]
+    for label, config, name, unit in CHARACTERISTICS:
+        row = limits[config][name]
+        values = figures[config].get(name, {})
+        if not values:
+            lines.append(f"| {label} | | | | {unit} | {results_table.limit_text(row)} | not measured |")
+            continue
+        numbers = [v for v, _ in values.values()]
+        typ = results_table.worst_at(row, values, "tt")
+        netlist = next(iter(values.values()))[1]
+        on_core = row["figure"].split(".")[0] in drawn[config]
+        if name in ("tot_inl", "model_tot4"):
+            where = "model"
+        else:
+            where = results_table.source(name, netlist, on_core)
+        lines.append(f"| {label} | {min(numbers):.4g} | {'' if typ is None else f'{typ[0]:.4g}'} | "
+                     f"{max(numbers):.4g} | {unit} | {results_table.limit_text(row)} | {where} |")
+    for charge, tots in tot_by_charge(run).items():
+        typ = tots.get("tt")
+        lines.append(f"| ToT at {charge} fC | {min(tots.values()):.4g} | {'' if typ is None else f'{typ:.4g}'} | "
+                     f"{max(tots.values()):.4g} | ns | | core extracted, rest schematic |")
+    return "\n".join(lines)
+
+
+def tot_by_charge(run):
+    table = {}
+    for corner, points in tot_points(run).items():
+        for charge, tot in points:
+            table.setdefault(charge, {})[corner] = tot
+    return table
+
+
+def open_items():
+    path = os.path.join(results_table.ROOT, "signoff", "pending")
+    items = []
+    with open(path) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                key, _, reason = line.strip().partition(" ")
+                items.append(f"- `{key}`: {reason.strip()}")
+    return "\n".join(items) if items else "None."
+
+
+def write_block(path, marker, text):
+    with open(path) as handle:
+        doc = handle.read()
+    begin, end = f"<!-- {marker} begin -->", f"<!-- {marker} end -->"
+    if begin not in doc or end not in doc:
+        raise SystemExit(f"datasheet: {path} has no {marker} markers")
+    doc = re.sub(re.escape(begin) + ".*?" + re.escape(end), lambda _: begin + "\n" + text + "\n" + end, doc,
+                 flags=re.S)
+    with open(path, "w") as handle:
+        handle.write(doc)
+
+
 def main(argv):
-    if len(argv) != 6:
+    if len(argv) != 5:
         raise SystemExit(__doc__)
-    run, pixel, enc_dirs, model_csv, out = argv[1:]
-    os.makedirs(out, exist_ok=True)
+    run_name, pixel, enc_dirs, model_csv = argv[1:]
+    run = os.path.join(results_table.ROOT, "build", "signoff", "gempix")
+    out = os.path.join(results_table.ROOT, "doc")
+    table = characteristics(run_name, run)
     plot_threshold(threshold_samples(run), os.path.join(out, "ds_threshold.png"))
     plot_tot(tot_points(run), model_curve(model_csv), os.path.join(out, "ds_tot.png"))
     plot_enc(enc_curves(enc_dirs.split(",")), os.path.join(out, "ds_enc.png"))
     plot_wakeup(pixel, os.path.join(out, "ds_wakeup.png"))
+    write_block(os.path.join(out, "datasheet.md"), "characteristics", table)
+    write_block(os.path.join(out, "datasheet.md"), "open", open_items())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,132 @@
+# gempix pixel front-end: datasheet
+
+gempix is a power-gated pixel front-end hard macro on SKY130 for a hybrid pixel readout chip bonded to 3D
+silicon sensors. A charge-sensitive amplifier (CSA) with Krummenacher feedback collects the electrons of a
+hit, and a leading-edge discriminator, whose offset is corrected in discrete time at every wake-up, turns the
+CSA's pulse into one digital pulse on DOUT. The rising edge is the time of arrival (ToA) and the width is the
+time over threshold (ToT). Both are counted outside the macro against the 40 MHz clock. The feedback
+discharges at a constant current, so ToT is linear in charge.
+
+Every figure below names its run and says whether it comes from the schematic, the drawn core extracted
+(capacitance only), a `.noise` estimate or the real-number model. ngspice's devices are silent in transient,
+so every noise figure is a `.noise` estimate.
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| IN | in | analog | sensor input; a hit takes charge out of IN and csa_out rises |
+| INJ | in | analog | test charge through the on-pixel 5 fF injection capacitor |
+| DOUT | out | VDDA | hit pulse: rising edge ToA, width ToT; low in OFF and outside READY |
+| READY | out | VDDD | high while the threshold is set and hits are taken |
+| EN | in | VDDD | high wakes the macro; low returns it to OFF at once |
+| CLK | in | VDDD | 40 MHz clock |
+| RST_N | in | VDDD | low holds the macro in OFF |
+| IREF | in | analog | bias reference, 1 uA sourced into the pin from the column |
+| VBL | in | analog | CSA baseline, from a column DAC |
+| VTHL, VTHH | in | analog | threshold step levels, from column DACs |
+| VDDA, VSSA | supply | | analog supply |
+| VDDD, VSSD | supply | | sequencer supply, same voltage as VDDA |
+
+## Operation
+
+On EN the sequencer switches the bias on and holds the CSA in reset, then runs the offset correction on
+non-overlapping phases of the clock. In AZ the discriminator's preamplifier stores its own offset on the
+output capacitors Cs, and the reference REF follows csa_out through a 1 MOhm filter. When AZ falls REF is
+held. CHK then lowers REF by half the threshold step, where a good correction must read the discriminator
+high. If it reads low (for example after a hit during AZ), the correction is repeated. THR lifts REF by the
+threshold step and READY rises.
+
+READY stays high for 4096 clocks (102.4 us), the hold over which the droop of REF stays small. The macro
+then refreshes the correction: READY falls, a pulse in progress is kept whole, and the sequence runs again
+from AZ. A refresh takes at least 80 clocks (2.0 us), so the dead time is 1.9% of the time. The output gate
+opens and closes only while the discriminator is low, so a pulse never starts or ends at READY's edges.
+
+```
+            | OFF |    WAIT 64    |   AZ 32   |r| CHK 20 |THR 8|   READY 4096 clocks    | refresh
+EN       ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+BIAS_EN  _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+RST      ‾‾‾‾‾‾‾‾‾‾\_______________________________________________________________________________
+AZ       ______________________/‾‾‾‾‾‾‾‾‾‾‾\_____________________________________________/‾‾‾‾
+CHK      ____________________________________/‾‾‾‾‾‾‾‾\_________________________________________
+THR      ______________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____
+READY    ____________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
+DOUT     _________________________________________________________________/‾‾\__________________
+```
+
+| phase | clocks | what happens |
+|---|---|---|
+| OFF | | every gate at a rail, IREF open, CSA reset and its output clamped, DOUT and READY low |
+| WAIT | 64 (RST the first 16) | bias settles, REF is brought onto csa_out through the bypass |
+| AZ | 32 | Cs stores the preamplifier's offset, REF follows csa_out through 1 MOhm |
+| release | 1 | AZ falls, AZI half a clock later |
+| CHK | 20 | REF lowered by half the step; the discriminator must read high, or GAP (16) and AZ again |
+| THR | 8 | REF lifted by the threshold step |
+| READY | 4096 | hits are taken; then a refresh from GAP and AZ |
+
+Wake-up from EN to READY is 127 clocks (3.19 us), and 196 clocks (4.91 us) with one repeated correction.
+
+![wake-up at tt, then a 2 fC hit](ds_wakeup.png)
+
+The plot is the `pixel` bench at tt (sequencer RTL through d_cosim, drawn core extracted, the rest
+schematic) from the run named under the table below.
+
+## Operating conditions
+
+| condition | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA = VDDD | 1.7 | 1.8 | 1.9 | V |
+| temperature | -20 | 27 | 70 | C |
+| CLK | | 40 | | MHz |
+| IREF, sourced into the pin | | 1.0 | | uA |
+| VBL | | 0.45 | | V |
+| VTHL | | 0.70 | | V |
+| VTHH | | 0.861 | | V |
+| detector capacitance | | 100 | | fF |
+| sensor leakage out of IN | 0 | | 5 | nA |
+
+One setting of the DACs serves every corner. VTHH - VTHL sets the threshold step through the ratio of the
+MIM capacitors on REF (12.8 mV at tt, about 1420 e). VTHH centres the mean threshold between the slow and
+cold corner, where the CSA's gain is lowest, and the fast and hot one.
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistance and capacitance), ff_hot (1.9 V,
+70 C, low) and ss_hot (1.7 V, 70 C, high). The threshold rows run 40 fixed-seed mismatch samples at tt,
+ss_cold and ff_hot. The drawn core is simulated extracted in every bench that includes it, and the CSA, the
+bias cell and the control logic are schematic.
+
+<!-- characteristics begin -->
+<!-- characteristics end -->
+
+The noise frozen by a correction adds to the mismatch dispersion in quadrature. With both, the threshold
+spread is an estimate of sqrt(thr_disp^2 + thr_noise_e^2), listed beside thr_disp in the README's results.
+
+## Curves
+
+![threshold after correction, 40 samples at each corner](ds_threshold.png)
+
+![ToT against charge, the model at tt over the transistors at each corner](ds_tot.png)
+
+The model's curve is `make model-curve` at tt. Its parameters come from the blocks' runs at that corner,
+and its comparator delay is taken from a 4 fC pulse, so the model reads a few ns long at 8 fC and short at
+1 fC (doc/model.md).
+
+![ENC against detector capacitance, 5 nA leakage](ds_enc.png)
+
+ENC grows by about 0.4 e/fF. At ss_hot the 200 e limit is reached at about 100 fF.
+
+## Layout
+
+The discriminator's matched core is drawn (41.1 x 55.4 um, 2274 um^2): the preamplifier pair as a
+common-centroid quad with dummies, Cs as interleaved unit MIMs with a dummy ring, and the reference's
+capacitors from one unit. The sequencer is routed by the stock OpenROAD flow on sky130hd.
+
+![discriminator core](layout_gempix_disc_core.png)
+
+## Open items
+
+Rows and parts still open, with their best figures, are listed in `signoff/pending` and below.
+
+<!-- open begin -->
+<!-- open end -->
