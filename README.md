@@ -11,10 +11,11 @@ Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, pfet_0
 res_high_po). The discriminator's matched core is drawn in Magic from one Tcl script with the kit's device
 generators, passes DRC and LVS, and every bench simulates it extracted (capacitance only). The wake-up
 sequencer is SystemVerilog on gated clocks and has its own self-checking bench around the real-number model
-and a reset test (`logic`). It goes through the kit's stock OpenROAD flow (ORFS, sky130hd), and `pixel_cells`
-simulates its routed netlist as kit cells (too slow for CI so far); every other bench runs the RTL inside
-ngspice through d_cosim (Icarus). Rows still missed, the parts not built yet (the real-number model's rows) and the open review cases
-are listed in `signoff/pending`, which CI prints.
+and a reset test (`logic`). It goes through the kit's stock OpenROAD flow (ORFS, sky130hd), and `pixel`
+simulates its routed netlist as kit cells with the analog blocks; every other bench runs the RTL inside
+ngspice through d_cosim (Icarus). A real-number SystemVerilog model of the macro takes its parameters from
+the blocks' runs at each corner (`model`, doc/model.md). The datasheet is doc/datasheet.md. Rows still
+missed and the open review cases are listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -37,7 +38,7 @@ are listed in `signoff/pending`, which CI prints.
 | `blocks/gempix_disc_core.spice`, `layout/gempix_disc_core.tcl` | the discriminator's matched core and its layout script (`make layout`) |
 | `blocks/gempix_disc_ctl.spice`, `blocks/gempix_disc.spice` | the discriminator's control leaf and the parent that benches include |
 | `blocks/gempix_pixel.spice`, `rtl/gempix_seq.sv` | top level with its wire estimates, the sequencer's RTL |
-| `blocks/gempix_seq.spice`, `blocks/gempix_seq_cosim.spice` | the two definitions of gempix_seq: routed kit cells (generated, `make seq-netlist`) for `pixel_cells`, the RTL in d_cosim for the rest |
+| `blocks/gempix_seq.spice`, `blocks/gempix_seq_cosim.spice` | the two definitions of gempix_seq: routed kit cells (generated, `make seq-netlist`) for `pixel`, the RTL in d_cosim for the rest |
 | `flow/run.sh`, `flow/config.mk`, `flow/gempix_seq.sdc`, `scripts/flow_figures.py`, `scripts/seq_netlist.py` | the sequencer through ORFS (bench `flow`), its figures and its kit-cell netlist |
 | `benches/*.sp`, `scripts/gempix_meas.py` | benches of both configurations and their measurement code (`tests/`) |
 | `tests/logic/*.sv`, `scripts/logic_bench.py` | the sequencer's testbench around the model, its scoreboard and reset test, and the bench's runner |
@@ -132,10 +133,12 @@ make frozen     # brute-force frozen noise over 20 seeds a corner (outside CI)
 make crossings  # each block's shortest bench at the crossings of tests/cases/crossings.toml (outside CI)
 make results    # after a whole run: the results table above, from its figures
 make model-curve  # the model's ToT curve and threshold scans at MODEL_CORNER (default tt), outside CI
+make datasheet  # after a whole run: ENC against Cdet, the model's curve, then doc/datasheet.md's plots and tables
 ```
 
 The project needs the sign-off command `signoff` (installed on the machine, with ngspice 45 built with
 d_cosim/Icarus, Icarus Verilog, Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under
-`FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`). Each
+`FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`). `make datasheet` alone needs matplotlib, which it installs
+from PyPI into `build/venv`. Each
 `signoff run` ends with one verdict line, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that every failing item is listed, with its reason and best figure, in `signoff/pending`.

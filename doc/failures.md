@@ -137,7 +137,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M12 | the reset test's scoreboard flagged 14 clock edges when EN rose exactly on a rising clock edge | the reference and the RTL took EN on different edges, both correct for an input that changes on the edge | the scoreboard leaves such a start uncompared until EN or RST_N falls, and says how many edges it left out |
 | M13 | `seqpower` printed 0.012 uW for the energy that charges the clock gates' inputs, where C V^2 f gives 0.72 uW | an ideal pulse source with 1 ns ramps through 100 Ohm charges a few fF adiabatically and takes the charge back on the fall | the clock comes from kit clkbuf_1 drivers, a loaded one less an unloaded twin; that deck ran past signoff's 30-minute limit at tt, so the bench allows 60 minutes (not yet run) |
 | M14 | `pixel` stopped with "Undefined parameter [rrdl]" (and cp1f, crdlm5 and others) and a fatal error once the bench environment chose its clock with `.if` | with an `.if` block in the deck, ngspice keeps the kit's unused resistor and capacitor models, whose parameters the typical rescap file does not define | no `.if`: a sine and a pulse source in series, the unused one at zero amplitude and the idle pulse's period 1 s (`clk_edges`) |
-| M15 | `pixel` with the sequencer as kit cells had not finished after 30 min at tt (signoff's time-out, three other simulations on the machine), nor after 45 min with the gated-clock sequencer (44 min of CPU) | the logic's ~2,000 transistors: a hand run of the sequencer alone took 65 s for 0.5 us (1,196 time points, 4.5 iterations each, 13 ms of device loading an iteration), at ngspice's default chgtol; the bench runs at 1e-16 | open: the kit-cell deck is its own bench, `pixel_cells`, which no row reads; `pixel` keeps the RTL in d_cosim |
+| M15 | `pixel` with the sequencer as kit cells had not finished after 30 min at tt (signoff's time-out, three other simulations on the machine), nor after 45 min with the gated-clock sequencer (44 min of CPU) | the logic's ~2,000 transistors: a hand run of the sequencer alone took 65 s for 0.5 us (1,196 time points, 4.5 iterations each, 13 ms of device loading an iteration), at ngspice's default chgtol; the bench runs at 1e-16 | the parse of the kit's cells costs ~2.5 min and each time point ~60 ms. `pixel` runs the kit cells at ngspice's default chgtol (1e-14 C): the RTL version at tt then moved by 0.2% at most (t_wake 3.1864 against 3.1867 us, p_active 81.713 against 81.720 uW, ToT 104.67 against 104.82 ns). EN at 1 us and the hit 1.7 us after READY shorten the run from 8.9 to 6.5 us |
 
 ## Rows still missed, with their attempts
 
