@@ -52,9 +52,10 @@ xbufdchk dchk 0 0 vddd vddd dchkq sky130_fd_sc_hd__buf_1
 .save v(inp) v(dchk) v(dout) v(xdisc.ref)
 * The charges that the switches inject (~1 fC) are far below ngspice's default chgtol (10 fC): with it, the
 * step control lost up to 0.35 mV on REF, as much as the spread to be measured. 1e-16 C agrees with a
-* run at reltol=1e-5 within ~0.07 mV.
+* run at reltol=1e-5 within ~0.07 mV. Steps of up to 5 ns across Y's sub-ns fall once rang the output
+* NOR's inner node to 2.3 V and set the hit watch's latch (doc/failures.md D31): steps are held to 1 ns.
 .option chgtol=1e-16
-.tran 5n {t_end}
+.tran 5n {t_end} 0 1n
 .control
 stop when time gt $&t_r0c when v(dchk) gt $&vstopc
 run

@@ -29,6 +29,13 @@ COLOURS = {"tt": "#1f5fa8", "ss_cold": "#2a9d8f", "ff_hot": "#d1495b", "ss_hot":
 FIGSIZE = (5.2, 3.4)
 
 
+def save(fig, ax, out):
+    ax.legend(fontsize=7, frameon=False)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+
 def read_figures(path):
     """name = number lines of a post.log or run.log."""
     figures = {}
@@ -72,10 +79,7 @@ def plot_threshold(samples, out):
     ax.axvspan(1200, 1800, color="0.92", zorder=0)
     ax.set_xlabel("threshold after correction (e)")
     ax.set_ylabel("samples")
-    ax.legend(fontsize=7, frameon=False)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    save(fig, ax, out)
 
 
 # ---- TOT AGAINST CHARGE
@@ -111,10 +115,7 @@ def plot_tot(points, curve, out):
     ax.set_ylabel("ToT (ns)")
     ax.set_xlim(0, 8.5)
     ax.set_ylim(0, None)
-    ax.legend(fontsize=7, frameon=False)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    save(fig, ax, out)
 
 
 # ---- ENC AGAINST DETECTOR CAPACITANCE
@@ -153,10 +154,7 @@ def plot_enc(curves, out):
     ax.axvline(100, color="0.5", linestyle=":", linewidth=1)
     ax.set_xlabel("detector capacitance (fF)")
     ax.set_ylabel("ENC, 5 nA leakage (e rms)")
-    ax.legend(fontsize=7, frameon=False)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    save(fig, ax, out)
 
 
 # ---- WAKE-UP

@@ -57,7 +57,7 @@ mark it out of reach.
 | D28 | `jitter` 189 ps at tt and 222 ps at ss_hot with the drawn core (limit 150; 101 ps on the schematic) | the Cs bottom plates (metal 3, now on the preamplifier's outputs for F11) and their wiring put ~15 fF more on OR and OG; the slope where the push-pull trips fell from 124 to 59 mV/ns at tt while the noise there stayed ~11 mV | attempt 1, loads 200 -> 100 kOhm: 143 / 170 ps (tt / ss_hot), dispersion at ff_hot 65 e (4 samples); attempt 2, the tail ~12 uA from six L=2 sources with the 100 kOhm loads (gain back to ~10): 134 ps (tt), 134 ps (ss_cold), 141 ps (ff_hot), 157 ps (ss_hot), +11 uW; ss_hot open | 2 |
 | D29 | REF drooped 2.0 mV/ms at ff_hot (`pdown`, first cut; project row hold_ref at most 1 mV/ms) | four n+ diffusions on REF (S, the G-REF switch and their dummies) leak to the substrate at 70 C | attempt 1, S a transmission gate (p+ on REF): -1.04 mV/ms; attempt 2, both REF switches transmission gates: -0.06 mV/ms; kept for the layout: S a transmission gate and a p+ junction device (gate off) as large as the G-REF switch's n+: -0.36 mV/ms with the drawn core, and the threshold 3.8 e lower after 91 us of hold (`holdend`, ff_hot) | 3 |
 | D30 | no pulse for the 2 fC hit at the crossing ff, 1.9 V, 70 C, high-resistance poly (`make crossings`, `pixel`), and 2 of 4 core samples never tripped (`dcore`) | the ~12 uA tail of D28 through the 100 kOhm loads at the resistors' high corner puts OG and OR at 1.00 V, under the cascodes' sources at 1.05 V: the cascodes leave saturation and the gain collapses | open (listed): loads sized for that crossing, ~70 kOhm at this tail | 0 |
-| D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, ~40 ns after CHK fell and with AZ long low, although its set input is gated by AZ; a glitch into the latch, not traced yet | open (listed) | 0 |
+| D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, with AZ long low, as Y fell after THR: with the deck's time steps of up to 5 ns across Y's sub-ns fall, the trapezoidal step rang the inner node of DCHK's NOR to 2.3 V and kicked HIT over the latch's trip. At steps of 0.1 ns the node peaks at 1.81 V, HIT at 0.4 mV, and the sample trips at 12.64 mV (12.74 at 1 ns, 12.82 with Gear at 5 ns). A hand rerun of this sample reproduced it only with signoff's start-up file (ngbehavior=hsa draws other mismatch) | `dcore` holds its steps to 1 ns | 1 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
