@@ -9,7 +9,7 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, thresh, frozen, tot, holdend,
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, pixel_cells, azhit, thresh, frozen, tot, holdend,
 nearthr or refresh.
 
     python3 scripts/gempix_meas.py frozen_spread FOLDER
@@ -699,6 +699,9 @@ def measure(bench, folder):
     data = read_wrdata(os.path.join(folder, f"{bench}.dat"))
     args = read_args(os.path.join(folder, f"{bench}.args"))
     if bench == "pixel":
+        vdd, t_en, t_hit = _need(args, "vdd", "t_en", "t_hit")
+        return measure_pixel(data, vdd, t_en, t_hit)
+    if bench == "pixel_cells":
         vdd, vddd, t_en, t_hit = _need(args, "vdd", "vddd", "t_en", "t_hit")
         return measure_pixel(data, vdd, t_en, t_hit, vddd)
     if bench == "azhit":

@@ -10,7 +10,7 @@ departs from it and why (the second review of the plan, cases 1 to 3), and fixes
   local inverters on VDDA.
 - DCHK leaves the discriminator on VDDA levels and enters the sequencer through a kit buffer on VDDD.
 - The sequencer has two definitions of one subcircuit, gempix_seq, and each bench includes one. The routed
-  netlist as kit cells (`blocks/gempix_seq.spice`, generated from the flow's run) serves `pixel`; its ports
+  netlist as kit cells (`blocks/gempix_seq.spice`, generated from the flow's run) serves `pixel_cells`; its ports
   are buffered by buf_2 on both sides. The RTL through d_cosim (`blocks/gempix_seq_cosim.spice`, buf_1 on
   DCHK and buf_2 on the outputs) serves every other bench, whose clock is a sine.
 
@@ -138,7 +138,7 @@ clocks only a ripple counter.
 ### Clock power by the kit's Liberty
 Estimate from sky130_fd_sc_hd tt_025C_1v80 (internal energy at the smallest slew and load, plus C V^2 of
 the pins at 1.8 V, wires left out), per 40 MHz cycle. Yosys maps the RTL to 37 flops: 20 dfrtp, 16 dfrtn
-and 1 dfstp (rst). The measured figure comes with the kit-cell sequencer in `pixel`.
+and 1 dfstp (rst). The measured figure comes from the kit-cell sequencer in `pixel_cells`.
 
 | part | READY | OFF |
 |---|---|---|
