@@ -99,6 +99,16 @@ bias cell and the control logic are schematic.
 <!-- characteristics begin -->
 <!-- characteristics end -->
 
+The sequencer's own power comes from `pixel_cells`, the whole macro with the routed sequencer as kit cells
+on a pulse clock (`signoff sim signoff/gempix.toml pixel_cells`, one corner at a time, schematic and the
+drawn core extracted). At tt, ff_hot and ss_hot the logic draws 4.45, 5.72 and 4.65 uW from VDDD in READY
+and 3.96, 4.59 and 4.16 uW in OFF, and the macro 86.2, 93.6 and 79.2 uW from both supplies. At ss_cold the
+kit cells skip the correction (doc/failures.md B17), so the rows read the RTL's `pixel` and count VDDA and
+IREF only.
+
+The drawn core alone (`dcore`, 40 samples a corner, `signoff sim signoff/gempix_disc.toml dcore`) spreads its
+trip level by 0.242, 0.247 and 0.448 mV rms at tt, ss_cold and ff_hot. The sign-off's row runs at tt.
+
 The noise frozen by a correction adds to the mismatch dispersion in quadrature. With both, the threshold
 spread is an estimate of sqrt(thr_disp^2 + thr_noise_e^2), listed beside thr_disp in the README's results.
 
