@@ -41,6 +41,12 @@ FIT_TOLERANCE = 1.0     # %, every fitted figure
 SIGMA_OFFSET = 0.25e-3  # V rms, the drawn core's spread at tt (core_thr_disp), not extracted here
 SIGMA_FROZEN = 0.45e-3  # V rms, ~45 e of frozen noise at tt (jitter.thr_noise_e), not extracted here
 SCAN_SEEDS = (1, 2, 3)
+RUN_AND_WRITE = """.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12"""   # the start of each transient deck's control block
 
 # CSA deck: hit charges (C) and times (s)
 CSA_HITS = [(0.3e-6, 0.25e-15), (1.3e-6, 1e-15), (2.3e-6, 4e-15), (3.3e-6, 8e-15)]
@@ -362,12 +368,7 @@ Cload out 0 {C_LOAD:g}
 {hits}
 .save v(out) @m.xcsa.xk2.msky130_fd_pr__pfet_01v8[id] @m.xcsa.xkm2.msky130_fd_pr__nfet_01v8[id]
 .tran 0.1n {CSA_STOP:g}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{RUN_AND_WRITE}
 let out = v(out)
 let i_fb = @m.xcsa.xk2.msky130_fd_pr__pfet_01v8[id] - @m.xcsa.xkm2.msky130_fd_pr__nfet_01v8[id]
 wrdata csa.dat out i_fb
@@ -433,12 +434,7 @@ xbufdchk dchk 0 0 vddd vddd dchkq sky130_fd_sc_hd__buf_1
 
 .save v(inp) v(dchk) v(dout)
 .tran 1n {d['t_stop']:g}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{RUN_AND_WRITE}
 let inp = v(inp)
 let dchk = v(dchk)
 let dout = v(dout)
@@ -459,12 +455,7 @@ VVBL vbl_s 0 {{vbl}}
 Ihit4 in 0 pwl(0 0 {{t4}} 0 {{t4+0.1n}} 4u {{t4+1.0n}} 4u {{t4+1.1n}} 0)
 .save v(dout) v(ready) v(xpix.csa_out)
 .tran 1n {TOT4_STOP:g}
-.control
-set num_threads=1
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
+{RUN_AND_WRITE}
 let ready = v(ready)
 let dout = v(dout)
 let csa_out = v(xpix.csa_out)
