@@ -1,20 +1,23 @@
-gempix pixel: wake-up from a settled OFF state, then a 2 fC hit 2 us after READY
+gempix pixel: the sequencer as routed kit cells; wake-up from a settled OFF state, then a 2 fC hit 1.7 us after READY
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
-.include blocks/gempix_seq_cosim.spice
-.param t_en=2u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
-.param t_hit=7.4u qhit=2f
+.include blocks/gempix_seq.spice
+.param t_en=1u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_hit=5.9u qhit=2f
 .include benches/gempix_env.spice
+.param clk_edges = 1
 VVBL vbl_s 0 {vbl}
 
 * ---- HIT
 * 2 fC in 1 ns out of IN, 100 ps edges
 Ihit in 0 pwl(0 0 {t_hit} 0 {t_hit+0.1n} {qhit/1n} {t_hit+1.0n} {qhit/1n} {t_hit+1.1n} 0)
 
-.csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit}
-.save v(dout) v(ready) v(xpix.az) v(xpix.csa_out) i(vdda) i(virefsup)
-.option klu
-.tran 1n 8.9u
+.csparam vddc={vdd} vdddc={vddd} t_enc={t_en} t_hitc={t_hit}
+.save v(dout) v(ready) v(xpix.az) v(xpix.csa_out) i(vdda) i(virefsup) i(vdddm)
+* The sequencer's ~2,000 kit transistors make the project's chgtol of 1e-16 C cost hours. At ngspice's
+* default this deck's figures moved by 0.2% at most (the RTL version at tt, design failures M15).
+.option klu chgtol=1e-14
+.tran 1n 6.5u
 .control
 run
 set wr_singlescale
@@ -26,8 +29,10 @@ let az = v(xpix.az)
 let csa_out = v(xpix.csa_out)
 let i_vdda = i(vdda)
 let i_iref = i(virefsup)
-wrdata pixel.dat ready dout az csa_out i_vdda i_iref
+let i_vddd = i(vdddm)
+wrdata pixel.dat ready dout az csa_out i_vdda i_iref i_vddd
 echo "vdd $&vddc" > pixel.args
+echo "vddd $&vdddc" >> pixel.args
 echo "t_en $&t_enc" >> pixel.args
 echo "t_hit $&t_hitc" >> pixel.args
 .endc

@@ -1,7 +1,7 @@
 * gempix_pixel: top level of the gempix pixel front-end
 
 * Two files define gempix_seq, and each bench includes one: the routed kit cells (gempix_seq.spice) in
-* `pixel_cells`, the RTL through d_cosim (gempix_seq_cosim.spice) in every other bench.
+* `pixel`, the RTL through d_cosim (gempix_seq_cosim.spice) in every other bench.
 .subckt gempix_pixel IN INJ DOUT READY EN CLK RST_N IREF VBL VTHL VTHH VDDA VSSA VDDD VSSD
 xseq  CLK RST_N EN dchk bias_en rst az azi chk thr READY VDDD VSSD gempix_seq
 xbias IREF bias_en vbp vcp vbn vcn vbk VDDA VSSA gempix_bias

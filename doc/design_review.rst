@@ -125,8 +125,8 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - F10
      - the sequencer's clock power is about ten times its 5 uW budget
      - serious (row)
-     - three gated clocks (plain gates, enables changed only while the clock is held off), the EN synchroniser alone clocked in OFF, the hold a ripple counter: by the kit's Liberty 5.2 uW of clock network and 8.9 uW of logic in all in READY, against ~46 uW of clock pins before; on the kit's transistors the cells that READY clocks draw ~5.1 uW with their clock inputs (``seqpower``, tt). The routed sequencer as kit cells in the whole macro (``pixel_cells``, signoff sim) draws 4.45 / 5.72 / 4.65 uW in READY at tt / ff_hot / ss_hot, and skips AZ at ss_cold (failure B17)
-     - ``logic`` (phase table, hold length, refresh); pending (p_active_logic, seq_kit_cells)
+     - three gated clocks (plain gates, enables changed only while the clock is held off), the EN synchroniser alone clocked in OFF, the hold a ripple counter: by the kit's Liberty 5.2 uW of clock network and 8.9 uW of logic in all in READY, against ~46 uW of clock pins before; on the kit's transistors the cells that READY clocks draw ~5.1 uW with their clock inputs (``seqpower``, tt). The routed sequencer as kit cells in the whole macro (``pixel``, signoff sim, every corner) draws 5.32 uW in READY at tt with B17's hold cells; at the ss corners the kit's model of those cells leaks (failure B18)
+     - ``logic`` (phase table, hold length, refresh), ``pixel`` (p_active with VDDD); pending (logic_power)
    * - F11
      - the Cs storage nodes sit on the MIM's metal-3 plate, under which the core routes
      - minor

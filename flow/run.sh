@@ -23,7 +23,7 @@ fi
 python3 "$root/scripts/flow_figures.py" "$work"
 
 # ---- KIT-CELL NETLIST
-# `pixel_cells` simulates the committed netlist, so a cell list that differs from this run's fails the bench.
+# `pixel` simulates the committed netlist, so a cell list that differs from this run's fails the bench.
 if [ "${1:-}" = "--write-netlist" ]; then
   python3 "$root/scripts/seq_netlist.py" write "$results" "$netlist"
 else

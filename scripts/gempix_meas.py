@@ -9,7 +9,7 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, pixel_cells, azhit, thresh, frozen, tot, holdend,
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, thresh, frozen, tot, holdend,
 nearthr or refresh.
 
     python3 scripts/gempix_meas.py frozen_spread FOLDER
@@ -232,8 +232,9 @@ def _edges(t, y, vdd, direction, t_to=None):
 
 def measure_pixel(data, vdd, t_en, t_hit, vddd=None):
     """Figures of the `pixel` bench: one wake-up from a settled OFF state, a 2 fC hit at t_hit. With vddd
-    (the sequencer as kit cells), the macro's own VDDD current i_vddd counts in the active power, and the
-    logic's power is printed in READY and in OFF."""
+    (`pixel`, the sequencer as kit cells), the macro's own VDDD current i_vddd counts in the active power,
+    and the logic's power is printed in READY and in OFF; without it (azhit, the RTL in d_cosim), VDDA and
+    IREF only."""
     t = column(data, "time")
     fig = {}
     t_ready = _ready_rise(data, vdd)
@@ -699,9 +700,6 @@ def measure(bench, folder):
     data = read_wrdata(os.path.join(folder, f"{bench}.dat"))
     args = read_args(os.path.join(folder, f"{bench}.args"))
     if bench == "pixel":
-        vdd, t_en, t_hit = _need(args, "vdd", "t_en", "t_hit")
-        return measure_pixel(data, vdd, t_en, t_hit)
-    if bench == "pixel_cells":
         vdd, vddd, t_en, t_hit = _need(args, "vdd", "vddd", "t_en", "t_hit")
         return measure_pixel(data, vdd, t_en, t_hit, vddd)
     if bench == "azhit":

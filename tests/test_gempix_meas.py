@@ -578,16 +578,10 @@ class CommandLine(unittest.TestCase):
         return d
 
     def test_prints_figures(self):
-        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
+        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
         self.assertEqual(rc, 0)
         self.assertIn("pulses = 1", out)
         self.assertIn("t_wake_us = 3", out)
-        self.assertNotIn("p_logic", out)
-
-    def test_kit_cell_bench_prints_logic_power(self):
-        folder = self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\nt_hit 6e-6\n", bench="pixel_cells")
-        rc, out, _ = self.run_main(["pixel_cells", folder])
-        self.assertEqual(rc, 0)
         self.assertIn("p_logic_off_uw = 3.6", out)
 
     def test_missing_file_prints_nothing_and_fails(self):
@@ -597,20 +591,20 @@ class CommandLine(unittest.TestCase):
         self.assertIn("cannot read", err)
 
     def test_missing_setting_fails(self):
-        rc, out, err = self.run_main(["pixel", self.folder("vdd 1.8\nt_en 1e-6\n")])
+        rc, out, err = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\n")])
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
         self.assertIn("t_hit", err)
 
     def test_missing_vddd_fails(self):
-        folder = self.folder("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n", bench="pixel_cells")
-        rc, out, err = self.run_main(["pixel_cells", folder])
+        folder = self.folder("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")
+        rc, out, err = self.run_main(["pixel", folder])
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
         self.assertIn("vddd", err)
 
     def test_garbled_setting_fails(self):
-        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nt_en one\nt_hit 6e-6\n")])
+        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en one\nt_hit 6e-6\n")])
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
 

@@ -11,9 +11,10 @@ Every analog block is hand-written SPICE on the kit's devices (nfet_01v8, pfet_0
 res_high_po). The discriminator's matched core is drawn in Magic from one Tcl script with the kit's device
 generators, passes DRC and LVS, and every bench simulates it extracted (capacitance only). The wake-up
 sequencer is SystemVerilog on gated clocks and has its own self-checking bench around the real-number model
-and a reset test (`logic`). It goes through the kit's stock OpenROAD flow (ORFS, sky130hd), and `pixel_cells`
-simulates its routed netlist as kit cells with the analog blocks (outside the rows, because the kit cells
-fail at ss_cold); every bench with rows runs the RTL inside ngspice through d_cosim (Icarus). A real-number SystemVerilog model of the macro takes its parameters from
+and a reset test (`logic`). It goes through the kit's stock OpenROAD flow (ORFS, sky130hd), and `pixel`
+simulates its routed netlist as kit cells with the analog blocks, so that the active power counts both
+supplies. The longer benches run the RTL inside ngspice through d_cosim (Icarus). A real-number
+SystemVerilog model of the macro takes its parameters from
 the blocks' runs at each corner (`model`, doc/model.md). The datasheet is doc/datasheet.md. Rows still
 missed and the open review cases are listed in `signoff/pending`, which CI prints.
 
@@ -38,7 +39,7 @@ missed and the open review cases are listed in `signoff/pending`, which CI print
 | `blocks/gempix_disc_core.spice`, `layout/gempix_disc_core.tcl` | the discriminator's matched core and its layout script (`make layout`) |
 | `blocks/gempix_disc_ctl.spice`, `blocks/gempix_disc.spice` | the discriminator's control leaf and the parent that benches include |
 | `blocks/gempix_pixel.spice`, `rtl/gempix_seq.sv` | top level with its wire estimates, the sequencer's RTL |
-| `blocks/gempix_seq.spice`, `blocks/gempix_seq_cosim.spice` | the two definitions of gempix_seq: routed kit cells (generated, `make seq-netlist`) for `pixel_cells`, the RTL in d_cosim for the rest |
+| `blocks/gempix_seq.spice`, `blocks/gempix_seq_cosim.spice` | the two definitions of gempix_seq: routed kit cells (generated, `make seq-netlist`) for `pixel`, the RTL in d_cosim for the rest |
 | `flow/run.sh`, `flow/config.mk`, `flow/gempix_seq.sdc`, `scripts/flow_figures.py`, `scripts/seq_netlist.py` | the sequencer through ORFS (bench `flow`), its figures and its kit-cell netlist |
 | `benches/*.sp`, `scripts/gempix_meas.py` | benches of both configurations and their measurement code (`tests/`) |
 | `tests/logic/*.sv`, `scripts/logic_bench.py` | the sequencer's testbench around the model, its scoreboard and reset test, and the bench's runner |

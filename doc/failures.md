@@ -79,7 +79,8 @@ mark it out of reach.
 | B14 | the down-counted hold loaded N_HOLD - 1 = 4095, so all twelve stages were set flops (dfstp: 24 fJ a Q edge against 18 for dfrtp) | the load value | counted up from 2^12 - N_HOLD, zero for the product's hold | 1 |
 | B15 | the flow's first run built the clock tree from five clkbuf_16 and three dummy loads, and buffered the ports with clkdlybuf4s15_1 delay cells | the stock flow's defaults: the tree builder's buffer list and dummy loads, buffer_ports' smallest footprint | CTS_ARGS with clkbuf_2 and clkbuf_4 only and -dont_use_dummy_load (5 clkbuf_4 for 33 sinks); buf_2 at every port, as in the cosimulation wrapper (`flow/config.mk`) | 2 |
 | B16 | with a generated clock on each ripple stage of the hold counter (divide by two of the stage before, stage 0 of CLK's falling edge), the flow's worst hold slack read -18.7 ns and setup 0.75 ns, with 12 more dlygate4sd3 in the netlist (`flow` run by hand, slow and fast corners) | READY, launched on clk, releases the stages' asynchronous resets; the timer checks recovery and removal against each stage's clock at edges that READY's own timing never meets (the stages only run while READY is high), and repair padded the path | open: the committed SDC carries no generated clocks, so the ripple stages and the path from hold_done to hold_q's reset are untimed in the flow; the generated clocks need exceptions on those reset paths first | 1 |
-| B17 | `pixel_cells` at ss_cold (tt, ff_hot and ss_hot ran clean): AZ never rose and READY came 94 clocks after EN, not 127 | the routed sequencer alone at ss_cold (a scratch deck, 3.7 us): the state register's bit 1 took the WAIT-to-AZ code one clock early, 2 ns after the edge at WAIT's 63rd clock, and the next edge went on from that wrong code to CHK, so AZ and the release were skipped. A hold race on the phase clock's tree (state_1 sits on the other leaf buffer from the counter), which the flow did not see: it times ss at 100 C and ff at -40 C, and holds 0.1 ns of hold margin | open: `pixel` keeps the RTL in d_cosim, and the kit-cell deck stays `pixel_cells`, outside the rows. Attempt 1, not yet committed: HOLD_SLACK_MARGIN 0.5 ns in flow/config.mk (hold slack 0.503 ns, setup 5.32 ns, 0 violations, 42 dlygate4sd3_1 added, 286 cells) and the netlist written afresh. The sequencer alone at ss_cold (the same scratch deck) then raised AZ at 1.961 us and READY 127 clocks after EN. `pixel_cells` has not been run on it at the four corners | 1 |
+| B17 | `pixel` with the kit-cell sequencer at ss_cold (tt, ff_hot and ss_hot ran clean): AZ never rose and READY came 94 clocks after EN, not 127 | the routed sequencer alone at ss_cold (a scratch deck, 3.7 us): the state register's bit 1 took the WAIT-to-AZ code one clock early, 2 ns after the edge at WAIT's 63rd clock, and the next edge went on from that wrong code to CHK, so AZ and the release were skipped. A hold race on the phase clock's tree (state_1 sits on the other leaf buffer from the counter), which the flow did not see: it times ss at 100 C and ff at -40 C, and held 0.1 ns of hold margin | HOLD_SLACK_MARGIN 0.5 ns in flow/config.mk, the netlist written afresh: hold slack 0.503 ns, setup 5.32 ns, 0 violations, 42 dlygate4sd3_1 added (286 cells). The sequencer alone at ss_cold then raised AZ at 1.961 us and READY 127 clocks after EN, and the kit-cell deck at all four corners (signoff sim, one corner a call) woke in 3.186 us with one pulse for the 2 fC hit; the deck became `pixel` | 1 |
+| B18 | with B17's hold cells the logic drew 39.5 uW in READY and 38.3 uW in OFF at ss_hot, 10.6 and 9.5 uW at ss_cold, against 5.3 and 4.0 uW at tt (`pixel`, signoff sim, each corner) | the kit's ss model of pfet_01v8_hvt at W=0.42 L=0.5, a bin that among the netlist's cells only dlygate4sd3_1 uses, fails BSIM4's parameter check (Dsub and Pclm negative, a check that signoff's start-up file turns off) and conducts 0.26 uA with its gate off at 27 C, against 2.5e-17 A at tt (the device alone, by hand): ~0.5 uA a cell at ss_hot over 42 cells. At tt the same cells toggle with the hold counter and add 0.87 uW in READY (5.32 against 4.45 uW) | open: keep dlygate4sd3_1 out of the flow (DONT_USE_CELLS) so that hold repair picks another delay cell | 1 |
 
 ## Core layout (gempix_disc_core)
 
@@ -138,7 +139,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M12 | the reset test's scoreboard flagged 14 clock edges when EN rose exactly on a rising clock edge | the reference and the RTL took EN on different edges, both correct for an input that changes on the edge | the scoreboard leaves such a start uncompared until EN or RST_N falls, and says how many edges it left out |
 | M13 | `seqpower` printed 0.012 uW for the energy that charges the clock gates' inputs, where C V^2 f gives 0.72 uW | an ideal pulse source with 1 ns ramps through 100 Ohm charges a few fF adiabatically and takes the charge back on the fall | the clock comes from kit clkbuf_1 drivers, a loaded one less an unloaded twin; that deck ran past signoff's 30-minute limit at tt, so the bench allows 60 minutes (not yet run) |
 | M14 | `pixel` stopped with "Undefined parameter [rrdl]" (and cp1f, crdlm5 and others) and a fatal error once the bench environment chose its clock with `.if` | with an `.if` block in the deck, ngspice keeps the kit's unused resistor and capacitor models, whose parameters the typical rescap file does not define | no `.if`: a sine and a pulse source in series, the unused one at zero amplitude and the idle pulse's period 1 s (`clk_edges`) |
-| M15 | `pixel` with the sequencer as kit cells had not finished after 30 min at tt (signoff's time-out, three other simulations on the machine), nor after 45 min with the gated-clock sequencer (44 min of CPU) | the logic's ~2,000 transistors: a hand run of the sequencer alone took 65 s for 0.5 us (1,196 time points, 4.5 iterations each, 13 ms of device loading an iteration), at ngspice's default chgtol; the bench runs at 1e-16 | the parse of the kit's cells costs ~2.5 min and each time point ~60 ms. `pixel` runs the kit cells at ngspice's default chgtol (1e-14 C): the RTL version at tt then moved by 0.2% at most (t_wake 3.1864 against 3.1867 us, p_active 81.713 against 81.720 uW, ToT 104.67 against 104.82 ns). EN at 1 us and the hit 1.7 us after READY shorten the run from 8.9 to 6.5 us, ~28 min a corner on a loaded machine. The deck stays its own bench, `pixel_cells` (B17) |
+| M15 | `pixel` with the sequencer as kit cells had not finished after 30 min at tt (signoff's time-out, three other simulations on the machine), nor after 45 min with the gated-clock sequencer (44 min of CPU) | the logic's ~2,000 transistors: a hand run of the sequencer alone took 65 s for 0.5 us (1,196 time points, 4.5 iterations each, 13 ms of device loading an iteration), at ngspice's default chgtol; the bench runs at 1e-16 | the parse of the kit's cells costs ~2.5 min and each time point ~60 ms. `pixel` runs the kit cells at ngspice's default chgtol (1e-14 C): the RTL version at tt then moved by 0.2% at most (t_wake 3.1864 against 3.1867 us, p_active 81.713 against 81.720 uW, ToT 104.67 against 104.82 ns). EN at 1 us and the hit 1.7 us after READY shorten the run from 8.9 to 6.5 us, ~28 min a corner on a loaded machine. It stayed a bench of its own, outside the rows, until B17 was mended |
 
 ## Rows still missed, with their attempts
 

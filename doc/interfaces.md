@@ -10,9 +10,9 @@ departs from it and why (the second review of the plan, cases 1 to 3), and fixes
   local inverters on VDDA.
 - DCHK leaves the discriminator on VDDA levels and enters the sequencer through a kit buffer on VDDD.
 - The sequencer has two definitions of one subcircuit, gempix_seq, and each bench includes one. The routed
-  netlist as kit cells (`blocks/gempix_seq.spice`, generated from the flow's run) serves `pixel_cells`; its ports
+  netlist as kit cells (`blocks/gempix_seq.spice`, generated from the flow's run) serves `pixel`; its ports
   are buffered by buf_2 on both sides. The RTL through d_cosim (`blocks/gempix_seq_cosim.spice`, buf_1 on
-  DCHK and buf_2 on the outputs) serves every other bench, whose clock is a sine.
+  DCHK and buf_2 on the outputs) serves the longer benches, whose clock is a sine.
 
 ## Bias distribution (gempix_bias outputs, voltage mode)
 | net | meaning | OFF (BIAS_EN low) |
@@ -138,7 +138,7 @@ clocks only a ripple counter.
 ### Clock power by the kit's Liberty
 Estimate from sky130_fd_sc_hd tt_025C_1v80 (internal energy at the smallest slew and load, plus C V^2 of
 the pins at 1.8 V, wires left out), per 40 MHz cycle. Yosys maps the RTL to 37 flops: 20 dfrtp, 16 dfrtn
-and 1 dfstp (rst). The measured figure comes from the kit-cell sequencer in `pixel_cells`.
+and 1 dfstp (rst). The measured figure comes from the kit-cell sequencer in `pixel`.
 
 | part | READY | OFF |
 |---|---|---|
@@ -154,7 +154,7 @@ F10). Here WAIT to THR and each refresh clock 21 flops on clk_main, ~40 uW, for 
 clocks; a refresh every 4096 clocks adds ~0.8 uW on average. A ripple counter's clock energy is about twice
 its first stage's, whatever its length, so a hold counted in 40 MHz clocks costs at least ~3.3 uW of flop
 clock pins with the kit's flops. The 5 uW budget for the clocked logic is therefore met by neither the
-clock network with its input pins nor the whole logic (p_active_logic in signoff/pending).
+clock network with its input pins nor the whole logic (logic_power in signoff/pending).
 
 The kit's transistors give less than its Liberty. `seqpower` (signoff sim, tt) simulates the cells that
 READY and OFF clock, hand-netlisted from the kit's SPICE: 4.34 uW in READY and 3.72 uW in OFF from the
