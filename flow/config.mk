@@ -14,6 +14,9 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.5
+# The kit's ss model of dlygate4sd3_1's W=0.42 L=0.5 PMOS leaks ~0.5 uA with its gate off at 70 C, so
+# hold repair takes other delay cells.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dlygate4sd3_1
 
 # ---- FLOORPLAN
 export CORE_UTILIZATION = 30
