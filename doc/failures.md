@@ -80,7 +80,7 @@ mark it out of reach.
 | B15 | the flow's first run built the clock tree from five clkbuf_16 and three dummy loads, and buffered the ports with clkdlybuf4s15_1 delay cells | the stock flow's defaults: the tree builder's buffer list and dummy loads, buffer_ports' smallest footprint | CTS_ARGS with clkbuf_2 and clkbuf_4 only and -dont_use_dummy_load (5 clkbuf_4 for 33 sinks); buf_2 at every port, as in the cosimulation wrapper (`flow/config.mk`) | 2 |
 | B16 | with a generated clock on each ripple stage of the hold counter (divide by two of the stage before, stage 0 of CLK's falling edge), the flow's worst hold slack read -18.7 ns and setup 0.75 ns, with 12 more dlygate4sd3 in the netlist (`flow` run by hand, slow and fast corners) | READY, launched on clk, releases the stages' asynchronous resets; the timer checks recovery and removal against each stage's clock at edges that READY's own timing never meets (the stages only run while READY is high), and repair padded the path | open: the committed SDC carries no generated clocks, so the ripple stages and the path from hold_done to hold_q's reset are untimed in the flow; the generated clocks need exceptions on those reset paths first | 1 |
 | B17 | `pixel` with the kit-cell sequencer at ss_cold (tt, ff_hot and ss_hot ran clean): AZ never rose and READY came 94 clocks after EN, not 127 | the routed sequencer alone at ss_cold (a scratch deck, 3.7 us): the state register's bit 1 took the WAIT-to-AZ code one clock early, 2 ns after the edge at WAIT's 63rd clock, and the next edge went on from that wrong code to CHK, so AZ and the release were skipped. A hold race on the phase clock's tree (state_1 sits on the other leaf buffer from the counter), which the flow did not see: it times ss at 100 C and ff at -40 C, and held 0.1 ns of hold margin | HOLD_SLACK_MARGIN 0.5 ns in flow/config.mk, the netlist written afresh: hold slack 0.503 ns, setup 5.32 ns, 0 violations, 42 dlygate4sd3_1 added (286 cells). The sequencer alone at ss_cold then raised AZ at 1.961 us and READY 127 clocks after EN, and the kit-cell deck at all four corners (signoff sim, one corner a call) woke in 3.186 us with one pulse for the 2 fC hit; the deck became `pixel` | 1 |
-| B18 | with B17's hold cells the logic drew 39.5 uW in READY and 38.3 uW in OFF at ss_hot, 10.6 and 9.5 uW at ss_cold, against 5.3 and 4.0 uW at tt (`pixel`, signoff sim, each corner) | the kit's ss model of pfet_01v8_hvt at W=0.42 L=0.5, a bin that among the netlist's cells only dlygate4sd3_1 uses, fails BSIM4's parameter check (Dsub and Pclm negative, a check that signoff's start-up file turns off) and conducts 0.26 uA with its gate off at 27 C, against 2.5e-17 A at tt (the device alone, by hand): ~0.5 uA a cell at ss_hot over 42 cells. At tt the same cells toggle with the hold counter and add 0.87 uW in READY (5.32 against 4.45 uW) | open: keep dlygate4sd3_1 out of the flow (DONT_USE_CELLS) so that hold repair picks another delay cell | 1 |
+| B18 | with B17's hold cells the logic drew 39.5 uW in READY and 38.3 uW in OFF at ss_hot, 10.6 and 9.5 uW at ss_cold, against 5.3 and 4.0 uW at tt (`pixel`, signoff sim, each corner) | the kit's ss model of pfet_01v8_hvt at W=0.42 L=0.5, a bin that among the netlist's cells only dlygate4sd3_1 uses, fails BSIM4's parameter check (Dsub and Pclm negative, a check that signoff's start-up file turns off) and conducts 0.26 uA with its gate off at 27 C, against 2.5e-17 A at tt (the device alone, by hand): ~0.5 uA a cell at ss_hot over 42 cells. At tt the same cells toggle with the hold counter and add 0.87 uW in READY (5.32 against 4.45 uW) | dlygate4sd3_1 kept out of the flow (DONT_USE_CELLS in flow/config.mk): hold repair took 41 clkdlybuf4s50_1 (1.4 pA off at ss, 70 C, by hand), hold slack 0.504 ns, setup 5.32 ns. `pixel` (signoff sim): the logic 5.66 and 5.87 uW in READY, 3.28 and 3.33 uW in OFF at ss_cold and ss_hot, wake-up 3.186 us and one pulse at both | 1 |
 
 ## Core layout (gempix_disc_core)
 
