@@ -9,7 +9,7 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, pixel_cells, azhit, thresh, frozen, tot, holdend,
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, pixel_cells, azhit, azlate, thresh, frozen, tot, holdend,
 nearthr or refresh.
 
     python3 scripts/gempix_meas.py frozen_spread FOLDER
@@ -31,8 +31,9 @@ class MeasureError(Exception):
 
 # ---------------------------------------------------------------- reading
 
-def read_wrdata(path):
-    """Read an ngspice wrdata file with a header line of vector names. Returns {name: [floats]}."""
+def read_wrdata(path, scale="time"):
+    """Read an ngspice wrdata file with a header line of vector names, whose first vector `scale` (time or
+    frequency) must increase. Returns {name: [floats]}."""
     try:
         with open(path) as f:
             lines = [ln for ln in f.read().splitlines() if ln.strip()]
@@ -52,11 +53,11 @@ def read_wrdata(path):
             except ValueError:
                 raise MeasureError(f"{path}:{n}: not a number: {p!r}")
     data = {name.lower(): c for name, c in zip(names, cols)}
-    t = data.get("time")
+    t = data.get(scale)
     if t is None:
-        raise MeasureError(f"{path}: no time column (names: {' '.join(names)})")
+        raise MeasureError(f"{path}: no {scale} column (names: {' '.join(names)})")
     if any(b <= a for a, b in zip(t, t[1:])):
-        raise MeasureError(f"{path}: time is not increasing")
+        raise MeasureError(f"{path}: {scale} is not increasing")
     return data
 
 
@@ -419,6 +420,146 @@ def measure_azhit_cases(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, limit_e=
     return fig
 
 
+def spectrum_moments(f, s, f_max=None):
+    """Of a noise spectrum s (V/sqrt(Hz)) on frequencies f, up to f_max: the rms (V) and the zero-crossing
+    rate of Rice's formula, sqrt(int f^2 s^2 df / int s^2 df) (Hz), both by trapezoids on the points."""
+    if len(f) != len(s):
+        raise MeasureError("a noise spectrum needs as many values as frequencies")
+    if f_max is not None:
+        f, s = zip(*[(a, b) for a, b in zip(f, s) if a <= f_max]) if f and f[0] <= f_max else ((), ())
+    if len(f) < 3:
+        raise MeasureError("a noise spectrum needs three or more points")
+    if any(b <= a for a, b in zip(f, f[1:])):
+        raise MeasureError("the noise spectrum's frequencies are not increasing")
+    p0 = sum((f1 - f0) * (a * a + b * b) / 2 for f0, f1, a, b in zip(f, f[1:], s, s[1:]))
+    p2 = sum((f1 - f0) * ((f0 * a) ** 2 + (f1 * b) ** 2) / 2 for f0, f1, a, b in zip(f, f[1:], s, s[1:]))
+    if p0 <= 0:
+        raise MeasureError("the noise spectrum carries no power")
+    return math.sqrt(p0), math.sqrt(p2 / p0)
+
+
+def rice_level(sigma, rate, window, trips):
+    """Level that Gaussian noise of rms sigma and zero-crossing rate `rate` passes upwards `trips` times on
+    average in `window` seconds: sigma sqrt(2 ln(rate window / 2 trips)) (upcrossings are half the
+    zero crossings); zero where even the mean level is crossed less often."""
+    if sigma <= 0 or rate <= 0 or window <= 0 or trips <= 0:
+        raise MeasureError("the noise level needs a positive rms, rate, window and count")
+    x = rate * window / (2.0 * trips)
+    return sigma * math.sqrt(2.0 * math.log(x)) if x > 1 else 0.0
+
+
+def late_case(q, before):
+    """Name of a hit of q coulombs `before` seconds ahead of AZ's fall: 200ac_300ns."""
+    return f"{round(q * 1e18)}ac_{round(before * 1e9)}ns"
+
+
+def measure_azlate(data, noise, vdd, t_az1, t_cyc, ncyc, t_azw, t_ramp, t_cal, q_cal_e, hits,
+                   limit_e=40.0, false_trips=1e-4, band=100e6, ramp_span=1.3e-6):
+    """Figures of the `azlate` bench. Cycle k's AZ rises at t_az1 + k t_cyc and its VBL ramp starts t_ramp
+    later. For every cycle: HIT set while AZ is high, DCHK at 60 ns before CHK falls (the sequencer's
+    synchronised sample), the peak of NR1 - NR3 (lift) in AZ and the threshold (csa_out's rise above its
+    level before the ramp at DOUT's first rise). Cycle 0 carries the q_cal_e pulse at t_cal (gain); the first
+    clean cycle after it gives the clean threshold. A hit is caught when HIT was set or the check failed.
+    From the .noise spectrum of the lift in the AZ state (noise: frequency, spectrum) up to `band` (the
+    watch takes tens of ns to trip) come its rms, its Rice rate and the level that it passes false_trips
+    times a correction (t_azw); quiet_mv adds the largest
+    clean lift (settle_mv). must_lift_mv is the smallest lift among the hits that the check passes and that
+    move the threshold by more than limit_e: the watch must trip below it."""
+    t = column(data, "time")
+    csa, dout = column(data, "csa_out"), column(data, "dout")
+    az, chk, dchk = column(data, "az"), column(data, "chk"), column(data, "dchk")
+    ready, hit, lift = column(data, "ready"), column(data, "hit"), column(data, "lift")
+    n = int(round(ncyc))
+    if n < 3:
+        raise MeasureError(f"{n} cycles: the bench needs a calibration, a clean and a hit cycle")
+    cycles = []
+    for k in range(n):
+        a = t_az1 + k * t_cyc
+        end = a + t_ramp + ramp_span
+        if end > t[-1]:
+            raise MeasureError(f"cycle {k}: the record ends before its ramp")
+        falls = [w for w, d in crossings(t, az, vdd / 2, 0.05 * vdd, a, end) if d < 0]
+        chk_falls = [w for w, d in crossings(t, chk, vdd / 2, 0.05 * vdd, a, end) if d < 0]
+        t_ready = first_crossing(t, ready, vdd / 2, +1, a, end)
+        if not falls or not chk_falls or t_ready is None or not falls[0] < chk_falls[0] < t_ready:
+            raise MeasureError(f"cycle {k}: no AZ fall, CHK fall and READY rise in that order")
+        t_azf = falls[0]
+        in_cycle = [(w, q) for w, q in hits if a <= w < a + t_cyc]
+        if len(in_cycle) > 1:
+            raise MeasureError(f"cycle {k}: {len(in_cycle)} hits")
+        if in_cycle and in_cycle[0][0] >= a + t_azw:
+            raise MeasureError(f"cycle {k}: the hit comes after AZ")
+        az_part = window(data, a, t_azf)
+        ps = pulses(t, dout, vdd, t_ready, end)
+        early = [p for p in ps if p[0] < a + t_ramp]
+        trips = [p for p in ps if p[0] >= a + t_ramp]
+        if early:
+            raise MeasureError(f"cycle {k}: DOUT rose at {1e6 * early[0][0]:.3f} us, before the ramp")
+        if not trips:
+            raise MeasureError(f"cycle {k}: DOUT did not rise during the ramp")
+        cycles.append({
+            "hit": in_cycle[0] if in_cycle else None,
+            "before": a + t_azw - in_cycle[0][0] if in_cycle else None,
+            "watch": max(column(az_part, "hit")) > vdd / 2,
+            "check": interp_at(t, dchk, chk_falls[0] - 60e-9) > vdd / 2,
+            "lift": max(column(az_part, "lift")),
+            "thr": interp_at(t, csa, trips[0][0]) - interp_at(t, csa, a + t_ramp - 1e-9),
+        })
+    if sum(1 for c in cycles if c["hit"]) != len(hits):
+        raise MeasureError("a hit falls in no cycle")
+    if cycles[0]["hit"] is not None:
+        raise MeasureError("cycle 0 carries a hit")
+    b_cal = interp_at(t, csa, t_cal - 1e-9)
+    _, v_pk = peak(t, csa, t_cal, t_cal + 100e-9)
+    gain = (v_pk - b_cal) / q_cal_e
+    if gain <= 0:
+        raise MeasureError("the calibration pulse gave no positive peak")
+    clean = [k for k in range(1, n) if cycles[k]["hit"] is None]
+    if not clean:
+        raise MeasureError("no clean cycle after cycle 0")
+    if not any(c["hit"] for c in cycles):
+        raise MeasureError("no cycle carries a hit")
+    thr0 = cycles[clean[0]]["thr"]
+    fig = {"thr_clean_e": thr0 / gain, "gain_uv_per_e": gain * 1e6}
+    if len(clean) > 1:
+        fig["drift_e"] = (cycles[clean[-1]]["thr"] - thr0) / gain
+    quiet = [0] + clean
+    if any(cycles[k]["watch"] or not cycles[k]["check"] for k in quiet):
+        raise MeasureError("a cycle without a hit repeated its correction")
+    settle = max(cycles[k]["lift"] for k in quiet)
+    fig["settle_mv"] = settle * 1e3
+    f, s = column(noise, "frequency"), column(noise, "onoise_spectrum")
+    sigma, rate = spectrum_moments(f, s, band)
+    level = rice_level(sigma, rate, t_azw, false_trips)
+    fig["lift_noise_uv"] = sigma * 1e6
+    fig["lift_noise_mhz"] = rate * 1e-6
+    fig["quiet_mv"] = (settle + level) * 1e3
+    must, worst, missed = None, 0.0, 0
+    for c in cycles:
+        if c["hit"] is None:
+            continue
+        name = late_case(c["hit"][1], c["before"])
+        if f"shift_{name}_e" in fig:
+            raise MeasureError(f"two hits named {name}")
+        shift = (c["thr"] - thr0) / gain
+        caught = c["watch"] or not c["check"]
+        fig[f"shift_{name}_e"] = shift
+        fig[f"lift_{name}_mv"] = c["lift"] * 1e3
+        fig[f"caught_{name}"] = int(caught)
+        if abs(shift) > limit_e:
+            if c["check"] and (must is None or c["lift"] < must):
+                must = c["lift"]
+            if not caught:
+                missed += 1
+        if not caught:
+            worst = max(worst, abs(shift))
+    if must is not None:
+        fig["must_lift_mv"] = must * 1e3
+    fig["missed"] = missed
+    fig["worst_missed_e"] = worst
+    return fig
+
+
 def _ramp_threshold(t, csa, ps, t_ramp, t_cal, q_cal_e, what, span=2.4e-6):
     """Threshold in e from the first DOUT rise within span of the start of a ramp at t_ramp, through the peak
     gain of the q_cal_e pulse at t_cal; no DOUT rise between t_cal and the ramp."""
@@ -710,6 +851,10 @@ def measure(bench, folder):
         fig.update(measure_azhit_cases(data, vdd, t_c1,
                                        *_need(args, "t_cyc", "t_ramp", "t_cal", "q_cal_e")))
         return fig
+    if bench == "azlate":
+        noise = read_wrdata(os.path.join(folder, "azlate_noise.dat"), "frequency")
+        return measure_azlate(data, noise, *_need(args, "vdd", "t_az1", "t_cyc", "ncyc", "t_azw", "t_ramp",
+                                                  "t_cal", "q_cal_e"), args["hits"])
     if bench == "thresh":
         return measure_thresh(data, *_need(args, "vdd", "t_ramp", "t_ramp_end", "t_cal", "q_cal_e"))
     if bench == "frozen":

@@ -563,6 +563,171 @@ class HoldEnd(unittest.TestCase):
             gm.measure_holdend(d, VDD, 1000, self.last, self.first)
 
 
+AZLATE = dict(t_az1=1e-6, t_cyc=4e-6, t_azw=0.8e-6, t_ramp=1.9e-6, t_cal=2.6e-6, q_cal_e=1000)
+
+
+def azlate_record(cases, dt=2e-9):
+    """Cycles of the azlate bench: AZ 0.8 us, CHK to 1.3 us, READY from 1.5 us, a 10 mV/us ramp of csa_out
+    from t_ramp; cycle 0 holds a 10 mV peak (1000 e) at t_cal. cases[k] is (shift in mV, peak lift in mV,
+    HIT set, check passes) for cycle k; DOUT rises at 8 mV plus the shift and falls 1.2 us into the ramp."""
+    a1, cyc, azw, ramp = AZLATE["t_az1"], AZLATE["t_cyc"], AZLATE["t_azw"], AZLATE["t_ramp"]
+    t = grid(0, a1 + len(cases) * cyc, dt)
+    az_e, chk_e, rdy_e, dout_e, hit_e, dchk_e = [], [], [], [], [], []
+    for k, (shift, _, hit, check) in enumerate(cases):
+        a = a1 + k * cyc
+        az_e += [(a, VDD), (a + azw, 0.0)]
+        chk_e += [(a + 0.82e-6, VDD), (a + 1.3e-6, 0.0)]
+        rdy_e += [(a + 1.5e-6, VDD), (a + 3.4e-6, 0.0)]
+        dout_e += [(a + ramp + (8.0 + shift) * 1e-7, VDD), (a + ramp + 1.2e-6, 0.0)]
+        if hit:
+            hit_e += [(a + 0.5e-6, VDD), (a + 3.5e-6, 0.0)]
+        if check:
+            dchk_e += [(a + 0.9e-6, VDD), (a + 1.35e-6, 0.0)]
+    csa, lift = [], []
+    for x in t:
+        k = int((x - a1) // cyc) if x >= a1 else -1
+        v, w = 0.45, 0.0
+        if 0 <= k < len(cases):
+            a = a1 + k * cyc
+            if a + ramp <= x <= a + ramp + 1.2e-6:
+                v += 10e3 * (x - a - ramp)
+            if k == 0 and AZLATE["t_cal"] <= x <= AZLATE["t_cal"] + 20e-9:
+                v += 0.010 * (1 - abs(x - AZLATE["t_cal"] - 10e-9) / 10e-9)
+            if a + 0.3e-6 <= x <= a + 0.5e-6:
+                w = cases[k][1] * 1e-3 * (1 - abs(x - a - 0.4e-6) / 0.1e-6)
+        csa.append(v)
+        lift.append(w)
+    return gm.read_wrdata(write({"time": t, "az": ramp_edges(az_e, t), "chk": ramp_edges(chk_e, t),
+                                 "ready": ramp_edges(rdy_e, t), "dout": ramp_edges(dout_e, t),
+                                 "hit": ramp_edges(hit_e, t), "dchk": ramp_edges(dchk_e, t),
+                                 "csa_out": csa, "lift": lift}))
+
+
+def flat_noise(level=1e-6, f_top=1e6, points=2001):
+    f = [f_top * k / (points - 1) for k in range(1, points)]
+    return {"frequency": f, "onoise_spectrum": [level] * len(f)}
+
+
+class Noise(unittest.TestCase):
+    def test_flat_spectrum_rms_and_rate(self):
+        sigma, rate = gm.spectrum_moments(*flat_noise().values())
+        self.assertAlmostEqual(sigma, 1e-3, delta=1e-6)
+        self.assertAlmostEqual(rate, 1e6 / math.sqrt(3), delta=1e3)
+
+    def test_band_limit_cuts_the_top(self):
+        f = [1e3 * k for k in range(1, 2001)]
+        s = [1e-6 if x <= 1e6 else 1e-5 for x in f]
+        sigma, _ = gm.spectrum_moments(f, s, 1e6)
+        self.assertAlmostEqual(sigma, 1e-3, delta=1e-5)
+        sigma, _ = gm.spectrum_moments(f, s)
+        self.assertGreater(sigma, 5e-3)
+
+    def test_rice_level_known_value(self):
+        # 1 MHz crossings, 1 us, 1e-4 trips: sqrt(2 ln 5000) = 4.127 sigma
+        self.assertAlmostEqual(gm.rice_level(1e-3, 1e6, 1e-6, 1e-4), 4.127e-3, delta=2e-6)
+        self.assertEqual(gm.rice_level(1e-3, 1e3, 1e-6, 1.0), 0.0)
+
+    def test_bad_spectra_fail(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.spectrum_moments([1.0, 2.0], [1e-6, 1e-6])
+        with self.assertRaises(gm.MeasureError):
+            gm.spectrum_moments([1.0, 3.0, 2.0], [1e-6] * 3)
+        with self.assertRaises(gm.MeasureError):
+            gm.spectrum_moments([1.0, 2.0, 3.0], [0.0] * 3)
+        with self.assertRaises(gm.MeasureError):
+            gm.spectrum_moments([1e9, 2e9, 3e9], [1e-6] * 3, 1e8)
+        with self.assertRaises(gm.MeasureError):
+            gm.rice_level(0.0, 1e6, 1e-6, 1e-4)
+
+
+class AzLate(unittest.TestCase):
+    hits_at = 0.4e-6     # into AZ: 0.4 us before it falls
+
+    def hits(self, cases):
+        return [(AZLATE["t_az1"] + k * AZLATE["t_cyc"] + self.hits_at, k * 1e-16)
+                for k, c in enumerate(cases) if c[0] is not None]
+
+    def measure(self, cases, hits=None):
+        rows = [(0.0 if c[0] is None else c[0],) + tuple(c[1:]) for c in cases]
+        d = azlate_record(rows)
+        return gm.measure_azlate(d, flat_noise(), VDD, AZLATE["t_az1"], AZLATE["t_cyc"], len(cases),
+                                 AZLATE["t_azw"], AZLATE["t_ramp"], AZLATE["t_cal"], AZLATE["q_cal_e"],
+                                 self.hits(cases) if hits is None else hits)
+
+    def test_shifts_lifts_and_misses(self):
+        cases = [(None, 0.3, False, True), (None, 0.2, False, True),
+                 (0.5, 8.0, False, True), (3.0, 20.0, True, True), (0.2, 6.0, False, True)]
+        f = self.measure(cases)
+        # gain 10 uV/e: 0.5 mV is 50 e, within a 2 ns step of the 10 mV/us ramp (2 e)
+        self.assertAlmostEqual(f["thr_clean_e"], 800, delta=2)
+        self.assertAlmostEqual(f["shift_200ac_400ns_e"], 50, delta=2)
+        self.assertAlmostEqual(f["lift_200ac_400ns_mv"], 8.0, delta=0.1)
+        self.assertEqual(f["caught_200ac_400ns"], 0)
+        self.assertEqual(f["missed"], 1)
+        self.assertAlmostEqual(f["worst_missed_e"], 50, delta=2)
+        self.assertAlmostEqual(f["must_lift_mv"], 8.0, delta=0.1)
+        self.assertAlmostEqual(f["settle_mv"], 0.3, delta=0.01)
+        self.assertAlmostEqual(f["lift_noise_uv"], 1000, delta=1)
+        # 0.3 mV and 1 mV rms at 0.577 MHz over 0.8 us for 1e-4 trips: 0.3 + 4.02 mV
+        self.assertAlmostEqual(f["quiet_mv"], 0.3 + 1e3 * gm.rice_level(1e-3, 1e6 / math.sqrt(3), 0.8e-6, 1e-4),
+                               delta=0.01)
+
+    def test_worst_and_smallest_lift_in_either_order(self):
+        a = (0.5, 8.0, False, True)
+        b = (0.9, 5.0, False, True)
+        clean = [(None, 0.3, False, True), (None, 0.2, False, True)]
+        for order in ([a, b], [b, a]):
+            f = self.measure(clean + order)
+            self.assertAlmostEqual(f["must_lift_mv"], 5.0, delta=0.1)
+            self.assertAlmostEqual(f["worst_missed_e"], 90, delta=2)
+            self.assertEqual(f["missed"], 2)
+
+    def test_negative_shift_counts_and_failed_check_catches(self):
+        cases = [(None, 0.3, False, True), (None, 0.2, False, True),
+                 (-0.6, 7.0, False, True), (0.8, 3.0, False, False)]
+        f = self.measure(cases)
+        self.assertAlmostEqual(f["shift_200ac_400ns_e"], -60, delta=2)
+        self.assertEqual(f["missed"], 1)
+        self.assertAlmostEqual(f["worst_missed_e"], 60, delta=2)
+        self.assertAlmostEqual(f["must_lift_mv"], 7.0, delta=0.1)  # the failed check's case is not the watch's
+
+    def test_clean_cycle_that_trips_fails(self):
+        cases = [(None, 0.3, False, True), (None, 0.2, True, True), (0.5, 8.0, False, True)]
+        with self.assertRaises(gm.MeasureError):
+            self.measure(cases)
+
+    def test_two_hits_of_one_name_fail(self):
+        cases = [(None, 0.3, False, True), (None, 0.2, False, True), (0.5, 8.0, False, True),
+                 (0.5, 8.0, False, True)]
+        same = [(AZLATE["t_az1"] + k * AZLATE["t_cyc"] + self.hits_at, 2e-16) for k in (2, 3)]
+        with self.assertRaises(gm.MeasureError):
+            self.measure(cases, same)
+
+    def test_hit_outside_az_fails(self):
+        cases = [(None, 0.3, False, True), (None, 0.2, False, True), (0.5, 8.0, False, True)]
+        late = [(AZLATE["t_az1"] + 2 * AZLATE["t_cyc"] + 1.0e-6, 2e-16)]
+        with self.assertRaises(gm.MeasureError):
+            self.measure(cases, late)
+        with self.assertRaises(gm.MeasureError):
+            self.measure(cases, [])
+
+    def test_early_dout_fails(self):
+        cases = [(None, 0.3, False, True), (None, 0.2, False, True), (-9.0, 8.0, False, True)]
+        with self.assertRaises(gm.MeasureError):
+            self.measure(cases)
+
+    def test_missing_noise_file_fails(self):
+        d = tempfile.mkdtemp()
+        cases = [(0.0, 0.3, False, True), (0.0, 0.2, False, True), (0.5, 8.0, False, True)]
+        os.replace(write({"time": [0.0, 1e-9, 2e-9], "csa_out": [0.0] * 3}), os.path.join(d, "azlate.dat"))
+        with open(os.path.join(d, "azlate.args"), "w") as f:
+            f.write("vdd 1.8\nt_az1 1e-6\nt_cyc 4e-6\nncyc 3\nt_azw 8e-7\nt_ramp 1.9e-6\nt_cal 2.6e-6\n"
+                    "q_cal_e 1000\nhit 9.4e-6 2e-16\n")
+        with self.assertRaises(gm.MeasureError):
+            gm.measure("azlate", d)
+        del cases
+
+
 class CommandLine(unittest.TestCase):
     def run_main(self, argv):
         out, err = io.StringIO(), io.StringIO()
