@@ -6,15 +6,16 @@ gempix azlate: small hits late in AZ, their threshold shift and the hit watch (s
 * hit would leave if nothing caught it. The threshold is csa_out's rise above its level before a VBL ramp
 * (+10 mV in 0.2 us, then 10 mV/us) when DOUT rises, in e through a 1000 e pulse in cycle 0.
 * Cycles 1 and 17 have no hit (the clean threshold and its drift). Cycles 2 to 16 take one hit of 0.1 to
-* 0.5 fC, 0.5 us (cycles 2 to 6), 0.3 us (7 to 11) and 0.1 us (12 to 16) before AZ falls.
+* 0.5 fC (times qscale), 0.5 us (cycles 2 to 6), 0.3 us (7 to 11) and 0.1 us (12 to 16) before AZ falls.
 * Each cycle's HIT latch, DCHK at CHK's end and the peak of NR1 - NR3 on the watch's gates are kept. After
 * the transient, a .noise point in the AZ state gives the noise of NR1 - NR3 (azlate_noise.dat).
 * Prints (post step, scripts/gempix_meas.py): thr_clean_e, drift_e, settle_mv, lift_noise_uv,
 * lift_noise_mhz, and for each hit CASE (qQ_tT) shift_CASE_e, lift_CASE_mv, caught_CASE.
 
-.param ileak=5n vbl=0.45 vthl=0.70 vthh=0.861 q_cal_e=1000 qcal={q_cal_e*1.602176634e-19}
+.param qscale=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861 q_cal_e=1000 qcal={q_cal_e*1.602176634e-19}
 .param tr=0.2n t_on=0.2u t_rstf=0.6u t_az1=1.8u t_cyc=4.2u ncyc=18 t_azw=0.8u
 .param t_ramp=1.9u t_cal={t_az1+t_ramp-0.3u}
+* hit charges 0.1 to 0.5 fC times qscale
 .include benches/gempix_dacs.spice
 .include blocks/gempix_disc.spice
 
@@ -49,35 +50,50 @@ VINJ inj 0 0
 
 * ---- HITS
 .param h2={t_az1+2*t_cyc+t_azw-0.5u}
-Ih2 in 0 pwl(0 0 {h2} 0 {h2+0.1n} {0.1f/1n} {h2+1.0n} {0.1f/1n} {h2+1.1n} 0)
+.param q2={qscale*0.1f}
+Ih2 in 0 pwl(0 0 {h2} 0 {h2+0.1n} {q2/1n} {h2+1.0n} {q2/1n} {h2+1.1n} 0)
 .param h3={t_az1+3*t_cyc+t_azw-0.5u}
-Ih3 in 0 pwl(0 0 {h3} 0 {h3+0.1n} {0.2f/1n} {h3+1.0n} {0.2f/1n} {h3+1.1n} 0)
+.param q3={qscale*0.2f}
+Ih3 in 0 pwl(0 0 {h3} 0 {h3+0.1n} {q3/1n} {h3+1.0n} {q3/1n} {h3+1.1n} 0)
 .param h4={t_az1+4*t_cyc+t_azw-0.5u}
-Ih4 in 0 pwl(0 0 {h4} 0 {h4+0.1n} {0.3f/1n} {h4+1.0n} {0.3f/1n} {h4+1.1n} 0)
+.param q4={qscale*0.3f}
+Ih4 in 0 pwl(0 0 {h4} 0 {h4+0.1n} {q4/1n} {h4+1.0n} {q4/1n} {h4+1.1n} 0)
 .param h5={t_az1+5*t_cyc+t_azw-0.5u}
-Ih5 in 0 pwl(0 0 {h5} 0 {h5+0.1n} {0.4f/1n} {h5+1.0n} {0.4f/1n} {h5+1.1n} 0)
+.param q5={qscale*0.4f}
+Ih5 in 0 pwl(0 0 {h5} 0 {h5+0.1n} {q5/1n} {h5+1.0n} {q5/1n} {h5+1.1n} 0)
 .param h6={t_az1+6*t_cyc+t_azw-0.5u}
-Ih6 in 0 pwl(0 0 {h6} 0 {h6+0.1n} {0.5f/1n} {h6+1.0n} {0.5f/1n} {h6+1.1n} 0)
+.param q6={qscale*0.5f}
+Ih6 in 0 pwl(0 0 {h6} 0 {h6+0.1n} {q6/1n} {h6+1.0n} {q6/1n} {h6+1.1n} 0)
 .param h7={t_az1+7*t_cyc+t_azw-0.3u}
-Ih7 in 0 pwl(0 0 {h7} 0 {h7+0.1n} {0.1f/1n} {h7+1.0n} {0.1f/1n} {h7+1.1n} 0)
+.param q7={qscale*0.1f}
+Ih7 in 0 pwl(0 0 {h7} 0 {h7+0.1n} {q7/1n} {h7+1.0n} {q7/1n} {h7+1.1n} 0)
 .param h8={t_az1+8*t_cyc+t_azw-0.3u}
-Ih8 in 0 pwl(0 0 {h8} 0 {h8+0.1n} {0.2f/1n} {h8+1.0n} {0.2f/1n} {h8+1.1n} 0)
+.param q8={qscale*0.2f}
+Ih8 in 0 pwl(0 0 {h8} 0 {h8+0.1n} {q8/1n} {h8+1.0n} {q8/1n} {h8+1.1n} 0)
 .param h9={t_az1+9*t_cyc+t_azw-0.3u}
-Ih9 in 0 pwl(0 0 {h9} 0 {h9+0.1n} {0.3f/1n} {h9+1.0n} {0.3f/1n} {h9+1.1n} 0)
+.param q9={qscale*0.3f}
+Ih9 in 0 pwl(0 0 {h9} 0 {h9+0.1n} {q9/1n} {h9+1.0n} {q9/1n} {h9+1.1n} 0)
 .param h10={t_az1+10*t_cyc+t_azw-0.3u}
-Ih10 in 0 pwl(0 0 {h10} 0 {h10+0.1n} {0.4f/1n} {h10+1.0n} {0.4f/1n} {h10+1.1n} 0)
+.param q10={qscale*0.4f}
+Ih10 in 0 pwl(0 0 {h10} 0 {h10+0.1n} {q10/1n} {h10+1.0n} {q10/1n} {h10+1.1n} 0)
 .param h11={t_az1+11*t_cyc+t_azw-0.3u}
-Ih11 in 0 pwl(0 0 {h11} 0 {h11+0.1n} {0.5f/1n} {h11+1.0n} {0.5f/1n} {h11+1.1n} 0)
+.param q11={qscale*0.5f}
+Ih11 in 0 pwl(0 0 {h11} 0 {h11+0.1n} {q11/1n} {h11+1.0n} {q11/1n} {h11+1.1n} 0)
 .param h12={t_az1+12*t_cyc+t_azw-0.1u}
-Ih12 in 0 pwl(0 0 {h12} 0 {h12+0.1n} {0.1f/1n} {h12+1.0n} {0.1f/1n} {h12+1.1n} 0)
+.param q12={qscale*0.1f}
+Ih12 in 0 pwl(0 0 {h12} 0 {h12+0.1n} {q12/1n} {h12+1.0n} {q12/1n} {h12+1.1n} 0)
 .param h13={t_az1+13*t_cyc+t_azw-0.1u}
-Ih13 in 0 pwl(0 0 {h13} 0 {h13+0.1n} {0.2f/1n} {h13+1.0n} {0.2f/1n} {h13+1.1n} 0)
+.param q13={qscale*0.2f}
+Ih13 in 0 pwl(0 0 {h13} 0 {h13+0.1n} {q13/1n} {h13+1.0n} {q13/1n} {h13+1.1n} 0)
 .param h14={t_az1+14*t_cyc+t_azw-0.1u}
-Ih14 in 0 pwl(0 0 {h14} 0 {h14+0.1n} {0.3f/1n} {h14+1.0n} {0.3f/1n} {h14+1.1n} 0)
+.param q14={qscale*0.3f}
+Ih14 in 0 pwl(0 0 {h14} 0 {h14+0.1n} {q14/1n} {h14+1.0n} {q14/1n} {h14+1.1n} 0)
 .param h15={t_az1+15*t_cyc+t_azw-0.1u}
-Ih15 in 0 pwl(0 0 {h15} 0 {h15+0.1n} {0.4f/1n} {h15+1.0n} {0.4f/1n} {h15+1.1n} 0)
+.param q15={qscale*0.4f}
+Ih15 in 0 pwl(0 0 {h15} 0 {h15+0.1n} {q15/1n} {h15+1.0n} {q15/1n} {h15+1.1n} 0)
 .param h16={t_az1+16*t_cyc+t_azw-0.1u}
-Ih16 in 0 pwl(0 0 {h16} 0 {h16+0.1n} {0.5f/1n} {h16+1.0n} {0.5f/1n} {h16+1.1n} 0)
+.param q16={qscale*0.5f}
+Ih16 in 0 pwl(0 0 {h16} 0 {h16+0.1n} {q16/1n} {h16+1.0n} {q16/1n} {h16+1.1n} 0)
 
 * ---- BLOCKS
 XBIAS iref bias_en vbp vcp vbn vcn vbk vdda 0 gempix_bias
@@ -98,9 +114,9 @@ Cw_dchk dchk 0 5f
 
 .csparam vddc={vdd} t_az1c={t_az1} t_cycc={t_cyc} ncycc={ncyc} t_azwc={t_azw} t_rampc={t_ramp}
 .csparam t_calc={t_cal} q_calc={q_cal_e} t_endc={t_az1+(ncyc-1)*t_cyc+t_ramp+1.4u}
-.csparam h2c={h2} h3c={h3} h4c={h4} h5c={h5} h6c={h6}
-.csparam h7c={h7} h8c={h8} h9c={h9} h10c={h10} h11c={h11}
-.csparam h12c={h12} h13c={h13} h14c={h14} h15c={h15} h16c={h16}
+.csparam h2c={h2} h3c={h3} h4c={h4} h5c={h5} h6c={h6} q2c={q2} q3c={q3} q4c={q4} q5c={q5} q6c={q6}
+.csparam h7c={h7} h8c={h8} h9c={h9} h10c={h10} h11c={h11} q7c={q7} q8c={q8} q9c={q9} q10c={q10} q11c={q11}
+.csparam h12c={h12} h13c={h13} h14c={h14} h15c={h15} h16c={h16} q12c={q12} q13c={q13} q14c={q14} q15c={q15} q16c={q16}
 .save v(csa_out) v(xdisc.ref) v(dout) v(dchk) v(az) v(chk) v(ready) v(xdisc.xctl.hit) v(xdisc.xctl.w1)
 + v(xdisc.xctl.w3)
 .tran 1n {t_az1+(ncyc-1)*t_cyc+t_ramp+1.4u}
@@ -127,21 +143,21 @@ echo "t_azw $&t_azwc" >> azlate.args
 echo "t_ramp $&t_rampc" >> azlate.args
 echo "t_cal $&t_calc" >> azlate.args
 echo "q_cal_e $&q_calc" >> azlate.args
-echo "hit $&h2c 0.1e-15" >> azlate.args
-echo "hit $&h3c 0.2e-15" >> azlate.args
-echo "hit $&h4c 0.3e-15" >> azlate.args
-echo "hit $&h5c 0.4e-15" >> azlate.args
-echo "hit $&h6c 0.5e-15" >> azlate.args
-echo "hit $&h7c 0.1e-15" >> azlate.args
-echo "hit $&h8c 0.2e-15" >> azlate.args
-echo "hit $&h9c 0.3e-15" >> azlate.args
-echo "hit $&h10c 0.4e-15" >> azlate.args
-echo "hit $&h11c 0.5e-15" >> azlate.args
-echo "hit $&h12c 0.1e-15" >> azlate.args
-echo "hit $&h13c 0.2e-15" >> azlate.args
-echo "hit $&h14c 0.3e-15" >> azlate.args
-echo "hit $&h15c 0.4e-15" >> azlate.args
-echo "hit $&h16c 0.5e-15" >> azlate.args
+echo "hit $&h2c $&q2c" >> azlate.args
+echo "hit $&h3c $&q3c" >> azlate.args
+echo "hit $&h4c $&q4c" >> azlate.args
+echo "hit $&h5c $&q5c" >> azlate.args
+echo "hit $&h6c $&q6c" >> azlate.args
+echo "hit $&h7c $&q7c" >> azlate.args
+echo "hit $&h8c $&q8c" >> azlate.args
+echo "hit $&h9c $&q9c" >> azlate.args
+echo "hit $&h10c $&q10c" >> azlate.args
+echo "hit $&h11c $&q11c" >> azlate.args
+echo "hit $&h12c $&q12c" >> azlate.args
+echo "hit $&h13c $&q13c" >> azlate.args
+echo "hit $&h14c $&q14c" >> azlate.args
+echo "hit $&h15c $&q15c" >> azlate.args
+echo "hit $&h16c $&q16c" >> azlate.args
 
 * ---- AZ STATE: noise of NR1 - NR3 on the watch's gates
 * ngspice's default gmin for the DC point of the whole macro (the transient keeps 1e-15 S)
