@@ -9,13 +9,14 @@ gempix azlate: small hits late in AZ, their threshold shift and the hit watch (s
 * 0.5 fC (times qscale), 0.5 us (cycles 2 to 6), 0.3 us (7 to 11) and 0.1 us (12 to 16) before AZ falls.
 * Each cycle's HIT latch, DCHK at CHK's end and the peak of NR1 - NR3 on the watch's gates are kept. After
 * the transient, a .noise point in the AZ state gives the noise of NR1 - NR3 (azlate_noise.dat).
-* Prints (post step, scripts/gempix_meas.py): thr_clean_e, drift_e, settle_mv, lift_noise_uv,
-* lift_noise_mhz, and for each hit CASE (qQ_tT) shift_CASE_e, lift_CASE_mv, caught_CASE.
+* Prints (post step, scripts/gempix_meas.py): thr_clean_e, gain_uv_per_e, drift_e, settle_mv,
+* lift_noise_uv, lift_noise_mhz, quiet_mv; for each hit CASE (200ac_100ns: 0.2 fC, 0.1 us before AZ falls)
+* shift_CASE_e, lift_CASE_mv, caught_CASE; must_lift_mv, missed and worst_missed_e.
 
+* qscale multiplies every hit's charge
 .param qscale=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861 q_cal_e=1000 qcal={q_cal_e*1.602176634e-19}
 .param tr=0.2n t_on=0.2u t_rstf=0.6u t_az1=1.8u t_cyc=4.2u ncyc=18 t_azw=0.8u
 .param t_ramp=1.9u t_cal={t_az1+t_ramp-0.3u}
-* hit charges 0.1 to 0.5 fC times qscale
 .include benches/gempix_dacs.spice
 .include blocks/gempix_disc.spice
 
@@ -26,7 +27,8 @@ BVBL vbl_s 0 v = {vbl} + (time < {t_az1} ? 0 : ramp(time - {t_az1} - {t_cyc}*flo
 + 5e4*min(p - t_ramp, 0.2u) + 1e4*max(p - t_ramp - 0.2u, 0) : 20m*(t_ramp + 1.3u - p)/0.1u}
 
 * ---- CONTROLS THROUGH KIT BUFFERS
-* DC value = the AZ state, for the .noise point; the transient starts from each source's value at zero
+* DC value = the AZ state, for the .noise point. signoff's compatibility mode takes it for the transient's
+* operating point as well; every control then drops to OFF at once, and the bias wakes at t_on.
 VCBE cbe 0 dc {vddd} pwl(0 0 {t_on} 0 {t_on+tr} {vddd})
 VCRS crs 0 dc 0 pwl(0 {vddd} {t_rstf} {vddd} {t_rstf+tr} 0)
 VCAZ caz 0 dc {vddd} pulse(0 {vddd} {t_az1} {tr} {tr} {t_azw-tr} {t_cyc})
@@ -113,7 +115,7 @@ XRXD dchk 0 0 vddd vddd dchk_b sky130_fd_sc_hd__buf_1
 Cw_dchk dchk 0 5f
 
 .csparam vddc={vdd} t_az1c={t_az1} t_cycc={t_cyc} ncycc={ncyc} t_azwc={t_azw} t_rampc={t_ramp}
-.csparam t_calc={t_cal} q_calc={q_cal_e} t_endc={t_az1+(ncyc-1)*t_cyc+t_ramp+1.4u}
+.csparam t_calc={t_cal} q_calc={q_cal_e}
 .csparam h2c={h2} h3c={h3} h4c={h4} h5c={h5} h6c={h6} q2c={q2} q3c={q3} q4c={q4} q5c={q5} q6c={q6}
 .csparam h7c={h7} h8c={h8} h9c={h9} h10c={h10} h11c={h11} q7c={q7} q8c={q8} q9c={q9} q10c={q10} q11c={q11}
 .csparam h12c={h12} h13c={h13} h14c={h14} h15c={h15} h16c={h16} q12c={q12} q13c={q13} q14c={q14} q15c={q15} q16c={q16}
