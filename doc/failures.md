@@ -58,7 +58,7 @@ mark it out of reach.
 | D29 | REF drooped 2.0 mV/ms at ff_hot (`pdown`, first cut; project row hold_ref at most 1 mV/ms) | four n+ diffusions on REF (S, the G-REF switch and their dummies) leak to the substrate at 70 C | attempt 1, S a transmission gate (p+ on REF): -1.04 mV/ms; attempt 2, both REF switches transmission gates: -0.06 mV/ms; kept for the layout: S a transmission gate and a p+ junction device (gate off) as large as the G-REF switch's n+: -0.36 mV/ms with the drawn core, and the threshold 3.8 e lower after 91 us of hold (`holdend`, ff_hot) | 3 |
 | D30 | no pulse for the 2 fC hit at the crossing ff, 1.9 V, 70 C, high-resistance poly (`make crossings`, `pixel`), and 2 of 4 core samples never tripped (`dcore`) | the ~12 uA tail of D28 through the 100 kOhm loads at the resistors' high corner puts OG and OR at 1.00 V, under the cascodes' sources at 1.05 V: the cascodes leave saturation and the gain collapses | open (listed): loads sized for that crossing, ~70 kOhm at this tail | 0 |
 | D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, with AZ long low, as Y fell after THR: with the deck's time steps of up to 5 ns across Y's sub-ns fall, the trapezoidal step rang the inner node of DCHK's NOR to 2.3 V and kicked HIT over the latch's trip. At steps of 0.1 ns the node peaks at 1.81 V, HIT at 0.4 mV, and the sample trips at 12.64 mV (12.74 at 1 ns, 12.82 with Gear at 5 ns). A hand rerun of this sample reproduced it only with signoff's start-up file (ngbehavior=hsa draws other mismatch) | `dcore` holds its steps to 1 ns | 1 |
-| D32 | hits of 0.1 to 0.6 fC 0.1 to 0.5 us before AZ falls passed both the hit watch and the check and left the threshold 23 to 351 e high (`azlate`, tt, nominal: about 21, 35 and 58 e per 0.1 fC at 0.5, 0.3 and 0.1 us); the watch first caught 0.8 fC, whose peak of NR1 - NR3 (30.3 mV) lies far above its static trip (17.8 mV, `hwtrip`) | a hit's lift on NR1 - NR3 is a pulse of ~40 mV per fC, and the watch needs 5 to 12 mV more than its static trip to set within it. Under mismatch the static trip spreads 4.5 mV rms (7.2 to 26.0 mV at tt, 9.1 to 28.1 mV at ss_hot, 40 samples; the 4:3 pair's own units give ~4 mV by the kit's Pelgrom slope). The hit that moves the threshold by 40 e lifts NR1 - NR3 by only ~2.7 mV (~0.07 fC, 0.1 us before AZ falls), while the lift's noise in AZ (1.12 mV rms, `.noise` estimate) passes 5.6 mV once in 1e4 corrections. No trip ignores that noise and catches that hit | open (rows hw_trip_quiet, met at tt and ss_hot, and hw_trip_catch, azlate_cases, unmet). Lowering the 4:3 ratio alone would put the lowest samples under the quiet level. A watch whose offset is stored in WAIT, with its trip near 7 mV and a faster response, would catch from ~0.25 fC and still leave up to ~150 e (estimate from the figures here) | 0 |
+| D32 | hits of 0.1 to 0.6 fC 0.1 to 0.5 us before AZ falls passed both the hit watch and the check and left the threshold 23 to 351 e high (`azlate`, tt, nominal: about 21, 35 and 58 e per 0.1 fC at 0.5, 0.3 and 0.1 us; ss_hot and ss_cold alike). The nominal watch first caught 0.8 fC, whose peak of NR1 - NR3 (30.3 mV) lies far above its static trip (17.8 mV, `hwtrip`). Under mismatch the static trip reads 4.4 mV in one of 40 samples at ss_cold, under the 4.5 mV that the noise reaches there | a hit lifts NR1 - NR3 by a pulse of ~40 mV per fC, and the watch needs 5 to 12 mV more than its static trip to set within it. The static trip spreads 4.5 mV rms at every corner (40 samples: 7.2-26.0 mV at tt, 4.4-23.5 at ss_cold, 9.6-28.4 at ff_hot, 9.1-28.1 at ss_hot), as the 4:3 pair's units (W=4 L=0.5) give by the kit's Pelgrom slope (~4 mV). A hit that moves the threshold by 40 e lifts NR1 - NR3 by only ~2.4 to 2.7 mV (~0.07 fC, 0.1 us before AZ falls), while the lift's noise in AZ (0.91 to 1.12 mV rms, `.noise` estimate) passes 4.5 to 5.6 mV once in 1e4 corrections. No trip ignores that noise and catches that hit | open: rows hw_trip_quiet (met at tt, ff_hot and ss_hot), hw_trip_catch and azlate_cases unmet. Lowering the 4:3 ratio alone puts more samples under the quiet level. A watch whose offset is stored in WAIT, with its trip near 7 mV and a faster response, would catch from ~0.25 fC and still leave up to ~150 e (estimate from the figures here) | 0 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
