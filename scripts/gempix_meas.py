@@ -462,13 +462,14 @@ def measure_azlate(data, noise, vdd, t_az1, t_cyc, ncyc, t_azw, t_ramp, t_cal, q
     clean cycle after it gives the clean threshold. A hit is caught when HIT was set or the check failed.
     From the .noise spectrum of the lift in the AZ state (noise: frequency, spectrum) up to `band` (the
     watch takes tens of ns to trip) come its rms, its Rice rate and the level that it passes false_trips
-    times a correction (t_azw); quiet_mv adds the largest
-    clean lift (settle_mv). must_lift_mv is the smallest lift among the hits that the check passes and that
-    move the threshold by more than limit_e: the watch must trip below it."""
+    times a correction (t_azw); quiet_mv adds the largest clean lift (settle_mv). must_lift_mv is the
+    smallest lift among the hits that the check passes and that move the threshold by more than limit_e: the
+    watch must trip below it."""
     t = column(data, "time")
     csa, dout = column(data, "csa_out"), column(data, "dout")
     az, chk, dchk = column(data, "az"), column(data, "chk"), column(data, "dchk")
-    ready, hit, lift = column(data, "ready"), column(data, "hit"), column(data, "lift")
+    ready = column(data, "ready")
+    column(data, "hit"), column(data, "lift")  # both read per cycle below; missing ones fail here
     n = int(round(ncyc))
     if n < 3:
         raise MeasureError(f"{n} cycles: the bench needs a calibration, a clean and a hit cycle")
