@@ -120,7 +120,7 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - F9
      - the check passes a 1-2 fC hit early in AZ; the threshold stays 295-661 e high for a whole hold
      - serious
-     - hysteresis armed only in THR and READY; the bypass opens at AZ's rise; a hit watch on the reference filter's taps holds DCHK low after a hit in AZ, so the correction repeats. Hits under ~0.4 fC late in AZ remain (pending, estimate)
+     - hysteresis armed only in THR and READY; the bypass opens at AZ's rise; a hit watch on the reference filter's taps holds DCHK low after a hit in AZ, so the correction repeats. Late in AZ hits up to 0.6 fC (tt) and 0.8 fC (ss_hot) pass it and leave up to +351 and +471 e (``azlate``); no static trip both ignores csa_out's noise and catches a 40 e hit (``hwtrip``, failure D32; pending)
      - ``azhit`` (row azhit_cases) at every corner
    * - F10
      - the sequencer's clock power is about ten times its 5 uW budget

@@ -78,10 +78,14 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   injection (~5.7 mV, ~600 e at tt), and no check step near 40 e (0.38 mV) stands clear of csa_out's noise
   (1.7 mV rms). So a comparator in the control leaf watches the reference filter itself: it compares NR1
   (100 kOhm from csa_out) with NR3 (100 kOhm from REF) and, while AZ is high, sets a latch once NR1 rises
-  ~17 mV (tt) to ~19 mV (ss_hot) above NR3, that is for a hit of ~22 mV on csa_out (~0.35 fC at tt). The
-  latch holds DCHK low, so the check fails and the sequencer repeats the correction; F clears it in OFF,
-  WAIT and GAP. Its input gates float while READY is high, so they take no current from csa_out during a
-  hit. Cost: 3 uA (p_active 67.3 uW at tt with the copies, `pixel`).
+  ~17 mV (tt) to ~19 mV (ss_hot) above NR3 (static trip, nominal). The latch holds DCHK low, so the check
+  fails and the sequencer repeats the correction; F clears it in OFF, WAIT and GAP. Its input gates float
+  while READY is high, so they take no current from csa_out during a hit. Cost: 3 uA.
+- A hit's lift on NR1 - NR3 is a pulse, and the watch needs more than its static trip to catch one. Late in
+  AZ (0.1 to 0.5 us before its end) the nominal watch first caught 0.8 fC at tt and 1 fC at ss_hot
+  (`azlate`), and smaller hits there leave the threshold up to +351 e (tt) and +471 e (ss_hot) high until
+  the next correction. Under mismatch its static trip spreads by 4.5 mV rms (`hwtrip`, 40 samples). Both
+  are open (design failures, D32).
 
 ## Sequence (40 MHz CLK; counts are first-cut)
 | phase | clocks | outputs |
