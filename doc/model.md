@@ -98,7 +98,16 @@ model_tot4 at every corner:
   CSA run at tt), which the model leaves out, so its 8 fC ToT runs long.
 - SIGMA_OFFSET and SIGMA_FROZEN come from the mismatch and noise rows at tt, not from the corner.
 - The comparator's delays are inertial: a crossing shorter than T_DELAY_RISE is lost. Near the threshold a
-  pulse stays above the trip for only a few ns, so the model's threshold for real hits lies well above its
-  slow-ramp trip: in `make model-curve` at tt half the hits fired at 0.27 to 0.31 fC (1700 to 1900 e, each
-  of three seeds with 50 hits a charge), against thr_e = 1330 e. The transistors' threshold for real hits (bench `nearthr`) has not
-  been compared with it, so the scans' absolute threshold is not yet a figure of the macro.
+  pulse stays above the trip for only a few ns, so the threshold for real hits lies well above the
+  slow-ramp trip, in the model as in the transistors. The model's 50% point (`make model-curve`, three
+  seeds with 50 hits a charge, mean of the seeds) against the transistors' bisection on 1 ns hits (bench
+  `nearthr`, nominal, CI run of 8478d88, the same analog circuit):
+
+  | corner | model, 50% point | transistors | difference | model's slow-ramp thr_e |
+  |---|---|---|---|---|
+  | tt | 1730 e (1685 to 1758) | 1863 e | -7.1% | 1330 e |
+  | ss_cold | 2192 e (2087 to 2304) | 2235 e | -1.9% | 1624 e |
+  | ff_hot | 1605 e (1531 to 1666) | 1699 e | -5.5% | 1171 e |
+  | ss_hot | 1972 e (1901 to 2038) | 2191 e | -10.0% | 1600 e |
+
+  The model fires 2 to 10% early, most at ss_hot, so a threshold scan on the model reads a little low.
