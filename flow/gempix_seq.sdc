@@ -16,7 +16,71 @@ set_input_delay 5.0 -clock clk $inputs
 set_output_delay 5.0 -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 
+# ---- CLOCK GATES
+# The timer infers no gating check on these enables: the o211a's function is a sum of products, the
+# enable flops of u_gate_sync and of u_gate_main's A2 are clocked by the gate's own output (a loop it
+# breaks at the enable), and ready is cut from the hold gate's output below. Each enable is written as a
+# data check against its gate's clock pin. An AND gate's enable settles before CLK rises and holds past
+# CLK's fall, the hold gate's before CLK falls and past its rise. OpenSTA times a data check against the
+# clock edge at or before the launch, so the multicycle pair moves both checks to the next edge.
+set gate_checks {
+  u_gate_sync/B   rise fall {u_gate_sync/A_N}
+  u_gate_main/C1  rise fall {u_gate_main/A1 u_gate_main/A2 u_gate_main/B1}
+  u_gate_hold/A   fall rise {u_gate_hold/B_N}
+}
+set gate_enables {}
+foreach {clock_pin setup_edge hold_edge enables} $gate_checks {
+  foreach enable $enables {
+    set_data_check -${setup_edge}_from [get_pins $clock_pin] -to [get_pins $enable] -setup 0
+    set_data_check -${hold_edge}_from [get_pins $clock_pin] -to [get_pins $enable] -hold 0
+    lappend gate_enables $enable
+  }
+}
+set_multicycle_path -setup 1 -to [get_pins $gate_enables]
+set_multicycle_path -hold -1 -to [get_pins $gate_enables]
+
+# ready reaches the counter's clock only as the hold gate's enable. Without the cut, the stages' clock
+# delay from CLK is traced through ready's flop and the phase clock's tree.
+set_disable_timing -from B_N -to Y [get_cells u_gate_hold]
+
 # ---- HOLD COUNTER
-# The ripple stages carry no generated clocks, so the flow leaves them untimed, with the path from
-# hold_done to hold_q's reset. With a generated clock on each stage, READY's release of their resets was
-# timed as a recovery check against them, and repair met it with a chain of delay cells.
+# Stage 0 runs on clk_hold. Stage k runs on the fall of stage k-1, and hold_done on that of stage TAP,
+# so each clock pin gets two clocks with the same edges. hold_k is generated from CLK through the
+# ripple and times setup, recovery and every path to or from CLK. local_k starts at the pin and times
+# the hold checks inside the counter. OpenSTA takes a generated clock's ripple delay at the fast corner
+# from the slow corner's paths, without reconvergence removal, which reads as up to 6 ns of false hold
+# violation on the upper stages.
+proc clock_pins {cells} {
+  get_pins -of_objects $cells -filter "direction == input && is_clock"
+}
+
+set period [get_property [get_clocks clk] period]
+set stage_count [llength [get_cells {hold_cnt[*]$*}]]
+set stage_clocks {}
+set local_clocks {}
+for {set k 1} {$k < $stage_count} {incr k} {
+  set source [clock_pins [get_cells "hold_cnt\[[expr {$k - 1}]\]\$*"]]
+  set sinks [clock_pins [get_nets -of_objects [clock_pins [get_cells "hold_cnt\[$k\]\$*"]]]]
+  set master [expr {$k == 1 ? "clk" : "hold_[expr {$k - 1}]"}]
+  set rise [expr {$period / 2.0 * (2**$k - 1)}]
+  set fall [expr {$period / 2.0 * (2**($k + 1) - 1)}]
+  create_generated_clock -name hold_$k -source $source -master_clock $master -edges {2 4 6} -add $sinks
+  create_clock -name local_$k -period [expr {$period * 2**$k}] -waveform [list $rise $fall] -add $sinks
+  lappend stage_clocks hold_$k
+  lappend local_clocks local_$k
+}
+set ripple_clocks [concat clk $stage_clocks]
+
+set_false_path -hold -from [get_clocks $stage_clocks] -to [get_clocks $stage_clocks]
+set_false_path -setup -from [get_clocks $local_clocks] -to [get_clocks $local_clocks]
+set_false_path -from [get_clocks $local_clocks] -to [get_clocks $ripple_clocks]
+set_false_path -from [get_clocks $ripple_clocks] -to [get_clocks $local_clocks]
+
+# ---- COUNTER RESETS
+# ready releases the stages and hold_done only after it has held them for the whole wake-up, with
+# clk_hold gated off, so no stage edge precedes the release and removal cannot fail. Recovery stays timed.
+set counter_resets [get_pins -quiet {hold_cnt[*]$*/RESET_B hold_cnt[*]$*/SET_B hold_done$*/RESET_B}]
+set_false_path -hold -from [get_cells {ready$*}] -to $counter_resets
+
+# hold_q only asserts hold_done's reset, on the falling edge after READY ends. The release comes from ready.
+set_false_path -from [get_cells {hold_q$*}] -to [get_pins {hold_done$*/RESET_B}]

@@ -48,27 +48,27 @@ module gempix_seq #(
   logic en_q1;
   logic run_n;       // en synchronised, on a rising edge
   logic run_q;       // run_n half a clock later: releases the phase logic
-  logic hold_q;      // READY hold in progress: the phase clock is stopped
-  logic hold_rst_n;
-  logic hold_done;
+  logic hold_q;      // READY hold in progress: the phase clock is stopped unless hold_done
+  logic hold_done;   // the N_HOLD-th falling edge has passed: the phase clock runs again
+  logic done_rst_n;
   logic clk_sync, clk_main, clk_hold;
   logic [HOLD_BITS-1:0] hold_cnt;
 
   assign arst_n = rst_n & en;
 
   // CLOCK GATES
-  // Each enable may change only while its gate holds the clock off. run_q and hold_q change just after a
-  // falling edge (or hold_q is cleared by hold_done, a few stage delays after one), so the two AND gates
-  // pass whole high phases. ready changes just after a rising edge, while the hold gate's output is low.
+  // Each enable may change only while its gate holds the clock off. run_q, hold_q and hold_done change
+  // just after a falling edge, so the gates on the high phase pass it whole. ready changes just after a
+  // rising edge, while the hold gate's output is low.
   // Plain gates are used rather than the kit's latch-based gate (dlclkp), whose clock pin alone costs
   // 26 fJ a cycle while disabled. Synthesis defines GEMPIX_KIT_CELLS, so that the gates stay whole cells.
 `ifdef GEMPIX_KIT_CELLS
   sky130_fd_sc_hd__and2b_1 u_gate_sync (.A_N(run_q), .B(clk), .X(clk_sync));
-  sky130_fd_sc_hd__and3b_1 u_gate_main (.A_N(hold_q), .B(run_q), .C(clk), .X(clk_main));
+  sky130_fd_sc_hd__o211a_1 u_gate_main (.A1(hold_done), .A2(~hold_q), .B1(run_q), .C1(clk), .X(clk_main));
   sky130_fd_sc_hd__nor2b_1 u_gate_hold (.A(clk), .B_N(ready), .Y(clk_hold));
 `else
   assign clk_sync = clk & ~run_q;
-  assign clk_main = clk & run_q & ~hold_q;
+  assign clk_main = clk & run_q & (hold_done | ~hold_q);
   assign clk_hold = ~clk & ready;
 `endif
 
@@ -218,12 +218,11 @@ module gempix_seq #(
   end
 
   // PHASE CLOCK STOP
-  // Set on the falling edge after ready rises, cleared by the end of the hold.
-  assign hold_rst_n = run_q & ~hold_done;
-
-  always_ff @(negedge clk_main or negedge hold_rst_n) begin
-    if (!hold_rst_n) hold_q <= 1'b0;
-    else             hold_q <= ready;
+  // Set on the falling edge after ready rises. hold_done restarts clk_main, whose next rising edge ends
+  // READY, and hold_q is cleared on the falling edge after that.
+  always_ff @(negedge clk_main or negedge run_q) begin
+    if (!run_q) hold_q <= 1'b0;
+    else        hold_q <= ready;
   end
 
   // HOLD COUNTER
@@ -243,9 +242,13 @@ module gempix_seq #(
     end
   end
 
-  always_ff @(negedge hold_cnt[TAP] or negedge ready) begin
-    if (!ready) hold_done <= 1'b0;
-    else        hold_done <= &hold_cnt[HOLD_BITS-1:TAP+1];
+  // hold_done stays set until hold_q has fallen, so that the gate's enable holds through the rising edge
+  // that ends READY. The stages' load after the wrap only raises bits, so stage TAP cannot fall meanwhile.
+  assign done_rst_n = ready | hold_q;
+
+  always_ff @(negedge hold_cnt[TAP] or negedge done_rst_n) begin
+    if (!done_rst_n) hold_done <= 1'b0;
+    else             hold_done <= &hold_cnt[HOLD_BITS-1:TAP+1];
   end
 
 endmodule
