@@ -17,12 +17,12 @@ set_output_delay 5.0 -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 
 # ---- CLOCK GATES
-# The timer infers no gating check on these enables: the o211a's function is a sum of products, the
-# enable flops of u_gate_sync and of u_gate_main's A2 are clocked by the gate's own output (a loop it
-# breaks at the enable), and ready is cut from the hold gate's output below. Each enable is written as a
-# data check against its gate's clock pin. An AND gate's enable settles before CLK rises and holds past
-# CLK's fall, the hold gate's before CLK falls and past its rise. OpenSTA times a data check against the
-# clock edge at or before the launch, so the multicycle pair moves both checks to the next edge.
+# The timer infers no gating check on these enables. The o211a's Liberty function is a sum of products,
+# the flops behind u_gate_sync's enable and u_gate_main's A2 are clocked by the gate's own output (a loop
+# that the timer breaks at the enable), and ready is cut from the hold gate's output below. Each enable is
+# written as a data check against its gate's clock pin. An AND gate's enable settles before CLK rises and
+# holds past CLK's fall, the hold gate's before CLK falls and past its rise. OpenSTA times a data check
+# against the clock edge at or before the launch, so the multicycle pair moves both checks to the next edge.
 set gate_checks {
   u_gate_sync/B   rise fall {u_gate_sync/A_N}
   u_gate_main/C1  rise fall {u_gate_main/A1 u_gate_main/A2 u_gate_main/B1}
@@ -71,14 +71,20 @@ for {set k 1} {$k < $stage_count} {incr k} {
 }
 set ripple_clocks [concat clk $stage_clocks]
 
+# holds inside the counter on the local clocks, where the ripple's delay from CLK cancels
 set_false_path -hold -from [get_clocks $stage_clocks] -to [get_clocks $stage_clocks]
+
+# setups inside the counter on the generated clocks, which carry the ripple above stage TAP
 set_false_path -setup -from [get_clocks $local_clocks] -to [get_clocks $local_clocks]
+
+# the local clocks leave out the delay from CLK, so paths to and from CLK use the generated clocks
 set_false_path -from [get_clocks $local_clocks] -to [get_clocks $ripple_clocks]
 set_false_path -from [get_clocks $ripple_clocks] -to [get_clocks $local_clocks]
 
 # ---- COUNTER RESETS
-# ready releases the stages and hold_done only after it has held them for the whole wake-up, with
-# clk_hold gated off, so no stage edge precedes the release and removal cannot fail. Recovery stays timed.
+# ready releases the stages and hold_done after holding them for at least 80 clocks (refresh to THR), with
+# clk_hold gated off, so no stage edge comes before the release and removal cannot fail. Recovery stays
+# timed: stage 0 may toggle on the first falling edge after the release.
 set counter_resets [get_pins -quiet {hold_cnt[*]$*/RESET_B hold_cnt[*]$*/SET_B hold_done$*/RESET_B}]
 set_false_path -hold -from [get_cells {ready$*}] -to $counter_resets
 
