@@ -78,7 +78,7 @@ mark it out of reach.
 | B13 | the first ripple hold counter took its end from the carry out of all twelve stages: ~13 clock-to-output delays, near the 12.5 ns low half-clock at the slow corner (estimate from the design, not simulated) | the carry ripples through every stage at the wrap | the end-of-hold flop samples the upper stages when stage 2 falls: four delays | 1 |
 | B14 | the down-counted hold loaded N_HOLD - 1 = 4095, so all twelve stages were set flops (dfstp: 24 fJ a Q edge against 18 for dfrtp) | the load value | counted up from 2^12 - N_HOLD, zero for the product's hold | 1 |
 | B15 | the flow's first run built the clock tree from five clkbuf_16 and three dummy loads, and buffered the ports with clkdlybuf4s15_1 delay cells | the stock flow's defaults: the tree builder's buffer list and dummy loads, buffer_ports' smallest footprint | CTS_ARGS with clkbuf_2 and clkbuf_4 only and -dont_use_dummy_load (5 clkbuf_4 for 33 sinks); buf_2 at every port, as in the cosimulation wrapper (`flow/config.mk`) | 2 |
-| B16 | with a generated clock on each ripple stage of the hold counter (divide by two of the stage before, stage 0 of CLK's falling edge), the flow's worst hold slack read -18.7 ns and setup 0.75 ns, with 12 more dlygate4sd3 in the netlist (`flow` run by hand, slow and fast corners) | OpenSTA's reports on the routed netlist showed three causes. It traced the stages' clock delay from CLK through ready's flop and the phase clock's tree, since ready is the hold gate's enable. It takes a generated clock's ripple delay at the fast corner from the slow corner's paths, without reconvergence removal, which read up to 6 ns of false hold on the upper stages' own loops. It checked the removal of ready at stage edges that cannot occur, since the stages are held in reset while ready is low. The reports also showed two paths the flow could not time: hold_done cleared hold_q through its reset pin, and OpenSTA times no path through a clear pin, and the enables from run_q and hold_q had no gating check, because the timer breaks the loop through each gate | attempt 2: hold_done enters the phase clock's gate (an o211a passing CLK when run_q is high and hold_done is high or hold_q low). hold_q is cleared on clk_main's next falling edge and then clears hold_done. The SDC cuts ready from the hold gate's output, gives each ripple clock pin a generated clock from CLK (setup, recovery and the paths to and from CLK) and a local clock (the hold checks inside the counter), writes the gates' five enables as data checks, and declares false the removal of ready and hold_q's path to hold_done's reset. `flow` (signoff sim, slow and fast corners): setup 5.52 ns, hold 0.512 ns, 0 violations, 304 cells with 16 more dlygate4sd3 (hold repair in the stages' loops and hold_done's input). OpenSTA on that routed netlist: hold_done to the gate 6.56 ns of setup at slow, the stages' loops 0.53 ns of hold at fast, hold_done's input 0.65 ns, ready's recovery at the stages 9.66 ns. The new netlist alone at ss_cold (the scratch deck of B17, 3.7 us) raised AZ at 1.961 us and READY 127 clocks after EN. The hold's end (102 us) is not simulated at the transistor level; the routed netlist in Icarus (the kit's cell models, unit delays, a scratch testbench) held READY for 4096 clocks and then refreshed, clock for clock with the RTL | 2 |
+| B16 | with a generated clock on each ripple stage of the hold counter (divide by two of the stage before, stage 0 of CLK's falling edge), the flow's worst hold slack read -18.7 ns and setup 0.75 ns, with 12 more dlygate4sd3 in the netlist (`flow` run by hand, slow and fast corners) | OpenSTA's reports on the routed netlist showed three causes. It traced the stages' clock delay from CLK through ready's flop and the phase clock's tree, since ready is the hold gate's enable. It takes a generated clock's ripple delay at the fast corner from the slow corner's paths, without reconvergence removal, which read up to 6 ns of false hold on the upper stages' own loops. It checked the removal of ready at stage edges that cannot occur, since the stages are held in reset while ready is low. The reports also showed two paths the flow could not time: hold_done cleared hold_q through its reset pin, and OpenSTA times no path through a clear pin, and the enables from run_q and hold_q had no gating check, because the timer breaks the loop through each gate | attempt 2: hold_done enters the phase clock's gate (an o211a passing CLK when run_q is high and hold_done is high or hold_q low). hold_q is cleared on clk_main's next falling edge and then clears hold_done. The SDC cuts ready from the hold gate's output, gives each ripple clock pin a generated clock from CLK (setup, recovery and the paths to and from CLK) and a local clock (the hold checks inside the counter), writes the gates' five enables as data checks, and declares false the removal of ready and hold_q's path to hold_done's reset. `flow` (signoff sim, slow and fast corners): setup 5.52 ns, hold 0.512 ns, 0 violations, 304 cells with 16 more dlygate4sd3 (hold repair in the stages' loops and hold_done's input). OpenSTA on that routed netlist: hold_done to the gate 6.56 ns of setup at slow, the stages' loops 0.53 ns of hold at fast, hold_done's input 0.65 ns, ready's recovery at the stages 9.66 ns. The new netlist alone at ss_cold (the scratch deck of B17, 3.7 us) raised AZ at 1.961 us and READY 127 clocks after EN. The hold's end (102 us) is not simulated at the transistor level; the routed netlist in Icarus (the kit's cell models, unit delays, a scratch testbench) held READY for 4096 clocks and then refreshed, clock for clock with the RTL. `pixel_cells` at ss_cold on the new netlist: t_wake 3.1869 us, one pulse (ToA 17.88 ns, ToT 103.53 ns), the logic 13.55 uW in READY and 11.90 uW in OFF. The first microsecond of that deck (OFF) gave the logic 11.92 uW with this netlist and 9.52 uW with the one before, though the cells clocked in OFF are the same and the new main gate alone draws under 1 nW there; the cause is not found | 2 |
 | B17 | `pixel_cells` at ss_cold (tt, ff_hot and ss_hot ran clean): AZ never rose and READY came 94 clocks after EN, not 127 | the routed sequencer alone at ss_cold (a scratch deck, 3.7 us): the state register's bit 1 took the WAIT-to-AZ code one clock early, 2 ns after the edge at WAIT's 63rd clock, and the next edge went on from that wrong code to CHK, so AZ and the release were skipped. A hold race on the phase clock's tree (state_1 sits on the other leaf buffer from the counter), which the flow did not see: it times ss at 100 C and ff at -40 C, and holds 0.1 ns of hold margin | open: `pixel` keeps the RTL in d_cosim, and the kit-cell deck stays `pixel_cells`, outside the rows. Attempt 1, not yet committed: HOLD_SLACK_MARGIN 0.5 ns in flow/config.mk (hold slack 0.503 ns, setup 5.32 ns, 0 violations, 42 dlygate4sd3_1 added, 286 cells) and the netlist written afresh. The sequencer alone at ss_cold (the same scratch deck) then raised AZ at 1.961 us and READY 127 clocks after EN. `pixel_cells` has not been run on it at the four corners | 1 |
 
 ## Core layout (gempix_disc_core)
