@@ -25,9 +25,10 @@ XBOE clk_s 0 0 vboe vboe clko_empty sky130_fd_sc_hd__clkbuf_1
 * counter reset released at 20 ns, as READY rises
 VRB rb 0 PWL(0 0 20n 0 20.1n {vdd})
 
-* ---- READY: gates (A_N B VGND VNB VPB VPWR X; A_N B C ...; A B_N ... Y)
+* ---- READY: gates (A_N B VGND VNB VPB VPWR X; A1 A2 B1 C1 ...; A B_N ... Y)
 XGS high clkr 0 0 vready vready cs_r sky130_fd_sc_hd__and2b_1
-XGM high high clkr 0 0 vready vready cm_r sky130_fd_sc_hd__and3b_1
+* main gate: hold_done and not hold_q both low, run_q high
+XGM 0 0 high clkr 0 0 vready vready cm_r sky130_fd_sc_hd__o211a_1
 XGH clkr high 0 0 vready vready ch sky130_fd_sc_hd__nor2b_1
 VHI high 0 {vdd}
 
@@ -60,7 +61,7 @@ XDN  q2  0   rb 0 0 vready vready done sky130_fd_sc_hd__dfrtn_1
 
 * ---- OFF: gates, then the synchroniser in reset
 XGSO 0 clko 0 0 voff voff cs_o sky130_fd_sc_hd__and2b_1
-XGMO 0 0 clko 0 0 voff voff cm_o sky130_fd_sc_hd__and3b_1
+XGMO 0 high 0 clko 0 0 voff voff cm_o sky130_fd_sc_hd__o211a_1
 XGHO clko 0 0 0 voff voff ch_o sky130_fd_sc_hd__nor2b_1
 XEQ1 cs_o high 0 0 0 voff voff en_q1 sky130_fd_sc_hd__dfrtp_1
 XRUN cs_o en_q1 0 0 0 voff voff run_n sky130_fd_sc_hd__dfrtp_1

@@ -117,7 +117,7 @@ clocks only a ripple counter.
 | clock | gate | runs in | clocks |
 |---|---|---|---|
 | clk_sync | CLK and not run_q (and2b) | OFF, until EN is taken | the EN synchroniser: en_q1, run_n on rising edges, run_q on the falling edge after |
-| clk_main | CLK and run_q and not hold_q (and3b) | WAIT to THR, the rising edge that starts READY, refresh, GAP | phase state and counter, the rising-edge outputs, the DCHK synchroniser; azi, thr and hold_q on falling edges |
+| clk_main | CLK and run_q and (hold_done or not hold_q) (o211a) | WAIT to THR, the rising edge that starts READY, refresh, GAP | phase state and counter, the rising-edge outputs, the DCHK synchroniser; azi, thr and hold_q on falling edges |
 | clk_hold | not CLK and READY (nor2b) | READY | the hold counter's first stage, on CLK's falling edges |
 
 - Each gate's enable changes only while the gate holds its output off. run_q and hold_q change just after
@@ -126,13 +126,17 @@ clocks only a ripple counter.
 - hold_q is set on the falling edge after READY rises and stops clk_main. The hold counter is an up-counter
   of HOLD_BITS = ceil(log2(N_HOLD)) stages, loaded with 2^HOLD_BITS - N_HOLD while READY is low, each stage
   clocked by the fall of the one before. hold_done samples the stages above the third when the third falls
-  and clears hold_q asynchronously, so clk_main's next rising edge ends READY.
-- Timing for the flow: hold_done must clear hold_q within the low half of the clock after the N_HOLD-th
-  falling edge. That path is the gate, four clock-to-output delays (stages 0 to 2 and hold_done) and
-  hold_q's reset, not the whole ripple. The ripple stages are generated clocks (divide by 2, 4, ...) of
-  CLK's falling edge. The gates need clock-gating checks: the AND gates pass CLK's high phase, the nor2b
-  its low phase.
-- Synthesis defines GEMPIX_KIT_CELLS: the three gates are then the kit's cells (and2b_1, and3b_1, nor2b_1)
+  and opens clk_main's gate itself, so clk_main's next rising edge ends READY. hold_q is cleared on the
+  falling edge after, and hold_done is held in reset while READY is low or hold_q is clear.
+- Timing for the flow: hold_done must reach clk_main's gate within the low half of the clock after the
+  N_HOLD-th falling edge. That path is the hold gate, four clock-to-output delays (stages 0 to 2 and
+  hold_done) and the delay cells that hold repair put in the ripple, not the whole ripple (6.56 ns of slack
+  at the slow corner, OpenSTA on the routed netlist). In flow/gempix_seq.sdc each ripple stage's clock pin
+  carries a clock generated from CLK (setup, recovery, the paths to and from CLK) and a local clock (the
+  hold checks inside the counter), and the gates' enables are timed as data checks moved to the next edge.
+  OpenSTA times no path through a reset pin, so the resets' assertions are left untimed; they happen
+  while their clocks are stopped or CLK is low.
+- Synthesis defines GEMPIX_KIT_CELLS: the three gates are then the kit's cells (and2b_1, o211a_1, nor2b_1)
   and stay whole; without it they are continuous assignments, which Icarus and the d_cosim benches use.
   The phase state keeps its binary encoding (fsm_encoding "none"): one-hot would add five flops on clk_main.
 - The outputs follow the phase table clock for clock as before: `logic` checks them on every clock edge,
