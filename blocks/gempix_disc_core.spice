@@ -57,17 +57,14 @@ XCTU2 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTD REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 
 * ---- PREAMPLIFIER
-* tail ~16 uA: eight VBP-biased W=1 L=2 devices, each twice a unit. Against the Cs bottom plates on the
-* outputs, the tail sets how low the loads can go at the same output level, and so the slope where the
-* push-pull trips (jitter)
+* tail ~12 uA: six VBP-biased W=1 L=2 devices, each twice a unit. Against the Cs bottom plates on the
+* outputs, the pair's gm sets the slope where the push-pull trips (jitter)
 XMT1 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT4 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT5 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT6 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT7 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT8 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair: L = 0.15 for |Vgs| 0.66 V at 3 uA (0.83 V at ss_cold), headroom at 1.7 V; W = 2 x 5, gm ~46 uS.
 * Each side is two W = 5 units, drawn as a common-centroid quad (G R R G) with dummies
 XMGA DG G TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -77,10 +74,10 @@ XMRB DR REF TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps
 * cascodes, gate on VSSA: body effect sets DG, DR ~0.35 V under TS, no bias line; stop the Miller kick into G
 XMCG OG VSSA DG VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCR OR VSSA DR VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* loads ~60 kOhm: outputs ~0.5 V at tt. With ~40 fF on each output (the Cs bottom plates, the push-pull
-* gates through Cs) the output pole sets the slope where the push-pull trips, and the jitter
-XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=63
-XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=63
+* loads ~52 kOhm: outputs ~0.3 V at tt, the cascodes saturated at every corner. With ~40 fF on each output
+* (the Cs bottom plates, the push-pull gates through Cs) their pole sets the slope where the push-pull trips
+XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=55
+XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=55
 
 * ---- OFFSET STORAGE
 * Cs ~105 fF each: 0.87 of the swing across the ~15 fF push-pull gates; A and B on the top plate.

@@ -316,25 +316,25 @@ strip XMCG L 19.8; v1 [sx XMCG L] 19.8; hw m2 19.8 -14.5 [sx XMCG L]
 strip XMCR R 19.8; v1 [sx XMCR R] 19.8; hw m2 19.8 [sx XMCR R] 14.5
 
 # ---- TAIL
-# eight sources (W=1 L=2), two rows facing each other: drains and sources meet in the middle
+# six sources (W=1 L=2), two rows facing each other: drains and sources meet in the middle
 set ya 24.0
 set yb 26.2
-foreach x {-7.8 -2.6 2.6 7.8} i {1 2 3 4} {
+foreach x {-5.2 0 5.2} i {1 2 3} {
     mos XMT$i pfet $x $ya 1 2 topc 0 botc 1
-    mos XMT[expr {$i+4}] pfet $x $yb 1 2 topc 1 botc 0
+    mos XMT[expr {$i+3}] pfet $x $yb 1 2 topc 1 botc 0
     strip XMT$i L $yb; strip XMT$i R $yb
 }
-ring nsc nsd -10.7 22.55 10.7 27.6
-rect nwell -10.965 22.285 10.965 27.865
-hw m2 24.85 [sx XMT1 R] [sx XMT4 L]                         ;# TS
-foreach x [list [sx XMT1 R] [sx XMT2 L] [sx XMT3 R] [sx XMT4 L]] {v1 $x 24.85}
-hw m2 25.35 -10.7 10.7                                      ;# VDDA
-foreach x [list [sx XMT1 L] [sx XMT2 R] [sx XMT3 L] [sx XMT4 R]] {v1 $x 25.35}
-up 10.7 25.35 0 2
-hw m1 [gate XMT1 n] -10.35 9.78 0.23                        ;# VBP
-hw m1 [gate XMT5 p] -10.35 9.78 0.23
-vw m1 -10.35 [expr {[gate XMT1 n]-0.115}] [expr {[gate XMT5 p]+0.115}]
-hw m1 25.0 -20.4 -10.35 0.23
+ring nsc nsd -8.1 22.55 8.1 27.6
+rect nwell -8.365 22.285 8.365 27.865
+hw m2 24.85 [sx XMT1 R] [sx XMT3 L]                         ;# TS
+foreach x [list [sx XMT1 R] [sx XMT2 L] [sx XMT3 L]] {v1 $x 24.85}
+hw m2 25.35 -8.1 8.1                                        ;# VDDA
+foreach x [list [sx XMT1 L] [sx XMT2 R] [sx XMT3 R]] {v1 $x 25.35}
+up 8.1 25.35 0 2
+hw m1 [gate XMT1 n] -7.75 7.18 0.23                         ;# VBP
+hw m1 [gate XMT4 p] -7.75 7.18 0.23
+vw m1 -7.75 [expr {[gate XMT1 n]-0.115}] [expr {[gate XMT4 p]+0.115}]
+hw m1 25.0 -20.4 -7.75 0.23
 
 # ---- OFFSET STORAGE Cs
 # 3.44 um units in four rows of six: columns A B B A between dummy columns, dummy rows above and below.
@@ -392,9 +392,9 @@ foreach x {-1.75 1.75 -14.5} {v2 $x 34.75}
 vw m2 -14.5 19.8 34.75 0.3
 
 # ---- LOADS
-# two 63 um res_high_po snakes (14 legs of 4.67 um), ends at the bottom: the outer ends on OG and OR, the
+# two 55 um res_high_po snakes (14 legs of 4.10 um), ends at the bottom: the outer ends on OG and OR, the
 # inner ends on the VSSA ring around both. The end contacts stay at yt, and the centres follow the legs
-set rl 4.67
+set rl 4.10
 set yt 37.625
 set yr [expr {$yt - 1.015 + $rl/2.0}]
 dev XRLG res_high_po_0p35 -6.6 $yr l $rl nx 14 snake 1 guard 0
