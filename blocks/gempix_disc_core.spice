@@ -74,8 +74,9 @@ XMRB DR REF TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps
 * cascodes, gate on VSSA: body effect sets DG, DR ~0.35 V under TS, no bias line; stop the Miller kick into G
 XMCG OG VSSA DG VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCR OR VSSA DR VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* loads ~52 kOhm: outputs ~0.3 V at tt, the cascodes saturated at every corner. With ~40 fF on each output
-* (the Cs bottom plates, the push-pull gates through Cs) their pole sets the slope where the push-pull trips
+* loads ~52 kOhm: outputs 0.42-0.48 V in READY at ss_hot, ~0.5 V under the cascodes' sources. With ~40 fF
+* on each output (the Cs bottom plates, the push-pull gates through Cs) their pole sets the slope where the
+* push-pull trips
 XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=55
 XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=55
 
