@@ -54,7 +54,7 @@ mark it out of reach.
 | D25 | 1 and 2 fC hits 0.01 to 0.3 us into AZ passed the check and left the threshold high for the whole hold (second review, F9). `azhit` after D24, with the hysteresis already disarmed until THR: 1 fC +114, +168, +353 e; 2 fC +366, +497 e and one repeat (2 fC at 0.3 us), at tt; ss_cold +215 to +741 e, ff_hot +25 to +280 e, ss_hot +254 to +774 e; 1, 1, 2 and 1 of the 6 cases good | REF keeps (A/tau) exp(-T/tau) of a hit of area A on csa_out, T before AZ's end; the check at -s/2 fails only where that exceeds s/2 less the release's injection (REF 0.67 mV above csa_out at tt), ~5.7 mV or ~600 e. Every hit whose error lies between 40 e (0.38 mV) and that, a window ~0.8 us wide in hit time, passes. A check step near 40 e sits inside csa_out's noise (1.7 mV rms): each clean correction would fail a third of the time, and two repeats overrun 5 us | hit watch in gempix_disc_ctl: a comparator (4:3 PMOS pair, trip ~17-19 mV, 3 uA) between the reference filter's taps NR1 (100 kOhm from csa_out) and NR3 (100 kOhm from REF) sets a latch while AZ is high, and the latch holds DCHK low through CHK, so the correction is repeated. Its gates float in READY (on the chain they took 2-3% of a hit's peak). `azhit`: every case repeats the correction at tt, ss_cold, ff_hot and ss_hot, wake-up with the repeat 4.91 us; the repeated threshold lies 11-62 e below the clean one, because csa_out is still drifting down by ~0.45 mV after the first wake-up's AZ (clean cycle at tt). Still open: a hit of ~0.15 to ~0.4 fC, under the watch's trip, in AZ's last ~0.5 us shifts the threshold by 40 to ~150 e (estimate from the filter above, area growing as the square of the charge). Attempt 1 (the watch on NR1 and NR, its gates always on the chain) never tripped, its pair in moderate inversion with the tail in triode, and took 3.3% of the peak gain (+78 e at tt); a 3:2 pair on 2 uA (trip ~24-26 mV) missed two 1 fC cases at ss_hot (+271 e, +555 e) | 3 |
 | D26 | after a repeated correction REF ends 0.51 mV below csa_out at ss_cold, 0.39 mV below at ss_hot and 0.20 mV above at ff_hot (`azhit`, ref_err_uv, final design; tt +0.03 mV; limit 0.2 mV) | in GAP the bypass dumps REF's charge from the hit (~135 mV on ~250 fF at ss_cold) into csa_out, which dips ~9 mV and is still rising ~3 mV when the repeated AZ starts; REF's 0.28 us filter lags that rise | attempt 3 on the row (after B9's two): 100 kOhm in series with the bypass, to spread the dump: -0.64 mV at ss_cold, worse, not kept. Open | 3 |
 | D27 | thr_dispersion 82 e at ss_cold over 4 samples (`thresh`, after the CSA of C9-C12 and the control of D22-D25; 34.5 e with the first-cut discriminator): the trip lay 2.4 to 3.6 mV above REF, higher in the samples with the higher baseline (~48 mV/V) | with VBL at 0.55 V the baseline (0.55-0.58 V at ss_cold, spread by the Krummenacher branch's mismatch) sat the preamplifier's common source within ~0.3 V of VDDA at 1.7 V and -20 C: its tail left saturation, and the residual after correction followed the baseline. Neither B's AZ level (VBZ on VBN, or with 200 fF) nor the mirror size (C10 undone) moved it | VBL 0.45 V for every bench (a DAC level): 11 e over the same 4 samples at ss_cold, mean 1850 e instead of 2135 e | 1 |
-| D28 | `jitter` 189 ps at tt and 222 ps at ss_hot with the drawn core (limit 150; 101 ps on the schematic) | the Cs bottom plates (metal 3, now on the preamplifier's outputs for F11) and their wiring put ~15 fF more on OR and OG; the slope where the push-pull trips fell from 124 to 59 mV/ns at tt while the noise there stayed ~11 mV | attempt 1, loads 200 -> 100 kOhm: 143 / 170 ps (tt / ss_hot), dispersion at ff_hot 65 e (4 samples); attempt 2, the tail ~12 uA from six L=2 sources with the 100 kOhm loads (gain back to ~10): 134 ps (tt), 134 ps (ss_cold), 141 ps (ff_hot), 157 ps (ss_hot), +11 uW; ss_hot open; attempt 3, from the READY point's noise breakdown (`jitter`, ss_hot): 94% of the 10.2 mV at OR - OG comes from the CSA, 78% of it below 10 MHz, where the preamplifier (output pole 35 MHz) passes it whole, so the preamplifier's gain cancels and its output pole sets the figure; at ss_hot the outputs also sat within 0.11 V of the cascodes' sources (OG 0.89 V, DG 1.01 V in READY). Estimated on copies of the extracted ss_hot deck with the loads edited: 147.5 ps at 71 kOhm, 131.7 ps at 52 kOhm, 124.6 ps at 45 kOhm. Eight tail sources (~16 uA, +4.7 uA at ss_hot) with 60 kOhm loads, drawn: 115.3 ps (tt), 105.1 ps (ss_cold), 127.0 ps (ff_hot), 135.5 ps (ss_hot), but the nominal threshold at ss_cold rose 56 e (`thresh`, 1783 against 1727 e, not taken apart), so the tail stays at six. Built: loads 100 -> 52 kOhm at the 12 uA tail (`jitter`): 113.0 ps (tt), 101.8 ps (ss_cold), 122.7 ps (ff_hot), 131.7 ps (ss_hot), thr_noise_e 47.4 / 45.3 / 49.3 / 55.0 e, preamplifier gain 5.3 / 6.8 / 3.9 / 5.6 (8.8 before at ss_hot). With them alone `tot` read 6.27% at ff_hot (4.04% at tt): the hysteresis sink, a third of the unit, grew at the input as the gain fell. A quarter of the unit (four stacked units) keeps it about where it was: `tot` 2.95% (tt), 4.67% (ff_hot). `thresh` over 4 samples, the same draws as before the change: tt sigma 35.5 e, mean 1477 e; ss_cold sigma 54.7 e (46.8 before), mean 1791 e (1756); ff_hot sigma 47.3 e (28.7), mean 1328 e (1269). `signoff run signoff/gempix_disc.toml`: DRC, LVS and the planted fault pass, core_thr_disp 0.312 mV at tt (40 samples, 0.169 mV before). `pixel` at tt: one pulse, wake-up 3.19 us, p_active 82.0 uW | 3 |
+| D28 | `jitter` 189 ps at tt and 222 ps at ss_hot with the drawn core (limit 150; 101 ps on the schematic) | the Cs bottom plates (metal 3, now on the preamplifier's outputs for F11) and their wiring put ~15 fF more on OR and OG; the slope where the push-pull trips fell from 124 to 59 mV/ns at tt while the noise there stayed ~11 mV | attempt 1, loads 200 -> 100 kOhm: 143 / 170 ps (tt / ss_hot), dispersion at ff_hot 65 e (4 samples); attempt 2, the tail ~12 uA from six L=2 sources with the 100 kOhm loads (gain back to ~10): 134 ps (tt), 134 ps (ss_cold), 141 ps (ff_hot), 157 ps (ss_hot), +11 uW; ss_hot open; attempt 3, from the READY point's noise breakdown (`jitter`, ss_hot): 94% of the 10.2 mV at OR - OG comes from the CSA, 78% of it below 10 MHz, where the preamplifier (output pole 35 MHz) passes it whole, so the preamplifier's gain cancels and its output pole sets the figure; at ss_hot the outputs also sat within 0.11 V of the cascodes' sources (OG 0.89 V, DG 1.01 V in READY). Estimated on copies of the extracted ss_hot deck with the loads edited: 147.5 ps at 71 kOhm, 131.7 ps at 52 kOhm, 124.6 ps at 45 kOhm. Eight tail sources (~16 uA, +4.7 uA at ss_hot) with 60 kOhm loads, drawn: 115.3 ps (tt), 105.1 ps (ss_cold), 127.0 ps (ff_hot), 135.5 ps (ss_hot), but the nominal threshold at ss_cold rose 56 e (`thresh`, 1783 against 1727 e, cause not isolated), so the tail stays at six. Built: loads 100 -> 52 kOhm at the 12 uA tail (`jitter`): 113.0 ps (tt), 101.8 ps (ss_cold), 122.7 ps (ff_hot), 131.7 ps (ss_hot), thr_noise_e 47.4 / 45.3 / 49.3 / 55.0 e (131.3 ps and 55.0 e at ss_hot with the sink below), preamplifier gain 5.3 / 6.8 / 3.9 / 5.6 (8.8 before at ss_hot). With them alone `tot` read 6.27% at ff_hot (4.04% at tt): the hysteresis sink, a third of the unit, grew at the input as the gain fell. A quarter of the unit (four stacked units) keeps it about where it was: `tot` 2.95% (tt), 4.67% (ff_hot). `thresh` over 4 samples, the same draws as before the change: tt sigma 35.5 e, mean 1477 e; ss_cold sigma 54.7 e (46.8 before), mean 1791 e (1756); ff_hot sigma 47.3 e (28.7), mean 1328 e (1269). `signoff run signoff/gempix_disc.toml`: DRC, LVS and the planted fault pass, core_thr_disp 0.312 mV at tt (40 samples, 0.169 mV before). `pixel` at tt: one pulse, wake-up 3.19 us, p_active 82.0 uW | 3 |
 | D29 | REF drooped 2.0 mV/ms at ff_hot (`pdown`, first cut; project row hold_ref at most 1 mV/ms) | four n+ diffusions on REF (S, the G-REF switch and their dummies) leak to the substrate at 70 C | attempt 1, S a transmission gate (p+ on REF): -1.04 mV/ms; attempt 2, both REF switches transmission gates: -0.06 mV/ms; kept for the layout: S a transmission gate and a p+ junction device (gate off) as large as the G-REF switch's n+: -0.36 mV/ms with the drawn core, and the threshold 3.8 e lower after 91 us of hold (`holdend`, ff_hot) | 3 |
 | D30 | no pulse for the 2 fC hit at the crossing ff, 1.9 V, 70 C, high-resistance poly (`make crossings`, `pixel`), and 2 of 4 core samples never tripped (`dcore`) | the ~12 uA tail of D28 through the 100 kOhm loads at the resistors' high corner puts OG and OR at 1.00 V, under the cascodes' sources at 1.05 V: the cascodes leave saturation and the gain collapses | open (listed): loads sized for that crossing, ~70 kOhm at this tail | 0 |
 | D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, with AZ long low, as Y fell after THR: with the deck's time steps of up to 5 ns across Y's sub-ns fall, the trapezoidal step rang the inner node of DCHK's NOR to 2.3 V and kicked HIT over the latch's trip. At steps of 0.1 ns the node peaks at 1.81 V, HIT at 0.4 mV, and the sample trips at 12.64 mV (12.74 at 1 ns, 12.82 with Gear at 5 ns). A hand rerun of this sample reproduced it only with signoff's start-up file (ngbehavior=hsa draws other mismatch) | `dcore` holds its steps to 1 ns | 1 |
