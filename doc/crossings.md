@@ -25,8 +25,6 @@ common source TS at 1.10 V. The ~12 uA tail (fast) through the 100 kOhm loads (h
 outputs into the cascodes, which leave saturation, and the gain collapses. So the 2 fC hit in `pixel` gives no
 pulse and two of four core samples never trip.
 
-This case is not mended in this change and stands in `signoff/pending` (crossing_ff_hot_rchigh). The loads
-and the tail of D28 were sized against the jitter at the locked corners, where the resistors' corner moves
-with the transistors'. The mend is a load that leaves the cascodes ~0.3 V at the fast-transistor,
-high-resistance crossing (about 70 kOhm at this tail, or a tail that follows the load), then `jitter` at
-ss_hot again.
+The loads of D28's third attempt (52 kOhm at the same tail) mend it. At this crossing `pixel` (with the
+RTL sequencer in d_cosim) then gives one pulse, and `dcore` trips in all 4 samples with a spread of
+0.394 mV. The other five crossings and `stab` and `enc` here were not run again on that design.
