@@ -57,15 +57,14 @@ XCTU2 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTD REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 
 * ---- PREAMPLIFIER
-* tail ~12 uA: six VBP-biased W=1 L=2 devices, each twice a unit. Against the Cs bottom plates on the
-* outputs, the pair's gm sets the slope where the push-pull trips (jitter)
+* tail ~12 uA: six VBP-biased W=1 L=2 devices, each twice a unit
 XMT1 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT4 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT5 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT6 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair: L = 0.15 for |Vgs| 0.66 V at 3 uA (0.83 V at ss_cold), headroom at 1.7 V; W = 2 x 5, gm ~46 uS.
+* pair: L = 0.15 for headroom at 1.7 V, W = 2 x 5 a side at ~6 uA.
 * Each side is two W = 5 units, drawn as a common-centroid quad (G R R G) with dummies
 XMGA DG G TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMGB DG G TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
