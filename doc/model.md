@@ -99,15 +99,17 @@ model_tot4 at every corner:
 - SIGMA_OFFSET and SIGMA_FROZEN come from the mismatch and noise rows at tt, not from the corner.
 - The comparator's delays are inertial: a crossing shorter than T_DELAY_RISE is lost. Near the threshold a
   pulse stays above the trip for only a few ns, so the threshold for real hits lies well above the
-  slow-ramp trip, in the model as in the transistors. The model's 50% point (`make model-curve`, three
-  seeds with 50 hits a charge, mean of the seeds) against the transistors' bisection on 1 ns hits (bench
-  `nearthr`, nominal, CI run of 8478d88, the same analog circuit):
+  slow-ramp trip, in the model as in the transistors. The model's 50% point (`make model-curve` at each
+  corner, three seeds with 50 hits a charge, mean of the seeds) against the transistors' bisection on 1 ns
+  hits (bench `nearthr`, nominal, CI run of b0bb8a1, the same circuit):
 
   | corner | model, 50% point | transistors | difference | model's slow-ramp thr_e |
   |---|---|---|---|---|
-  | tt | 1730 e (1685 to 1758) | 1863 e | -7.1% | 1330 e |
-  | ss_cold | 2192 e (2087 to 2304) | 2235 e | -1.9% | 1624 e |
-  | ff_hot | 1605 e (1531 to 1666) | 1699 e | -5.5% | 1171 e |
-  | ss_hot | 1972 e (1901 to 2038) | 2191 e | -10.0% | 1600 e |
+  | tt | 1788 e (1754 to 1806) | 2016 e | -11.3% | 1394 e |
+  | ss_cold | 2236 e (2117 to 2360) | 2355 e | -5.1% | 1671 e |
+  | ff_hot | 1675 e (1620 to 1709) | 1830 e | -8.5% | 1259 e |
+  | ss_hot | 2023 e (1982 to 2065) | 2323 e | -12.9% | 1652 e |
 
-  The model fires 2 to 10% early, most at ss_hot, so a threshold scan on the model reads a little low.
+  The model fires 5 to 13% early, so a threshold scan on the model reads low. Before the 52 kOhm loads
+  (design failures, D28), which slow the preamplifier's output, the gap was 2 to 10%. The model's
+  comparator has no such pole, only its two delays.
