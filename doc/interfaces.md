@@ -164,10 +164,9 @@ its first stage's, whatever its length, so a hold counted in 40 MHz clocks costs
 clock pins with the kit's flops. The 5 uW budget for the clocked logic is therefore met by neither the
 clock network with its input pins nor the whole logic (logic_power in signoff/pending).
 
-The kit's transistors give less than its Liberty. `seqpower` (signoff sim, tt) simulates the cells that
-READY and OFF clock, hand-netlisted from the kit's SPICE: 4.34 uW in READY and 3.72 uW in OFF from the
-cells' own supply. To these the CLK inputs add 0.72 uW (5.6 fF, C V^2 f, computed): ~5.1 uW in READY,
-~4.4 uW in OFF, against 8.9 and 7.1 uW by the Liberty. That run used an earlier version of the deck whose
-clock came from an ideal pulse source, which returns a capacitive load's charge, so its own clock-input
-figure (0.012 uW) was void. The committed deck drives the clock from kit buffers and has not yet finished
-a run: it stopped at signoff's 30-minute limit, and its bench now allows 60.
+The kit's transistors give less than its Liberty. `seqpower` (signoff sim, tt, with the o211a main gate)
+simulates the cells that READY and OFF clock, hand-netlisted from the kit's SPICE and driven from kit
+clock buffers: 4.35 uW in READY and 3.75 uW in OFF from the cells' own supply, and 0.61 and 0.59 uW into
+their CLK inputs, ~4.96 and ~4.34 uW in all, against 8.9 and 7.1 uW by the Liberty. The routed sequencer
+in `pixel` draws more in READY (8.96 uW at tt), because hold repair put delay cells on the ripple stages
+(design failures, B19); seqpower leaves them out.
