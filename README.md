@@ -108,7 +108,7 @@ from each run's `spec/values.csv` and `spec/table.md`.
 <!-- results end -->
 
 The core's own row (core_thr_disp, 40 samples) runs at tt alone, the locked row naming no other corner;
-`signoff sim` of `dcore` at ss_cold and ff_hot gave 0.247 and 0.448 mV. The mismatch rows run only at the
+`signoff sim` of `dcore` (40 samples) at ss_cold and ff_hot gave 0.295 and 0.483 mV on the design of b0bb8a1. The mismatch rows run only at the
 corners they name, so the threshold rows have no ss_hot column. The datasheet (doc/datasheet.md) gives the
 characteristics as min, typ and max with the curves. Crossings outside the locked corners are in `doc/crossings.md`.
 

@@ -133,7 +133,8 @@ ss_cold, ff_hot and ss_hot, and 3.98, 3.31, 4.56 and 3.36 uW in OFF. In READY it
 (design failures, B19).
 
 The drawn core alone (`dcore`, 40 samples a corner, `signoff sim signoff/gempix_disc.toml dcore`) spreads its
-trip level by 0.242, 0.247 and 0.448 mV rms at tt, ss_cold and ff_hot. The sign-off's row runs at tt.
+trip level by 0.312, 0.295 and 0.483 mV rms at tt, ss_cold and ff_hot (tt from the CI run of b0bb8a1, the others
+from `signoff sim` on the same design). The sign-off's row runs at tt.
 
 The noise frozen by a correction adds to the mismatch dispersion in quadrature. With both, the threshold
 spread is an estimate of sqrt(thr_disp^2 + thr_noise_e^2), listed beside thr_disp in the README's results.
