@@ -82,7 +82,7 @@ mark it out of reach.
 | B16 | with a generated clock on each ripple stage of the hold counter (divide by two of the stage before, stage 0 of CLK's falling edge), the flow's worst hold slack read -18.7 ns and setup 0.75 ns, with 12 more dlygate4sd3 in the netlist (`flow` run by hand, slow and fast corners) | OpenSTA's reports on the routed netlist showed three causes. It traced the stages' clock delay from CLK through ready's flop and the phase clock's tree, since ready is the hold gate's enable. It takes a generated clock's ripple delay at the fast corner from the slow corner's paths, without reconvergence removal, which read up to 6 ns of false hold on the upper stages' own loops. It checked the removal of ready at stage edges that cannot occur, since the stages are held in reset while ready is low. The reports also showed two paths the flow could not time: hold_done cleared hold_q through its reset pin, and OpenSTA times no path through a clear pin, and the enables from run_q and hold_q had no gating check, because the timer breaks the loop through each gate | attempt 2: hold_done enters the phase clock's gate (an o211a passing CLK when run_q is high and hold_done is high or hold_q low). hold_q is cleared on clk_main's next falling edge and then clears hold_done. The SDC cuts ready from the hold gate's output, gives each ripple clock pin a generated clock from CLK (setup, recovery and the paths to and from CLK) and a local clock (the hold checks inside the counter), writes the gates' five enables as data checks, and declares false the removal of ready and hold_q's path to hold_done's reset. `flow` (signoff sim, slow and fast corners): setup 5.52 ns, hold 0.512 ns, 0 violations, 304 cells with 16 more dlygate4sd3 (hold repair in the stages' loops and hold_done's input). OpenSTA on that routed netlist: hold_done to the gate 6.56 ns of setup at slow, the stages' loops 0.53 ns of hold at fast, hold_done's input 0.65 ns, ready's recovery at the stages 9.66 ns. The new netlist alone at ss_cold (the scratch deck of B17, 3.7 us) raised AZ at 1.961 us and READY 127 clocks after EN. The hold's end (102 us) is not simulated at the transistor level; the routed netlist in Icarus (the kit's cell models, unit delays, a scratch testbench) held READY for 4096 clocks and then refreshed, clock for clock with the RTL. `pixel_cells` at ss_cold on the new netlist: t_wake 3.1869 us, one pulse (ToA 17.88 ns, ToT 103.53 ns), the logic 13.55 uW in READY and 11.90 uW in OFF. The first microsecond of that deck (OFF) gave the logic 11.92 uW with this netlist and 9.52 uW with the one before, though the cells clocked in OFF are the same and the new main gate alone draws under 1 nW there; the cause is not found | 2 |
 | B17 | `pixel` with the kit-cell sequencer at ss_cold (tt, ff_hot and ss_hot ran clean): AZ never rose and READY came 94 clocks after EN, not 127 | the routed sequencer alone at ss_cold (a scratch deck, 3.7 us): the state register's bit 1 took the WAIT-to-AZ code one clock early, 2 ns after the edge at WAIT's 63rd clock, and the next edge went on from that wrong code to CHK, so AZ and the release were skipped. A hold race on the phase clock's tree (state_1 sits on the other leaf buffer from the counter), which the flow did not see: it times ss at 100 C and ff at -40 C, and held 0.1 ns of hold margin | HOLD_SLACK_MARGIN 0.5 ns in flow/config.mk, the netlist written afresh: hold slack 0.503 ns, setup 5.32 ns, 0 violations, 42 dlygate4sd3_1 added (286 cells). The sequencer alone at ss_cold then raised AZ at 1.961 us and READY 127 clocks after EN, and the kit-cell deck at all four corners (signoff sim, one corner a call) woke in 3.186 us with one pulse for the 2 fC hit; the deck became `pixel` | 1 |
 | B18 | with B17's hold cells the logic drew 39.5 uW in READY and 38.3 uW in OFF at ss_hot, 10.6 and 9.5 uW at ss_cold, against 5.3 and 4.0 uW at tt (`pixel`, signoff sim, each corner) | the kit's ss model of pfet_01v8_hvt at W=0.42 L=0.5, a bin that among the netlist's cells only dlygate4sd3_1 uses, fails BSIM4's parameter check (Dsub and Pclm negative, a check that signoff's start-up file turns off) and conducts 0.26 uA with its gate off at 27 C, against 2.5e-17 A at tt (the device alone, by hand): ~0.5 uA a cell at ss_hot over 42 cells. At tt the same cells toggle with the hold counter and add 0.87 uW in READY (5.32 against 4.45 uW) | dlygate4sd3_1 kept out of the flow (DONT_USE_CELLS in flow/config.mk): hold repair took 41 clkdlybuf4s50_1 (1.4 pA off at ss, 70 C, by hand), hold slack 0.504 ns, setup 5.32 ns. `pixel` (signoff sim): the logic 5.66 and 5.87 uW in READY, 3.28 and 3.33 uW in OFF at ss_cold and ss_hot, wake-up 3.186 us and one pulse at both | 1 |
-| B19 | once the ripple stages were timed (B16, attempt 2), the logic drew 8.96 uW in READY at tt, against 5.32 uW before (`pixel`, signoff sim; 11.15 at ff_hot, 7.83 at ss_hot); OFF stayed at 3.98 uW | hold repair with B17's 0.5 ns margin put two clkdlybuf4s50_1 on every ripple stage, one in its own toggle loop (the inverter into D) and one on its Q into the next stage's clock, 24 of the netlist's 70; they toggle with the counter through the whole of READY, ~2 x 40 MHz of delay-cell toggles in all. The clocked cells without them (`seqpower`, tt) draw 4.96 uW in READY with their CLK inputs | open (logic_power): the margin is for the skew across clk_main's tree, and a stage's own loop has no tree. Attempt 2, not in main (branch b19-try): a third flow corner, ss at -40 C and 1.60 V, in place of the global margin (HOLD_SLACK_MARGIN 0.1 again). The flow then reads setup 5.32 ns, hold 0.114 ns, 0 violations, 174 cells with one delay cell. The sequencer alone at ss_cold (a scratch deck, signoff sim) raised AZ at 1.961 us and READY 127 clocks after EN, as with B17's margin. `pixel` at the four corners was started on it and had not finished at the end of this change | 2 |
+| B19 | once the ripple stages were timed (B16, attempt 2), the logic drew 8.96 uW in READY at tt, against 5.32 uW before (`pixel`, signoff sim; 11.15 at ff_hot, 7.83 at ss_hot); OFF stayed at 3.98 uW | hold repair with B17's 0.5 ns margin put two clkdlybuf4s50_1 on every ripple stage, one in its own toggle loop (the inverter into D) and one on its Q into the next stage's clock, 24 of the netlist's 70; they toggle with the counter through the whole of READY, ~2 x 40 MHz of delay-cell toggles in all. The clocked cells without them (`seqpower`, tt) draw 4.96 uW in READY with their CLK inputs | open (logic_power): the margin is for the skew across clk_main's tree, and a stage's own loop has no tree. Attempt 2, not in main (branch b19-try): a third flow corner, ss at -40 C and 1.60 V, in place of the global margin (HOLD_SLACK_MARGIN 0.1 again). The flow then reads setup 5.32 ns, hold 0.114 ns, 0 violations, 174 cells with one delay cell. The sequencer alone at ss_cold (a scratch deck, signoff sim) raised AZ at 1.961 us and READY 127 clocks after EN, as with B17's margin. `pixel` on it (signoff sim, one corner a call): one pulse and a 3.186 us wake-up at tt, ss_cold and ff_hot, the logic 4.46 / 3.65 / 5.73 uW in READY and p_active 86.5 uW at tt; at ss_hot AZ never fell before READY (not yet traced), so it is not merged | 2 |
 
 ## Core layout (gempix_disc_core)
 
