@@ -231,6 +231,16 @@ def _edges(t, y, vdd, direction, t_to=None):
     return [w for w, d in crossings(t, y, vdd / 2, 0.05 * vdd, None, t_to) if d == direction]
 
 
+def _cal_gain(t, csa, t_cal, q_cal_e, what=""):
+    """Peak gain (V/e) of the q_cal_e pulse at t_cal, against csa_out just before it; it must be positive."""
+    b_cal = interp_at(t, csa, t_cal - 1e-9)
+    _, v_pk = peak(t, csa, t_cal, t_cal + 100e-9)
+    gain = (v_pk - b_cal) / q_cal_e
+    if gain <= 0:
+        raise MeasureError(f"{what}the calibration pulse gave no positive peak")
+    return gain
+
+
 def measure_pixel(data, vdd, t_en, t_hit, vddd=None):
     """Figures of the `pixel` bench: one wake-up from a settled OFF state, a 2 fC hit at t_hit. With vddd
     (`pixel`, the sequencer as kit cells), the macro's own VDDD current i_vddd counts in the active power,
@@ -298,12 +308,7 @@ def measure_thresh(data, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e):
         raise MeasureError("DOUT did not rise during the ramp: no threshold")
     base = interp_at(t, csa, t_ramp - 1e-9)
     v_trip = interp_at(t, csa, during[0][0]) - base
-    # peak gain of the calibration pulse, against the baseline just before it
-    b_cal = interp_at(t, csa, t_cal - 1e-9)
-    _, v_pk = peak(t, csa, t_cal, t_cal + 100e-9)
-    gain = (v_pk - b_cal) / q_cal_e
-    if gain <= 0:
-        raise MeasureError("the calibration pulse gave no positive peak")
+    gain = _cal_gain(t, csa, t_cal, q_cal_e)
     fig = {"thr_e": v_trip / gain}
     # raw: the same sample without correction
     t_azf = _edges(t, column(data, "az"), vdd, -1, t_ready)
@@ -394,11 +399,7 @@ def measure_azhit_cases(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, limit_e=
         if k == 1:
             if corrections != 1:
                 raise MeasureError(f"cycle 1 (no hit) made {corrections} corrections")
-            b_cal = interp_at(t, csa, t0 + t_cal - 1e-9)
-            _, v_pk = peak(t, csa, t0 + t_cal, t0 + t_cal + 100e-9)
-            gain = (v_pk - b_cal) / q_cal_e
-            if gain <= 0:
-                raise MeasureError("the calibration pulse gave no positive peak")
+            gain = _cal_gain(t, csa, t0 + t_cal, q_cal_e)
         else:
             fig[f"corr_{AZHIT_CASES[k - 2]}"] = corrections
         early = [p for p in ps if p[0] < t0 + t_ramp]
@@ -511,11 +512,7 @@ def measure_azlate(data, noise, vdd, t_az1, t_cyc, ncyc, t_azw, t_ramp, t_cal, q
         raise MeasureError("a hit falls in no cycle")
     if cycles[0]["hit"] is not None:
         raise MeasureError("cycle 0 carries a hit")
-    b_cal = interp_at(t, csa, t_cal - 1e-9)
-    _, v_pk = peak(t, csa, t_cal, t_cal + 100e-9)
-    gain = (v_pk - b_cal) / q_cal_e
-    if gain <= 0:
-        raise MeasureError("the calibration pulse gave no positive peak")
+    gain = _cal_gain(t, csa, t_cal, q_cal_e)
     clean = [k for k in range(1, n) if cycles[k]["hit"] is None]
     if not clean:
         raise MeasureError("no clean cycle after cycle 0")
@@ -570,11 +567,7 @@ def _ramp_threshold(t, csa, ps, t_ramp, t_cal, q_cal_e, what, span=2.4e-6):
     trips = [p for p in ps if t_ramp <= p[0] <= t_ramp + span]
     if not trips:
         raise MeasureError(f"{what}: DOUT did not rise during the ramp")
-    b_cal = interp_at(t, csa, t_cal - 1e-9)
-    _, v_pk = peak(t, csa, t_cal, t_cal + 100e-9)
-    gain = (v_pk - b_cal) / q_cal_e
-    if gain <= 0:
-        raise MeasureError(f"{what}: the calibration pulse gave no positive peak")
+    gain = _cal_gain(t, csa, t_cal, q_cal_e, f"{what}: ")
     return (interp_at(t, csa, trips[0][0]) - interp_at(t, csa, t_ramp - 1e-9)) / gain
 
 
