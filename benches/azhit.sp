@@ -17,7 +17,7 @@ gempix azhit: sensor hits during the correction (second review, case 2 and F9)
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
-.param t_en=1u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_en=1u t_enfall=1 ileak=5n
 .param t_azhit=3.21u q_azhit=8f t_hit=8.0u qhit=2f
 .param t_c1=9.75u t_cyc=8.75u t_azr=1.66u t_ramp=5.2u t_cal=4.9u q_cal_e=1000
 .include benches/gempix_env.spice

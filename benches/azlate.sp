@@ -14,7 +14,7 @@ gempix azlate: small hits late in AZ, their threshold shift and the hit watch (s
 * shift_CASE_e, lift_CASE_mv, caught_CASE; must_lift_mv, missed and worst_missed_e.
 
 * qscale multiplies every hit's charge
-.param qscale=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861 q_cal_e=1000 qcal={q_cal_e*1.602176634e-19}
+.param qscale=1 ileak=5n q_cal_e=1000 qcal={q_cal_e*1.602176634e-19}
 .param tr=0.2n t_on=0.2u t_rstf=0.6u t_az1=1.8u t_cyc=4.2u ncyc=18 t_azw=0.8u
 .param t_ramp=1.9u t_cal={t_az1+t_ramp-0.3u}
 .include benches/gempix_dacs.spice

@@ -12,7 +12,7 @@ gempix dcore: trip level of the discriminator core after one correction, with it
 .include blocks/gempix_disc.spice
 .include blocks/gempix_disc_ctl.spice
 .include blocks/gempix_bias.spice
-.param vbl=0.45 vthl=0.70 vthh=0.861 vb=0.45
+.param vb=0.45
 .include benches/gempix_dacs.spice
 VVBL vbl_s 0 {vbl}
 

@@ -13,7 +13,7 @@ gempix frozen: threshold of one correction with the CSA's noise injected at IN (
 * Prints: vn_ref_uv, vn_in_tone_na (rms of the injected current); post step: frozen_e, thr_e, thr0_e, gain.
 
 .param noise_gain=1
-.param ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param ileak=5n
 .param t_on=0.2u t_rstf=0.6u t_az=1.8u t_azf=2.6u t_aif=2.6125u t_chr=2.625u t_chf=3.125u t_thr=3.1375u
 .param t_rdy=3.3375u t_cal=4.4u q_cal_e=1000 t_ramp=5.4u t_fast=5.9u dv_fast=8m t_ramp_end=12.9u dv_ramp=22m
 .param tr=0.2n t_noise_end={t_azf+50n}

@@ -17,6 +17,10 @@ XMdaco irefc dacg irefsup irefsup sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.5
 Rcol_iref irefc iref 10k
 Ccol_iref iref 0 1p
 
+* ---- DAC SETTINGS
+* one setting for every bench and corner: the chip's DACs hold one code
+.param vbl=0.45 vthl=0.70 vthh=0.861
+
 * ---- DAC VOLTAGES
 * each bench drives VBL's line from its own source VVBL (node vbl_s)
 Rcol_vthl vthl_s vthl 10k

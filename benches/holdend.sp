@@ -2,7 +2,7 @@ gempix holdend: threshold at the start and at the end of one 4096-clock hold
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
-.param t_en=1u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_en=1u t_enfall=1 ileak=5n
 .param q_cal_e=1000 dv_fast=8m dv_ramp=22m
 .param t_cal1=5.4u t_ramp1=6.4u t_fast1=6.9u t_top1=13.9u t_back1=14.4u
 .param t_cal2=94u t_ramp2=95u t_fast2=95.5u t_top2=102.5u

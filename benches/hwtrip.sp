@@ -9,7 +9,7 @@ gempix hwtrip: the hit watch's trip level in AZ, NR1 - NR3 when HIT sets
 .include blocks/gempix_disc.spice
 .include blocks/gempix_disc_ctl.spice
 .include blocks/gempix_bias.spice
-.param vbl=0.45 vthl=0.70 vthh=0.861 vb=0.45
+.param vb=0.45
 .include benches/gempix_dacs.spice
 VVBL vbl_s 0 {vbl}
 

@@ -20,7 +20,7 @@ gempix jitter: ToA jitter at 2 fC, and the noise frozen by a correction (.noise 
 * The blocks are driven as the sequencer drives them (interfaces: WAIT 64 clocks, AZ 32, CHK 20, THR 8),
 * from sources through kit buffers on VDDD; each source's DC value is its READY level, for the .noise point.
 
-.param ileak=5n vbl=0.45 vthl=0.70 vthh=0.861 qhit=2f ncal=1000 qcal={ncal*1.602176634e-19}
+.param ileak=5n qhit=2f ncal=1000 qcal={ncal*1.602176634e-19}
 .param t_on=0.2u t_rstf=0.6u t_az=1.8u t_azf=2.6u t_aif=2.6125u t_chr=2.625u t_chf=3.125u t_thr=3.1375u
 .param t_rdy=3.3375u t_hit=4.2u t_cal=5.2u
 .param tr=0.2n

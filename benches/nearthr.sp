@@ -8,7 +8,7 @@ gempix nearthr: hits just above the threshold fire once (second review, F1)
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
-.param t_en=1u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_en=1u t_enfall=1 ileak=5n
 .param t_first=5u t_step=1u
 .include benches/gempix_env.spice
 VVBL vbl_s 0 {vbl}

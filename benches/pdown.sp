@@ -3,7 +3,7 @@ gempix pdown: power-down current from VDDA and the IREF column source, and the h
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_off=12u
-.param t_en=1u t_enfall={t_off} ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_en=1u t_enfall={t_off} ileak=5n
 .include benches/gempix_env.spice
 VVBL vbl_s 0 {vbl}
 

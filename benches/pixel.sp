@@ -2,7 +2,7 @@ gempix pixel: the sequencer as routed kit cells; wake-up from a settled OFF stat
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq.spice
-.param t_en=1u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_en=1u t_enfall=1 ileak=5n
 .param t_hit=5.9u qhit=2f
 .include benches/gempix_env.spice
 .param clk_edges = 1

@@ -20,7 +20,7 @@ ASEQ [CLK RST_N EN DCHK] [BIAS_EN RST AZ AZI CHK THR READY] seq_rtl_hold
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
-.param t_en=1u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_en=1u t_enfall=1 ileak=5n
 .param t_ready=4.186u t_hold=10u
 .param t_hit_thr={t_ready-0.1u} q_thr=2f t_hit_end={t_ready+t_hold-40n} q_end=4f
 .param t_cal1=5.0u t_ramp1=5.5u t_cal2=17.5u t_ramp2=18.0u q_cal_e=1000

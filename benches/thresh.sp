@@ -2,7 +2,7 @@ gempix thresh: threshold of one mismatch sample after its correction
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
-.param t_en=0.3u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_en=0.3u t_enfall=1 ileak=5n
 .param t_cal=4.7u q_cal_e=1000 t_ramp=5.7u t_fast=6.2u dv_fast=11m t_ramp_end=11.7u dv_ramp=23m
 .include benches/gempix_env.spice
 

@@ -11,7 +11,7 @@ gempix tot: ToT at 1, 4 and 8 fC with 5 nA leakage, and the CSA's linear swing (
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
-.param t_en=1u t_enfall=1 ileak=5n vbl=0.45 vthl=0.70 vthh=0.861
+.param t_en=1u t_enfall=1 ileak=5n
 .param t1=5u t4=6.5u t8=8u cf=15f
 .include benches/gempix_env.spice
 VVBL vbl_s 0 {vbl}

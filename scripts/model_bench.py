@@ -405,7 +405,7 @@ def disc_deck(env, pulse):
     pwl = " ".join(f"{a:.8g} {{vb{b:+.6g}}}" for a, b in inp)
     return head("gempix model: the discriminator's check trip, threshold, hysteresis and delays", env) + \
         kit_cells(KIT_CELLS) + inline("blocks/gempix_disc.spice", ROOT) + inline("benches/gempix_dacs.spice", ROOT) + f"""
-.param vbl=0.45 vthl=0.70 vthh=0.861 vb={{vbase}} tr=0.2n
+.param vb={{vbase}} tr=0.2n
 VVBL vbl_s 0 {{vbl}}
 
 * ---- PHASES through kit buffers: bias on from the start, then AZ, release, CHK, THR, READY
@@ -449,7 +449,7 @@ def tot4_deck(env):
         inline("blocks/gempix_disc.spice", ROOT) + inline("blocks/gempix_pixel.spice", ROOT) + \
         inline("blocks/gempix_seq_cosim.spice", ROOT).replace(
             os.path.join(ROOT, "build/rtl/gempix_seq.vvp"), "./gempix_seq.vvp") + f"""
-.param t_en=1u t_enfall=1 ileak={I_LEAK:g} vbl=0.45 vthl=0.70 vthh=0.861 t4={TOT4_HIT:g}
+.param t_en=1u t_enfall=1 ileak={I_LEAK:g} t4={TOT4_HIT:g}
 """ + inline("benches/gempix_env.spice", ROOT) + f"""
 VVBL vbl_s 0 {{vbl}}
 Ihit4 in 0 pwl(0 0 {{t4}} 0 {{t4+0.1n}} 4u {{t4+1.0n}} 4u {{t4+1.1n}} 0)
