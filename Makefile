@@ -76,6 +76,8 @@ test: unit rtl layout
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory signoff; rc=$$?; \
 	$(MAKE) --no-print-directory pending; \
+	echo "== wall time of each bench (run folders under build/signoff)"; \
+	$(PYTHON) scripts/bench_times.py $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS)) || rc=1; \
 	echo "== signoff took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	exit $$rc
 
