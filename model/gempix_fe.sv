@@ -15,12 +15,14 @@ module gempix_fe #(
     parameter real V_NOISE      = 1.7e-3,    // V rms, noise at csa_out
     parameter real T_NOISE      = 11e-9,     // s, correlation time of that noise (the peaking time)
     // discriminator
-    parameter real V_STEP       = 12.4e-3,   // V, REF's lift in THR; CHK lowers it by half
+    parameter real V_STEP       = 12.4e-3,   // V, REF's lift in THR
+    parameter real V_CHECK      = 6.2e-3,    // V, REF's drop in CHK
     parameter real V_OFFSET     = 1.0e-3,    // V, mean residual offset after the correction
     parameter real SIGMA_OFFSET = 0.25e-3,   // V rms, residual offset spread, one draw a pixel
     parameter real SIGMA_FROZEN = 0.45e-3,   // V rms, noise frozen on REF, one draw a correction
     parameter real V_HYST       = 5.2e-3,    // V, armed while THR or READY is high
-    parameter real T_DELAY_RISE = 14.5e-9,   // s, crossing to DCHK's rise
+    parameter real T_POLE       = 0.0,       // s, the push-pull node's pole on a rising overdrive
+    parameter real T_DELAY_RISE = 14.5e-9,   // s, decision to DCHK's rise
     parameter real T_DELAY_FALL = 23.0e-9,   // s, crossing to DCHK's fall, after a 4 fC pulse
     parameter real T_REF        = 0.28e-6,   // s, reference filter (1 MOhm on REF) in AZ
     parameter real T_BYPASS     = 60e-9,     // s, every control low this long closes the bypass
@@ -54,8 +56,9 @@ module gempix_fe #(
   real v_pixel_offset; // V, this pixel's residual offset
   real v_stored;       // V, offset left by the last correction
   real t_quiet;        // s, time every control has been low
-  real t_change;       // s, last change of the ideal decision
-  logic decision;      // ideal comparator output
+  real t_change;       // s, last change of the decision
+  real v_over;         // V, overdrive through the push-pull node's pole
+  logic decision;      // comparator output before its delays
   logic fired;         // delayed decision
   logic watch;         // hit watch latch
   logic gate;          // output gate, takes READY only while DCHK is low
@@ -91,6 +94,7 @@ module gempix_fe #(
     v_stored = V_OFFSET + v_pixel_offset;
     t_quiet = 0.0;
     t_change = 0.0;
+    v_over = 0.0;
     decision = 1'b0;
     fired = 1'b0;
     watch = 1'b0;
@@ -158,17 +162,21 @@ module gempix_fe #(
     else if (az && csa_out - v_ref > V_WATCH) watch = 1'b1;
 
     // ---- COMPARATOR
-    // G sits on REF while AZI is high, so the preamplifier decides nothing until AZI falls.
+    // G sits on REF while AZI is high, so the preamplifier decides nothing until AZI falls. A rising
+    // decision sees the overdrive through the push-pull node's pole, so a short pulse near the trip is
+    // lost; a falling one follows the crossing, as the delays were taken from it.
     active = bias_en && !azi;
-    v_trip = v_ref + v_stored + (thr ? V_STEP : 0.0) - (chk ? V_STEP / 2.0 : 0.0)
+    v_trip = v_ref + v_stored + (thr ? V_STEP : 0.0) - (chk ? V_CHECK : 0.0)
            - ((fired && (thr || ready)) ? V_HYST : 0.0);
     v_in = csa_out;
-    if (active && (v_in > v_trip) != decision) begin
-      decision = !decision;
+    v_over = T_POLE > 0.0 ? v_over + (v_in - v_trip - v_over) * (1.0 - $exp(-DT / T_POLE)) : v_in - v_trip;
+    if (active && !decision && v_over > 0.0) begin
+      decision = 1'b1;
       t_change = t;
-    end else if (!active && decision) begin
+    end else if (decision && (!active || v_in <= v_trip)) begin
       decision = 1'b0;
       t_change = t;
+      if (v_over > v_in - v_trip) v_over = v_in - v_trip;
     end
     if (!active) fired = 1'b0;
     else if (fired != decision && t - t_change >= (decision ? T_DELAY_RISE : T_DELAY_FALL) - DT / 2.0)

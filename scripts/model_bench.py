@@ -61,9 +61,15 @@ DISC = {
     # after READY: +6 mV, then 20 mV/us up to +26 mV and back down to -4 mV
     "t_s0": 2.6e-6, "t_s1": 2.8e-6, "v_s1": 6e-3, "t_s2": 3.8e-6, "v_s2": 26e-3, "t_s3": 5.3e-6, "v_s3": -4e-3,
     # the CSA's own 4 fC pulse, 400 ns of it
-    "t_f0": 5.5e-6, "t_stop": 5.95e-6,
+    "t_f0": 5.5e-6,
+    # then the CSA's near-threshold pulse, scaled by a bisection on its peak (V) every 0.5 us
+    "t_l0": 6.0e-6, "t_lstep": 0.5e-6, "n_ladder": 10, "a_lo": 2e-3, "a_hi": 60e-3,
+    "t_stop": 11.0e-6,
 }
 SLOW = 20e3             # V/s, the slow ramps
+
+# the model's own threshold for 1 ns hits: a silent sweep of 10 e steps
+HIT_FIRST, HIT_LAST, HIT_STEPS = 0.1e-15, 0.42e-15, 201
 
 TOT4_HIT = 6.1e-6       # s, the 4 fC hit in tot4.sp: READY rises at 4.19 us, or 5.91 us after one repeat
 TOT4_STOP = 6.7e-6
@@ -194,32 +200,86 @@ def value_at_edge(t, y, logic, vdd, direction, t_from, t_to):
     return gm.interp_at(t, y, when), when
 
 
-def disc_params(t, inp, dchk, dout, vdd, times, slow):
-    """Discriminator parameters of the model from the disc deck (times as DISC): the check's trip, the
-    threshold and the hysteresis from the slow ramps, each corrected for its delay, and the two delays from
-    the CSA's own 4 fC pulse."""
+def lowpass(t, v, tau):
+    """v through a first-order pole of time constant tau, starting from v's first value."""
+    out = [v[0]]
+    for k in range(1, len(t)):
+        out.append(out[-1] + (v[k] - out[-1]) * (1.0 - math.exp(-(t[k] - t[k - 1]) / tau)))
+    return out
+
+
+def pole_cross(t, v, level, tau):
+    """When v - level through the pole first turns positive (None if never)."""
+    for a, b in zip(t, lowpass(t, [x - level for x in v], tau)):
+        if b > 0:
+            return a
+    return None
+
+
+def fit_pole(t, shape, amp, level, rounds=40):
+    """The pole that brings amp * shape just to level at its peak, by bisection on a log scale between
+    0.1 ns and 1 us; the peak falls as the pole slows."""
+    if max(amp * v for v in shape) <= level:
+        raise gm.MeasureError(f"a {amp * 1e3:.3g} mV pulse fired without reaching the trip {level * 1e3:.3g} mV")
+    lo, hi = math.log(0.1e-9), math.log(1e-6)
+    if max(lowpass(t, [amp * v - level for v in shape], math.exp(hi))) > 0:
+        return math.exp(hi)
+    for _ in range(rounds):
+        mid = 0.5 * (lo + hi)
+        if max(lowpass(t, [amp * v - level for v in shape], math.exp(mid))) > 0:
+            lo = mid
+        else:
+            hi = mid
+    return math.exp(0.5 * (lo + hi))
+
+
+def disc_params(t, inp, dchk, dout, ref, vdd, times, slow, near, a_lo, a_hi, near_fit=None):
+    """Discriminator parameters of the model from the disc deck (times as DISC): REF's threshold step, the
+    threshold, check trip and hysteresis from the slow ramps, the delays from the CSA's own 4 fC pulse, and
+    the pole that a rising decision sees from the ladder's near-threshold pulses (near: their shape, a_lo
+    and a_hi the largest peak that did not fire and the smallest that did). The pole is fitted on near_fit,
+    the model CSA's own pulse of that charge, so that the model fires at the peak where the transistors
+    did; its CSA's small pulses are narrower than the block's, which the pole then absorbs. The slow
+    ramp's trip lags by the pole plus T_DELAY_RISE times its slope, which is taken out."""
+    if not 0 < a_lo < a_hi:
+        raise gm.MeasureError(f"the ladder's bounds {a_lo:g} and {a_hi:g} V do not bracket a firing peak")
     v_b = gm.interp_at(t, inp, times["t_azf"])
     chk_level, _ = value_at_edge(t, inp, dchk, vdd, -1, times["t_c0"], times["t_chf"])
     up_level, _ = value_at_edge(t, inp, dout, vdd, +1, times["t_s0"], times["t_s2"] + 0.1e-6)
     down_level, _ = value_at_edge(t, inp, dout, vdd, -1, times["t_s2"], times["t_s3"] + 0.1e-6)
-    t_end = times["t_stop"]
+    t_end = times["t_l0"]
     rise = level_time(t, dout, vdd / 2, +1, times["t_f0"], t_end)
     fall = level_time(t, dout, vdd / 2, -1, rise, t_end)
+    v_step = gm.interp_at(t, ref, times["t_rdy"] + 0.1e-6) - gm.interp_at(t, ref, times["t_chr"] - 5e-9)
+    if v_step <= 0:
+        raise gm.MeasureError(f"REF rose by {v_step * 1e3:.3g} mV in THR, not a positive step")
+    near_fit = near if near_fit is None else near_fit
+    top = max(v for _, v in near_fit)
+    nt = [a for a, _ in near_fit]
+    shape = [v / top for _, v in near_fit]
+    t4 = [a for a in t if times["t_f0"] - 20e-9 <= a <= rise]
+    v4 = [gm.interp_at(t, inp, a) - v_b for a in t4]
 
-    # two passes: the slow trips hold the delays times the ramp's slope
-    t_dr = t_df = 0.0
-    for _ in range(2):
-        v_up = up_level - v_b - slow * t_dr
+    # iterate: the slow trips hold the pole and the delays times the ramp's slope
+    t_df, tau, t0 = 0.0, 0.0, 0.0
+    for _ in range(4):
+        v_up = up_level - v_b - slow * (t0 + tau)
         v_down = down_level - v_b + slow * t_df
-        t_dr = rise - level_time(t, inp, v_b + v_up, +1, times["t_f0"], rise + 1e-12)
+        tau = math.sqrt(fit_pole(nt, shape, a_lo, v_up) * fit_pole(nt, shape, a_hi, v_up))
+        seen = pole_cross(t4, v4, v_up, tau)
+        if seen is None:
+            raise gm.MeasureError("the 4 fC pulse never passes the trip through the pole")
+        t0 = rise - seen
         t_df = fall - level_time(t, inp, v_b + v_down, -1, rise, fall + 1e-12)
-    if t_dr < 0 or t_df < 0:
-        raise gm.MeasureError(f"negative delay (rise {t_dr:g} s, fall {t_df:g} s)")
+    if t0 < 0 or t_df < 0:
+        raise gm.MeasureError(f"negative delay (rise {t0:g} s, fall {t_df:g} s)")
     v_chk = chk_level - v_b + slow_chk(times) * t_df
-    v_step = (v_up - v_chk) / 1.5
+    v_offset = v_up - v_step
+    cross4 = level_time(t, inp, v_b + v_up, +1, times["t_f0"], rise + 1e-12)
     return {
-        "v_thr": v_up, "v_chk": v_chk, "v_step": v_step, "v_offset": v_up - v_step, "v_hyst": v_up - v_down,
-        "t_delay_rise": t_dr, "t_delay_fall": t_df,
+        "v_thr": v_up, "v_chk": v_chk, "v_step": v_step, "v_check": v_offset - v_chk, "v_offset": v_offset,
+        "v_hyst": v_up - v_down, "t_delay_rise": t0, "t_delay_fall": t_df, "t_pole": tau,
+        "t_pole4": seen - cross4, "a_lo": a_lo, "a_hi": a_hi,
     }
 
 
@@ -290,6 +350,44 @@ def tot_at(charges, tots, q):
         if abs(qq - q) < 1e-3 * q:
             return tt
     raise gm.MeasureError(f"no model hit at {q * 1e15:g} fC")
+
+
+def read_ladder(path):
+    """The disc deck's bisection bounds: 'a_lo V' and 'a_hi V'."""
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f.read().splitlines() if ln.strip()]
+    except OSError as err:
+        raise gm.MeasureError(f"cannot read {path}: {err}")
+    out = {}
+    for parts in lines:
+        if len(parts) != 2 or parts[0] not in ("a_lo", "a_hi"):
+            raise gm.MeasureError(f"{path}: unexpected line {' '.join(parts)!r}")
+        try:
+            out[parts[0]] = float(parts[1])
+        except ValueError:
+            raise gm.MeasureError(f"{path}: not a number: {parts[1]!r}")
+    if set(out) != {"a_lo", "a_hi"}:
+        raise gm.MeasureError(f"{path}: a_lo and a_hi expected")
+    return out
+
+
+def hit_threshold(hits):
+    """Threshold of a silent sweep of rising charges: the midpoint between the last hit that did not fire
+    and the first of the run of firing hits that ends the sweep; and how many hits below it fired (a
+    comparator that fires out of order shows there)."""
+    charges = [h[0] for h in hits]
+    if charges != sorted(charges) or len(charges) < 2:
+        raise gm.MeasureError("the sweep's charges do not rise")
+    if hits[-1][1] == 0:
+        raise gm.MeasureError("the sweep's largest hit did not fire")
+    if hits[0][1] > 0:
+        raise gm.MeasureError("the sweep's smallest hit fired")
+    k = len(hits) - 1
+    while hits[k - 1][1] > 0:
+        k -= 1
+    disorder = sum(1 for h in hits[:k] if h[1] > 0)
+    return 0.5 * (charges[k - 1] + charges[k]), disorder
 
 
 def tot4_error_pct(model, transistor):
@@ -395,14 +493,24 @@ echo "vnoise_v = $&onoise_total" > noise.txt
 """
 
 
-def disc_deck(env, pulse):
-    """pulse: [(time from the hit, csa_out above its baseline)] of the CSA's 4 fC hit."""
+def disc_deck(env, pulse, near):
+    """pulse: [(time from the hit, csa_out above its baseline)] of the CSA's 4 fC hit; near: the same of its
+    near-threshold hit, whose copies the ladder scales to a peak of 1 V times v(kamp)."""
     d = DISC
     inp = [(0, 0), (d["t_c0"], 0), (d["t_c0"] + 1e-9, d["v_c0"]), (d["t_c1"], d["v_c1"]),
            (d["t_cback"], 0), (d["t_s0"], 0), (d["t_s1"], d["v_s1"]), (d["t_s2"], d["v_s2"]),
            (d["t_s3"], d["v_s3"]), (d["t_s3"] + 0.1e-6, 0)]
     inp += [(d["t_f0"] + dt, v) for dt, v in pulse]
     pwl = " ".join(f"{a:.8g} {{vb{b:+.6g}}}" for a, b in inp)
+    top = max(v for _, v in near)
+    if top <= 0:
+        raise gm.MeasureError("the near-threshold pulse has no positive peak")
+    shape = [(0.0, 0.0)]
+    for k in range(d["n_ladder"]):
+        t_k = d["t_l0"] + k * d["t_lstep"]
+        shape += [(t_k + dt, v / top) for dt, v in near]
+    shape_pwl = "\n+ ".join(" ".join(f"{a:.8g} {b:.6g}" for a, b in shape[i:i + 8])
+                             for i in range(0, len(shape), 8))
     return head("gempix model: the discriminator's check trip, threshold, hysteresis and delays", env) + \
         kit_cells(KIT_CELLS) + inline("blocks/gempix_disc.spice", ROOT) + inline("benches/gempix_dacs.spice", ROOT) + f"""
 .param vb={{vbase}} tr=0.2n
@@ -421,8 +529,11 @@ XBTH cth 0 0 vddd vddd thr sky130_fd_sc_hd__buf_2
 XBRD crd 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
 Vben bias_en 0 {{vddd}}
 
-* ---- INP: csa_out's stand-in
-VIN inp_s 0 pwl({pwl})
+* ---- INP: csa_out's stand-in, and the ladder's scaled near-threshold pulses on top
+VIN inp_m 0 pwl({pwl})
+VSHP shp 0 pwl({shape_pwl})
+VKAMP kamp 0 dc 0
+BIN inp_s 0 v = v(inp_m) + v(kamp) * v(shp)
 RIN inp_s inp 10k
 CIN inp 0 20f
 
@@ -432,13 +543,47 @@ xffdout dout 0 0 0 vddd vddd ffq sky130_fd_sc_hd__dfxtp_1
 Cw_dout dout 0 20f
 xbufdchk dchk 0 0 vddd vddd dchkq sky130_fd_sc_hd__buf_1
 
-.save v(inp) v(dchk) v(dout)
+.csparam vdddc={{vddd}}
+.save v(inp) v(dchk) v(dout) v(xdisc.ref)
 .tran 1n {d['t_stop']:g}
-{RUN_AND_WRITE}
+.control
+set num_threads=1
+* ladder: bisection on the near-threshold pulse's peak, one pulse every {d['t_lstep']:g} s
+let a_lo = {d['a_lo']:g}
+let a_hi = {d['a_hi']:g}
+let k = 0
+while k lt {d['n_ladder']}
+  let amp = (a_lo + a_hi) / 2
+  let t_k = {d['t_l0']:g} + k * {d['t_lstep']:g}
+  let t_end = t_k + {d['t_lstep']:g} - 20n
+  alter vkamp dc = $&amp
+  delete all
+  stop when time gt $&t_end
+  if k eq 0
+    run
+  else
+    resume
+  end
+  let fired = vecmax((time gt t_k) * v(dout)) gt $&vdddc / 2
+  if fired
+    let a_hi = amp
+  else
+    let a_lo = amp
+  end
+  let k = k + 1
+end
+delete all
+resume
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 let inp = v(inp)
 let dchk = v(dchk)
 let dout = v(dout)
-wrdata disc.dat inp dchk dout
+let ref = v(xdisc.ref)
+wrdata disc.dat inp dchk dout ref
+echo "a_lo $&a_lo" > ladder.txt
+echo "a_hi $&a_hi" >> ladder.txt
 .endc
 .end
 """
@@ -513,9 +658,9 @@ def read_noise(path):
 
 CSA_FIELDS = [("GAIN", "gain"), ("T_RISE", "t_rise"), ("I_TAIL", "i_tail"), ("V_PAIR", "v_pair"),
               ("T_MIRROR", "t_mirror"), ("V_BASE", "v_base")]
-DISC_FIELDS = [("V_NOISE", "v_noise"), ("T_NOISE", "t_peak"), ("V_STEP", "v_step"),
+DISC_FIELDS = [("V_NOISE", "v_noise"), ("T_NOISE", "t_peak"), ("V_STEP", "v_step"), ("V_CHECK", "v_check"),
                ("SIGMA_OFFSET", "sigma_offset"), ("SIGMA_FROZEN", "sigma_frozen"), ("V_HYST", "v_hyst"),
-               ("T_DELAY_RISE", "t_delay_rise"), ("T_DELAY_FALL", "t_delay_fall")]
+               ("T_POLE", "t_pole"), ("T_DELAY_RISE", "t_delay_rise"), ("T_DELAY_FALL", "t_delay_fall")]
 
 
 def model_defparams(tb, p):
@@ -581,15 +726,15 @@ def read_table(text):
 
 def fit_csa(folder, p, target):
     """The CSA's parameters fitted so that the model's CSA gives the block's figures (csa_shape). Returns the
-    best round's parameters, its figures and its error in %; the error is printed beside the figures, so a
-    circuit that the model cannot follow shows there and in the ToT at 4 fC, not as a crash."""
+    best round's parameters, its figures, its error in % and its waveform; the error is printed beside the
+    figures, so a circuit that the model cannot follow shows there and in the ToT at 4 fC, not as a crash."""
     best = None
     for _ in range(FIT_ROUNDS):
         data = read_table(run_model(folder, "gempix_csa_tb", p))
         got = csa_shape(data["time"], data["csa_out"], CSA_HITS)
         err = fit_error(target, got)
         if best is None or err < best[2]:
-            best = (p, got, err)
+            best = (p, got, err, data)
         if err <= FIT_TOLERANCE:
             break
         p = fit_step(p, target, got)
@@ -622,19 +767,23 @@ def bench():
     p = csa_params(data["time"], gm.column(data, "out"), gm.column(data, "i_fb"), CSA_HITS)
     target = csa_shape(data["time"], gm.column(data, "out"), CSA_HITS)
     first = dict(p)
-    p, got, fit_err = fit_csa(folder, p, target)
+    p, got, fit_err, model_csa = fit_csa(folder, p, target)
     p["v_noise"] = read_noise(os.path.join(folder, "noise.txt"))
     pixel = gm.read_wrdata(os.path.join(folder, "tot4.dat"))
     tot4_tr, tot4_pulses = tot_of_pixel(pixel["time"], gm.column(pixel, "dout"), gm.column(pixel, "ready"),
                                          vdd, TOT4_HIT, TOT4_STOP)
 
-    # ---- discriminator, fed the CSA's own 4 fC pulse
-    text = disc_deck(env, csa_pulse_shape(data["time"], gm.column(data, "out"), CSA_HITS[2][0])) \
+    # ---- discriminator, fed the CSA's own 4 fC pulse and its near-threshold one
+    near = csa_pulse_shape(data["time"], gm.column(data, "out"), CSA_HITS[0][0])
+    text = disc_deck(env, csa_pulse_shape(data["time"], gm.column(data, "out"), CSA_HITS[2][0]), near) \
         .replace("{vbase}", f"{p['v_base']:.6f}")
-    run_decks(folder, [("disc.sp", text, ["disc.dat"])])
+    run_decks(folder, [("disc.sp", text, ["disc.dat", "ladder.txt"])])
     data = gm.read_wrdata(os.path.join(folder, "disc.dat"))
+    ladder = read_ladder(os.path.join(folder, "ladder.txt"))
+    near_model = csa_pulse_shape(model_csa["time"], model_csa["csa_out"], CSA_HITS[0][0])
     p.update(disc_params(data["time"], gm.column(data, "inp"), gm.column(data, "dchk"),
-                         gm.column(data, "dout"), vdd, DISC, SLOW))
+                         gm.column(data, "dout"), gm.column(data, "ref"), vdd, DISC, SLOW, near,
+                         ladder["a_lo"], ladder["a_hi"], near_model))
 
     # ---- the model's sweep, as silent as the transistors' transient
     p["sigma_offset"], p["sigma_frozen"] = SIGMA_OFFSET, SIGMA_FROZEN
@@ -644,6 +793,9 @@ def bench():
     inl = gm.inl_pct(charges, tots)
     tot4_model = tot_at(charges, tots, 4e-15)
     peaks = {round(h[0] * 1e15, 3): h for h in parse_hits(out)}
+    fine = run_model(folder, "gempix_hits_tb", quiet, {"N_CHARGES": HIT_STEPS, "Q_FIRST": HIT_FIRST,
+                                                      "Q_LAST": HIT_LAST, "T_SPACE": 0.5e-6})
+    q_thr, disorder = hit_threshold(parse_hits(fine))
 
     figures = {
         "tot_inl_pct": inl,
@@ -674,6 +826,11 @@ def bench():
         "v_offset_mv": p["v_offset"] * 1e3,
         "v_hyst_mv": p["v_hyst"] * 1e3,
         "thr_e": p["v_thr"] / (p["gain"] * E_CHARGE),
+        "thr_hit_e": q_thr / E_CHARGE,
+        "thr_hit_disorder": disorder,
+        "v_check_mv": p["v_check"] * 1e3,
+        "t_pole_ns": p["t_pole"] * 1e9,
+        "t_pole4_ns": p["t_pole4"] * 1e9,
         "t_delay_rise_ns": p["t_delay_rise"] * 1e9,
         "t_delay_fall_ns": p["t_delay_fall"] * 1e9,
     }

@@ -94,39 +94,74 @@ class FitStep(unittest.TestCase):
 
 
 # ---- DISCRIMINATOR STAND-IN
-# An ideal comparator with a known trip, hysteresis and delays, driven by the disc deck's INP.
+# The model's comparator with known levels: a rising decision once the overdrive through a pole T_POLE
+# turns positive, then T_DR; a falling one at the crossing, then T_DF. CHK lowers the trip by V_CHECK, THR
+# lifts REF by V_STEP.
 V_B = 0.46
 V_STEP = 12e-3
+V_CHECK = 8e-3
 V_OFS = 1e-3
 V_HYST = 4e-3
+T_POLE = 30e-9
 T_DR = 12e-9
 T_DF = 20e-9
+
+
+def near_shape():
+    # 2 ns rise to 1, then an exponential return with 36 ns
+    return [(k * 1e-9, min(1.0, k / 2.0) * (2.718281828 ** (-max(0, k - 2) / 36.0))) for k in range(401)]
+
+
+def fires(amp):
+    level = V_OFS + V_STEP
+    shape = near_shape()
+    t = [a for a, _ in shape]
+    return max(mb.lowpass(t, [amp * v - level for _, v in shape], T_POLE)) > 0
+
+
+def ladder_bounds():
+    d = mb.DISC
+    lo, hi = d["a_lo"], d["a_hi"]
+    for _ in range(d["n_ladder"]):
+        mid = 0.5 * (lo + hi)
+        if fires(mid):
+            hi = mid
+        else:
+            lo = mid
+    return lo, hi
 
 
 def disc_wave(csa_pulse):
     d = mb.DISC
     pts = [(0, 0), (d["t_c0"], 0), (d["t_c0"] + 1e-9, d["v_c0"]), (d["t_c1"], d["v_c1"]), (d["t_cback"], 0),
            (d["t_s0"], 0), (d["t_s1"], d["v_s1"]), (d["t_s2"], d["v_s2"]), (d["t_s3"], d["v_s3"]),
-           (d["t_s3"] + 0.1e-6, 0)] + [(d["t_f0"] + a, b) for a, b in csa_pulse] + [(d["t_stop"] + 1e-6, 0)]
-    t = grid(0, d["t_stop"], 0.1e-9)
+           (d["t_s3"] + 0.1e-6, 0)] + [(d["t_f0"] + a, b) for a, b in csa_pulse] + [(d["t_l0"], 0)]
+    t = grid(0, d["t_l0"], 0.1e-9)
     inp = [V_B + gm.interp_at([a for a, _ in pts], [b for _, b in pts], x) for x in t]
-    dchk, dout = [], []
-    fired, out, t_change = False, False, 0.0
-    for x, v in zip(t, inp):
+    ref, dchk, dout = [], [], []
+    decision, out, t_change, over = False, False, 0.0, 0.0
+    for k, (x, v) in enumerate(zip(t, inp)):
         chk = d["t_chr"] <= x < d["t_chf"]
         rdy = x >= d["t_rdy"]
+        thr = x >= d["t_thr"]
+        ref.append(V_B - (V_CHECK if chk else 0.0) + (V_STEP if thr else 0.0))
         if chk:
-            trip = V_B + V_OFS - V_STEP / 2
+            trip = V_B + V_OFS - V_CHECK
         else:
-            trip = V_B + V_OFS + V_STEP - (V_HYST if fired and rdy else 0.0)
-        want = v > trip
-        if want != fired:
-            fired, t_change = want, x
-        if out != fired and x - t_change >= (T_DR if fired else T_DF) - 1e-12:
-            out = fired
+            trip = V_B + V_OFS + (V_STEP if thr else 0.0) - (V_HYST if out and rdy else 0.0)
+        if k:
+            over += (v - trip - over) * (1 - 2.718281828459045 ** (-(x - t[k - 1]) / T_POLE))
+        if decision:
+            if v <= trip:
+                decision, t_change = False, x
+                over = min(over, v - trip)
+        elif over > 0:
+            decision, t_change = True, x
+        if out != decision and x - t_change >= (T_DR if decision else T_DF) - 1e-12:
+            out = decision
         dchk.append(VDD if out else 0.0)
         dout.append(VDD if out and rdy else 0.0)
-    return t, inp, dchk, dout
+    return t, inp, dchk, dout, ref
 
 
 def triangle():
@@ -135,20 +170,86 @@ def triangle():
 
 
 class DiscParams(unittest.TestCase):
+    def extract(self, **change):
+        t, inp, dchk, dout, ref = disc_wave(triangle())
+        lo, hi = ladder_bounds()
+        args = dict(t=t, inp=inp, dchk=dchk, dout=dout, ref=ref, vdd=VDD, times=mb.DISC, slow=mb.SLOW,
+                    near=near_shape(), a_lo=lo, a_hi=hi)
+        args.update(change)
+        return mb.disc_params(**args)
+
     def test_known_levels_and_delays(self):
-        t, inp, dchk, dout = disc_wave(triangle())
-        p = mb.disc_params(t, inp, dchk, dout, VDD, mb.DISC, mb.SLOW)
-        self.assertAlmostEqual(p["v_thr"], V_OFS + V_STEP, delta=0.05e-3)
-        self.assertAlmostEqual(p["v_step"], V_STEP, delta=0.1e-3)
+        p = self.extract()
+        self.assertAlmostEqual(p["v_thr"], V_OFS + V_STEP, delta=0.1e-3)
+        self.assertAlmostEqual(p["v_step"], V_STEP, delta=0.05e-3)
+        self.assertAlmostEqual(p["v_check"], V_CHECK, delta=0.15e-3)
         self.assertAlmostEqual(p["v_offset"], V_OFS, delta=0.1e-3)
-        self.assertAlmostEqual(p["v_hyst"], V_HYST, delta=0.1e-3)
-        self.assertAlmostEqual(p["t_delay_rise"], T_DR, delta=0.3e-9)
+        self.assertAlmostEqual(p["v_hyst"], V_HYST, delta=0.15e-3)
+        self.assertAlmostEqual(p["t_pole"], T_POLE, delta=0.1 * T_POLE)
+        self.assertAlmostEqual(p["t_delay_rise"], T_DR, delta=0.5e-9)
         self.assertAlmostEqual(p["t_delay_fall"], T_DF, delta=0.3e-9)
 
-    def test_no_pulse_fails(self):
-        t, inp, dchk, dout = disc_wave(triangle())
+    def test_pole(self):
+        t = grid(0, 200e-9, 0.1e-9)
+        step = [2e-3 if x >= 10e-9 else 0.0 for x in t]
+        # 2 mV step through 20 ns: 1 mV after 20 ln 2 = 13.9 ns
+        self.assertAlmostEqual(mb.pole_cross(t, step, 1e-3, 20e-9), 10e-9 + 20e-9 * 0.6931, delta=0.2e-9)
+        self.assertIsNone(mb.pole_cross(t, step, 2.5e-3, 20e-9))
+        # a 30 ns pulse of 2 mV reaches 1 - exp(-30/tau) of it: 1 mV at tau = 30 / ln 2 = 43.3 ns
+        pulse30 = [2e-3 if 10e-9 <= x < 40e-9 else 0.0 for x in t]
+        self.assertAlmostEqual(mb.fit_pole(t, [v / 2e-3 for v in pulse30], 2e-3, 1e-3), 43.28e-9, delta=0.3e-9)
         with self.assertRaises(gm.MeasureError):
-            mb.disc_params(t, inp, dchk, [0.0] * len(t), VDD, mb.DISC, mb.SLOW)
+            mb.fit_pole(t, [v / 2e-3 for v in pulse30], 2e-3, 3e-3)
+
+    def test_no_pulse_fails(self):
+        t, inp, dchk, dout, ref = disc_wave(triangle())
+        with self.assertRaises(gm.MeasureError):
+            self.extract(dout=[0.0] * len(t))
+
+    def test_bad_ladder_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            self.extract(a_lo=5e-3, a_hi=4e-3)
+        with self.assertRaises(gm.MeasureError):
+            self.extract(a_lo=1e-3, a_hi=2e-3)   # fired below the trip
+
+    def test_falling_step_fails(self):
+        t, inp, dchk, dout, ref = disc_wave(triangle())
+        with self.assertRaises(gm.MeasureError):
+            self.extract(ref=[2 * V_B - r for r in ref])
+
+
+class HitThreshold(unittest.TestCase):
+    def hits(self, fired):
+        return [(q * 1e-18, n, None, None, 0.0, 0.0) for q, n in fired]
+
+    def test_midpoint_and_disorder(self):
+        q, bad = mb.hit_threshold(self.hits([(100, 0), (110, 0), (120, 1), (130, 0), (140, 1), (150, 1)]))
+        self.assertAlmostEqual(q, 135e-18)
+        self.assertEqual(bad, 1)
+        q, bad = mb.hit_threshold(self.hits([(100, 0), (110, 0), (120, 1), (130, 2)]))
+        self.assertAlmostEqual(q, 115e-18)
+        self.assertEqual(bad, 0)
+
+    def test_unbracketed_sweeps_fail(self):
+        for fired in ([(100, 1), (110, 1)], [(100, 0), (110, 0)], [(110, 0), (100, 1)]):
+            with self.assertRaises(gm.MeasureError):
+                mb.hit_threshold(self.hits(fired))
+
+    def test_ladder_file(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "ladder.txt")
+            with open(path, "w") as f:
+                f.write("a_lo 0.0121\na_hi 0.0122\n")
+            self.assertEqual(mb.read_ladder(path), {"a_lo": 0.0121, "a_hi": 0.0122})
+            with open(path, "w") as f:
+                f.write("a_lo 0.0121\n")
+            with self.assertRaises(gm.MeasureError):
+                mb.read_ladder(path)
+            with open(path, "w") as f:
+                f.write("a_lo x\na_hi 1\n")
+            with self.assertRaises(gm.MeasureError):
+                mb.read_ladder(path)
 
 
 class ModelPrintout(unittest.TestCase):
