@@ -56,7 +56,8 @@ module gempix_fe #(
   real v_pixel_offset; // V, this pixel's residual offset
   real v_stored;       // V, offset left by the last correction
   real t_quiet;        // s, time every control has been low
-  real t_change;       // s, last change of the decision
+  real t_rise_at;      // s, DCHK's rise due, or -1
+  real t_fall_at;      // s, DCHK's fall due, or -1
   real v_over;         // V, overdrive through the push-pull node's pole
   logic decision;      // comparator output before its delays
   logic fired;         // delayed decision
@@ -93,7 +94,8 @@ module gempix_fe #(
     v_pixel_offset = SIGMA_OFFSET * gauss();
     v_stored = V_OFFSET + v_pixel_offset;
     t_quiet = 0.0;
-    t_change = 0.0;
+    t_rise_at = -1.0;
+    t_fall_at = -1.0;
     v_over = 0.0;
     decision = 1'b0;
     fired = 1'b0;
@@ -162,9 +164,9 @@ module gempix_fe #(
     else if (az && csa_out - v_ref > V_WATCH) watch = 1'b1;
 
     // ---- COMPARATOR
-    // G sits on REF while AZI is high, so the preamplifier decides nothing until AZI falls. A rising
-    // decision sees the overdrive through the push-pull node's pole, so a short pulse near the trip is
-    // lost; a falling one follows the crossing, as the delays were taken from it.
+    // G sits on REF while AZI is high, so the preamplifier decides nothing until AZI falls. The decision
+    // sees the overdrive through the push-pull node's pole, so a short pulse near the trip is lost; DCHK
+    // follows each change of the decision after its own delay, a rise never cut short by the fall.
     active = bias_en && !azi;
     v_trip = v_ref + v_stored + (thr ? V_STEP : 0.0) - (chk ? V_CHECK : 0.0)
            - ((fired && (thr || ready)) ? V_HYST : 0.0);
@@ -172,15 +174,26 @@ module gempix_fe #(
     v_over = T_POLE > 0.0 ? v_over + (v_in - v_trip - v_over) * (1.0 - $exp(-DT / T_POLE)) : v_in - v_trip;
     if (active && !decision && v_over > 0.0) begin
       decision = 1'b1;
-      t_change = t;
-    end else if (decision && (!active || v_in <= v_trip)) begin
+      t_rise_at = t + T_DELAY_RISE;
+    end else if (decision && (!active || v_over <= 0.0)) begin
       decision = 1'b0;
-      t_change = t;
-      if (v_over > v_in - v_trip) v_over = v_in - v_trip;
+      t_fall_at = t + T_DELAY_FALL;
+      if (t_rise_at >= 0.0 && t_fall_at < t_rise_at) t_fall_at = t_rise_at;
     end
-    if (!active) fired = 1'b0;
-    else if (fired != decision && t - t_change >= (decision ? T_DELAY_RISE : T_DELAY_FALL) - DT / 2.0)
-      fired = decision;
+    if (!active) begin
+      fired = 1'b0;
+      t_rise_at = -1.0;
+      t_fall_at = -1.0;
+    end else begin
+      if (t_rise_at >= 0.0 && t >= t_rise_at - DT / 2.0) begin
+        fired = 1'b1;
+        t_rise_at = -1.0;
+      end
+      if (t_fall_at >= 0.0 && t_rise_at < 0.0 && t >= t_fall_at - DT / 2.0) begin
+        fired = 1'b0;
+        t_fall_at = -1.0;
+      end
+    end
 
     // ---- OUTPUTS
     dchk = fired && !watch;

@@ -10,7 +10,7 @@ for the corner (the drawn core extracted), and run in SIGNOFF_DIR:
     noise.sp  the same, .noise at OUT
     disc.sp   gempix_disc and gempix_bias with the sequencer's phases from sources and csa_out from a source
     tot4.sp   the whole macro (sequencer in d_cosim) woken from OFF, one 4 fC hit after READY (room for
-              one repeated correction)
+              one repeated correction), then a bisection on 1 ns hits for its threshold
 
 The model (model/gempix_fe.sv) then runs in Icarus with those parameters over 15 charges from 1 to 8 fC,
 noise and offset spread off, since the transistors' transient is silent too.
@@ -73,6 +73,8 @@ HIT_FIRST, HIT_LAST, HIT_STEPS = 0.1e-15, 0.42e-15, 201
 
 TOT4_HIT = 6.1e-6       # s, the 4 fC hit in tot4.sp: READY rises at 4.19 us, or 5.91 us after one repeat
 TOT4_STOP = 6.7e-6
+# then a bisection on 1 ns hits (charges in e) for the transistors' threshold
+BISECT = {"t_first": 7.0e-6, "t_step": 0.5e-6, "steps": 9, "q_lo": 300, "q_hi": 3700}
 
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1"]
 
@@ -216,6 +218,16 @@ def pole_cross(t, v, level, tau):
     return None
 
 
+def pole_fall(t, v, level_up, level_down, t_switch, tau):
+    """When v less its trip, through the pole, first falls to zero after t_switch, where the trip drops
+    from level_up to level_down (the hysteresis arms with DCHK); None if never."""
+    over = lowpass(t, [x - (level_up if a < t_switch else level_down) for a, x in zip(t, v)], tau)
+    for a, b in zip(t, over):
+        if a > t_switch and b <= 0:
+            return a
+    return None
+
+
 def fit_pole(t, shape, amp, level, rounds=40):
     """The pole that brings amp * shape just to level at its peak, by bisection on a log scale between
     0.1 ns and 1 us; the peak falls as the pole slows."""
@@ -236,11 +248,11 @@ def fit_pole(t, shape, amp, level, rounds=40):
 def disc_params(t, inp, dchk, dout, ref, vdd, times, slow, near, a_lo, a_hi, near_fit=None):
     """Discriminator parameters of the model from the disc deck (times as DISC): REF's threshold step, the
     threshold, check trip and hysteresis from the slow ramps, the delays from the CSA's own 4 fC pulse, and
-    the pole that a rising decision sees from the ladder's near-threshold pulses (near: their shape, a_lo
+    the pole that the decision sees from the ladder's near-threshold pulses (near: their shape, a_lo
     and a_hi the largest peak that did not fire and the smallest that did). The pole is fitted on near_fit,
     the model CSA's own pulse of that charge, so that the model fires at the peak where the transistors
     did; its CSA's small pulses are narrower than the block's, which the pole then absorbs. The slow
-    ramp's trip lags by the pole plus T_DELAY_RISE times its slope, which is taken out."""
+    ramps' trips lag by the pole plus the delay times their slope, which is taken out."""
     if not 0 < a_lo < a_hi:
         raise gm.MeasureError(f"the ladder's bounds {a_lo:g} and {a_hi:g} V do not bracket a firing peak")
     v_b = gm.interp_at(t, inp, times["t_azf"])
@@ -257,23 +269,26 @@ def disc_params(t, inp, dchk, dout, ref, vdd, times, slow, near, a_lo, a_hi, nea
     top = max(v for _, v in near_fit)
     nt = [a for a, _ in near_fit]
     shape = [v / top for _, v in near_fit]
-    t4 = [a for a in t if times["t_f0"] - 20e-9 <= a <= rise]
+    t4 = [a for a in t if times["t_f0"] - 20e-9 <= a <= fall]
     v4 = [gm.interp_at(t, inp, a) - v_b for a in t4]
 
     # iterate: the slow trips hold the pole and the delays times the ramp's slope
     t_df, tau, t0 = 0.0, 0.0, 0.0
     for _ in range(4):
         v_up = up_level - v_b - slow * (t0 + tau)
-        v_down = down_level - v_b + slow * t_df
+        v_down = down_level - v_b + slow * (t_df + tau)
         tau = math.sqrt(fit_pole(nt, shape, a_lo, v_up) * fit_pole(nt, shape, a_hi, v_up))
         seen = pole_cross(t4, v4, v_up, tau)
         if seen is None:
             raise gm.MeasureError("the 4 fC pulse never passes the trip through the pole")
         t0 = rise - seen
-        t_df = fall - level_time(t, inp, v_b + v_down, -1, rise, fall + 1e-12)
+        unseen = pole_fall(t4, v4, v_up, v_down, rise, tau)
+        if unseen is None:
+            raise gm.MeasureError("the 4 fC pulse never falls back under the trip through the pole")
+        t_df = fall - unseen
     if t0 < 0 or t_df < 0:
         raise gm.MeasureError(f"negative delay (rise {t0:g} s, fall {t_df:g} s)")
-    v_chk = chk_level - v_b + slow_chk(times) * t_df
+    v_chk = chk_level - v_b + slow_chk(times) * (t_df + tau)
     v_offset = v_up - v_step
     cross4 = level_time(t, inp, v_b + v_up, +1, times["t_f0"], rise + 1e-12)
     return {
@@ -354,6 +369,21 @@ def tot_at(charges, tots, q):
 
 def read_ladder(path):
     """The disc deck's bisection bounds: 'a_lo V' and 'a_hi V'."""
+    return read_bounds(path, ("a_lo", "a_hi"))
+
+
+def unmoved(bounds, lo, hi, what):
+    """A bisection (bounds: its final lower and upper bound, in that order) whose upper bound never moved
+    never fired, and one whose lower bound never moved always did: either way it found nothing."""
+    low, high = bounds.values()
+    if high >= hi:
+        raise gm.MeasureError(f"{what}: no hit fired up to its upper bound {hi:g}")
+    if low <= lo:
+        raise gm.MeasureError(f"{what}: every hit fired down to its lower bound {lo:g}")
+
+
+def read_bounds(path, keys):
+    """A bisection's two bounds, one 'key number' line each."""
     try:
         with open(path) as f:
             lines = [ln.split() for ln in f.read().splitlines() if ln.strip()]
@@ -361,14 +391,14 @@ def read_ladder(path):
         raise gm.MeasureError(f"cannot read {path}: {err}")
     out = {}
     for parts in lines:
-        if len(parts) != 2 or parts[0] not in ("a_lo", "a_hi"):
+        if len(parts) != 2 or parts[0] not in keys:
             raise gm.MeasureError(f"{path}: unexpected line {' '.join(parts)!r}")
         try:
             out[parts[0]] = float(parts[1])
         except ValueError:
             raise gm.MeasureError(f"{path}: not a number: {parts[1]!r}")
-    if set(out) != {"a_lo", "a_hi"}:
-        raise gm.MeasureError(f"{path}: a_lo and a_hi expected")
+    if set(out) != set(keys) or not out[keys[0]] < out[keys[1]]:
+        raise gm.MeasureError(f"{path}: {keys[0]} below {keys[1]} expected")
     return out
 
 
@@ -590,21 +620,55 @@ echo "a_hi $&a_hi" >> ladder.txt
 
 
 def tot4_deck(env):
-    return head("gempix model: ToT of the whole macro at 4 fC", env) + kit_cells(KIT_CELLS) + \
-        inline("blocks/gempix_disc.spice", ROOT) + inline("blocks/gempix_pixel.spice", ROOT) + \
+    b = BISECT
+    return head("gempix model: ToT of the whole macro at 4 fC, then its threshold for 1 ns hits", env) + \
+        kit_cells(KIT_CELLS) + inline("blocks/gempix_disc.spice", ROOT) + inline("blocks/gempix_pixel.spice", ROOT) + \
         inline("blocks/gempix_seq_cosim.spice", ROOT).replace(
             os.path.join(ROOT, "build/rtl/gempix_seq.vvp"), "./gempix_seq.vvp") + f"""
 .param t_en=1u t_enfall=1 ileak={I_LEAK:g} t4={TOT4_HIT:g}
 """ + inline("benches/gempix_env.spice", ROOT) + f"""
 VVBL vbl_s 0 {{vbl}}
 Ihit4 in 0 pwl(0 0 {{t4}} 0 {{t4+0.1n}} 4u {{t4+1.0n}} 4u {{t4+1.1n}} 0)
+* bisection hits: 1 ns, 100 ps edges, one every {b['t_step']:g} s; the control section sets each charge
+Ibis in 0 pulse(0 0 {b['t_first']:g} 0.1n 0.1n 0.9n {b['t_step']:g})
+.csparam vddc={{vdd}}
 .save v(dout) v(ready) v(xpix.csa_out)
-.tran 1n {TOT4_STOP:g}
-{RUN_AND_WRITE}
+.tran 1n {b['t_first'] + b['steps'] * b['t_step']:g}
+.control
+set num_threads=1
+let q_lo = {b['q_lo']:g}
+let q_hi = {b['q_hi']:g}
+let k = 0
+while k lt {b['steps']}
+  let q = (q_lo + q_hi) / 2
+  let amp = q * {E_CHARGE:.10g} / 1n
+  let t_k = {b['t_first']:g} + k * {b['t_step']:g}
+  let t_stop = t_k + {b['t_step']:g} - 30n
+  alter @ibis[pulse] = [ 0 $&amp {b['t_first']:g} 0.1n 0.1n 0.9n {b['t_step']:g} ]
+  delete all
+  stop when time gt $&t_stop
+  if k eq 0
+    run
+  else
+    resume
+  end
+  let fired = vecmax((time gt t_k) * v(dout)) gt $&vddc / 2
+  if fired
+    let q_hi = q
+  else
+    let q_lo = q
+  end
+  let k = k + 1
+end
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 let ready = v(ready)
 let dout = v(dout)
 let csa_out = v(xpix.csa_out)
 wrdata tot4.dat ready dout csa_out
+echo "q_lo $&q_lo" > hits.txt
+echo "q_hi $&q_hi" >> hits.txt
 .endc
 .end
 """
@@ -761,7 +825,7 @@ def bench():
     os.symlink(vvp_src, link)
 
     # ---- CSA, noise and the macro's 4 fC hit
-    run_decks(folder, [("csa.sp", csa_deck(env), ["csa.dat"]), ("tot4.sp", tot4_deck(env), ["tot4.dat"]),
+    run_decks(folder, [("csa.sp", csa_deck(env), ["csa.dat"]), ("tot4.sp", tot4_deck(env), ["tot4.dat", "hits.txt"]),
                        ("noise.sp", noise_deck(env), ["noise.txt"])])
     data = gm.read_wrdata(os.path.join(folder, "csa.dat"))
     p = csa_params(data["time"], gm.column(data, "out"), gm.column(data, "i_fb"), CSA_HITS)
@@ -780,6 +844,7 @@ def bench():
     run_decks(folder, [("disc.sp", text, ["disc.dat", "ladder.txt"])])
     data = gm.read_wrdata(os.path.join(folder, "disc.dat"))
     ladder = read_ladder(os.path.join(folder, "ladder.txt"))
+    unmoved(ladder, DISC["a_lo"], DISC["a_hi"], "the discriminator's ladder")
     near_model = csa_pulse_shape(model_csa["time"], model_csa["csa_out"], CSA_HITS[0][0])
     p.update(disc_params(data["time"], gm.column(data, "inp"), gm.column(data, "dchk"),
                          gm.column(data, "dout"), gm.column(data, "ref"), vdd, DISC, SLOW, near,
@@ -796,6 +861,9 @@ def bench():
     fine = run_model(folder, "gempix_hits_tb", quiet, {"N_CHARGES": HIT_STEPS, "Q_FIRST": HIT_FIRST,
                                                       "Q_LAST": HIT_LAST, "T_SPACE": 0.5e-6})
     q_thr, disorder = hit_threshold(parse_hits(fine))
+    bounds = read_bounds(os.path.join(folder, "hits.txt"), ("q_lo", "q_hi"))
+    unmoved(bounds, BISECT["q_lo"], BISECT["q_hi"], "the macro's bisection on 1 ns hits")
+    q_thr_tr = 0.5 * (bounds["q_lo"] + bounds["q_hi"]) * E_CHARGE
 
     figures = {
         "tot_inl_pct": inl,
@@ -827,6 +895,8 @@ def bench():
         "v_hyst_mv": p["v_hyst"] * 1e3,
         "thr_e": p["v_thr"] / (p["gain"] * E_CHARGE),
         "thr_hit_e": q_thr / E_CHARGE,
+        "thr_hit_tr_e": q_thr_tr / E_CHARGE,
+        "thr_hit_err_pct": 100.0 * (q_thr - q_thr_tr) / q_thr_tr,
         "thr_hit_disorder": disorder,
         "v_check_mv": p["v_check"] * 1e3,
         "t_pole_ns": p["t_pole"] * 1e9,

@@ -94,9 +94,8 @@ class FitStep(unittest.TestCase):
 
 
 # ---- DISCRIMINATOR STAND-IN
-# The model's comparator with known levels: a rising decision once the overdrive through a pole T_POLE
-# turns positive, then T_DR; a falling one at the crossing, then T_DF. CHK lowers the trip by V_CHECK, THR
-# lifts REF by V_STEP.
+# The model's comparator with known levels: the decision follows the overdrive through a pole T_POLE, and
+# DCHK follows it after T_DR (rise) or T_DF (fall). CHK lowers the trip by V_CHECK, THR lifts REF by V_STEP.
 V_B = 0.46
 V_STEP = 12e-3
 V_CHECK = 8e-3
@@ -139,7 +138,7 @@ def disc_wave(csa_pulse):
     t = grid(0, d["t_l0"], 0.1e-9)
     inp = [V_B + gm.interp_at([a for a, _ in pts], [b for _, b in pts], x) for x in t]
     ref, dchk, dout = [], [], []
-    decision, out, t_change, over = False, False, 0.0, 0.0
+    decision, out, over, rise_at, fall_at = False, False, -V_OFS, None, None
     for k, (x, v) in enumerate(zip(t, inp)):
         chk = d["t_chr"] <= x < d["t_chf"]
         rdy = x >= d["t_rdy"]
@@ -151,14 +150,14 @@ def disc_wave(csa_pulse):
             trip = V_B + V_OFS + (V_STEP if thr else 0.0) - (V_HYST if out and rdy else 0.0)
         if k:
             over += (v - trip - over) * (1 - 2.718281828459045 ** (-(x - t[k - 1]) / T_POLE))
-        if decision:
-            if v <= trip:
-                decision, t_change = False, x
-                over = min(over, v - trip)
-        elif over > 0:
-            decision, t_change = True, x
-        if out != decision and x - t_change >= (T_DR if decision else T_DF) - 1e-12:
-            out = decision
+        if not decision and over > 0:
+            decision, rise_at = True, x + T_DR
+        elif decision and over <= 0:
+            decision, fall_at = False, max(x + T_DF, rise_at or 0.0)
+        if rise_at is not None and x >= rise_at - 1e-12:
+            out, rise_at = True, None
+        if fall_at is not None and rise_at is None and x >= fall_at - 1e-12:
+            out, fall_at = False, None
         dchk.append(VDD if out else 0.0)
         dout.append(VDD if out and rdy else 0.0)
     return t, inp, dchk, dout, ref
@@ -250,6 +249,15 @@ class HitThreshold(unittest.TestCase):
                 f.write("a_lo x\na_hi 1\n")
             with self.assertRaises(gm.MeasureError):
                 mb.read_ladder(path)
+            mb.unmoved({"q_lo": 1500, "q_hi": 1510}, 300, 3700, "test")
+            with self.assertRaises(gm.MeasureError):
+                mb.unmoved({"q_lo": 3690, "q_hi": 3700}, 300, 3700, "test")
+            with self.assertRaises(gm.MeasureError):
+                mb.unmoved({"q_lo": 300, "q_hi": 306}, 300, 3700, "test")
+            with open(path, "w") as f:
+                f.write("q_lo 1500\nq_hi 1400\n")
+            with self.assertRaises(gm.MeasureError):
+                mb.read_bounds(path, ("q_lo", "q_hi"))
 
 
 class ModelPrintout(unittest.TestCase):
