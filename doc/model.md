@@ -19,14 +19,17 @@ compiles both with `-g2012 -Wall` and no warning. The model's ports are those of
   more than V_WATCH above REF, holds DCHK low, and clears with the bypass.
 - **Comparator.** It decides while AZI is low and trips at REF + V_OFFSET + the pixel's own offset (one draw
   of SIGMA_OFFSET) + the frozen noise of the last correction (one draw of SIGMA_FROZEN at each AZ fall),
-  lowered by V_STEP / 2 in CHK, lifted by V_STEP in THR and READY, and lowered by V_HYST while fired in
-  THR or READY. DCHK follows the decision after T_DELAY_RISE or T_DELAY_FALL (a shorter pulse is lost).
+  lowered by V_CHECK in CHK, lifted by V_STEP in THR and READY, and lowered by V_HYST while fired in THR or
+  READY. The decision sees csa_out less that trip through one pole, T_POLE, the push-pull node's: near the
+  threshold a hit's pulse stays above the trip for a few tens of ns, and the pole's output must still
+  turn positive, so a 1 ns hit needs more charge than a slow ramp's trip. DCHK follows each change of the
+  decision after T_DELAY_RISE or T_DELAY_FALL, and a rise that has started is never cut short.
 - **Output gate.** A latch takes READY only while DCHK is low, and DOUT is DCHK and that latch, so a pulse
   in progress is kept whole.
 - **Noise.** csa_out carries a seeded noise of V_NOISE rms with a correlation time T_NOISE.
 
 A failed check can be had as on the transistors: a hit in AZ (the watch, or REF left high), or V_OFFSET
-above V_STEP / 2 on `gempix_pixel`, which fails every check.
+above V_CHECK on `gempix_pixel`, which fails every check.
 
 ## Parameters and their extraction
 
@@ -44,21 +47,28 @@ defparams. The defaults in `gempix_fe.sv` are its extraction at tt.
 | I_LEAK | A | 5e-9 | the benches' leakage |
 | V_NOISE | V | 1.69e-3 | `.noise` of the CSA's output, 1 kHz to 10 GHz (an estimate) |
 | T_NOISE | s | 11e-9 | the CSA's peaking time at 1 fC |
-| V_STEP | V | 12.4e-3 | the discriminator: trips after THR and in CHK, (THR - CHK) / 1.5 |
-| V_OFFSET | V | 1.03e-3 | the discriminator: THR trip less V_STEP |
+| V_STEP | V | 12.4e-3 | the discriminator: REF's rise in THR |
+| V_OFFSET | V | 1.03e-3 | the discriminator: the trip after THR less V_STEP |
+| V_CHECK | V | 6.2e-3 | the discriminator: V_OFFSET less the trip in CHK |
 | V_HYST | V | 5.2e-3 | the discriminator: rising trip less falling trip on a 20 mV/us ramp |
-| T_DELAY_RISE, T_DELAY_FALL | s | 14.5e-9, 23.0e-9 | the discriminator fed the CSA's own 4 fC pulse |
+| T_POLE | s | 0 (none) | the discriminator fed the CSA's near-threshold pulse, scaled by a bisection on its peak: the pole that makes the model CSA's own pulse of that charge fire at the same peak |
+| T_DELAY_RISE, T_DELAY_FALL | s | 14.5e-9, 23.0e-9 | the discriminator fed the CSA's own 4 fC pulse, less the pole's own lag there |
 | SIGMA_OFFSET | V | 0.25e-3 | not extracted: the drawn core's spread at tt (`dcore`, 39 samples) |
 | SIGMA_FROZEN | V | 0.45e-3 | not extracted: about 45 e of frozen noise at tt (`jitter`, thr_noise_e) |
 | T_REF, T_BYPASS, V_WATCH | s, s, V | 0.28e-6, 60e-9, 22e-3 | the design's values (doc/interfaces.md) |
 
 The CSA's four fitted parameters are scaled in turn by the ratio of the figure each sets most, up to
 twelve rounds, until every figure lies within 1% (csa_fit_err_pct is printed). The discriminator's levels
-come from slow ramps (20 mV/us, each corrected by its delay), with the drawn core extracted. The bench
+come from slow ramps (20 mV/us, each corrected by its pole and delay), with the drawn core extracted.
+T_POLE is fitted on the model CSA's own near-threshold pulse rather than on the block's, because the model's
+small pulses fall faster than the block's in their first 30 ns, and near the threshold that difference
+decides whether a hit fires; the pole therefore carries that error of the CSA model too. The bench
 also runs the whole macro, sequencer included, with one 4 fC hit after READY: tot4_err_pct is the
 magnitude of the model's ToT at 4 fC against that run's, in %. The macro's ToT runs from DOUT's first rise
-to its last fall, so a pulse broken in two reads as its span (tot4_tr_pulses is printed beside it). The model's sweep for both figures runs
-with noise and offset spread off, because the transistors' transient is silent too.
+to its last fall, so a pulse broken in two reads as its span (tot4_tr_pulses is printed beside it). The same run then
+finds the macro's threshold for 1 ns hits by bisection (nine hits, 300 to 3700 e), and the model's own
+comes from a silent sweep in 10 e steps: thr_hit_err_pct is the model's against the macro's, in %. The
+model's sweeps run with noise and offset spread off, because the transistors' transient is silent too.
 
 ## Figures
 
@@ -97,19 +107,7 @@ model_tot4 at every corner:
 - The gain is fitted at 4 fC. The CSA's 8 fC peak lies 1.8% below eight times its 1 fC peak (the bench's
   CSA run at tt), which the model leaves out, so its 8 fC ToT runs long.
 - SIGMA_OFFSET and SIGMA_FROZEN come from the mismatch and noise rows at tt, not from the corner.
-- The comparator's delays are inertial: a crossing shorter than T_DELAY_RISE is lost. Near the threshold a
-  pulse stays above the trip for only a few ns, so the threshold for real hits lies well above the
-  slow-ramp trip, in the model as in the transistors. The model's 50% point (`make model-curve` at each
-  corner, three seeds with 50 hits a charge, mean of the seeds) against the transistors' bisection on 1 ns
-  hits (bench `nearthr`, nominal, CI run of b0bb8a1, the same circuit):
-
-  | corner | model, 50% point | transistors | difference | model's slow-ramp thr_e |
-  |---|---|---|---|---|
-  | tt | 1788 e (1754 to 1806) | 2016 e | -11.3% | 1394 e |
-  | ss_cold | 2236 e (2117 to 2360) | 2355 e | -5.1% | 1671 e |
-  | ff_hot | 1675 e (1620 to 1709) | 1830 e | -8.5% | 1259 e |
-  | ss_hot | 2023 e (1982 to 2065) | 2323 e | -12.9% | 1652 e |
-
-  The model fires 5 to 13% early, so a threshold scan on the model reads low. Before the 52 kOhm loads
-  (design failures, D28), which slow the preamplifier's output, the gap was 2 to 10%. The model's
-  comparator has no such pole, only its two delays.
+- The comparator has one pole and two delays. Its pole is fitted on one near-threshold pulse shape, so
+  the model's threshold for 1 ns hits follows the macro's (row model_hit_thr, within 5%), while its time
+  walk at other charges is only as good as that single pole. Before the pole, a comparator with inertial
+  delays alone fired 5 to 13% below the macro's threshold for hits (CI run of b0bb8a1).
