@@ -860,10 +860,18 @@ def bench():
     peaks = {round(h[0] * 1e15, 3): h for h in parse_hits(out)}
     fine = run_model(folder, "gempix_hits_tb", quiet, {"N_CHARGES": HIT_STEPS, "Q_FIRST": HIT_FIRST,
                                                       "Q_LAST": HIT_LAST, "T_SPACE": 0.5e-6})
-    q_thr, disorder = hit_threshold(parse_hits(fine))
-    bounds = read_bounds(os.path.join(folder, "hits.txt"), ("q_lo", "q_hi"))
-    unmoved(bounds, BISECT["q_lo"], BISECT["q_hi"], "the macro's bisection on 1 ns hits")
-    q_thr_tr = 0.5 * (bounds["q_lo"] + bounds["q_hi"]) * E_CHARGE
+    # the thresholds for hits: a miss leaves their figures out (row model_hit_thr then fails) and the
+    # rest stands, so that the ToT rows are still judged
+    hit_figures = {}
+    try:
+        q_thr, disorder = hit_threshold(parse_hits(fine))
+        bounds = read_bounds(os.path.join(folder, "hits.txt"), ("q_lo", "q_hi"))
+        unmoved(bounds, BISECT["q_lo"], BISECT["q_hi"], "the macro's bisection on 1 ns hits")
+        q_thr_tr = 0.5 * (bounds["q_lo"] + bounds["q_hi"]) * E_CHARGE
+        hit_figures = {"thr_hit_e": q_thr / E_CHARGE, "thr_hit_tr_e": q_thr_tr / E_CHARGE,
+                       "thr_hit_err_pct": 100.0 * (q_thr - q_thr_tr) / q_thr_tr, "thr_hit_disorder": disorder}
+    except gm.MeasureError as err:
+        print(f"model: no threshold for hits: {err}", file=sys.stderr)
 
     figures = {
         "tot_inl_pct": inl,
@@ -894,10 +902,6 @@ def bench():
         "v_offset_mv": p["v_offset"] * 1e3,
         "v_hyst_mv": p["v_hyst"] * 1e3,
         "thr_e": p["v_thr"] / (p["gain"] * E_CHARGE),
-        "thr_hit_e": q_thr / E_CHARGE,
-        "thr_hit_tr_e": q_thr_tr / E_CHARGE,
-        "thr_hit_err_pct": 100.0 * (q_thr - q_thr_tr) / q_thr_tr,
-        "thr_hit_disorder": disorder,
         "v_check_mv": p["v_check"] * 1e3,
         "t_pole_ns": p["t_pole"] * 1e9,
         "t_pole4_ns": p["t_pole4"] * 1e9,
@@ -906,6 +910,7 @@ def bench():
     }
     with open(os.path.join(folder, "model_params.txt"), "w") as f:
         f.write("".join(f"{k} {v:.9e}\n" for k, v in sorted(p.items())))
+    figures.update(hit_figures)
     for name, value in figures.items():
         print(f"{name} = {fmt(value)}")
 
