@@ -17,18 +17,25 @@ gempix jitter: ToA jitter at 2 fC, and the noise frozen by a correction (.noise 
 * Also prints: jitter_csa_ps (CSA noise at csa_out over csa_out's slope at its crossing, the plan's first
 * estimate), vn_pre_uv, slope_pre_mv_per_ns, vn_csa_uv, slope_csa_mv_per_ns, thr_noise_uv, vn_ref_uv,
 * vn_azpre_uv, pre_gain, gain_uv_per_e.
+* vn_csa_az_uv: csa_out's noise in the AZ state. The post step (scripts/gempix_meas.py) reads jitter.dat and
+* jitter.args and prints chk_margin_mv (csa_out - REF 5 ns before CHK falls, less csa_out - REF where a
+* slow VBL ramp after the calibration pulse trips DOUT), chk_sigma (that margin over vn_csa_az_uv) and
+* chk_false_rate, its one-sided Gaussian tail: the chance that a clean check fails and repeats the correction.
 * The blocks are driven as the sequencer drives them (interfaces: WAIT 64 clocks, AZ 32, CHK 20, THR 8),
 * from sources through kit buffers on VDDD; each source's DC value is its READY level, for the .noise point.
 
 .param ileak=5n qhit=2f ncal=1000 qcal={ncal*1.602176634e-19}
 .param t_on=0.2u t_rstf=0.6u t_az=1.8u t_azf=2.6u t_aif=2.6125u t_chr=2.625u t_chf=3.125u t_thr=3.1375u
-.param t_rdy=3.3375u t_hit=4.2u t_cal=5.2u
+.param t_rdy=3.3375u t_hit=4.2u t_cal=5.2u t_ramp=5.45u
 .param tr=0.2n
 
 * supplies, IREF from the bias DAC and the DAC voltages through their column lines (as in the transient benches)
 .include benches/gempix_dacs.spice
 .include blocks/gempix_disc.spice
-VVBL vbl_s 0 {vbl}
+* VBL: its ramp's two parts start idle (delay 1 s); the control section sets them
+VVBL vbl_s vbl_fast {vbl}
+VFAST vbl_fast vbl_slow dc 0 pulse(0 0 1 1n 1n 1 2)
+VSLOW vbl_slow 0 dc 0 pulse(0 0 1 1n 1n 1 2)
 
 * controls: DC value = READY state; PWL = the sequence; through kit buf_2 (A VGND VNB VPB VPWR X)
 VCBE cbe 0 dc {vddd} pwl(0 0 {t_on} 0 {t_on+tr} {vddd})
@@ -79,10 +86,42 @@ Rh_b xdisc.xcore.b hb 1e20 noisy=0
 Vh_b hb 0 0
 
 .csparam ncalc={ncal} vdddc={vddd} t_azfc={t_azf} t_chrc={t_chr} t_chfc={t_chf} t_hitc={t_hit} t_calc={t_cal}
-.tran 0.2n 5.5u
+.csparam vddc={vdd} t_rampc={t_ramp}
+.tran 0.2n 12u
 .control
 save v(csa_out) v(xdisc.ref) v(xdisc.xcore.a) v(xdisc.xcore.b) v(xdisc.xcore.or) v(xdisc.xcore.og) v(dout)
+* ---- transient to the ramp, then the ramp to the trip
+* The ramp's fast part goes to 80% of REF over csa_out in 0.5 us, well under the trip, or the trip reads high
+* by the comparator's lag at its rate; then 2.2 mV/us up to 8 mV over REF.
+let t_pre = $&t_rampc - 10n
+stop when time gt $&t_pre
 run
+let n_now = length(time) - 1
+let lift = v(xdisc.ref)[n_now] - v(csa_out)[n_now]
+let dv_fast = 0.8 * lift
+let dv_slow = 0.2 * lift + 8m
+let t_slow_part = dv_slow / 2.2e3
+let t_fast = $&t_rampc + 0.5u
+let t_ramp_end = t_fast + t_slow_part
+alter @vfast[pulse] = [ 0 $&dv_fast $&t_rampc 0.5u 1n 1 2 ]
+alter @vslow[pulse] = [ 0 $&dv_slow $&t_fast $&t_slow_part 1n 1 2 ]
+let vfull = 0.9 * $&vddc
+delete all
+stop when time gt $&t_rampc when v(dout) gt $&vfull
+resume
+delete all
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+let csa_out = v(csa_out)
+let ref = v(xdisc.ref)
+let dout = v(dout)
+wrdata jitter.dat csa_out ref dout
+echo "vdd $&vddc" > jitter.args
+echo "t_chf $&t_chfc" >> jitter.args
+echo "t_cal $&t_calc" >> jitter.args
+echo "t_ramp $&t_rampc" >> jitter.args
+echo "t_ramp_end $&t_ramp_end" >> jitter.args
 * ---- transient: stored values, trip, slopes, gains
 let vd = v(xdisc.xcore.or) - v(xdisc.xcore.og)
 let vab = v(xdisc.xcore.a) - v(xdisc.xcore.b)
@@ -158,6 +197,8 @@ noise v(xdisc.ref) ihit dec 20 1k 10g
 set p_nref = $curplot
 noise v(xdisc.xcore.or, xdisc.xcore.og) ihit dec 20 1k 10g
 set p_nazp = $curplot
+noise v(csa_out) ihit dec 20 1k 10g
+set p_ncaz = $curplot
 
 * ---- figures
 setplot tran1
@@ -167,6 +208,7 @@ let vn_pre = {$p_npre}.onoise_total
 let vn_csa = {$p_ncsa}.onoise_total
 let vn_ref = {$p_nref}.onoise_total
 let vn_azpre = {$p_nazp}.onoise_total
+let vn_csa_az = {$p_ncaz}.onoise_total
 let jitter_ps = vn_pre / abs(slope_pre) * 1e12
 let jitter_csa_ps = vn_csa / abs(slope_csa) * 1e12
 let thr_noise_v = sqrt(vn_ref^2 + (vn_azpre / pre_gain)^2)
@@ -175,6 +217,7 @@ let vn_pre_uv = vn_pre * 1e6
 let vn_csa_uv = vn_csa * 1e6
 let vn_ref_uv = vn_ref * 1e6
 let vn_azpre_uv = vn_azpre * 1e6
+let vn_csa_az_uv = vn_csa_az * 1e6
 let thr_noise_uv = thr_noise_v * 1e6
 let slope_pre_mv_per_ns = abs(slope_pre) * 1e-6
 let slope_csa_mv_per_ns = abs(slope_csa) * 1e-6
@@ -182,7 +225,8 @@ let gain_uv_per_e = gain * 1e6
 let az_ref_err_uv = az_err * 1e6
 print pre_gain gain_uv_per_e vn_pre_uv slope_pre_mv_per_ns vn_csa_uv slope_csa_mv_per_ns jitter_csa_ps
 let held_err_uv = 1e6 * max({$p_rdy}.err_ref, max({$p_rdy}.err_a, {$p_rdy}.err_b))
-print vn_ref_uv vn_azpre_uv thr_noise_uv az_ref_err_uv held_err_uv
+print vn_ref_uv vn_azpre_uv thr_noise_uv az_ref_err_uv held_err_uv vn_csa_az_uv
+echo "vn_csa_az_uv $&vn_csa_az_uv" >> jitter.args
 if held_ok gt 0.5
   print jitter_ps
 else

@@ -1,56 +1,56 @@
-gempix nearthr: hits just above the threshold fire once (second review, F1)
-* One wake-up from a settled OFF state with 5 nA of leakage, then sensor pulses 1 us apart. The first
-* n_bisect find the threshold by bisection on their charge: the run stops before each pulse, reads whether
-* DOUT rose for the last one and sets the next amplitude. Three hits follow: the bisection's firing bound
-* plus q_above, 1.3 times it and 2 times it. Each hit must give one DOUT pulse.
-* Prints (post step, scripts/gempix_meas.py): thr_bisect_e, pulses_near, pulses_x13, pulses_x2,
-* hits_one_pulse, retriggers, kick_csa_fall_mv, kick_csa_rise_mv, kick_vbn_mv.
+gempix nearthr: hits just above the threshold fire once (second review, F1), and ToA against charge
+* One wake-up from a settled OFF state with 5 nA of leakage, then 1 ns sensor pulses. The first n_bisect
+* find the threshold by bisection on their charge, t_step apart: the run stops before each pulse, reads
+* whether DOUT rose for the last one and sets the next. The probes follow t_probe apart, each a multiple of
+* the bisection's firing bound or a fixed charge; near, thr13 and thr2 must give one DOUT pulse each.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n
-.param t_first=5u t_step=1u
+.param t_first=5u t_step=0.5u t_probe=1u
 .include benches/gempix_env.spice
 VVBL vbl_s 0 {vbl}
-* hits: 1 ns (100 ps edges) out of IN every t_step; the control section sets each amplitude
-Ihit in 0 pulse(0 0 {t_first} 0.1n 0.1n 0.9n {t_step})
+* hits: 1 ns (100 ps edges) out of IN; the control section sets each one's time and charge
+Ihit in 0 dc 0 pulse(0 0 1 0.1n 0.1n 0.9n 1)
 
-.csparam vddc={vdd} t_enc={t_en} t_firstc={t_first} t_stepc={t_step}
+.csparam vddc={vdd} t_enc={t_en} t_firstc={t_first} t_stepc={t_step} t_probec={t_probe}
 .save v(dout) v(ready) v(xpix.csa_out) v(xpix.vbn)
-.tran 1n 16u
+.tran 1n 20u
 .control
-* bisection bounds and steps (e), the margin of the first probe above the bound
-let q_lo = 600
-let q_hi = 3400
+* bisection bounds (e) and count: the bracket ends 2400 / 2^8 = 9.4 e wide
+let q_lo = 800
+let q_hi = 3200
 let n_bisect = 8
-let q_above = 30
+* DOUT counts for a hit within t_win of its start, and only a full rise (90%) fires
+let t_win = 300n
 let e_charge = 1.602176634e-19
-let n_hits = n_bisect + 3
-let vhalf = $&vddc / 2
+let q_fc = 1f / e_charge
+let vfull = 0.9 * $&vddc
+let t_step = $&t_stepc
+let t_probe = $&t_probec
+
+* probes: charge = p_bound * firing bound + p_fixed (e); a tag that starts with a digit must be quoted, or
+* ngspice reads it as a number
+set tags = ( near thr105 thr11 thr13 thr15 thr2 "1fc" "2fc" "4fc" "8fc" )
+compose p_bound values 1 1.05 1.1 1.3 1.5 2 0 0 0 0
+compose p_fixed values 0 0 0 0 0 0 1 2 4 8
+let p_fixed = p_fixed * q_fc
+let p_fixed[0] = 30
 
 echo "vdd $&vddc" > nearthr.args
 echo "t_en $&t_enc" >> nearthr.args
-echo "n_bisect $&n_bisect" >> nearthr.args
+echo "t_win $&t_win" >> nearthr.args
+echo "q_lo0 $&q_lo" >> nearthr.args
+echo "q_hi0 $&q_hi" >> nearthr.args
 
+* ---- BISECTION
 let k = 0
-while k lt n_hits
-  if k lt n_bisect
-    let q = (q_lo + q_hi) / 2
-  else
-    if k eq n_bisect
-      let q = q_hi + q_above
-    end
-    if k eq n_bisect + 1
-      let q = 1.3 * q_hi
-    end
-    if k eq n_bisect + 2
-      let q = 2 * q_hi
-    end
-  end
+while k lt n_bisect
+  let q = (q_lo + q_hi) / 2
   let amp = q * e_charge / 1n
-  let t_k = $&t_firstc + k * $&t_stepc
-  let t_stop = t_k + $&t_stepc - 50n
-  alter @ihit[pulse] = [ 0 $&amp $&t_firstc 0.1n 0.1n 0.9n $&t_stepc ]
+  let t_k = $&t_firstc + k * t_step
+  let t_stop = t_k + t_step - 50n
+  alter @ihit[pulse] = [ 0 $&amp $&t_k 0.1n 0.1n 0.9n 1 ]
   echo "hit $&t_k $&q" >> nearthr.args
   delete all
   stop when time gt $&t_stop
@@ -59,15 +59,31 @@ while k lt n_hits
   else
     resume
   end
-  if k lt n_bisect
-    let fired = vecmax((time gt t_k) * v(dout)) gt vhalf
-    if fired
-      let q_hi = q
-    else
-      let q_lo = q
-    end
+  let fired = vecmax((time gt t_k) * (time lt t_k + t_win) * v(dout)) gt vfull
+  if fired
+    let q_hi = q
+  else
+    let q_lo = q
   end
   let k = k + 1
+end
+echo "q_lo $&q_lo" >> nearthr.args
+echo "q_hi $&q_hi" >> nearthr.args
+
+* ---- PROBES
+let j = 0
+let t_k = t_k + t_step
+foreach tag $tags
+  let q = p_bound[j] * q_hi + p_fixed[j]
+  let amp = q * e_charge / 1n
+  let t_stop = t_k + t_probe - 50n
+  alter @ihit[pulse] = [ 0 $&amp $&t_k 0.1n 0.1n 0.9n 1 ]
+  echo "probe $tag $&t_k $&q" >> nearthr.args
+  delete all
+  stop when time gt $&t_stop
+  resume
+  let t_k = t_k + t_probe
+  let j = j + 1
 end
 
 set wr_singlescale
@@ -78,7 +94,5 @@ let dout = v(dout)
 let csa_out = v(xpix.csa_out)
 let vbn = v(xpix.vbn)
 wrdata nearthr.dat ready dout csa_out vbn
-echo "q_lo $&q_lo" >> nearthr.args
-echo "q_hi $&q_hi" >> nearthr.args
 .endc
 .end

@@ -10,7 +10,7 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
 the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, azlate, thresh, frozen, tot, holdend,
-nearthr or refresh.
+nearthr, jitter or refresh. nearthr also writes FOLDER/nearthr_toa.csv (charge_e, toa_ns).
 
     python3 scripts/gempix_meas.py frozen_spread FOLDER
 
@@ -287,10 +287,46 @@ def measure_pixel(data, vdd, t_en, t_hit, vddd=None):
     return fig
 
 
-def measure_thresh(data, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e):
-    """Figures of the `thresh` bench (R6, R8): threshold from a slow baseline ramp 2 us after READY,
-    converted with the peak gain of a sensor pulse of known charge in the same run; and the same sample's
-    threshold without correction (raw), from the static offsets of the AZ state."""
+def _correction(data, t, vdd, t_ready, gain):
+    """The sample's threshold without correction (raw), from the static offsets of the AZ state, and the
+    check's margin against a trip at t_trip. Returns (raw in V, preamplifier gain, CHK's last fall)."""
+    t_azf = _edges(t, column(data, "az"), vdd, -1, t_ready)
+    t_chr = _edges(t, column(data, "chk"), vdd, +1, t_ready)
+    t_chf = _edges(t, column(data, "chk"), vdd, -1, t_ready)
+    if not (t_azf and t_chr and t_chf and t_azf[-1] < t_chr[-1] < t_chf[-1]):
+        raise MeasureError("no AZ fall, CHK rise and CHK fall in that order before READY")
+    csa, ref, r, g = column(data, "csa_out"), column(data, "ref"), column(data, "pre_r"), column(data, "pre_g")
+
+    def at(y, when):
+        return interp_at(t, y, when)
+    t_az, t_h, t_c = t_azf[-1] - 5e-9, t_chr[-1] - 1e-9, t_chf[-1] - 5e-9
+    # the preamp's input is csa_out - REF (G is on csa_out once AZI has fallen); the check step lowers REF
+    # and kicks csa_out a little through the pair, so both count
+    d_in = (at(csa, t_c) - at(ref, t_c)) - (at(csa, t_h) - at(ref, t_h))
+    if d_in <= 0:
+        raise MeasureError("the check step did not raise the preamplifier's input")
+    pre_gain = ((at(r, t_c) - at(g, t_c)) - (at(r, t_h) - at(g, t_h))) / d_in
+    if pre_gain <= 0:
+        raise MeasureError(f"preamplifier gain from the check step is {pre_gain:g}, not positive")
+    lift = at(ref, t_ready - 5e-9) - at(ref, t_h)
+    # the preamp's static offset: its output difference in AZ (both inputs on REF) over its gain; the
+    # push-pull stage's own offset, a seventh as large at the input, is left out: its inputs sit apart by
+    # design in AZ, and that spacing is no offset
+    offset = -(at(r, t_az) - at(g, t_az)) / pre_gain
+    return lift + offset, pre_gain, t_chf[-1]
+
+
+def check_margin(t, csa, ref, t_chf, t_trip):
+    """csa_out - REF 5 ns before CHK falls less csa_out - REF at a static trip (V): how far the check's
+    level lies above the level at which the discriminator trips."""
+    return ((interp_at(t, csa, t_chf - 5e-9) - interp_at(t, ref, t_chf - 5e-9))
+            - (interp_at(t, csa, t_trip) - interp_at(t, ref, t_trip)))
+
+
+def measure_ramp(data, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e):
+    """Threshold from one slow baseline ramp after READY (R6, R8), converted with the peak gain of a sensor
+    pulse of known charge in the same run, and the same sample's raw threshold; no DOUT rise may come
+    between READY and the ramp (the `frozen` bench)."""
     t = column(data, "time")
     t_ready = _ready_rise(data, vdd)
     if t_ramp - t_ready < 1.5e-6:
@@ -309,45 +345,119 @@ def measure_thresh(data, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e):
     base = interp_at(t, csa, t_ramp - 1e-9)
     v_trip = interp_at(t, csa, during[0][0]) - base
     gain = _cal_gain(t, csa, t_cal, q_cal_e)
-    fig = {"thr_e": v_trip / gain}
-    # raw: the same sample without correction
-    t_azf = _edges(t, column(data, "az"), vdd, -1, t_ready)
-    t_chr = _edges(t, column(data, "chk"), vdd, +1, t_ready)
-    t_chf = _edges(t, column(data, "chk"), vdd, -1, t_ready)
-    if not (t_azf and t_chr and t_chf and t_azf[-1] < t_chr[-1] < t_chf[-1]):
-        raise MeasureError("no AZ fall, CHK rise and CHK fall in that order before READY")
-    ref, r, g = column(data, "ref"), column(data, "pre_r"), column(data, "pre_g")
+    v_raw, pre_gain, _ = _correction(data, t, vdd, t_ready, gain)
+    return {"thr_e": v_trip / gain, "raw_e": v_raw / gain, "thr_mv": v_trip * 1e3, "raw_mv": v_raw * 1e3,
+            "gain_uv_per_e": gain * 1e6, "pre_gain": pre_gain}
 
-    def at(y, when):
-        return interp_at(t, y, when)
-    t_az, t_h, t_c = t_azf[-1] - 5e-9, t_chr[-1] - 1e-9, t_chf[-1] - 5e-9
-    # the preamp's input is csa_out - REF (G is on csa_out once AZI has fallen); the check step lowers REF
-    # and kicks csa_out a little through the pair, so both count
-    d_in = (at(csa, t_c) - at(ref, t_c)) - (at(csa, t_h) - at(ref, t_h))
-    if d_in <= 0:
-        raise MeasureError("the check step did not raise the preamplifier's input")
-    pre_gain = ((at(r, t_c) - at(g, t_c)) - (at(r, t_h) - at(g, t_h))) / d_in
-    if pre_gain <= 0:
-        raise MeasureError(f"preamplifier gain from the check step is {pre_gain:g}, not positive")
-    lift = at(ref, t_ready - 5e-9) - at(ref, t_h)
-    # the preamp's static offset: its output difference in AZ (both inputs on REF) over its gain; the
-    # push-pull stage's own offset, a seventh as large at the input, is left out: its inputs sit apart by
-    # design in AZ, and that spacing is no offset
-    offset = -(at(r, t_az) - at(g, t_az)) / pre_gain
-    v_raw = lift + offset
-    fig["raw_e"] = v_raw / gain
-    fig["thr_mv"] = v_trip * 1e3
-    fig["raw_mv"] = v_raw * 1e3
-    fig["gain_uv_per_e"] = gain * 1e6
-    fig["pre_gain"] = pre_gain
-    return fig
+
+def gauss_tail(x):
+    """One-sided tail of the unit Gaussian, Q(x) = P(N(0, 1) > x)."""
+    return 0.5 * math.erfc(x / math.sqrt(2.0))
+
+
+def measure_jitter(data, vdd, t_chf, t_cal, t_ramp, t_ramp_end, vn_csa_az_uv):
+    """Figures of the `jitter` post step (P1): the check's margin (check_margin at the trip of the slow VBL
+    ramp from t_ramp, the first DOUT rise after it; none may come between the calibration pulse at t_cal and
+    the ramp), that margin over csa_out's noise in the AZ state (.noise, uV rms), and the chance that the
+    noise alone fails a clean check, its one-sided Gaussian tail."""
+    t = column(data, "time")
+    csa = column(data, "csa_out")
+    ref = column(data, "ref")
+    if not t[0] < t_chf < t_cal < t_ramp < t_ramp_end:
+        raise MeasureError("CHK's fall, the calibration pulse and the ramp are not in order")
+    if vn_csa_az_uv <= 0:
+        raise MeasureError(f"csa_out's noise in AZ is {vn_csa_az_uv:g} uV, not positive")
+    rises = dout_rises(t, column(data, "dout"), vdd, t_cal)
+    if rises and rises[0] < t_ramp:
+        raise MeasureError(f"DOUT rose at {rises[0] * 1e6:.3f} us, before the ramp")
+    if not rises or rises[0] > t_ramp_end:
+        raise MeasureError("DOUT did not rise during the ramp: no static trip")
+    margin = check_margin(t, csa, ref, t_chf, rises[0])
+    sigma = margin / (vn_csa_az_uv * 1e-6)
+    return {"chk_margin_mv": margin * 1e3, "chk_sigma": sigma, "chk_false_rate": gauss_tail(sigma)}
+
+
+def dout_rises(t, dout, vdd, t_from=None):
+    """Every upward pass of DOUT through VDD/2 from t_from, a runt's too (no hysteresis)."""
+    return [w for w, d in crossings(t, dout, vdd / 2, 0.0, t_from, None) if d > 0]
+
+
+def replay_bisection(t, dout, vdd, hits, t_win, q_lo, q_hi):
+    """The bisection on the hits' charge as the deck ran it: hits = [(time, charge e)], each at the middle of
+    the bracket left by those before it; a hit fires when DOUT passes 90% of VDD within t_win of its start.
+    Returns the final bracket (q_lo, q_hi) and whether each hit fired."""
+    fired = []
+    for th, q in hits:
+        mid = 0.5 * (q_lo + q_hi)
+        if abs(q - mid) > 0.05 + 1e-5 * abs(mid):
+            raise MeasureError(f"the hit at {th * 1e6:.3f} us has {q:g} e, not the bracket's middle {mid:g} e")
+        top = max((b for a, b in zip(t, dout) if th < a < th + t_win), default=None)
+        if top is None:
+            raise MeasureError(f"no sample within the window of the hit at {th * 1e6:.3f} us")
+        fire = top > 0.9 * vdd
+        fired.append(fire)
+        if fire:
+            q_hi = q
+        else:
+            q_lo = q
+    return q_lo, q_hi, fired
+
+
+def measure_thresh(data, vdd, hits, t_win, q_lo0, q_hi0, q_lo, q_hi, t_cal, q_cal_e, t_ramp, t_ramp_end,
+                   width=10.0):
+    """Figures of the `thresh` bench (G1). After READY: a calibration pulse of q_cal_e at t_cal (peak gain),
+    the hits of a bisection on their charge (hits = [(time, charge e)], started from q_lo0..q_hi0 and ended
+    at q_lo..q_hi by the deck), then a slow baseline ramp from t_ramp. thr_hit_e is the final bracket's
+    middle, which must be at most `width` wide; thr_e the ramp's trip over the baseline before it. Every
+    DOUT rise must lie within t_win of a hit's start or be the ramp's trip: any other (drift after READY,
+    R8) voids the sample."""
+    t = column(data, "time")
+    dout = column(data, "dout")
+    csa = column(data, "csa_out")
+    t_ready = _ready_rise(data, vdd)
+    if not hits:
+        raise MeasureError("settings list no hit")
+    times = [th for th, _ in hits]
+    if not (t_ready < t_cal < times[0] and all(b - a >= t_win for a, b in zip(times, times[1:]))
+            and times[-1] + t_win <= t_ramp < t_ramp_end):
+        raise MeasureError("READY, the calibration pulse, the hits (t_win apart) and the ramp are not in order")
+    rises = dout_rises(t, dout, vdd, t_ready)
+    trips = [w for w in rises if w >= t_ramp]
+    for w in rises:
+        if w < t_ramp and not any(th <= w <= th + t_win for th in times):
+            raise MeasureError(f"DOUT rose at {w * 1e6:.3f} us, outside every hit's window: no threshold")
+    if not trips or trips[0] > t_ramp_end:
+        raise MeasureError("DOUT did not rise during the ramp: no ramp threshold")
+    lo, hi, _ = replay_bisection(t, dout, vdd, hits, t_win, q_lo0, q_hi0)
+    if abs(lo - q_lo) > 0.05 or abs(hi - q_hi) > 0.05:
+        raise MeasureError(f"the waveform's bisection ends at {lo:g}..{hi:g} e, the deck's at {q_lo:g}..{q_hi:g}")
+    if hi - lo > width:
+        raise MeasureError(f"the bisection's bracket is {hi - lo:g} e wide, more than {width:g} e")
+    if lo <= q_lo0 or hi >= q_hi0:
+        raise MeasureError(f"the threshold lies at an end of the bisection's start bracket {q_lo0:g}..{q_hi0:g} e")
+    gain = _cal_gain(t, csa, t_cal, q_cal_e)
+    v_trip = interp_at(t, csa, trips[0]) - interp_at(t, csa, t_ramp - 1e-9)
+    v_raw, pre_gain, t_chf = _correction(data, t, vdd, t_ready, gain)
+    # the bracket's middle: the hit threshold to within half its width
+    thr_hit = 0.5 * (lo + hi)
+    return {
+        "thr_hit_e": thr_hit,
+        "thr_e": v_trip / gain,
+        "overdrive_e": thr_hit - v_trip / gain,
+        "raw_e": v_raw / gain,
+        "thr_mv": v_trip * 1e3,
+        "raw_mv": v_raw * 1e3,
+        "gain_uv_per_e": gain * 1e6,
+        "pre_gain": pre_gain,
+        "chk_margin_mv": check_margin(t, csa, column(data, "ref"), t_chf, trips[0]) * 1e3,
+    }
 
 
 def measure_frozen(noisy, clean, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e):
     """Figures of the `frozen` bench: the same sample's threshold with and without the injected noise, both
     measured as in thresh; frozen_e is their difference."""
-    with_noise = measure_thresh(noisy, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e)
-    without = measure_thresh(clean, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e)
+    with_noise = measure_ramp(noisy, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e)
+    without = measure_ramp(clean, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e)
     return {"frozen_e": with_noise["thr_e"] - without["thr_e"], "thr_e": with_noise["thr_e"],
             "thr0_e": without["thr_e"], "gain_uv_per_e": with_noise["gain_uv_per_e"]}
 
@@ -748,37 +858,97 @@ def line_kick(t, y, t_edge, fit=20e-9, gap=2e-9, after=30e-9):
     return worst
 
 
-def measure_nearthr(data, vdd, hits, n_bisect, q_lo, q_hi):
-    """Figures of the `nearthr` bench (F1): DOUT pulses of each hit (hits = [(time, charge e)], the first
-    n_bisect of them the bisection's), and the largest kicks that a DOUT edge gives csa_out and VBN.
-    csa_out's kick is its distance from the line through the 20 ns before the edge: at every falling edge
-    (a straight tail), and at the rising edges of hits within 1.1 times the firing bound, where DOUT rises
-    near the peak (an upper bound: the peak's curvature counts too). VBN's is against its level just
-    before the hit."""
+def logic_pulses(t, y, vdd, t_from=None, t_to=None):
+    """Excursions of a logic signal above 10% of vdd. One that reaches 90% is a pulse, (rise, fall) where it
+    passes vdd/2 on its way up and last on its way down (fall None if the record ends first); one that does
+    not is a runt, (time it first passed 10% of vdd, its peak). Returns (pulses, runts)."""
+    lo, mid, hi = 0.1 * vdd, 0.5 * vdd, 0.9 * vdd
+    full, runts = [], []
+    start = None
+    prev = None
+    for i in range(len(t)):
+        if (t_from is not None and t[i] < t_from) or (t_to is not None and t[i] > t_to):
+            continue
+        v = y[i]
+        if start is None:
+            if v > lo:
+                start, top, up, down = (t[i] if prev is None else _cross_time(t, y, i, lo)), v, None, None
+                if prev is not None and y[prev] <= mid < v:
+                    up = _cross_time(t, y, i, mid)
+                elif prev is None and v > mid:
+                    up = t[i]
+        else:
+            top = max(top, v)
+            if y[prev] <= mid < v and up is None:
+                up = _cross_time(t, y, i, mid)
+            if y[prev] >= mid > v:
+                down = _cross_time(t, y, i, mid)
+            if v <= lo:
+                if top >= hi:
+                    full.append((up, down))
+                else:
+                    runts.append((start, top))
+                start = None
+        prev = i
+    if start is not None:
+        if top >= hi:
+            full.append((up, None))
+        else:
+            runts.append((start, top))
+    return full, runts
+
+
+PROBE_COUNTED = ("near", "thr13", "thr2")
+
+
+def measure_nearthr(data, vdd, hits, probes, t_win, q_lo0, q_hi0, q_lo, q_hi):
+    """Figures of the `nearthr` bench (F1, G11). hits = [(time, charge e)] are the bisection's, replayed as in
+    thresh; probes = [(tag, time, charge e)] follow it. A DOUT pulse must reach 90% of vdd (anything less
+    is a runt, counted apart); each hit owns the pulses that rise before the next hit, and one with two
+    counts as a retrigger. The probes near, thr13 and thr2 must give one pulse each. ToA is the time from a
+    probe's start to its first pulse's rise through vdd/2. The kicks are the largest that a DOUT edge gives
+    csa_out and VBN, on hits up to twice the firing bound (a larger hit moves both by itself). csa_out's is
+    its distance from the line through the 20 ns before the edge: at every falling edge (a straight tail),
+    and at the rising edges of hits within 1.1 times the firing bound, where DOUT rises near the peak (an
+    upper bound: the peak's curvature counts too). VBN's is against its level just before the hit.
+    Returns (figures, [(charge e, ToA ns)] sorted by charge)."""
     t = column(data, "time")
     dout = column(data, "dout")
     csa = column(data, "csa_out")
     vbn = column(data, "vbn")
     t_ready = _ready_rise(data, vdd)
-    n_bisect = int(n_bisect)
-    if len(hits) != n_bisect + 3:
-        raise MeasureError(f"{len(hits)} hits listed, expected {n_bisect} of the bisection and 3")
-    if hits[0][0] <= t_ready:
+    tags = [p[0] for p in probes]
+    missing = [tag for tag in PROBE_COUNTED if tag not in tags]
+    if missing or len(set(tags)) != len(tags):
+        raise MeasureError(f"probes {' '.join(tags)}: {' '.join(missing) or 'a tag repeats'}")
+    if not hits:
+        raise MeasureError("settings list no hit of the bisection")
+    every = [(th, q) for th, q in hits] + [(th, q) for _, th, q in probes]
+    times = [th for th, _ in every]
+    if any(b - a < t_win for a, b in zip(times, times[1:])):
+        raise MeasureError("the hits are not in order, t_win apart")
+    if times[0] <= t_ready:
         raise MeasureError("the first hit comes before READY")
-    if t[-1] < hits[-1][0] + 0.5e-6:
+    if t[-1] < times[-1] + 0.5e-6:
         raise MeasureError("the record ends less than 0.5 us after the last hit")
-    ps = pulses(t, dout, vdd, t_ready, None)
-    early = [p for p in ps if p[0] < hits[0][0]]
+    lo, hi, _ = replay_bisection(t, dout, vdd, hits, t_win, q_lo0, q_hi0)
+    if abs(lo - q_lo) > 0.05 or abs(hi - q_hi) > 0.05:
+        raise MeasureError(f"the waveform's bisection ends at {lo:g}..{hi:g} e, the deck's at {q_lo:g}..{q_hi:g}")
+    ps, runts = logic_pulses(t, dout, vdd, t_ready, None)
+    early = [p for p in ps if p[0] < times[0]] + [r for r in runts if r[0] < times[0]]
     if early:
         raise MeasureError(f"DOUT rose at {early[0][0] * 1e6:.3f} us, before the first hit")
-    counts, kick_fall, kick_rise, kick_vbn = [], 0.0, 0.0, 0.0
-    for n, (th, q) in enumerate(hits):
-        t_next = hits[n + 1][0] if n + 1 < len(hits) else t[-1]
+    counts, first_rise, kick_fall, kick_rise, kick_vbn = [], [], 0.0, 0.0, 0.0
+    for n, (th, q) in enumerate(every):
+        t_next = times[n + 1] if n + 1 < len(times) else t[-1]
         mine = [p for p in ps if th <= p[0] < t_next]
         counts.append(len(mine))
+        first_rise.append(mine[0][0] if mine else None)
+        if q > 2.0 * q_hi + 0.05:
+            continue
         v0 = interp_at(t, vbn, th - 1e-9)
         for rise, fall in mine:
-            if q <= 1.1 * q_hi:
+            if q <= 1.1 * q_hi + 0.05:
                 kick_rise = max(kick_rise, line_kick(t, csa, rise))
             if fall is not None and fall + 30e-9 <= t[-1]:
                 kick_fall = max(kick_fall, line_kick(t, csa, fall))
@@ -786,18 +956,40 @@ def measure_nearthr(data, vdd, hits, n_bisect, q_lo, q_hi):
                 if edge is not None and edge + 100e-9 <= t[-1]:
                     kick_vbn = max(kick_vbn, max(abs(b - v0) for a, b in zip(t, vbn)
                                                  if edge <= a <= edge + 100e-9))
-    probes = counts[n_bisect:]
-    return {
-        "thr_bisect_e": 0.5 * (q_lo + q_hi),
-        "pulses_near": probes[0],
-        "pulses_x13": probes[1],
-        "pulses_x2": probes[2],
-        "hits_one_pulse": sum(1 for c in probes if c == 1),
+    n_bisect = len(hits)
+    probe_count = {tag: counts[n_bisect + k] for k, tag in enumerate(tags)}
+    fig = {
+        "thr_bisect_e": 0.5 * (lo + hi),
+        "pulses_near": probe_count["near"],
+        "pulses_x13": probe_count["thr13"],
+        "pulses_x2": probe_count["thr2"],
+        "hits_one_pulse": sum(1 for tag in PROBE_COUNTED if probe_count[tag] == 1),
         "retriggers": sum(1 for c in counts if c > 1),
+        "runts": len(runts),
         "kick_csa_fall_mv": kick_fall * 1e3,
         "kick_csa_rise_mv": kick_rise * 1e3,
         "kick_vbn_mv": kick_vbn * 1e3,
     }
+    curve = []
+    for k, (tag, th, q) in enumerate(probes):
+        rise = first_rise[n_bisect + k]
+        if rise is None:
+            print(f"note: probe {tag} ({q:.0f} e) gave no DOUT pulse: no ToA", file=sys.stderr)
+            continue
+        fig[f"toa_{tag}_ns"] = (rise - th) * 1e9
+        curve.append((q, (rise - th) * 1e9))
+    return fig, sorted(curve)
+
+
+def write_curve(path, rows, names):
+    """A small CSV: a header of names, then one row of numbers per entry."""
+    try:
+        with open(path, "w") as f:
+            f.write(",".join(names) + "\n")
+            for row in rows:
+                f.write(",".join(_fmt(v) for v in row) + "\n")
+    except OSError as err:
+        raise MeasureError(f"cannot write {path}: {err}")
 
 
 # ---------------------------------------------------------------- command line
@@ -809,11 +1001,13 @@ def read_args(path):
             lines = [ln.split() for ln in f.read().splitlines() if ln.strip()]
     except OSError as err:
         raise MeasureError(f"cannot read {path}: {err}")
-    args, hits = {}, []
+    args, hits, probes = {}, [], []
     for n, parts in enumerate(lines, start=1):
         try:
             if parts[0] == "hit" and len(parts) == 3:
                 hits.append((float(parts[1]), float(parts[2])))
+            elif parts[0] == "probe" and len(parts) == 4 and parts[1].isalnum():
+                probes.append((parts[1].lower(), float(parts[2]), float(parts[3])))
             elif len(parts) == 2:
                 args[parts[0].lower()] = float(parts[1])
             else:
@@ -821,6 +1015,7 @@ def read_args(path):
         except ValueError:
             raise MeasureError(f"{path}:{n}: not 'key number': {' '.join(parts)!r}")
     args["hits"] = hits
+    args["probes"] = probes
     return args
 
 
@@ -848,15 +1043,21 @@ def measure(bench, folder):
         return measure_azlate(data, noise, *_need(args, "vdd", "t_az1", "t_cyc", "ncyc", "t_azw", "t_ramp",
                                                   "t_cal", "q_cal_e"), args["hits"])
     if bench == "thresh":
-        return measure_thresh(data, *_need(args, "vdd", "t_ramp", "t_ramp_end", "t_cal", "q_cal_e"))
+        return measure_thresh(data, *_need(args, "vdd"), args["hits"],
+                              *_need(args, "t_win", "q_lo0", "q_hi0", "q_lo", "q_hi", "t_cal", "q_cal_e",
+                                     "t_ramp", "t_ramp_end"))
     if bench == "frozen":
         clean = read_wrdata(os.path.join(folder, "frozen0.dat"))
         return measure_frozen(data, clean, *_need(args, "vdd", "t_ramp", "t_ramp_end", "t_cal", "q_cal_e"))
 
 
     if bench == "nearthr":
-        vdd, n_bisect, q_lo, q_hi = _need(args, "vdd", "n_bisect", "q_lo", "q_hi")
-        return measure_nearthr(data, vdd, args["hits"], n_bisect, q_lo, q_hi)
+        fig, curve = measure_nearthr(data, *_need(args, "vdd"), args["hits"], args["probes"],
+                                     *_need(args, "t_win", "q_lo0", "q_hi0", "q_lo", "q_hi"))
+        write_curve(os.path.join(folder, "nearthr_toa.csv"), curve, ["charge_e", "toa_ns"])
+        return fig
+    if bench == "jitter":
+        return measure_jitter(data, *_need(args, "vdd", "t_chf", "t_cal", "t_ramp", "t_ramp_end", "vn_csa_az_uv"))
     if bench == "refresh":
         return measure_refresh(data, *_need(args, "vdd", "t_hit_thr", "t_hit_end", "t_cal1", "t_ramp1",
                                             "t_cal2", "t_ramp2", "q_cal_e"))

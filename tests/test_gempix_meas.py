@@ -220,10 +220,10 @@ def thresh_record(trip_mv=12.8, early=False):
                   "pre_r": pre_r, "pre_g": pre_g, "pp_a": pp_a, "pp_b": pp_b})
 
 
-class Thresh(unittest.TestCase):
+class Ramp(unittest.TestCase):
     def test_known_threshold_and_raw(self):
         d = gm.read_wrdata(thresh_record(12.8))
-        f = gm.measure_thresh(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
+        f = gm.measure_ramp(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
         # gain 10 mV / 1000 e = 10 uV/e, so 12.8 mV is 1280 e (within a 2 ns time step: 40 uV)
         self.assertAlmostEqual(f["gain_uv_per_e"], 10.0, delta=0.05)
         self.assertAlmostEqual(f["thr_e"], 1280, delta=8)
@@ -233,19 +233,185 @@ class Thresh(unittest.TestCase):
     def test_early_pulse_voids_the_sample(self):
         d = gm.read_wrdata(thresh_record(12.8, early=True))
         with self.assertRaises(gm.MeasureError):
-            gm.measure_thresh(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
+            gm.measure_ramp(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
 
     def test_no_trip_voids_the_sample(self):
         d = gm.read_wrdata(thresh_record(12.8))
         d["dout"] = [0.0] * len(d["time"])
         with self.assertRaises(gm.MeasureError):
-            gm.measure_thresh(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
+            gm.measure_ramp(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
 
     def test_missing_probe_fails(self):
         d = gm.read_wrdata(thresh_record(12.8))
         del d["pre_g"]
         with self.assertRaises(gm.MeasureError):
-            gm.measure_thresh(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
+            gm.measure_ramp(d, VDD, 6e-6, 7.5e-6, 5e-6, 1000)
+
+
+def bisect(q_star, q_lo, q_hi, n, runt_band=0.0):
+    """The deck's bisection against a threshold q_star: [(charge, fired, runt)] and the final bracket. Hits
+    from q_star up to q_star + runt_band give a runt, which does not fire."""
+    out = []
+    for _ in range(n):
+        q = 0.5 * (q_lo + q_hi)
+        fired = q >= q_star + runt_band
+        out.append((q, fired, q_star <= q < q_star + runt_band))
+        if fired:
+            q_hi = q
+        else:
+            q_lo = q
+    return out, q_lo, q_hi
+
+
+def hits_record(q_star=1500.0, runt_band=0.0, trip_mv=12.8, extra=None, n=8, q0=(800.0, 3200.0)):
+    """thresh_record's correction and READY, then a 1000 e pulse at 4.3 us (10 uV/e), hits 0.5 us apart from
+    4.8 us, bisected from q0 against q_star (DOUT fires 40 ns after a hit for 60 ns, a runt peaks at 55% of
+    VDD), and a ramp of csa_out from 8.8 us, 20 mV/us, whose trip is trip_mv over the baseline. REF sits
+    5 mV under csa_out in CHK and 10 mV over it from 3.8 us, so the check's margin is 15 mV - trip_mv.
+    Returns (data, settings as the deck writes them)."""
+    t = grid(0, 10.5e-6, 2e-9)
+    steps, q_lo, q_hi = bisect(q_star, q0[0], q0[1], n, runt_band)
+    hits = [(4.8e-6 + 0.5e-6 * k, q) for k, (q, _, _) in enumerate(steps)]
+    t_ramp, t_trip = 8.8e-6, 8.8e-6 + trip_mv * 1e-3 / 20e3
+    edges = []
+    for (th, _), (_, fired, runt) in zip(hits, steps):
+        if fired:
+            edges += [(th + 40e-9, VDD), (th + 100e-9, 0.0)]
+        elif runt:
+            edges += [(th + 40e-9, 0.55 * VDD), (th + 42e-9, 0.0)]
+    edges += (extra or []) + [(t_trip, VDD)]
+    csa, ref = [], []
+    for x in t:
+        v = 0.6
+        if 4.3e-6 <= x <= 4.32e-6:
+            v += 0.010 * (1 - abs(x - 4.31e-6) / 0.01e-6)
+        if x >= t_ramp:
+            v += 20e3 * (x - t_ramp)
+        csa.append(v)
+        ref.append(0.6 - (0.005 if 3.555e-6 < x < 3.8e-6 else 0.0) + (0.010 if x >= 3.8e-6 else 0.0))
+    data = {"time": t, "ready": ramp_edges([(4e-6, VDD)], t), "dout": ramp_edges(sorted(edges), t),
+            "csa_out": csa, "ref": ref,
+            "az": ramp_edges([(2.5e-6, VDD), (3.5e-6, 0.0)], t),
+            "chk": ramp_edges([(3.55e-6, VDD), (3.8e-6, 0.0)], t),
+            "pre_r": [0.421 + (0.015 if 3.555e-6 < x < 3.8e-6 else 0.0) for x in t], "pre_g": [0.42] * len(t)}
+    args = {"vdd": VDD, "hits": hits, "t_win": 300e-9, "q_lo0": q0[0], "q_hi0": q0[1], "q_lo": q_lo,
+            "q_hi": q_hi, "t_cal": 4.3e-6, "q_cal_e": 1000.0, "t_ramp": t_ramp, "t_ramp_end": 10.3e-6}
+    return gm.read_wrdata(write(data)), args
+
+
+def thresh(d, a, **kw):
+    return gm.measure_thresh(d, a["vdd"], a["hits"], a["t_win"], a["q_lo0"], a["q_hi0"], a["q_lo"], a["q_hi"],
+                             a["t_cal"], a["q_cal_e"], a["t_ramp"], a["t_ramp_end"], **kw)
+
+
+class Thresh(unittest.TestCase):
+    def test_known_hit_and_ramp_thresholds(self):
+        d, a = hits_record(1500.0)
+        f = thresh(d, a)
+        # 8 halvings of 2400 e leave a 9.4 e bracket around 1500 e
+        self.assertLessEqual(a["q_hi"] - a["q_lo"], 9.4)
+        self.assertAlmostEqual(f["thr_hit_e"], 1500.0, delta=4.7)
+        self.assertAlmostEqual(f["thr_hit_e"], 0.5 * (a["q_lo"] + a["q_hi"]), places=9)
+        self.assertAlmostEqual(f["thr_e"], 1280.0, delta=8)
+        self.assertAlmostEqual(f["overdrive_e"], f["thr_hit_e"] - f["thr_e"], places=9)
+        self.assertAlmostEqual(f["gain_uv_per_e"], 10.0, delta=0.05)
+        self.assertAlmostEqual(f["raw_e"], 966.7, delta=3)
+        self.assertAlmostEqual(f["chk_margin_mv"], 2.2, delta=0.05)
+
+    def test_margin_goes_negative_with_a_high_trip(self):
+        d, a = hits_record(1500.0, trip_mv=16.0)
+        self.assertAlmostEqual(thresh(d, a)["chk_margin_mv"], -1.0, delta=0.05)
+
+    def test_a_runt_does_not_fire(self):
+        d, a = hits_record(1500.0, runt_band=40.0)
+        self.assertAlmostEqual(thresh(d, a)["thr_hit_e"], 1540.0, delta=4.7)
+
+    def test_deck_that_took_a_runt_for_a_pulse_fails(self):
+        d, a = hits_record(1500.0, runt_band=40.0)
+        _, q_lo, q_hi = bisect(1500.0, 800.0, 3200.0, 8)
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, dict(a, q_lo=q_lo, q_hi=q_hi))
+
+    def test_rise_between_hits_voids_the_sample(self):
+        d, a = hits_record(1500.0, extra=[(5.2e-6, VDD), (5.25e-6, 0.0)])
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, a)
+
+    def test_calibration_pulse_that_fires_voids_the_sample(self):
+        d, a = hits_record(1500.0, extra=[(4.33e-6, VDD), (4.36e-6, 0.0)])
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, a)
+
+    def test_rise_before_the_ramp_voids_the_sample(self):
+        d, a = hits_record(1500.0, extra=[(8.7e-6, VDD), (8.75e-6, 0.0)])
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, a)
+
+    def test_no_ramp_trip_fails(self):
+        d, a = hits_record(1500.0, trip_mv=40.0)
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, a)
+
+    def test_wide_bracket_fails(self):
+        d, a = hits_record(1500.0)
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, a, width=5.0)
+
+    def test_threshold_at_the_bracket_end_fails(self):
+        d, a = hits_record(700.0)
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, a)
+
+    def test_hit_off_the_bracket_middle_fails(self):
+        d, a = hits_record(1500.0)
+        hits = list(a["hits"])
+        hits[3] = (hits[3][0], hits[3][1] + 1.0)
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, dict(a, hits=hits))
+
+    def test_missing_probe_fails(self):
+        d, a = hits_record(1500.0)
+        del d["ref"]
+        with self.assertRaises(gm.MeasureError):
+            thresh(d, a)
+
+    def test_settings_from_the_deck(self):
+        d, a = hits_record(1500.0)
+        folder = tempfile.mkdtemp()
+        os.replace(write(d), os.path.join(folder, "thresh.dat"))
+        lines = [f"{k} {a[k]!r}" for k in ("vdd", "t_win", "q_lo0", "q_hi0", "q_lo", "q_hi", "t_cal", "q_cal_e",
+                                          "t_ramp", "t_ramp_end")]
+        lines += [f"hit {th!r} {q!r}" for th, q in a["hits"]]
+        with open(os.path.join(folder, "thresh.args"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+        self.assertAlmostEqual(gm.measure("thresh", folder)["thr_hit_e"], thresh(d, a)["thr_hit_e"], places=6)
+        with open(os.path.join(folder, "thresh.args"), "w") as f:
+            f.write("\n".join(ln for ln in lines if not ln.startswith("t_win")) + "\n")
+        with self.assertRaises(gm.MeasureError):
+            gm.measure("thresh", folder)
+
+
+class LogicPulses(unittest.TestCase):
+    def test_pulses_and_runts(self):
+        t = grid(0, 1e-6, 1e-9)
+        y = ramp_edges([(100e-9, VDD), (200e-9, 0.0), (400e-9, 0.6 * VDD), (410e-9, 0.0), (700e-9, VDD)], t,
+                       width=2e-9)
+        full, runts = gm.logic_pulses(t, y, VDD)
+        self.assertEqual(len(full), 2)
+        self.assertAlmostEqual(full[0][0], 101e-9, delta=1e-12)
+        self.assertAlmostEqual(full[0][1], 201e-9, delta=1e-12)
+        self.assertIsNone(full[1][1])
+        self.assertEqual(len(runts), 1)
+        self.assertAlmostEqual(runts[0][1], 0.6 * VDD, places=9)
+
+    def test_runt_is_not_fused_with_the_next_pulse(self):
+        # the runt passes VDD/2 but not the 5% hysteresis of pulses(), which fuses it with the next pulse
+        t = grid(0, 1e-6, 1e-9)
+        y = ramp_edges([(100e-9, 0.54 * VDD), (103e-9, 0.0), (500e-9, VDD), (560e-9, 0.0)], t, width=2e-9)
+        self.assertAlmostEqual(gm.pulses(t, y, VDD)[0][0], 100e-9, delta=2e-9)
+        full, runts = gm.logic_pulses(t, y, VDD)
+        self.assertEqual([round(r * 1e9) for r, _ in full], [501])
+        self.assertEqual(len(runts), 1)
 
 
 class Frozen(unittest.TestCase):
@@ -462,55 +628,189 @@ class AzHitCases(unittest.TestCase):
         self.assertEqual(f["cases_ok"], 5)
 
 
-def nearthr_record(counts, t_first=5e-6, t_step=1e-6, dt=1e-9):
-    """A READY rise at 3 us, hits every t_step from t_first with the given numbers of 50 ns DOUT pulses;
-    csa_out a falling line after each hit with a 2 mV step 5 ns after each DOUT fall; VBN 1 mV up for
-    50 ns after each DOUT rise."""
-    t = grid(0, t_first + len(counts) * t_step, dt)
+def nearthr_record(counts, probe_tags=("near", "thr105", "thr13", "thr2", "2fc"), runt_at=None, t_ready=3e-6,
+                   dt=1e-9):
+    """READY at t_ready, then a bisection of 4 hits 0.5 us apart from 5 us against a 1000 e threshold (from
+    800..1200 e: 1000 fires, 900 and 950 do not, 975 does) and the probes 1 us apart; counts gives the
+    number of 50 ns DOUT pulses of each probe, the n-th of them rising 20 + 5 k ns after its hit for the
+    probe's k-th tag, then 120 ns apart. A hit of the bisection that fires gives one pulse 30 ns after it.
+    runt_at adds a runt (40% of VDD for 2 ns) that many ns after the last probe. csa_out: a falling line
+    after each hit, with a 2 mV step 5 ns after each DOUT fall; VBN 1 mV up for 50 ns after each DOUT rise.
+    Returns (data, bisection hits, probes as (tag, time, charge e))."""
+    bis = [(5e-6, 1000.0, True), (5.5e-6, 900.0, False), (6e-6, 950.0, False), (6.5e-6, 975.0, True)]
+    t0 = 7e-6
+    probes = [(tag, t0 + k * 1e-6, 1000.0 * (k + 1)) for k, tag in enumerate(probe_tags)]
+    t = grid(0, t0 + len(probes) * 1e-6, dt)
     edges, falls, rises = [], [], []
-    for n, c in enumerate(counts):
-        th = t_first + n * t_step
+    for th, _, fired in bis:
+        if fired:
+            edges += [(th + 30e-9, VDD), (th + 80e-9, 0.0)]
+            rises.append(th + 30e-9)
+            falls.append(th + 80e-9)
+    for k, ((_, th, _), c) in enumerate(zip(probes, counts)):
         for m in range(c):
-            r = th + 20e-9 + m * 120e-9
+            r = th + 20e-9 + 5e-9 * k + m * 120e-9
             edges += [(r, VDD), (r + 50e-9, 0.0)]
             rises.append(r)
             falls.append(r + 50e-9)
+    if runt_at is not None:
+        r = probes[-1][1] + runt_at * 1e-9
+        edges += [(r, 0.4 * VDD), (r + 2e-9, 0.0)]
+    starts = [th for th, _, _ in bis] + [th for _, th, _ in probes]
     csa, vbn = [], []
     for x in t:
         v = 0.6
-        n = int((x - t_first) // t_step) if x >= t_first else -1
-        if n >= 0:
-            v += 0.02 - 0.05e6 * (x - t_first - n * t_step)
+        last = [s0 for s0 in starts if s0 <= x]
+        if last:
+            v += 0.02 - 0.05e6 * (x - last[-1])
         v += sum(0.002 for f in falls if f + 5e-9 <= x <= f + 20e-9)
         csa.append(v)
         vbn.append(0.6 + sum(0.001 for r in rises if r <= x <= r + 50e-9))
-    hits = [(t_first + n * t_step, 1000.0 + n) for n in range(len(counts))]
-    d = gm.read_wrdata(write({"time": t, "ready": ramp_edges([(3e-6, VDD)], t), "dout": ramp_edges(edges, t),
-                              "csa_out": csa, "vbn": vbn}))
-    return d, hits
+    d = gm.read_wrdata(write({"time": t, "ready": ramp_edges([(t_ready, VDD)], t),
+                              "dout": ramp_edges(sorted(edges), t, width=2e-9), "csa_out": csa, "vbn": vbn}))
+    return d, [(th, q) for th, q, _ in bis], probes
+
+
+def nearthr(d, hits, probes, q_lo=950.0, q_hi=975.0):
+    return gm.measure_nearthr(d, VDD, hits, probes, 300e-9, 800.0, 1200.0, q_lo, q_hi)
 
 
 class NearThr(unittest.TestCase):
-    def test_pulses_and_kicks(self):
-        d, hits = nearthr_record([1, 0, 1, 1, 1, 2, 1])
-        f = gm.measure_nearthr(d, VDD, hits, 4, 1000, 1003)
+    def test_pulses_toa_and_kicks(self):
+        d, hits, probes = nearthr_record([1, 1, 2, 1, 1])
+        f, curve = nearthr(d, hits, probes)
+        self.assertAlmostEqual(f["thr_bisect_e"], 962.5)
         self.assertEqual(f["retriggers"], 1)
         self.assertEqual(f["pulses_x13"], 2)
+        self.assertEqual(f["pulses_near"], 1)
         self.assertEqual(f["hits_one_pulse"], 2)
-        self.assertAlmostEqual(f["thr_bisect_e"], 1001.5)
+        self.assertEqual(f["runts"], 0)
+        # ToA: 20 + 5 k ns plus half the 2 ns edge
+        self.assertAlmostEqual(f["toa_near_ns"], 21.0, delta=0.01)
+        self.assertAlmostEqual(f["toa_thr2_ns"], 36.0, delta=0.01)
+        self.assertAlmostEqual(f["toa_2fc_ns"], 41.0, delta=0.01)
+        self.assertEqual([q for q, _ in curve], [1000.0, 2000.0, 3000.0, 4000.0, 5000.0])
         self.assertAlmostEqual(f["kick_csa_fall_mv"], 2.0, delta=0.1)
         self.assertAlmostEqual(f["kick_vbn_mv"], 1.0, delta=0.01)
 
-    def test_hit_count_must_match(self):
-        d, hits = nearthr_record([1, 0, 1, 1, 1, 1, 1])
+    def test_curve_sorted_by_charge(self):
+        d, hits, probes = nearthr_record([1, 1, 1, 1, 1])
+        probes = [(tag, th, 6000.0 - q) for tag, th, q in probes]
+        _, curve = nearthr(d, hits, probes)
+        self.assertEqual([q for q, _ in curve], [1000.0, 2000.0, 3000.0, 4000.0, 5000.0])
+        self.assertAlmostEqual(curve[0][1], 41.0, delta=0.01)
+
+    def test_silent_probe_has_no_toa(self):
+        d, hits, probes = nearthr_record([1, 0, 1, 1, 1])
+        with redirect_stderr(io.StringIO()):
+            f, curve = nearthr(d, hits, probes)
+        self.assertNotIn("toa_thr105_ns", f)
+        self.assertEqual(len(curve), 4)
+        self.assertEqual(f["hits_one_pulse"], 3)
+
+    def test_runt_counts_apart(self):
+        d, hits, probes = nearthr_record([1, 1, 1, 1, 1], runt_at=500)
+        f, _ = nearthr(d, hits, probes)
+        self.assertEqual(f["runts"], 1)
+        self.assertEqual(f["hits_one_pulse"], 3)
+        self.assertEqual(f["retriggers"], 0)
+
+    def test_bisection_must_match_the_deck(self):
+        d, hits, probes = nearthr_record([1, 1, 1, 1, 1])
         with self.assertRaises(gm.MeasureError):
-            gm.measure_nearthr(d, VDD, hits[:-1], 4, 1000, 1003)
+            nearthr(d, hits, probes, q_lo=975.0, q_hi=1000.0)
+
+    def test_counted_probe_must_be_there(self):
+        d, hits, probes = nearthr_record([1, 1, 1, 1, 1])
+        with self.assertRaises(gm.MeasureError):
+            nearthr(d, hits, [p for p in probes if p[0] != "thr13"])
 
     def test_pulse_before_the_first_hit_fails(self):
-        d, hits = nearthr_record([1, 0, 1, 1, 1, 1, 1])
+        d, hits, probes = nearthr_record([1, 1, 1, 1, 1])
         d["dout"] = [VDD if 4e-6 < x < 4.1e-6 else v for x, v in zip(d["time"], d["dout"])]
         with self.assertRaises(gm.MeasureError):
-            gm.measure_nearthr(d, VDD, hits, 4, 1000, 1003)
+            nearthr(d, hits, probes)
+
+    def test_writes_the_curve(self):
+        d, hits, probes = nearthr_record([1, 1, 1, 1, 1])
+        folder = tempfile.mkdtemp()
+        os.replace(write(d), os.path.join(folder, "nearthr.dat"))
+        lines = ["vdd 1.8", "t_win 3e-7", "q_lo0 800", "q_hi0 1200", "q_lo 950", "q_hi 975"]
+        lines += [f"hit {th!r} {q!r}" for th, q in hits]
+        lines += [f"probe {tag} {th!r} {q!r}" for tag, th, q in probes]
+        with open(os.path.join(folder, "nearthr.args"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+        out = io.StringIO()
+        with redirect_stdout(out):
+            self.assertEqual(gm.main(["nearthr", folder]), 0)
+        self.assertIn("toa_2fc_ns = 41\n", out.getvalue())
+        with open(os.path.join(folder, "nearthr_toa.csv")) as f:
+            rows = f.read().splitlines()
+        self.assertEqual(rows[0], "charge_e,toa_ns")
+        self.assertEqual(len(rows), 6)
+        self.assertEqual(rows[1].split(","), ["1000", "21"])
+
+
+def jitter_record(chk_mv=6.8, trip_mv=1.7, extra=None):
+    """jitter's transient: CHK falls at 3.125 us with csa_out chk_mv over REF, REF then 12 mV over csa_out; the
+    2 fC hit fires DOUT at 4.2 us, the calibration pulse at 5.2 us does not; a ramp of csa_out from 5.45 us,
+    20 mV/us, trips DOUT where csa_out is trip_mv over REF. The check's margin is chk_mv - trip_mv."""
+    t = grid(0, 7e-6, 1e-9)
+    t_ramp = 5.45e-6
+    t_trip = t_ramp + (12e-3 + trip_mv * 1e-3) / 20e3
+    csa = [0.5 + (20e3 * (x - t_ramp) if x > t_ramp else 0.0) for x in t]
+    ref = [0.5 - (chk_mv * 1e-3 if 2.625e-6 < x < 3.125e-6 else 0.0) + (12e-3 if x >= 3.125e-6 else 0.0)
+           for x in t]
+    dout = ramp_edges(sorted([(4.23e-6, VDD), (4.33e-6, 0.0), (t_trip, VDD)] + (extra or [])), t, width=1e-9)
+    return gm.read_wrdata(write({"time": t, "csa_out": csa, "ref": ref, "dout": dout}))
+
+
+JITTER_ARGS = (VDD, 3.125e-6, 5.2e-6, 5.45e-6, 6.5e-6)
+
+
+class Jitter(unittest.TestCase):
+    def test_gauss_tail_known_values(self):
+        self.assertAlmostEqual(gm.gauss_tail(0.0), 0.5, places=12)
+        self.assertAlmostEqual(gm.gauss_tail(1.0), 0.158655254, places=8)
+        self.assertAlmostEqual(gm.gauss_tail(-1.0), 0.841344746, places=8)
+        self.assertAlmostEqual(gm.gauss_tail(3.0) / 1.349898e-3, 1.0, places=5)
+        self.assertAlmostEqual(gm.gauss_tail(3.719016) / 1e-4, 1.0, places=4)
+
+    def test_margin_sigma_and_rate(self):
+        f = gm.measure_jitter(jitter_record(6.8, 1.7), *JITTER_ARGS, 1700.0)
+        self.assertAlmostEqual(f["chk_margin_mv"], 5.1, delta=0.025)
+        self.assertAlmostEqual(f["chk_sigma"], f["chk_margin_mv"] / 1.7, places=9)
+        self.assertAlmostEqual(f["chk_false_rate"], 1.35e-3, delta=0.05e-3)
+
+    def test_negative_margin_repeats_most_checks(self):
+        f = gm.measure_jitter(jitter_record(6.8, 8.5), *JITTER_ARGS, 1700.0)
+        self.assertAlmostEqual(f["chk_margin_mv"], -1.7, delta=0.025)
+        self.assertAlmostEqual(f["chk_false_rate"], 0.8413, delta=0.005)
+
+    def test_rise_before_the_ramp_fails(self):
+        d = jitter_record(extra=[(5.3e-6, VDD), (5.35e-6, 0.0)])
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_jitter(d, *JITTER_ARGS, 1700.0)
+
+    def test_no_trip_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_jitter(jitter_record(trip_mv=30.0), *JITTER_ARGS, 1700.0)
+
+    def test_noise_must_be_positive(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_jitter(jitter_record(), *JITTER_ARGS, 0.0)
+
+    def test_settings_from_the_deck(self):
+        folder = tempfile.mkdtemp()
+        os.replace(write(jitter_record()), os.path.join(folder, "jitter.dat"))
+        text = "vdd 1.8\nt_chf 3.125E-06\nt_cal 5.2E-06\nt_ramp 5.45E-06\nt_ramp_end 6.5E-06\n"
+        with open(os.path.join(folder, "jitter.args"), "w") as f:
+            f.write(text + "vn_csa_az_uv 1700\n")
+        self.assertAlmostEqual(gm.measure("jitter", folder)["chk_sigma"], 3.0, delta=0.015)
+        with open(os.path.join(folder, "jitter.args"), "w") as f:
+            f.write(text)
+        with self.assertRaises(gm.MeasureError):
+            gm.measure("jitter", folder)
 
 
 def holdend_record(trip1_mv, trip2_mv, gain2_mv=10.0):
