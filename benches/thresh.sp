@@ -68,6 +68,7 @@ if rdy[n_now] gt vhalf
   let gain = (cal_p - cal_b) / q_cal
 
 * ---- BISECTION
+* The post step takes the final bracket's middle as thr_hit_e.
   let k = 0
   while k lt n_bisect
     let q = (q_lo + q_hi) / 2

@@ -287,9 +287,9 @@ def measure_pixel(data, vdd, t_en, t_hit, vddd=None):
     return fig
 
 
-def _correction(data, t, vdd, t_ready, gain):
-    """The sample's threshold without correction (raw), from the static offsets of the AZ state, and the
-    check's margin against a trip at t_trip. Returns (raw in V, preamplifier gain, CHK's last fall)."""
+def _correction(data, t, vdd, t_ready):
+    """The sample's threshold without correction (raw), from the static offsets of the AZ state. Returns
+    (raw in V, the preamplifier's gain, CHK's last fall before READY)."""
     t_azf = _edges(t, column(data, "az"), vdd, -1, t_ready)
     t_chr = _edges(t, column(data, "chk"), vdd, +1, t_ready)
     t_chf = _edges(t, column(data, "chk"), vdd, -1, t_ready)
@@ -345,7 +345,7 @@ def measure_ramp(data, vdd, t_ramp, t_ramp_end, t_cal, q_cal_e):
     base = interp_at(t, csa, t_ramp - 1e-9)
     v_trip = interp_at(t, csa, during[0][0]) - base
     gain = _cal_gain(t, csa, t_cal, q_cal_e)
-    v_raw, pre_gain, _ = _correction(data, t, vdd, t_ready, gain)
+    v_raw, pre_gain, _ = _correction(data, t, vdd, t_ready)
     return {"thr_e": v_trip / gain, "raw_e": v_raw / gain, "thr_mv": v_trip * 1e3, "raw_mv": v_raw * 1e3,
             "gain_uv_per_e": gain * 1e6, "pre_gain": pre_gain}
 
@@ -437,7 +437,7 @@ def measure_thresh(data, vdd, hits, t_win, q_lo0, q_hi0, q_lo, q_hi, t_cal, q_ca
         raise MeasureError(f"the threshold lies at an end of the bisection's start bracket {q_lo0:g}..{q_hi0:g} e")
     gain = _cal_gain(t, csa, t_cal, q_cal_e)
     v_trip = interp_at(t, csa, trips[0]) - interp_at(t, csa, t_ramp - 1e-9)
-    v_raw, pre_gain, t_chf = _correction(data, t, vdd, t_ready, gain)
+    v_raw, pre_gain, t_chf = _correction(data, t, vdd, t_ready)
     # the bracket's middle: the hit threshold to within half its width
     thr_hit = 0.5 * (lo + hi)
     return {
@@ -995,7 +995,8 @@ def write_curve(path, rows, names):
 # ---------------------------------------------------------------- command line
 
 def read_args(path):
-    """The bench's own settings, written by its deck: one `key value` line each; `hit TIME CHARGE` repeats."""
+    """The bench's own settings, written by its deck: one `key value` line each; `hit TIME CHARGE` and
+    `probe TAG TIME CHARGE` repeat."""
     try:
         with open(path) as f:
             lines = [ln.split() for ln in f.read().splitlines() if ln.strip()]

@@ -1073,6 +1073,19 @@ class CommandLine(unittest.TestCase):
         self.assertNotEqual(rc, 0)
         self.assertEqual(out, "")
 
+    def test_probe_lines(self):
+        fd, path = tempfile.mkstemp(suffix=".args")
+        with os.fdopen(fd, "w") as f:
+            f.write("vdd 1.8\nhit 5e-6 1000\nprobe 2fc 6e-6 12483\n")
+        a = gm.read_args(path)
+        self.assertEqual(a["hits"], [(5e-6, 1000.0)])
+        self.assertEqual(a["probes"], [("2fc", 6e-6, 12483.0)])
+        for bad in ("probe 2fc 6e-6\n", "probe 2fc 6e-6 many\n", "probe 2-fc 6e-6 100\n"):
+            with open(path, "w") as f:
+                f.write(bad)
+            with self.assertRaises(gm.MeasureError):
+                gm.read_args(path)
+
     def test_unknown_bench_fails(self):
         d = self.folder("vdd 1.8\n")
         os.replace(os.path.join(d, "pixel.dat"), os.path.join(d, "nosuch.dat"))

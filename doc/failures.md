@@ -142,6 +142,9 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M13 | `seqpower` printed 0.012 uW for the energy that charges the clock gates' inputs, where C V^2 f gives 0.72 uW | an ideal pulse source with 1 ns ramps through 100 Ohm charges a few fF adiabatically and takes the charge back on the fall | the clock comes from kit clkbuf_1 drivers, a loaded one less an unloaded twin; that deck ran past signoff's 30-minute limit at tt, so the bench allows 60 minutes (not yet run) |
 | M14 | `pixel` stopped with "Undefined parameter [rrdl]" (and cp1f, crdlm5 and others) and a fatal error once the bench environment chose its clock with `.if` | with an `.if` block in the deck, ngspice keeps the kit's unused resistor and capacitor models, whose parameters the typical rescap file does not define | no `.if`: a sine and a pulse source in series, the unused one at zero amplitude and the idle pulse's period 1 s (`clk_edges`) |
 | M15 | `pixel` with the sequencer as kit cells had not finished after 30 min at tt (signoff's time-out, three other simulations on the machine), nor after 45 min with the gated-clock sequencer (44 min of CPU) | the logic's ~2,000 transistors: a hand run of the sequencer alone took 65 s for 0.5 us (1,196 time points, 4.5 iterations each, 13 ms of device loading an iteration), at ngspice's default chgtol; the bench runs at 1e-16 | the parse of the kit's cells costs ~2.5 min and each time point ~60 ms. `pixel` runs the kit cells at ngspice's default chgtol (1e-14 C): the RTL version at tt then moved by 0.2% at most (t_wake 3.1864 against 3.1867 us, p_active 81.713 against 81.720 uW, ToT 104.67 against 104.82 ns). EN at 1 us and the hit 1.7 us after READY shorten the run from 8.9 to 6.5 us, ~28 min a corner on a loaded machine. It stayed a bench of its own, outside the rows, until B17 was mended |
+| M16 | `nearthr` at ff_hot with VTHH 0.80 V (nominal) read pulses_near = 0: the probe 30 e above the bisection's firing bound seemed silent | the bisection's last hit (1310.94 e) gave DOUT a runt 43 ns after the hit, up to 1.03 V (54% of VDD) and ~3 ns wide at 10%. The deck counted any DOUT sample above VDD/2 as firing, and the post step's pulse counter (5% hysteresis) never saw the runt fall, so it joined it to the probe's own clean pulse 1 us later. csa_out sat at the same baseline (within 1 uV) before every hit, and every hit above 1310.94 e fired | a hit fires only when DOUT passes 90% of VDD, in the deck and in the post step, and shorter excursions are counted apart (`runts`): the same case then read pulses_near = 1, bracket 1306.25-1315.62 e, no runt (signoff sim nearthr, ff_hot, vthh=0.80) |
+| M17 | `nearthr` wrote its probes 1fc and 8fc as 1E-15 and 8E-15 | ngspice's control language reads a word that starts with a digit as a number | the tags are quoted in the `set` list |
+| M18 | `jitter` printed "time: no such node" 712 times and lost every figure once its transient stopped at the ramp's trip | the `stop when time ...` condition stayed armed through the `.noise` analyses, which have no time vector | `delete all` after the transient |
 
 ## Rows still missed, with their attempts
 
