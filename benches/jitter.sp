@@ -16,11 +16,7 @@ gempix jitter: ToA jitter at 2 fC, and the noise frozen by a correction (.noise 
 * kicks csa_out during its peak). The bench fails if REF is more than 1 mV from csa_out then.
 * Also prints: jitter_csa_ps (CSA noise at csa_out over csa_out's slope at its crossing, the plan's first
 * estimate), vn_pre_uv, slope_pre_mv_per_ns, vn_csa_uv, slope_csa_mv_per_ns, thr_noise_uv, vn_ref_uv,
-* vn_azpre_uv, pre_gain, gain_uv_per_e.
-* vn_csa_az_uv: csa_out's noise in the AZ state. The post step (scripts/gempix_meas.py) reads jitter.dat and
-* jitter.args and prints chk_margin_mv (csa_out - REF 5 ns before CHK falls, less csa_out - REF where a
-* slow VBL ramp after the calibration pulse trips DOUT), chk_sigma (that margin over vn_csa_az_uv) and
-* chk_false_rate, its one-sided Gaussian tail: the chance that a clean check fails and repeats the correction.
+* vn_azpre_uv, vn_csa_az_uv (csa_out in the AZ state), pre_gain, gain_uv_per_e.
 * The blocks are driven as the sequencer drives them (interfaces: WAIT 64 clocks, AZ 32, CHK 20, THR 8),
 * from sources through kit buffers on VDDD; each source's DC value is its READY level, for the .noise point.
 
@@ -110,6 +106,7 @@ delete all
 stop when time gt $&t_rampc when v(dout) gt $&vfull
 resume
 delete all
+* waveforms and settings for the check's margin (post step)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
@@ -197,6 +194,7 @@ noise v(xdisc.ref) ihit dec 20 1k 10g
 set p_nref = $curplot
 noise v(xdisc.xcore.or, xdisc.xcore.og) ihit dec 20 1k 10g
 set p_nazp = $curplot
+* csa_out in AZ: the noise that the check sees
 noise v(csa_out) ihit dec 20 1k 10g
 set p_ncaz = $curplot
 

@@ -1,8 +1,4 @@
 gempix nearthr: hits just above the threshold fire once (second review, F1), and ToA against charge
-* One wake-up from a settled OFF state with 5 nA of leakage, then 1 ns sensor pulses. The first n_bisect
-* find the threshold by bisection on their charge, t_step apart: the run stops before each pulse, reads
-* whether DOUT rose for the last one and sets the next. The probes follow t_probe apart, each a multiple of
-* the bisection's firing bound or a fixed charge; near, thr13 and thr2 must give one DOUT pulse each.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
@@ -44,6 +40,7 @@ echo "q_lo0 $&q_lo" >> nearthr.args
 echo "q_hi0 $&q_hi" >> nearthr.args
 
 * ---- BISECTION
+* The run stops before each hit, reads whether DOUT fired for the last one and sets the next.
 let k = 0
 while k lt n_bisect
   let q = (q_lo + q_hi) / 2
@@ -71,6 +68,7 @@ echo "q_lo $&q_lo" >> nearthr.args
 echo "q_hi $&q_hi" >> nearthr.args
 
 * ---- PROBES
+* near, thr13 and thr2 must give one DOUT pulse each
 let j = 0
 let t_k = t_k + t_step
 foreach tag $tags
