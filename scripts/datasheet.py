@@ -2,7 +2,7 @@
 
 usage: datasheet.py RUN_NAME PIXEL ENC_DIRS MODEL_CSV
   RUN_NAME   the name of the `signoff run` whose folders build/signoff/gempix and build/signoff/gempix_disc
-             are read (spec/values.csv, and the saved output of thresh and tot)
+             are read (spec/values.csv, and the saved output of thresh, tot and nearthr)
   PIXEL      a `pixel` run folder (pixel.dat, pixel.args)
   ENC_DIRS   `signoff sim ... enc --at cdet=...` folders, comma-separated
   MODEL_CSV  the model's ToT curve (`make model-curve`)
@@ -59,7 +59,7 @@ def threshold_samples(run):
     for folder in glob.glob(os.path.join(run, "spec", "thresh", "*_sample_*")):
         corner = os.path.basename(folder).rsplit("_sample_", 1)[0]
         samples.setdefault(corner, []).append(
-            need(read_figures(os.path.join(folder, "post.log")), "thr_e", folder))
+            need(read_figures(os.path.join(folder, "post.log")), "thr_hit_e", folder))
     if not samples:
         raise SystemExit(f"datasheet: no thresh samples under {run}")
     return samples
@@ -77,7 +77,7 @@ def plot_threshold(samples, out):
         ax.hist(values, bins=bins, histtype="step", linewidth=1.4, color=COLOURS[corner],
                 label=f"{corner}: {mean:.0f} e, {sigma:.1f} e rms ({len(values)})")
     ax.axvspan(1200, 1800, color="0.92", zorder=0)
-    ax.set_xlabel("threshold after correction (e)")
+    ax.set_xlabel("threshold for 1 ns hits after correction (e)")
     ax.set_ylabel("samples")
     save(fig, ax, out)
 
@@ -114,6 +114,39 @@ def plot_tot(points, curve, out):
     ax.set_xlabel("charge (fC)")
     ax.set_ylabel("ToT (ns)")
     ax.set_xlim(0, 8.5)
+    ax.set_ylim(0, None)
+    save(fig, ax, out)
+
+
+# ---- TOA AGAINST CHARGE
+def toa_points(run):
+    points = {}
+    for corner in CORNERS:
+        path = os.path.join(run, "spec", "nearthr", corner, "nearthr_toa.csv")
+        if os.path.exists(path):
+            with open(path) as handle:
+                rows = list(csv.DictReader(handle))
+            if not rows or "charge_e" not in rows[0] or "toa_ns" not in rows[0]:
+                raise SystemExit(f"datasheet: {path} needs columns charge_e and toa_ns")
+            points[corner] = sorted((float(r["charge_e"]) * 1.602176634e-4, float(r["toa_ns"])) for r in rows)
+    if not points:
+        raise SystemExit(f"datasheet: no nearthr runs under {run}")
+    return points
+
+
+def plot_toa(points, out):
+    fig, ax = plt.subplots(figsize=FIGSIZE)
+    for corner in CORNERS:
+        if corner in points:
+            ax.plot([q for q, _ in points[corner]], [t for _, t in points[corner]], "o-", markersize=3,
+                    color=COLOURS[corner], label=corner)
+    ax.axhline(25, color="0.5", linestyle=":", linewidth=1, label="one 40 MHz clock")
+    ax.set_xscale("log")
+    ax.set_xticks([0.3, 0.5, 1, 2, 4, 8])
+    ax.set_xticklabels(["0.3", "0.5", "1", "2", "4", "8"])
+    ax.minorticks_off()
+    ax.set_xlabel("charge of a 1 ns hit (fC)")
+    ax.set_ylabel("ToA, hit to DOUT (ns)")
     ax.set_ylim(0, None)
     save(fig, ax, out)
 
@@ -203,15 +236,17 @@ def plot_wakeup(pixel, out):
 # ---- TABLE OF CHARACTERISTICS
 # (label, configuration, row, unit); min and max over every corner and point run, typ the worst at tt
 CHARACTERISTICS = [
-    ("threshold, mean of 40 samples", "gempix", "thr_mean", "e"),
+    ("threshold for 1 ns hits, mean of 40 samples", "gempix", "thr_mean", "e"),
     ("threshold dispersion after correction", "gempix", "thr_disp", "e rms"),
     ("threshold dispersion before correction", "gempix", "thr_raw", "e rms"),
     ("noise frozen by a correction", "gempix", "frozen_noise", "e rms"),
+    ("false repeats of the check, per correction", "gempix", "chk_false_repeat", ""),
     ("ENC, 100 fF and 5 nA", "gempix", "enc", "e rms"),
     ("ToA jitter at 2 fC", "gempix", "jitter", "ps rms"),
     ("ToT nonlinearity, 1, 4 and 8 fC", "gempix", "tot_lin_tr", "%"),
     ("ToT nonlinearity, 1 to 8 fC on the model", "gempix", "tot_inl", "%"),
     ("model against transistors, ToT at 4 fC", "gempix", "model_tot4", "%"),
+    ("model against transistors, threshold for 1 ns hits", "gempix", "model_hit_thr", "%"),
     ("8 fC peak short of eight times 1 fC", "gempix", "swing", "%"),
     ("csa_out 200 ns after an 8 fC pulse", "gempix", "undershoot", "mV"),
     ("wake-up, EN to READY", "gempix", "wakeup", "us"),
@@ -244,17 +279,33 @@ def characteristics(run_name, run):
         typ = results_table.worst_at(row, values, "tt")
         netlist = next(iter(values.values()))[1]
         on_core = row["figure"].split(".")[0] in drawn[config]
-        if name in ("tot_inl", "model_tot4"):
+        if name in ("tot_inl", "model_tot4", "model_hit_thr"):
             where = "model"
         else:
             where = results_table.source(name, netlist, on_core)
         lines.append(f"| {label} | {min(numbers):.4g} | {'' if typ is None else f'{typ[0]:.4g}'} | "
                      f"{max(numbers):.4g} | {unit} | {results_table.limit_text(row)} | {where} |")
+    for tag, label in (("thr11", "1.1 times the threshold"), ("2fc", "2 fC")):
+        toas = toa_by_corner(run, tag)
+        typ = toas.get("tt")
+        lines.append(f"| ToA delay at {label} | {min(toas.values()):.4g} | {'' if typ is None else f'{typ:.4g}'} | "
+                     f"{max(toas.values()):.4g} | ns | | core extracted, rest schematic |")
     for charge, tots in tot_by_charge(run).items():
         typ = tots.get("tt")
         lines.append(f"| ToT at {charge} fC | {min(tots.values()):.4g} | {'' if typ is None else f'{typ:.4g}'} | "
                      f"{max(tots.values()):.4g} | ns | | core extracted, rest schematic |")
     return "\n".join(lines)
+
+
+def toa_by_corner(run, tag):
+    toas = {}
+    for corner in CORNERS:
+        log = os.path.join(run, "spec", "nearthr", corner, "post.log")
+        if os.path.exists(log):
+            toas[corner] = need(read_figures(log), f"toa_{tag}_ns", log)
+    if not toas:
+        raise SystemExit(f"datasheet: no nearthr runs under {run}")
+    return toas
 
 
 def tot_by_charge(run):
@@ -297,6 +348,7 @@ def main(argv):
     table = characteristics(run_name, run)
     plot_threshold(threshold_samples(run), os.path.join(out, "ds_threshold.png"))
     plot_tot(tot_points(run), model_curve(model_csv), os.path.join(out, "ds_tot.png"))
+    plot_toa(toa_points(run), os.path.join(out, "ds_toa.png"))
     plot_enc(enc_curves(enc_dirs.split(",")), os.path.join(out, "ds_enc.png"))
     plot_wakeup(pixel, os.path.join(out, "ds_wakeup.png"))
     write_block(os.path.join(out, "datasheet.md"), "characteristics", table)

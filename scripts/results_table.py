@@ -22,7 +22,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 BEGIN, END = "<!-- results begin -->", "<!-- results end -->"
 CONFIGS = ["gempix", "gempix_disc"]
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot"]
-ESTIMATES = {"enc", "jitter", "jitter_stretch", "frozen_noise"}
+ESTIMATES = {"enc", "jitter", "jitter_stretch", "frozen_noise", "chk_false_repeat"}
 
 
 def load(config):
