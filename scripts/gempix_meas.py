@@ -9,8 +9,8 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, azlate, thresh, frozen, tot, holdend,
-nearthr or refresh.
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, azpre, azlate, thresh,
+frozen, tot, holdend, nearthr or refresh.
 
     python3 scripts/gempix_meas.py frozen_spread FOLDER
 
@@ -380,46 +380,105 @@ def window(data, t0, t1):
     return {k: [v[i] for i in keep] for k, v in data.items()}
 
 
-def measure_azhit_cases(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, limit_e=40.0):
-    """F9 cases of the `azhit` bench: cycle 1 (no hit) gives the clean threshold, cycles 2 to 7 a hit in AZ
-    each (AZHIT_CASES). A case is good when it repeats the correction or its threshold lies within limit_e
-    of the clean one. The threshold is csa_out's rise above its level before the ramp when DOUT rises."""
-    fig = {}
-    thr_mv, gain = {}, None
-    for k in range(1, 8):
+def _case_cycles(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, ncyc=7):
+    """The cycles of azhit and azpre: cycle k (1 to ncyc) starts at t_c1 + (k - 1) t_cyc, and its VBL ramp t_ramp
+    later. Cycle 1 (no hit) carries the q_cal_e pulse at t_cal and must correct once. Returns the peak gain
+    (V/e) and, per cycle, a dict: t0, corrections (AZ rises before READY), az_rise (the first), watch (HIT set
+    before READY, None without a `hit` column) and thr (V: csa_out's rise above its level before the ramp when
+    DOUT first rises within 2.4 us of its start, None when DOUT rose before the ramp or not during it)."""
+    gain, cycles = None, {}
+    for k in range(1, ncyc + 1):
         t0 = t_c1 + (k - 1) * t_cyc
         cyc = window(data, t0, t0 + t_cyc - 1e-6)
         t = column(cyc, "time")
         t_ready = first_crossing(t, column(cyc, "ready"), vdd / 2, +1)
         if t_ready is None:
             raise MeasureError(f"cycle {k}: READY never rose")
-        corrections = len(_edges(t, column(cyc, "az"), vdd, +1, t_ready))
+        az_rises = _edges(t, column(cyc, "az"), vdd, +1, t_ready)
         csa = column(cyc, "csa_out")
         ps = pulses(t, column(cyc, "dout"), vdd, t_ready, None)
         if k == 1:
-            if corrections != 1:
-                raise MeasureError(f"cycle 1 (no hit) made {corrections} corrections")
+            if len(az_rises) != 1:
+                raise MeasureError(f"cycle 1 (no hit) made {len(az_rises)} corrections")
             gain = _cal_gain(t, csa, t0 + t_cal, q_cal_e)
-        else:
-            fig[f"corr_{AZHIT_CASES[k - 2]}"] = corrections
+        watch = None
+        if "hit" in cyc:
+            watch = any(v > vdd / 2 for a, v in zip(t, cyc["hit"]) if a < t_ready)
         early = [p for p in ps if p[0] < t0 + t_ramp]
         trips = [p for p in ps if t0 + t_ramp <= p[0] <= t0 + t_ramp + 2.4e-6]
-        if early or not trips:
-            if k == 1:
-                raise MeasureError("cycle 1: DOUT rose before the ramp or not during it")
+        thr = None
+        if not early and trips:
+            thr = interp_at(t, csa, trips[0][0]) - interp_at(t, csa, t0 + t_ramp - 1e-9)
+        elif k == 1:
+            raise MeasureError("cycle 1: DOUT rose before the ramp or not during it")
+        cycles[k] = {"t0": t0, "corrections": len(az_rises), "az_rise": az_rises[0] if az_rises else None,
+                     "watch": watch, "thr": thr}
+    return gain, cycles
+
+
+def _judge_cases(gain, cycles, names, limit_e):
+    """Figures of the hit cycles 2 to len(names) + 1 against the clean cycle 1. A case is good only when its
+    threshold, after a repeated correction or not, lies within limit_e of the clean one; a case whose ramp
+    gave no threshold is not good."""
+    fig = {"thr_clean_e": cycles[1]["thr"] / gain}
+    ok, worst = 0, 0.0
+    for k, name in enumerate(names, start=2):
+        c = cycles[k]
+        fig[f"corr_{name}"] = c["corrections"]
+        if c["watch"] is not None:
+            fig[f"watch_{name}"] = int(c["watch"])
+        if c["thr"] is None:
+            worst = math.inf
             continue
-        thr_mv[k] = interp_at(t, csa, trips[0][0]) - interp_at(t, csa, t0 + t_ramp - 1e-9)
-    fig["thr_clean_e"] = thr_mv[1] / gain
-    ok = 0
-    for k in range(2, 8):
-        name = AZHIT_CASES[k - 2]
-        shift = (thr_mv[k] - thr_mv[1]) / gain if k in thr_mv else None
-        if shift is not None:
-            fig[f"shift_{name}_e"] = shift
-        if fig[f"corr_{name}"] >= 2 or (shift is not None and abs(shift) <= limit_e):
+        shift = (c["thr"] - cycles[1]["thr"]) / gain
+        fig[f"shift_{name}_e"] = shift
+        worst = max(worst, abs(shift))
+        if abs(shift) <= limit_e:
             ok += 1
     fig["cases_ok"] = ok
+    if math.isfinite(worst):
+        fig["worst_shift_e"] = worst
     return fig
+
+
+def measure_azhit_cases(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, limit_e=40.0):
+    """F9 cases of the `azhit` bench: cycle 1 (no hit) gives the clean threshold, cycles 2 to 7 a hit in AZ
+    each (AZHIT_CASES). A case is good when its threshold, with the correction repeated or not, lies within
+    limit_e of the clean one (third review, G6). The threshold is csa_out's rise above its level before the
+    ramp when DOUT rises."""
+    gain, cycles = _case_cycles(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, len(AZHIT_CASES) + 1)
+    return _judge_cases(gain, cycles, AZHIT_CASES, limit_e)
+
+
+def pre_case(q, lead):
+    """Name of a hit of q coulombs `lead` seconds before AZ rises: q1_5ns."""
+    return f"q{round(q * 1e15)}_{round(lead * 1e9)}ns"
+
+
+def measure_azpre(data, vdd, t_c1, t_cyc, t_azr, t_ramp, t_cal, q_cal_e, hits, limit_e=40.0, az_tol=2e-9):
+    """Figures of the `azpre` bench (third review, G2): cycles as in azhit_cases, each hit cycle with one hit
+    (hits = [(time, charge C)], one for each of cycles 2 on, in order) shortly before AZ rises. Every cycle's
+    AZ must rise within az_tol of t_c1 + (k - 1) t_cyc + t_azr, so that each hit's lead is the deck's. A case
+    is good when its threshold lies within limit_e of the clean one."""
+    if not hits:
+        raise MeasureError("settings list no hit")
+    gain, cycles = _case_cycles(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, len(hits) + 1)
+    names = []
+    for k, c in cycles.items():
+        t_az = c["t0"] + t_azr
+        if c["az_rise"] is None or abs(c["az_rise"] - t_az) > az_tol:
+            raise MeasureError(f"cycle {k}: AZ did not rise within {az_tol * 1e9:g} ns of "
+                               f"{t_az * 1e6:.4f} us")
+        if k == 1:
+            continue
+        t_hit, q = hits[k - 2]
+        if not c["t0"] < t_hit < t_az:
+            raise MeasureError(f"cycle {k}: the hit at {t_hit * 1e6:.4f} us is not before AZ rises")
+        name = pre_case(q, t_az - t_hit)
+        if name in names:
+            raise MeasureError(f"two hits named {name}")
+        names.append(name)
+    return _judge_cases(gain, cycles, names, limit_e)
 
 
 def spectrum_moments(f, s, f_max=None):
@@ -843,6 +902,9 @@ def measure(bench, folder):
         fig.update(measure_azhit_cases(data, vdd, t_c1,
                                        *_need(args, "t_cyc", "t_ramp", "t_cal", "q_cal_e")))
         return fig
+    if bench == "azpre":
+        return measure_azpre(data, *_need(args, "vdd", "t_c1", "t_cyc", "t_azr", "t_ramp", "t_cal", "q_cal_e"),
+                             args["hits"])
     if bench == "azlate":
         noise = read_wrdata(os.path.join(folder, "azlate_noise.dat"), "frequency")
         return measure_azlate(data, noise, *_need(args, "vdd", "t_az1", "t_cyc", "ncyc", "t_azw", "t_ramp",

@@ -437,7 +437,7 @@ class AzHitCases(unittest.TestCase):
     args = (VDD, 10e-6, 10e-6, 6e-6, 5e-6, 1000)
 
     def test_shifts_in_electrons_and_good_cases(self):
-        d = azhit_cases_record([0.1, 0.3, 0.5, 2.0, 3.0, 4.0], [False, False, False, False, True, True])
+        d = azhit_cases_record([0.1, 0.3, 0.5, 2.0, 0.2, 4.0], [False, False, False, False, True, True])
         f = gm.measure_azhit_cases(d, *self.args)
         # gain 10 uV/e: 12 mV is 1200 e, 0.3 mV is 30 e (within a 2 ns step of a 10 mV/us ramp: 2 e)
         self.assertAlmostEqual(f["thr_clean_e"], 1200, delta=2)
@@ -445,8 +445,19 @@ class AzHitCases(unittest.TestCase):
         self.assertAlmostEqual(f["shift_q1_t03_e"], 50, delta=2)
         self.assertEqual(f["corr_q2_t01"], 2)
         self.assertEqual(f["corr_q1_t0"], 1)
-        # good: 10 and 30 e, and the two repeats; 50 and 200 e without a repeat are not
-        self.assertEqual(f["cases_ok"], 4)
+        # good: 10 and 30 e, and the repeat that ends 20 e off; 50 and 200 e without a repeat and the
+        # repeat that ends 400 e off are not
+        self.assertEqual(f["cases_ok"], 3)
+        self.assertAlmostEqual(f["worst_shift_e"], 400, delta=2)
+
+    def test_shift_below_the_clean_threshold_counts_either_order(self):
+        d = azhit_cases_record([-0.5, 0.0, 0.3, 0.0, 0.0, 0.0], [False, False, False, True, False, False])
+        f = gm.measure_azhit_cases(d, *self.args)
+        self.assertAlmostEqual(f["shift_q1_t0_e"], -50, delta=2)
+        self.assertEqual(f["cases_ok"], 5)
+        self.assertAlmostEqual(f["worst_shift_e"], 50, delta=2)
+        d = azhit_cases_record([0.3, 0.0, -0.5, 0.0, 0.0, 0.0], [False] * 6)
+        self.assertAlmostEqual(gm.measure_azhit_cases(d, *self.args)["worst_shift_e"], 50, delta=2)
 
     def test_clean_cycle_must_not_repeat(self):
         d = azhit_cases_record([0.0] * 6, [False] * 6)
@@ -459,7 +470,57 @@ class AzHitCases(unittest.TestCase):
         d["dout"] = [0.0 if 30e-6 < x < 40e-6 else v for x, v in zip(d["time"], d["dout"])]
         f = gm.measure_azhit_cases(d, *self.args)
         self.assertNotIn("shift_q1_t01_e", f)
+        self.assertNotIn("worst_shift_e", f)
         self.assertEqual(f["cases_ok"], 5)
+
+
+class AzPre(unittest.TestCase):
+    """azhit_cases_record's cycles (AZ rises 1 us into each) with hits shortly before AZ rises."""
+    leads = [5e-9, 20e-9, 60e-9, 5e-9, 20e-9, 60e-9]
+    charges = [1e-15, 1e-15, 1e-15, 4e-15, 4e-15, 4e-15]
+
+    def hits(self, leads=None):
+        leads = leads or self.leads
+        return [(10e-6 + k * 10e-6 + 1e-6 - lead, q) for k, (lead, q) in enumerate(zip(leads, self.charges),
+                                                                                    start=1)]
+
+    def measure(self, d, hits=None):
+        return gm.measure_azpre(d, VDD, 10e-6, 10e-6, 1e-6, 6e-6, 5e-6, 1000, hits or self.hits())
+
+    def test_names_shifts_and_watch(self):
+        d = azhit_cases_record([0.1, 0.5, 0.0, 3.0, 0.2, -0.3], [False, False, False, True, True, False])
+        d["hit"] = [VDD if 51e-6 < x < 53e-6 else 0.0 for x in d["time"]]   # cycle 5 (q4_5ns)
+        f = self.measure(d)
+        self.assertAlmostEqual(f["shift_q1_5ns_e"], 10, delta=2)
+        self.assertAlmostEqual(f["shift_q1_20ns_e"], 50, delta=2)
+        self.assertAlmostEqual(f["shift_q4_60ns_e"], -30, delta=2)
+        self.assertEqual(f["corr_q4_5ns"], 2)
+        self.assertEqual(f["watch_q4_5ns"], 1)
+        self.assertEqual(f["watch_q4_20ns"], 0)
+        # good: 10, 0, 20 (repeated) and -30 e; 50 e and the repeat that ends 300 e off are not
+        self.assertEqual(f["cases_ok"], 4)
+        self.assertAlmostEqual(f["worst_shift_e"], 300, delta=2)
+
+    def test_az_off_its_time_fails(self):
+        d = azhit_cases_record([0.0] * 6, [False] * 6)
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_azpre(d, VDD, 10e-6, 10e-6, 1.01e-6, 6e-6, 5e-6, 1000, self.hits())
+
+    def test_hit_after_az_fails(self):
+        d = azhit_cases_record([0.0] * 6, [False] * 6)
+        with self.assertRaises(gm.MeasureError):
+            self.measure(d, self.hits([5e-9, -20e-9, 60e-9, 5e-9, 20e-9, 60e-9]))
+
+    def test_settings_and_hits_are_needed(self):
+        d = tempfile.mkdtemp()
+        with open(write({"time": [0, 1e-9, 2e-9], "ready": [0, 0, 0]})) as src:
+            data = src.read()
+        with open(os.path.join(d, "azpre.dat"), "w") as f:
+            f.write(data)
+        with open(os.path.join(d, "azpre.args"), "w") as f:
+            f.write("vdd 1.8\nt_c1 1e-5\nt_cyc 1e-5\nt_azr 1e-6\nt_ramp 6e-6\nt_cal 5e-6\nq_cal_e 1000\n")
+        with self.assertRaises(gm.MeasureError):
+            gm.measure("azpre", d)
 
 
 def nearthr_record(counts, t_first=5e-6, t_step=1e-6, dt=1e-9):
