@@ -5,7 +5,8 @@ gempix azpre: sensor hits just before AZ rises (third review, G2)
 * VBL (+8 mV in 0.3 us, then 8 mV/us). Cycle 1 has no hit and carries the 1000 e calibration pulse: its
 * threshold is the clean one. Cycles 2 to 7 take a 1 or 4 fC hit 5, 20 or 60 ns before AZ rises. Each
 * case must end, repeated or not, with its threshold within 40 e of the clean one.
-* AZ rises 1.66 us after EN (sequencer RTL, 40 MHz clock of the environment); cycles are 350 clocks long and
+* AZ rises 1.662 us after EN (sequencer RTL, 40 MHz clock of the environment, 2 ns of buffers); cycles are
+* 350 clocks long and
 * start on the same clock phase as cycle 0. The post step checks each cycle's AZ rise against t_azr.
 * Prints (post step, scripts/gempix_meas.py): thr_clean_e, and for each case CASE (q1_5ns, q1_20ns,
 * q1_60ns, q4_5ns, q4_20ns, q4_60ns) corr_CASE, watch_CASE and shift_CASE_e; cases_ok, worst_shift_e.
@@ -13,7 +14,7 @@ gempix azpre: sensor hits just before AZ rises (third review, G2)
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n
-.param t_c1=6u t_cyc=8.75u t_azr=1.66u t_ramp=5.2u t_cal=4.9u q_cal_e=1000
+.param t_c1=6u t_cyc=8.75u t_azr=1.662u t_ramp=5.2u t_cal=4.9u q_cal_e=1000
 .include benches/gempix_env.spice
 
 * ---- CYCLES 1 TO 7

@@ -7,11 +7,17 @@ gempix pdown: power-down current from VDDA and the IREF column source, and the h
 .include benches/gempix_env.spice
 VVBL vbl_s 0 {vbl}
 
-.csparam t_offc={t_off}
-.save v(ready) i(vdda) i(virefsup) v(xpix.xdisc.ref) v(xpix.xdisc.xcore.a) v(xpix.xdisc.xcore.b)
+.csparam t_offc={t_off} vddc={vdd}
 .option klu
-.tran 1n 17u
+.tran 1n {t_off+5u}
 .control
+* every MOS gate net of the four cells, read 5 us after EN falls (scripts/gempix_meas.py pdown, which checks
+* this list against the run's netlist)
+.include benches/pdown_gates.spice
+save v(ready) i(vdda) i(virefsup) v(xpix.xdisc.ref) v(xpix.xdisc.xcore.a) v(xpix.xdisc.xcore.b)
+foreach g $gates
+  save v($g)
+end
 run
 
 * ---- DROOP
@@ -42,5 +48,20 @@ meas tran iavg avg itot from=w1 to=w2
 let ipd_na = iavg * 1e9
 let t_ready_us = t_ready * 1e6
 print ipd_na droop_mv_per_ms droop_a_mv_per_ms droop_b_mv_per_ms t_ready_us
+
+* ---- GATES IN OFF
+* a net that cannot be read leaves its value empty, and the post step fails
+let last = length(time) - 1
+let t_check = time[last]
+option numdgt=12
+echo "vdd $&vddc" > pdown.args
+echo "t_enfall $&t_offc" >> pdown.args
+echo "t_check $&t_check" >> pdown.args
+echo "gates" > pdown_gates.txt
+foreach g $gates
+  unlet gate_v
+  let gate_v = v($g)[last]
+  echo "$g $&gate_v" >> pdown_gates.txt
+end
 .endc
 .end

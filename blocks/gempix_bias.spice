@@ -148,6 +148,8 @@ XCP2 VCP BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 XCP3 VBK BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCN1 VBN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCN2 VCN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BP: XS2 passes VDDA only down to a threshold below it (1.41 V at ff_hot)
+XCP4 BP BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- wire estimates inside the cell (outputs to the cell edge, ~20 um of metal each)
 CW1 VBP VSSA 3f $ * wire estimate

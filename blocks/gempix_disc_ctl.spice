@@ -78,6 +78,10 @@ XMLP VBNL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMLD VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ~200 fF: the sink stack's channel charge moves VBNL by a few mV when HY switches, settling in ~10 ns
 XCBL VBNL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* OFF clamps: with VBP at VDDA the two diodes would only decay towards VSSA (0.34 and 0.38 V left 5 us into
+* OFF at ff_hot); B follows VBZ through its closed switch
+XMZO VBZ BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLO VBNL BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- BYPASS TIMER
 * F closes the bypass once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel
@@ -131,8 +135,9 @@ XHB3 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * mirror: HB low while the W1 side carries more than half the tail
 XHNA HA HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHNB HB HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* OFF clamp: the tail is off and HB would float into the inverter
+* OFF clamps: the tail is off, HB would float into the inverter and HA decay through its diode
 XHBO HB BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHAO HA BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * strong pull-down: trips at ~0.6 V, early in HB's slew
 XIHB HB HBB VDDA VSSA gempix_disc_inv wn=1 wp=0.42
 XIHZ AZ AZN VDDA VSSA gempix_disc_inv

@@ -16,6 +16,16 @@ frozen, tot, holdend, nearthr or refresh.
 
 prints the spread of frozen_e over the samples of `signoff sim ... frozen --samples N --out FOLDER`.
 
+    python3 scripts/gempix_meas.py pdown [FOLDER]
+
+reads the gate voltages that pdown writes 5 us after EN falls (pdown_gates.txt) and the run's netlist
+(FOLDER/run.sp), and lists every MOS gate net of the four cells with its voltage.
+
+    python3 scripts/gempix_meas.py gate_list FILE...
+
+prints the control line that pdown includes (benches/pdown_gates.spice): every gate net of the circuit in
+FILE... (gempix_env.spice's macro instance and the blocks), its supplies left out.
+
 Only the standard library is used.
 """
 import math
@@ -455,15 +465,16 @@ def pre_case(q, lead):
     return f"q{round(q * 1e15)}_{round(lead * 1e9)}ns"
 
 
-def measure_azpre(data, vdd, t_c1, t_cyc, t_azr, t_ramp, t_cal, q_cal_e, hits, limit_e=40.0, az_tol=2e-9):
+def measure_azpre(data, vdd, t_c1, t_cyc, t_azr, t_ramp, t_cal, q_cal_e, hits, limit_e=40.0, az_tol=3e-9):
     """Figures of the `azpre` bench (third review, G2): cycles as in azhit_cases, each hit cycle with one hit
     (hits = [(time, charge C)], one for each of cycles 2 on, in order) shortly before AZ rises. Every cycle's
-    AZ must rise within az_tol of t_c1 + (k - 1) t_cyc + t_azr, so that each hit's lead is the deck's. A case
+    AZ must rise within az_tol of t_c1 + (k - 1) t_cyc + t_azr, so that each hit's lead is close to the
+    deck's, which names the case; lead_CASE_ns is the lead measured to AZ's rise at half the supply. A case
     is good when its threshold lies within limit_e of the clean one."""
     if not hits:
         raise MeasureError("settings list no hit")
     gain, cycles = _case_cycles(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, len(hits) + 1)
-    names = []
+    names, leads = [], {}
     for k, c in cycles.items():
         t_az = c["t0"] + t_azr
         if c["az_rise"] is None or abs(c["az_rise"] - t_az) > az_tol:
@@ -478,7 +489,10 @@ def measure_azpre(data, vdd, t_c1, t_cyc, t_azr, t_ramp, t_cal, q_cal_e, hits, l
         if name in names:
             raise MeasureError(f"two hits named {name}")
         names.append(name)
-    return _judge_cases(gain, cycles, names, limit_e)
+        leads[name] = (c["az_rise"] - t_hit) * 1e9
+    fig = _judge_cases(gain, cycles, names, limit_e)
+    fig.update({f"lead_{n}_ns": v for n, v in leads.items()})
+    return fig
 
 
 def spectrum_moments(f, s, f_max=None):
@@ -643,6 +657,143 @@ def measure_holdend(data, vdd, q_cal_e, first, last):
     end = _ramp_threshold(t, csa, ps, last[1], last[0], q_cal_e, "last ramp", last[2] - last[1])
     return {"thr_start_e": start, "thr_end_e": end, "hold_shift_e": end - start,
             "hold_us": (last[1] - t_ready) * 1e6}
+
+
+# ---------------------------------------------------------------- gate nets of a netlist
+
+MOS_DEVICES = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
+MACRO_CELLS = ("gempix_csa", "gempix_disc_core", "gempix_disc_ctl", "gempix_bias")
+
+
+def read_spice(paths):
+    """The subcircuits ({name: (ports, lines)}) and top-level lines of SPICE files, lower case, continuation
+    lines joined, comments and .control blocks left out. A relative .include is followed, from its file's
+    folder or else from the working folder (the project's root); an absolute one (the kit's models) is not."""
+    subckts, top = {}, []
+    todo = list(paths)
+    while todo:
+        path = todo.pop(0)
+        try:
+            with open(path) as f:
+                raw = f.read().splitlines()
+        except OSError as err:
+            raise MeasureError(f"cannot read {path}: {err}")
+        lines = []
+        for ln in raw:
+            ln = ln.split(" $ ")[0].rstrip()
+            if not ln.strip() or ln.lstrip().startswith("*"):
+                continue
+            if ln.startswith("+") and lines:
+                lines[-1] += " " + ln[1:]
+            else:
+                lines.append(ln)
+        current, skip = None, False
+        for ln in lines:
+            words = ln.lower().split()
+            key = words[0]
+            if key == ".control":
+                skip = True
+            elif key == ".endc":
+                skip = False
+            elif skip:
+                continue
+            elif key == ".include" and len(words) == 2:
+                name = ln.split()[1].strip("'\"")
+                if not os.path.isabs(name):
+                    beside = os.path.join(os.path.dirname(path), name)
+                    todo.append(beside if os.path.exists(beside) else name)
+            elif key == ".subckt":
+                current = words[1]
+                subckts[current] = ([w for w in words[2:] if "=" not in w], [])
+            elif key == ".ends":
+                current = None
+            elif current is not None:
+                subckts[current][1].append(words)
+            else:
+                top.append(words)
+    return subckts, top
+
+
+def _instance(words):
+    """Nodes and subcircuit of an X line (parameters dropped)."""
+    names = [w for w in words[1:] if "=" not in w and w != "params:"]
+    if len(names) < 2:
+        raise MeasureError(f"instance {words[0]} names no subcircuit")
+    return names[:-1], names[-1]
+
+
+def gate_nets(paths, cells=MACRO_CELLS):
+    """Every MOS gate net, by its flat ngspice name (xpix.xdisc.xcore.a), of the devices inside an instance of
+    one of `cells`, in the circuit of the SPICE files `paths` (expanded from their top-level X lines). Kit MOS
+    devices (X lines naming sky130_fd_pr__nfet_* or pfet_*) are the leaves; a device whose drain, gate and
+    source are one net (a drawn dummy) is left out."""
+    subckts, top = read_spice(paths)
+    found = set()
+
+    def expand(lines, prefix, nets, inside, depth):
+        if depth > 20:
+            raise MeasureError("subcircuits nest deeper than 20 levels")
+
+        def net(n):
+            return nets.get(n, n if n == "0" else prefix + n)
+        for words in lines:
+            if not words[0].startswith("x"):
+                continue
+            nodes, sub = _instance(words)
+            if sub.startswith(MOS_DEVICES):
+                if len(nodes) != 4:
+                    raise MeasureError(f"MOS {prefix}{words[0]} has {len(nodes)} nodes")
+                # a layout dummy with drain, gate and source on one net controls nothing
+                if inside and not nodes[0] == nodes[1] == nodes[2]:
+                    found.add(net(nodes[1]))
+            elif sub in subckts:
+                ports, body = subckts[sub]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{prefix}{words[0]}: {len(nodes)} nodes for {sub}'s {len(ports)} ports")
+                inner = {p: net(n) for p, n in zip(ports, nodes)}
+                expand(body, f"{prefix}{words[0]}.", inner, inside or sub in cells, depth + 1)
+
+    expand(top, "", {}, False, 0)
+    if not found:
+        raise MeasureError(f"no MOS gate inside {', '.join(cells)}")
+    return sorted(found)
+
+
+def measure_pdown_gates(values, nets, vdd, t_enfall, t_check, external=(), supplies=("0",), tol=0.010):
+    """Gate nets off the rails in OFF (third review, G4): values = {net: volts at t_check}, nets = the gate
+    nets of the netlist. Every net must have a value; supply nets and inputs driven from outside the macro
+    (external) are not judged. A net is off the rails when it lies more than tol from both VSSA and vdd.
+    Returns the figures and the judged nets with their values, off-rail ones first."""
+    if abs(t_check - t_enfall - 5e-6) > 1e-9:
+        raise MeasureError(f"the gates are read {1e6 * (t_check - t_enfall):.3f} us after EN falls, not 5 us")
+    missing = [n for n in nets if n not in values and n not in supplies]
+    if missing:
+        raise MeasureError(f"{len(missing)} gate nets have no value: {' '.join(missing)}")
+    judged = [n for n in nets if n not in supplies and n not in external]
+    off = [n for n in judged if min(abs(values[n]), abs(values[n] - vdd)) > tol]
+    fig = {"gates_checked": len(judged), "gates_off_rail": len(off)}
+    listing = [(n, values[n], True) for n in off] + [(n, values[n], False) for n in judged if n not in off]
+    return fig, listing
+
+
+def read_values(path):
+    """`net value` lines (a header line `gates` first); a net whose value is missing or garbled fails."""
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f.read().splitlines() if ln.strip()]
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err}")
+    if not lines or lines[0] != ["gates"]:
+        raise MeasureError(f"{path}: no header line 'gates'")
+    values = {}
+    for n, parts in enumerate(lines[1:], start=2):
+        if len(parts) != 2:
+            raise MeasureError(f"{path}:{n}: no value for {parts[0]}")
+        try:
+            values[parts[0].lower()] = float(parts[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: not a number: {parts[1]!r}")
+    return values
 
 
 def measure_refresh(data, vdd, t_hit_thr, t_hit_end, t_cal1, t_ramp1, t_cal2, t_ramp2, q_cal_e):
@@ -890,6 +1041,32 @@ def _need(args, *keys):
     return [args[k] for k in keys]
 
 
+# The pdown circuit's supply nets, and VBL, which the column DAC holds in OFF as in READY (the macro does not
+# drive it)
+PDOWN_SUPPLIES = ("0", "vdda", "vddd", "vdddm")
+PDOWN_EXTERNAL = ("vbl",)
+
+
+def pdown_folder(folder):
+    """Gate figures of a `pdown` run: the gate nets of the run's own netlist (run.sp and what it includes)
+    against pdown_gates.txt, at the time and supply of pdown.args. Returns the figures and the log lines."""
+    args = read_args(os.path.join(folder, "pdown.args"))
+    vdd, t_enfall, t_check = _need(args, "vdd", "t_enfall", "t_check")
+    nets = gate_nets([os.path.join(folder, "run.sp")])
+    values = read_values(os.path.join(folder, "pdown_gates.txt"))
+    fig, listing = measure_pdown_gates(values, nets, vdd, t_enfall, t_check, PDOWN_EXTERNAL, PDOWN_SUPPLIES)
+    lines = [f"gate {n} {v:.6f} V{'  OFF THE RAILS' if off else ''}" for n, v, off in listing]
+    lines += [f"gate {n} {values[n]:.6f} V  driven from outside the macro, not judged"
+              for n in PDOWN_EXTERNAL if n in values]
+    return fig, lines
+
+
+def gate_list(paths):
+    """The control line that pdown includes: every gate net of the circuit of `paths` but its supplies."""
+    nets = [n for n in gate_nets(paths) if n not in PDOWN_SUPPLIES]
+    return "set gates = ( " + " ".join(nets) + " )"
+
+
 def measure(bench, folder):
     data = read_wrdata(os.path.join(folder, f"{bench}.dat"))
     args = read_args(os.path.join(folder, f"{bench}.args"))
@@ -941,22 +1118,36 @@ def _fmt(v):
 
 def main(argv):
     """gempix_meas.py BENCH [FOLDER]: reads FOLDER/BENCH.dat and FOLDER/BENCH.args (FOLDER: $SIGNOFF_DIR).
-    gempix_meas.py frozen_spread FOLDER: the spread of frozen_e over the samples of a frozen run."""
-    if len(argv) not in (1, 2):
+    gempix_meas.py frozen_spread FOLDER: the spread of frozen_e over the samples of a frozen run.
+    gempix_meas.py gate_list FILE...: the gate nets that pdown saves (benches/pdown_gates.spice)."""
+    if len(argv) < 1 or (len(argv) > 2 and argv[0] != "gate_list"):
         print(__doc__, file=sys.stderr)
         return 2
     bench = argv[0]
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    lines = []
     try:
+        if bench == "gate_list":
+            line = gate_list(argv[1:])
+            print("* written by python3 scripts/gempix_meas.py gate_list: every MOS gate net of the four cells")
+            print(line)
+            return 0
         if not folder:
             raise MeasureError("no folder given and SIGNOFF_DIR is not set")
-        fig = frozen_folder(folder) if bench == "frozen_spread" else measure(bench, folder)
+        if bench == "frozen_spread":
+            fig = frozen_folder(folder)
+        elif bench == "pdown":
+            fig, lines = pdown_folder(folder)
+        else:
+            fig = measure(bench, folder)
         for k, v in fig.items():
             if isinstance(v, float) and not math.isfinite(v):
                 raise MeasureError(f"{k} is not finite")
     except MeasureError as err:
         print(f"gempix_meas {bench}: {err}", file=sys.stderr)
         return 1
+    for ln in lines:
+        print(ln)
     for k, v in fig.items():
         print(f"{k} = {_fmt(v)}")
     return 0

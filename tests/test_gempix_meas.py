@@ -845,3 +845,82 @@ class CommandLine(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "gates")
+
+
+class GateNets(unittest.TestCase):
+    def test_flat_names_of_gates_inside_the_cells(self):
+        # ports map to the parent's nets, a dummy with drain, gate and source on one net and a device
+        # outside the four cells are left out, and the .control block is not read
+        nets = gm.gate_nets([os.path.join(CASES, "top.sp")])
+        self.assertEqual(nets, ["a", "en", "xtop.xcell.mid"])
+
+    def test_port_count_mismatch_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.gate_nets([os.path.join(CASES, "bad_ports.sp")])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.gate_nets([os.path.join(CASES, "nothing.sp")])
+
+    def test_no_cell_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.gate_nets([os.path.join(CASES, "top.sp")], cells=("gempix_bias",))
+
+    def test_committed_list_holds_every_schematic_gate(self):
+        # pdown saves benches/pdown_gates.spice; a gate added to a block must be added there
+        root = os.path.join(os.path.dirname(__file__), "..")
+        files = ["benches/gempix_env.spice", "blocks/gempix_pixel.spice", "blocks/gempix_disc.spice"]
+        files += [f"blocks/{c}.spice" for c in gm.MACRO_CELLS]
+        cwd = os.getcwd()
+        os.chdir(root)
+        try:
+            nets = set(gm.gate_nets(files)) - set(gm.PDOWN_SUPPLIES)
+            with open("benches/pdown_gates.spice") as f:
+                saved = f.read().split("(")[1].split(")")[0].split()
+        finally:
+            os.chdir(cwd)
+        self.assertEqual(sorted(nets - set(saved)), [])
+
+
+class PdownGates(unittest.TestCase):
+    nets = ["0", "a", "b", "c", "vbl", "vdda"]
+
+    def test_counts_nets_off_the_rails_either_rail(self):
+        values = {"a": 0.004, "b": 1.795, "c": 0.35, "vbl": 0.45, "vdda": 1.8}
+        fig, listing = gm.measure_pdown_gates(values, self.nets, 1.8, 12e-6, 17e-6, ("vbl",), ("0", "vdda"))
+        self.assertEqual(fig, {"gates_checked": 3, "gates_off_rail": 1})
+        self.assertEqual(listing[0], ("c", 0.35, True))
+        values.update({"a": 0.35, "c": 0.0})
+        fig, listing = gm.measure_pdown_gates(values, self.nets, 1.8, 12e-6, 17e-6, ("vbl",), ("0", "vdda"))
+        self.assertEqual(listing[0], ("a", 0.35, True))
+        # 11 mV from either rail is off them
+        values.update({"a": 0.011, "b": 1.789})
+        fig, _ = gm.measure_pdown_gates(values, self.nets, 1.8, 12e-6, 17e-6, ("vbl",), ("0", "vdda"))
+        self.assertEqual(fig["gates_off_rail"], 2)
+
+    def test_net_without_value_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_pdown_gates({"a": 0.0, "b": 0.0, "vbl": 0.45}, self.nets, 1.8, 12e-6, 17e-6,
+                                   ("vbl",), ("0", "vdda"))
+
+    def test_wrong_time_fails(self):
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_pdown_gates({"a": 0.0, "b": 0.0, "c": 0.0, "vbl": 0.45}, self.nets, 1.8, 12e-6,
+                                   16e-6, ("vbl",), ("0", "vdda"))
+
+    def test_values_file(self):
+        path = write({"time": [0]})
+        with open(path, "w") as f:
+            f.write("gates\nxpix.a 1.8\nxpix.b 3.5E-05\n")
+        self.assertEqual(gm.read_values(path), {"xpix.a": 1.8, "xpix.b": 3.5e-05})
+        with open(path, "w") as f:
+            f.write("gates\nxpix.a 1.8\nxpix.b\n")
+        with self.assertRaises(gm.MeasureError):
+            gm.read_values(path)
+        with open(path, "w") as f:
+            f.write("xpix.a 1.8\n")
+        with self.assertRaises(gm.MeasureError):
+            gm.read_values(path)

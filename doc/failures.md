@@ -59,6 +59,7 @@ mark it out of reach.
 | D30 | no pulse for the 2 fC hit at the crossing ff, 1.9 V, 70 C, high-resistance poly (`make crossings`, `pixel`), and 2 of 4 core samples never tripped (`dcore`) | the ~12 uA tail of D28 through the 100 kOhm loads at the resistors' high corner puts OG and OR at 1.00 V, under the cascodes' sources at 1.05 V: the cascodes leave saturation and the gain collapses | D28's third attempt, 52 kOhm loads at the same tail: at this crossing `pixel` (RTL sequencer) gives one pulse and `dcore` trips in 4 of 4 samples, spread 0.394 mV | 1 |
 | D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, with AZ long low, as Y fell after THR: with the deck's time steps of up to 5 ns across Y's sub-ns fall, the trapezoidal step rang the inner node of DCHK's NOR to 2.3 V and kicked HIT over the latch's trip. At steps of 0.1 ns the node peaks at 1.81 V, HIT at 0.4 mV, and the sample trips at 12.64 mV (12.74 at 1 ns, 12.82 with Gear at 5 ns). A hand rerun of this sample reproduced it only with signoff's start-up file (ngbehavior=hsa draws other mismatch) | `dcore` holds its steps to 1 ns | 1 |
 | D32 | hits of 0.1 to 0.6 fC 0.1 to 0.5 us before AZ falls passed both the hit watch and the check and left the threshold 23 to 351 e high (`azlate`, tt, nominal: about 21, 35 and 58 e per 0.1 fC at 0.5, 0.3 and 0.1 us; ss_hot and ss_cold alike). The nominal watch first caught 0.8 fC, whose peak of NR1 - NR3 (30.3 mV) lies far above its static trip (17.8 mV, `hwtrip`). Under mismatch the static trip reads 4.4 mV in one of 40 samples at ss_cold, under the 4.5 mV that the noise reaches there | a hit lifts NR1 - NR3 by a pulse of ~40 mV per fC, and the watch needs 5 to 12 mV more than its static trip to set within it. The static trip spreads 4.5 mV rms at every corner (40 samples: 7.2-26.0 mV at tt, 4.4-23.5 at ss_cold, 9.6-28.4 at ff_hot, 9.1-28.1 at ss_hot), as the 4:3 pair's units (W=4 L=0.5) give by the kit's Pelgrom slope (~4 mV). A hit that moves the threshold by 40 e lifts NR1 - NR3 by only ~2.4 to 2.7 mV (~0.07 fC, 0.1 us before AZ falls), while the lift's noise in AZ (0.91 to 1.12 mV rms, `.noise` estimate) passes 4.5 to 5.6 mV once in 1e4 corrections. No trip ignores that noise and catches that hit | open: rows hw_trip_quiet (met at tt, ff_hot and ss_hot), hw_trip_catch and azlate_cases unmet. Lowering the 4:3 ratio alone puts more samples under the quiet level. A watch whose offset is stored in WAIT, with its trip near 7 mV and a faster response, would catch from ~0.25 fC and still leave up to ~150 e (estimate from the figures here) | 0 |
+| D33 | 5 us into OFF three gate nets of the control leaf sat off the rails (`pdown`, ff_hot: VBZ and B 0.34 V, VBNL 0.38 V, HA 0.22 V) against "power-down drives every gate to a rail" (third review, G4) | the local diodes VBZ and VBNL and the watch's mirror diode HA lost their current with VBP at VDDA and only decayed through their own channels; B follows VBZ through its closed switch | NMOS clamps on BEB (W=0.42 L=0.5, as the other clamps) on VBZ, VBNL and HA. `pdown` now reads every MOS gate net of the four cells from the run's netlist (67 nets; the drawn core's dummies with drain, gate and source on one net left out, VBL left to the column DAC): none off the rails at tt, ss_cold, ff_hot and ss_hot; ipd 0.73 / 0.72 / 2.53 / 0.47 nA (8.26 nA at ff_hot before) | 1 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
@@ -83,6 +84,7 @@ mark it out of reach.
 | B17 | `pixel` with the kit-cell sequencer at ss_cold (tt, ff_hot and ss_hot ran clean): AZ never rose and READY came 94 clocks after EN, not 127 | the routed sequencer alone at ss_cold (a scratch deck, 3.7 us): the state register's bit 1 took the WAIT-to-AZ code one clock early, 2 ns after the edge at WAIT's 63rd clock, and the next edge went on from that wrong code to CHK, so AZ and the release were skipped. A hold race on the phase clock's tree (state_1 sits on the other leaf buffer from the counter), which the flow did not see: it times ss at 100 C and ff at -40 C, and held 0.1 ns of hold margin | HOLD_SLACK_MARGIN 0.5 ns in flow/config.mk, the netlist written afresh: hold slack 0.503 ns, setup 5.32 ns, 0 violations, 42 dlygate4sd3_1 added (286 cells). The sequencer alone at ss_cold then raised AZ at 1.961 us and READY 127 clocks after EN, and the kit-cell deck at all four corners (signoff sim, one corner a call) woke in 3.186 us with one pulse for the 2 fC hit; the deck became `pixel` | 1 |
 | B18 | with B17's hold cells the logic drew 39.5 uW in READY and 38.3 uW in OFF at ss_hot, 10.6 and 9.5 uW at ss_cold, against 5.3 and 4.0 uW at tt (`pixel`, signoff sim, each corner) | the kit's ss model of pfet_01v8_hvt at W=0.42 L=0.5, a bin that among the netlist's cells only dlygate4sd3_1 uses, fails BSIM4's parameter check (Dsub and Pclm negative, a check that signoff's start-up file turns off) and conducts 0.26 uA with its gate off at 27 C, against 2.5e-17 A at tt (the device alone, by hand): ~0.5 uA a cell at ss_hot over 42 cells. At tt the same cells toggle with the hold counter and add 0.87 uW in READY (5.32 against 4.45 uW) | dlygate4sd3_1 kept out of the flow (DONT_USE_CELLS in flow/config.mk): hold repair took 41 clkdlybuf4s50_1 (1.4 pA off at ss, 70 C, by hand), hold slack 0.504 ns, setup 5.32 ns. `pixel` (signoff sim): the logic 5.66 and 5.87 uW in READY, 3.28 and 3.33 uW in OFF at ss_cold and ss_hot, wake-up 3.186 us and one pulse at both | 1 |
 | B19 | once the ripple stages were timed (B16, attempt 2), the logic drew 8.96 uW in READY at tt, against 5.32 uW before (`pixel`, signoff sim; 11.15 at ff_hot, 7.83 at ss_hot); OFF stayed at 3.98 uW | hold repair with B17's 0.5 ns margin put two clkdlybuf4s50_1 on every ripple stage, one in its own toggle loop (the inverter into D) and one on its Q into the next stage's clock, 24 of the netlist's 70; they toggle with the counter through the whole of READY, ~2 x 40 MHz of delay-cell toggles in all. The clocked cells without them (`seqpower`, tt) draw 4.96 uW in READY with their CLK inputs | open (logic_power): the margin is for the skew across clk_main's tree, and a stage's own loop has no tree. Attempt 2, not in main (branch b19-try): a third flow corner, ss at -40 C and 1.60 V, in place of the global margin (HOLD_SLACK_MARGIN 0.1 again). The flow then reads setup 5.32 ns, hold 0.114 ns, 0 violations, 174 cells with one delay cell. The sequencer alone at ss_cold (a scratch deck, signoff sim) raised AZ at 1.961 us and READY 127 clocks after EN, as with B17's margin. `pixel` on it (signoff sim, one corner a call): one pulse and a 3.186 us wake-up at tt, ss_cold and ff_hot, the logic 4.46 / 3.65 / 5.73 uW in READY and p_active 86.5 uW at tt; at ss_hot AZ never fell before READY (not yet traced), so it is not merged | 2 |
+| B20 | the boost diode node BP sat at 1.41 V 5 us into OFF at ff_hot (`pdown`, third review, G4) | in OFF BP reaches VDDA only through the NMOS switch XS2, a threshold short | a PMOS clamp to VDDA on BIAS_EN (W=0.42 L=0.5): BP at VDDA in OFF at every corner |
 
 ## Core layout (gempix_disc_core)
 
