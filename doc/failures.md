@@ -84,7 +84,7 @@ mark it out of reach.
 | B17 | `pixel` with the kit-cell sequencer at ss_cold (tt, ff_hot and ss_hot ran clean): AZ never rose and READY came 94 clocks after EN, not 127 | the routed sequencer alone at ss_cold (a scratch deck, 3.7 us): the state register's bit 1 took the WAIT-to-AZ code one clock early, 2 ns after the edge at WAIT's 63rd clock, and the next edge went on from that wrong code to CHK, so AZ and the release were skipped. A hold race on the phase clock's tree (state_1 sits on the other leaf buffer from the counter), which the flow did not see: it times ss at 100 C and ff at -40 C, and held 0.1 ns of hold margin | HOLD_SLACK_MARGIN 0.5 ns in flow/config.mk, the netlist written afresh: hold slack 0.503 ns, setup 5.32 ns, 0 violations, 42 dlygate4sd3_1 added (286 cells). The sequencer alone at ss_cold then raised AZ at 1.961 us and READY 127 clocks after EN, and the kit-cell deck at all four corners (signoff sim, one corner a call) woke in 3.186 us with one pulse for the 2 fC hit; the deck became `pixel` | 1 |
 | B18 | with B17's hold cells the logic drew 39.5 uW in READY and 38.3 uW in OFF at ss_hot, 10.6 and 9.5 uW at ss_cold, against 5.3 and 4.0 uW at tt (`pixel`, signoff sim, each corner) | the kit's ss model of pfet_01v8_hvt at W=0.42 L=0.5, a bin that among the netlist's cells only dlygate4sd3_1 uses, fails BSIM4's parameter check (Dsub and Pclm negative, a check that signoff's start-up file turns off) and conducts 0.26 uA with its gate off at 27 C, against 2.5e-17 A at tt (the device alone, by hand): ~0.5 uA a cell at ss_hot over 42 cells. At tt the same cells toggle with the hold counter and add 0.87 uW in READY (5.32 against 4.45 uW) | dlygate4sd3_1 kept out of the flow (DONT_USE_CELLS in flow/config.mk): hold repair took 41 clkdlybuf4s50_1 (1.4 pA off at ss, 70 C, by hand), hold slack 0.504 ns, setup 5.32 ns. `pixel` (signoff sim): the logic 5.66 and 5.87 uW in READY, 3.28 and 3.33 uW in OFF at ss_cold and ss_hot, wake-up 3.186 us and one pulse at both | 1 |
 | B19 | once the ripple stages were timed (B16, attempt 2), the logic drew 8.96 uW in READY at tt, against 5.32 uW before (`pixel`, signoff sim; 11.15 at ff_hot, 7.83 at ss_hot); OFF stayed at 3.98 uW | hold repair with B17's 0.5 ns margin put two clkdlybuf4s50_1 on every ripple stage, one in its own toggle loop (the inverter into D) and one on its Q into the next stage's clock, 24 of the netlist's 70; they toggle with the counter through the whole of READY, ~2 x 40 MHz of delay-cell toggles in all. The clocked cells without them (`seqpower`, tt) draw 4.96 uW in READY with their CLK inputs | open (logic_power): the margin is for the skew across clk_main's tree, and a stage's own loop has no tree. Attempt 2, not in main (branch b19-try): a third flow corner, ss at -40 C and 1.60 V, in place of the global margin (HOLD_SLACK_MARGIN 0.1 again). The flow then reads setup 5.32 ns, hold 0.114 ns, 0 violations, 174 cells with one delay cell. The sequencer alone at ss_cold (a scratch deck, signoff sim) raised AZ at 1.961 us and READY 127 clocks after EN, as with B17's margin. `pixel` on it (signoff sim, one corner a call): one pulse and a 3.186 us wake-up at tt, ss_cold and ff_hot, the logic 4.46 / 3.65 / 5.73 uW in READY and p_active 86.5 uW at tt; at ss_hot AZ never fell before READY (not yet traced), so it is not merged | 2 |
-| B20 | the boost diode node BP sat at 1.41 V 5 us into OFF at ff_hot (`pdown`, third review, G4) | in OFF BP reaches VDDA only through the NMOS switch XS2, a threshold short | a PMOS clamp to VDDA on BIAS_EN (W=0.42 L=0.5): BP at VDDA in OFF at every corner |
+| B20 | the boost diode node BP sat at 1.41 V 5 us into OFF at ff_hot (`pdown`, third review, G4) | in OFF BP reaches VDDA only through the NMOS switch XS2, a threshold short | a PMOS clamp to VDDA on BIAS_EN (W=0.42 L=0.5): BP at VDDA in OFF at every corner | 1 |
 
 ## Core layout (gempix_disc_core)
 
