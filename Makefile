@@ -4,9 +4,9 @@ IVERILOG   ?= iverilog
 MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout layout-png flow seq-netlist pixel logic test unit signoff pending results frozen crossings model-curve datasheet clean
+.PHONY: all rtl layout layout-png flow seq-netlist pixel pixel-rtl logic test unit signoff pending results frozen crossings model-curve datasheet clean
 
-all: pixel
+all: pixel-rtl
 
 # ---- BUILD
 rtl: build/rtl/gempix_seq.vvp build/rtl/gempix_seq_hold400.vvp
@@ -50,6 +50,14 @@ seq-netlist:
 	flow/run.sh --write-netlist
 
 # ---- TYPICAL PIXEL RUN
+# `pixel-rtl` runs the sequencer's RTL through d_cosim (a few minutes); `pixel` runs it as its routed kit cells,
+# as CI does (~30 min).
+pixel-rtl: rtl layout
+	@mkdir -p build
+	signoff sim signoff/gempix.toml pixel_rtl --corner tt | tee build/pixel_rtl_tt.log
+	@grep -o "toa_ns=[^,]*" build/pixel_rtl_tt.log && grep -o "tot_ns=[^,]*" build/pixel_rtl_tt.log || \
+	  { echo "pixel_rtl: no ToA/ToT printed (see build/signoff/gempix.sim.pixel_rtl/spec/pixel_rtl/tt/)"; exit 1; }
+
 pixel: rtl layout
 	@mkdir -p build
 	signoff sim signoff/gempix.toml pixel --corner tt | tee build/pixel_tt.log

@@ -9,8 +9,8 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, azpre, azlate, thresh,
-frozen, tot, holdend, nearthr or refresh.
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, pixel_rtl, azhit, azpre, azlate,
+thresh, frozen, tot, holdend, nearthr or refresh.
 
     python3 scripts/gempix_meas.py frozen_spread FOLDER
 
@@ -1073,6 +1073,8 @@ def measure(bench, folder):
     if bench == "pixel":
         vdd, vddd, t_en, t_hit = _need(args, "vdd", "vddd", "t_en", "t_hit")
         return measure_pixel(data, vdd, t_en, t_hit, vddd)
+    if bench == "pixel_rtl":
+        return measure_pixel(data, *_need(args, "vdd", "t_en", "t_hit"))
     if bench == "azhit":
         vdd, t_en, t_hit, t_c1 = _need(args, "vdd", "t_en", "t_hit", "t_c1")
         fig = measure_azhit(window(data, 0.0, t_c1 - 1.05e-6), vdd, t_en, t_hit)

@@ -184,6 +184,20 @@ class Pixel(unittest.TestCase):
         with self.assertRaises(gm.MeasureError):
             gm.measure_pixel(d, VDD, 1e-6, 6e-6)
 
+    def test_rtl_run_counts_the_analog_supplies_only(self):
+        d = tempfile.mkdtemp()
+        os.replace(pixel_record(), os.path.join(d, "pixel_rtl.dat"))
+        with open(os.path.join(d, "pixel_rtl.args"), "w") as f:
+            f.write("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")
+        fig = gm.measure("pixel_rtl", d)
+        self.assertAlmostEqual(fig["p_active_uw"], 26e-6 * VDD * 1e6, places=6)
+        self.assertNotIn("p_logic_ready_uw", fig)
+        self.assertAlmostEqual(fig["tot_ns"], 100.0, delta=0.01)
+        with open(os.path.join(d, "pixel_rtl.args"), "w") as f:
+            f.write("vdd 1.8\nt_en 1e-6\n")
+        with self.assertRaises(gm.MeasureError):
+            gm.measure("pixel_rtl", d)
+
 
 def thresh_record(trip_mv=12.8, early=False):
     """READY at 4 us; AZ falls at 3.5 us, CHK from 3.55 to 3.8 us; 1000 e calibration pulse at 5 us with a

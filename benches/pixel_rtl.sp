@@ -1,0 +1,36 @@
+gempix pixel_rtl: pixel with the sequencer's RTL through d_cosim, the README's first run
+* The hit, the wake-up and the figures are pixel's. The sequencer is rtl/gempix_seq.sv in Icarus and the clock a
+* sine (gempix_env), so the macro's VDDD feeds only the bridges' kit buffers: p_active_uw counts VDDA and the
+* IREF column source, as in azhit, and no logic power is printed.
+.include blocks/gempix_disc.spice
+.include blocks/gempix_pixel.spice
+.include blocks/gempix_seq_cosim.spice
+.param t_en=1u t_enfall=1 ileak=5n
+.param t_hit=5.9u qhit=2f
+.include benches/gempix_env.spice
+VVBL vbl_s 0 {vbl}
+
+* ---- HIT
+* 2 fC in 1 ns out of IN, 100 ps edges
+Ihit in 0 pwl(0 0 {t_hit} 0 {t_hit+0.1n} {qhit/1n} {t_hit+1.0n} {qhit/1n} {t_hit+1.1n} 0)
+
+.csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit}
+.save v(dout) v(ready) v(xpix.az) v(xpix.csa_out) i(vdda) i(virefsup)
+.tran 1n 6.5u
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+let ready = v(ready)
+let dout = v(dout)
+let az = v(xpix.az)
+let csa_out = v(xpix.csa_out)
+let i_vdda = i(vdda)
+let i_iref = i(virefsup)
+wrdata pixel_rtl.dat ready dout az csa_out i_vdda i_iref
+echo "vdd $&vddc" > pixel_rtl.args
+echo "t_en $&t_enc" >> pixel_rtl.args
+echo "t_hit $&t_hitc" >> pixel_rtl.args
+.endc
+.end
