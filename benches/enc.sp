@@ -1,43 +1,106 @@
 * enc: equivalent noise charge of gempix_csa with a 100 fF detector and 5 nA leakage
 
-* ENC = output noise at OUT (.noise, 1 kHz to 10 GHz) over the peak gain of a 1500 e, 1 ns pulse.
+* ENC = output noise at OUT (.noise, 1 kHz to 10 GHz) over the peak gain of a 1000 e, 1 ns pulse (1000 e as in
+* jitter and thresh: a pulse near the threshold could fire the discriminator, whose edge kicks OUT).
 * The leakage source is noiseless in ngspice, so its shot noise 2*q*IL comes from a resistor of
 * 2*kT/(q*IL) held at 27 C and AC-coupled to IN.
-.param cdet=100f
+* OUT carries gempix_disc in READY and pixel's wire estimate: G's gate and the 1 MOhm filter chain. A short
+* transient from the AZ state runs the release, the check and THR into READY, and the pulse comes after it.
+* For the .noise point REF, A and B are held (noiseless 10 MOhm) at their values before the pulse, as in
+* jitter; the bench fails if a held node sits more than 0.1 mV off that value.
+.param cdet=100f ncal=1000 qsig={ncal*1.602177e-19}
+.param tr=0.2n t_azf=0.1u t_aif=0.1125u t_chr=0.125u t_chf=0.625u t_thr=0.6375u t_rdy=0.8375u t_sig=1u
 
-Vdda vdda 0 {vdd}
-* CONTROLS
-* active state, reset open
-Ven  ben 0 {vdd}
-Vrst rst 0 0
-* VBL from the column DAC through the column line (10 kOhm, 1 pF)
-Vbl  vbl_dac 0 0.45
-Rbl  vbl_dac vbl 10k
-Cbl  vbl 0 1p
-* IREF: 1 uA from a kit pfet source on VDDA (mirror of the bench reference), through the column line
-Iref_b gref 0 1u
-XPR  gref gref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPS  col  gref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Rcol col iref 10k
-Ccol col 0 1p
-XBIAS iref ben vbp vcp vbn vcn vbk vdda 0 gempix_bias
+* supplies, IREF and the DAC voltages through their column lines
+.include benches/gempix_dacs.spice
+.include blocks/gempix_disc.spice
+VVBL vbl_s 0 {vbl}
 
-XCSA in inj out out vbl rst ben vbp vcp vbn vcn vbk vdda 0 gempix_csa
-* SENSOR
-* detector, leakage out of IN with its shot noise, and 1500 e in 1 ns out of IN
+* ---- CONTROLS
+* through kit buf_2 (A VGND VNB VPB VPWR X); DC value = AZ, the transient runs into READY
+VCBE cbe 0 dc {vddd}
+VCRS crs 0 dc 0
+VCAZ caz 0 dc {vddd} pwl(0 {vddd} {t_azf} {vddd} {t_azf+tr} 0)
+VCAI cai 0 dc {vddd} pwl(0 {vddd} {t_aif} {vddd} {t_aif+tr} 0)
+VCCK cck 0 dc 0 pwl(0 0 {t_chr} 0 {t_chr+tr} {vddd} {t_chf} {vddd} {t_chf+tr} 0)
+VCTH cth 0 dc 0 pwl(0 0 {t_thr} 0 {t_thr+tr} {vddd})
+VCRD crd 0 dc 0 pwl(0 0 {t_rdy} 0 {t_rdy+tr} {vddd})
+XB1 cbe 0 0 vddd vddd bias_en sky130_fd_sc_hd__buf_2
+XB2 crs 0 0 vddd vddd rst sky130_fd_sc_hd__buf_2
+XB3 caz 0 0 vddd vddd az sky130_fd_sc_hd__buf_2
+XB4 cai 0 0 vddd vddd azi sky130_fd_sc_hd__buf_2
+XB5 cck 0 0 vddd vddd chk sky130_fd_sc_hd__buf_2
+XB6 cth 0 0 vddd vddd thr sky130_fd_sc_hd__buf_2
+XB7 crd 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
+
+* ---- BLOCKS
+XBIAS iref bias_en vbp vcp vbn vcn vbk vdda 0 gempix_bias
+XCSA in inj out out vbl rst bias_en vbp vcp vbn vcn vbk vdda 0 gempix_csa
+XDISC out dout dchk az azi chk thr ready vthl vthh bias_en vbp vbn vcp vcn vdda 0 gempix_disc
+* wire estimates: as in gempix_pixel
+Cw_csa out 0 3f
+Cw_vbp vbp 0 5f
+Cw_vcp vcp 0 5f
+Cw_vbn vbn 0 5f
+Cw_vcn vcn 0 5f
+Cw_vbk vbk 0 3f
+* DOUT on a kit flip-flop's clock pin and 20 fF; DCHK on the sequencer's kit buf_1
+XFF dout 0 0 0 vddd vddd ffq sky130_fd_sc_hd__dfxtp_1
+Cw_dout dout 0 20f
+XRXD dchk 0 0 vddd vddd dchk_b sky130_fd_sc_hd__buf_1
+Cw_dchk dchk 0 5f
+
+* ---- SENSOR
+* detector, leakage out of IN with its shot noise, and the pulse out of IN
 Cdet in 0 {cdet}
 Ileak in 0 5n
 Rshot in nshot {2*1.380649e-23*300.15/(1.602177e-19*5n)} temp=27
 Cshot nshot 0 10n
-.param qsig={1500*1.602177e-19}
-Isig in 0 dc 0 ac 1 pwl(0 0 20n 0 20.1n {qsig/1n} 21n {qsig/1n} 21.1n 0)
+Isig in 0 dc 0 ac 1 pwl(0 0 {t_sig} 0 {t_sig+0.1n} {qsig/1n} {t_sig+1.0n} {qsig/1n} {t_sig+1.1n} 0)
 Vinj inj 0 0
-* load: the discriminator's input (PMOS gate and switch, ~20 fF) plus a 5 fF wire estimate
-Cload out 0 25f
-.option sparse
 
+* ---- HOLDS FOR THE .NOISE POINT
+Rh_ref xdisc.ref href 1e20 noisy=0
+Vh_ref href 0 0
+Rh_a xdisc.xcore.a ha 1e20 noisy=0
+Vh_a ha 0 0
+Rh_b xdisc.xcore.b hb 1e20 noisy=0
+Vh_b hb 0 0
+
+.csparam vdddc={vddd} ncalc={ncal} t_sigc={t_sig}
+.tran 0.1n {t_sig+80n}
 .control
-* noise first (a save list would drop the noise vectors); one summary point gives the noise by device
+save v(out) v(xdisc.ref) v(xdisc.xcore.a) v(xdisc.xcore.b) v(dout)
+run
+* ---- PEAK GAIN
+let t_b = t_sigc - 1n
+let t_e = t_sigc + 80n
+meas tran vbase find v(out) at=t_b
+meas tran vpeak max v(out) from=t_sigc to=t_e
+meas tran dout_max max v(dout) from=t_b to=t_e
+let gain = (vpeak - vbase)/ncalc
+meas tran ref_hold find v(xdisc.ref) at=t_b
+meas tran a_hold find v(xdisc.xcore.a) at=t_b
+meas tran b_hold find v(xdisc.xcore.b) at=t_b
+
+* ---- READY .NOISE POINT
+alter vcaz dc = 0
+alter vcai dc = 0
+alter vcth dc = $&vdddc
+alter vcrd dc = $&vdddc
+alter vh_ref dc = $&ref_hold
+alter vh_a dc = $&a_hold
+alter vh_b dc = $&b_hold
+alter rh_ref = 1e7
+alter rh_a = 1e7
+alter rh_b = 1e7
+save all
+* the .noise point is a DC solution of the whole macro: ngspice's default gmin, as in jitter
+option gmin=1e-12
+op
+let held_err_uv = 1e6 * max(abs(v(xdisc.ref) - tran1.ref_hold), max(abs(v(xdisc.xcore.a) - tran1.a_hold), abs(v(xdisc.xcore.b) - tran1.b_hold)))
+set p_op = $curplot
+* one summary point gives the noise by device
 noise v(out) isig dec 20 1k 10g 1
 setplot noise2
 let vn = onoise_total
@@ -49,14 +112,22 @@ let n_leak = onoise_total_rshot
 let sh_in = 100*n_in^2/vn^2
 let sh_krum = 100*(n_pair + n_tail + n_mir)/vn^2
 let sh_leak = 100*n_leak^2/vn^2
-save v(out)
-tran 10p 80n
-meas tran vbase find v(out) at=19n
-meas tran vpeak max v(out) from=20n to=80n
-let gain = (vpeak - vbase)/1500
+
+* ---- FIGURES
+setplot tran1
 let enc = noise2.vn/gain
 let gainuv = gain*1e6
 let vnuv = noise2.vn*1e6
+let held_err_uv = {$p_op}.held_err_uv
+print held_err_uv
+if dout_max gt 0.9
+  echo "enc: the discriminator fired on the pulse: no enc_e"
+  quit 1
+end
+if held_err_uv gt 100
+  echo "enc: a held node of the .noise point is more than 0.1 mV off its transient value: no enc_e"
+  quit 1
+end
 echo "enc_e = $&enc"
 echo "gain_uv_per_e = $&gainuv"
 echo "vnoise_uv = $&vnuv"

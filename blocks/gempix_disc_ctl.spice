@@ -83,10 +83,10 @@ XCBL VBNL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMZO VBZ BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLO VBNL BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- BYPASS TIMER
-* F closes the bypass once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel
-* up to 0.45 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
-* local copy VBNL (~0.2 uA) into ~25 fF. AZ itself opens F, so a hit in AZ's first half clock is filtered
+* ---- BYPASS TIMERS
+* F is set once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel up to
+* 0.45 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
+* local copy VBNL (~0.2 uA) into ~25 fF. AZ itself clears F, so a hit in AZ's first half clock is filtered
 * like any other.
 XNFR SSB AZ AZI FR VDDA VSSA gempix_disc_nor3
 XIFR FR FRB VDDA VSSA gempix_disc_inv
@@ -97,6 +97,25 @@ XCD D VSSA sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 * D held low in OFF, where VBNL is at VSSA and D would float into a crowbar in XNF
 XFDO D BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNF FRB D F VDDA VSSA gempix_disc_nor2
+* Window W: E runs down like D, into ~170 fF, and sets W ~0.6 (ff_hot) to ~1.3 us (ss_cold) into WAIT, once
+* csa_out has settled after RST. W opens the bypass and arms the hit watch, so a hit in the last 0.4 to 1 us
+* before AZ reaches REF only through the filter, where the watch sees it, and one before that is filtered
+* for 1.2 us or more. GAP (0.4 us) ends before W.
+XEP E FR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEN E FR ES VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XES ES VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCE E VSSA sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* E held high in OFF, so that every wake-up starts the window afresh
+XEO E BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long first inverter on the slow ramp; once W rises, XEL pulls E down at once (a clean edge, no crowbar)
+* while every control is still low. XEL3 opens the latch in OFF, where it would hold E against XEO
+XIE E W VDDA VSSA gempix_disc_inv lenn=1 lenp=1
+XEL E W EL VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEL2 EL FR EL2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEL3 EL2 BE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* FS: the bypass itself, F without W
+XIFN F FN VDDA VSSA gempix_disc_inv
+XNFS FN W FS VDDA VSSA gempix_disc_nor2
 
 * ---- REFERENCE FILTER
 * 1 MOhm res_high_po, 0.35 um wide: tau ~0.28 us with REF's ~250 fF. Short end segments (100 kOhm) put
@@ -105,16 +124,19 @@ XRR1 INP NR1 VSSA sky130_fd_pr__res_high_po w=0.35 l=106
 XRR2 NR1 NR2 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
 XRR3 NR2 NR3 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
 XRR4 NR3 NR VSSA sky130_fd_pr__res_high_po w=0.35 l=106
-* bypass F across the resistor, with a half-size dummy on NR
-XSF INP F NR VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIF F FB VDDA VSSA gempix_disc_inv
-XDF NR FB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bypass FS across the resistor, with a half-size dummy on NR. XRB (50 kOhm) keeps REF's ~250 fF off
+* csa_out: tied through the switch alone it left the CSA 52 deg of phase margin in WAIT (ff_hot, 100 fF).
+* More resistance leaves REF further behind csa_out's rise after GAP's dump
+XRB INP NB VSSA sky130_fd_pr__res_high_po w=0.35 l=53
+XSF NB FS NR VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIF FS FSB VDDA VSSA gempix_disc_inv
+XDF NR FSB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- HIT WATCH
 * A hit in AZ shifts REF by less than the check at -s/2 can see through csa_out's noise, so this comparator
-* watches the filter instead: a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ is high
-* once that passes ~17 mV. HIT holds DCHK low, so the correction is repeated; F clears it. The tail stays
-* on: gating it would switch a channel under VBP.
+* watches the filter instead: a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ or W is
+* high once that passes ~17 mV. HIT holds DCHK low, so the correction is repeated; the bypass clears it. The
+* tail stays on: gating it would switch a channel under VBP.
 * tail 3 uA: a 30 mV step trips it within 34 ns at ss_hot, inside a 1 fC pulse
 XHT1 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHT2 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,9 +162,10 @@ XHBO HB BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XHAO HA BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * strong pull-down: trips at ~0.6 V, early in HB's slew
 XIHB HB HBB VDDA VSSA gempix_disc_inv wn=1 wp=0.42
-XIHZ AZ AZN VDDA VSSA gempix_disc_inv
+* armed in AZ and in W; FS clears the latch
+XIHZ AZ W AZN VDDA VSSA gempix_disc_nor2
 XNHS AZN HBB HSET VDDA VSSA gempix_disc_nor2
-XNHL1 F HITB HIT VDDA VSSA gempix_disc_nor2
+XNHL1 FS HITB HIT VDDA VSSA gempix_disc_nor2
 XNHL2 HSET HIT HITB VDDA VSSA gempix_disc_nor2
 
 * ---- THRESHOLD STEP DRIVERS

@@ -1131,7 +1131,8 @@ def main(argv):
     try:
         if bench == "gate_list":
             line = gate_list(argv[1:])
-            print("* written by python3 scripts/gempix_meas.py gate_list: every MOS gate net of the four cells")
+            print("* every MOS gate net of the four cells, written by")
+            print("* python3 scripts/gempix_meas.py gate_list " + " ".join(argv[1:]))
             print(line)
             return 0
         if not folder:

@@ -883,8 +883,9 @@ class GateNets(unittest.TestCase):
         with self.assertRaises(gm.MeasureError):
             gm.gate_nets([os.path.join(CASES, "top.sp")], cells=("gempix_bias",))
 
-    def test_committed_list_holds_every_schematic_gate(self):
-        # pdown saves benches/pdown_gates.spice; a gate added to a block must be added there
+    def test_committed_list_is_the_schematic_one(self):
+        # pdown saves benches/pdown_gates.spice, and a name missing from the circuit stops its run: after a
+        # change of gates, write it afresh with the command on its second line
         root = os.path.join(os.path.dirname(__file__), "..")
         files = ["benches/gempix_env.spice", "blocks/gempix_pixel.spice", "blocks/gempix_disc.spice"]
         files += [f"blocks/{c}.spice" for c in gm.MACRO_CELLS]
@@ -896,7 +897,7 @@ class GateNets(unittest.TestCase):
                 saved = f.read().split("(")[1].split(")")[0].split()
         finally:
             os.chdir(cwd)
-        self.assertEqual(sorted(nets - set(saved)), [])
+        self.assertEqual(sorted(nets), sorted(saved))
 
 
 class PdownGates(unittest.TestCase):

@@ -54,9 +54,15 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   one unfiltered sample of csa_out; only REF's filtered sample of csa_out is frozen.
 - **Reference.** REF follows INP through a res_high_po resistor (1 MOhm in segments of 100, 400, 400 and
   100 kOhm, taps NR1 to NR3) and the switch S (tau about
-  0.28 us at tt), with a bypass F across the resistor while all controls have been low for more than ~60 ns
-  (OFF and WAIT, where REF travels from VSSA to the baseline). S is driven like the Cs switches: REF holds from
-  the instant AZ falls, on Ch + Cth_up + Cth_dn + parasitics (~250 fF).
+  0.28 us at tt), with a bypass across the resistor while all controls have been low for more than ~60 ns
+  (OFF, WAIT and GAP, where REF travels from VSSA to the baseline or back from a hit). The bypass runs
+  through 100 kOhm, so that REF's ~250 fF never hangs on csa_out directly. S is driven like the Cs switches:
+  REF holds from the instant AZ falls, on Ch + Cth_up + Cth_dn + parasitics (~250 fF).
+- **Window before AZ.** A second timer in the control leaf sets W once all controls have been low for ~0.6
+  (ff_hot) to ~1.3 us (ss_cold), after csa_out has settled from RST's release. W opens the bypass and arms
+  the hit watch, so the last 0.4 to 1 us of WAIT is filtered and watched like AZ: a hit just before AZ rises
+  no longer reaches REF whole (third review, G2). E, the timer's node, is held high in OFF, so every wake-up
+  starts the window afresh. GAP (16 clocks) ends before W, so there the bypass stays closed until AZ.
 - **Closed through WAIT.** The Cs switches (A to X, B to VBN) and the input switch (G on REF) are closed in
   OFF, WAIT and AZ, so nothing switches on A, B or G when AZ rises (doc/failures.md, D10).
 - **Two threshold capacitors (case 2).** Cth_up's bottom plate goes VTHL -> VTHH when THR rises (the threshold,
@@ -77,10 +83,10 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   csa_out, T before AZ's end (tau ~0.28 us). The check at -s/2 sees only errors above s/2 less the release's
   injection (~5.7 mV, ~600 e at tt), and no check step near 40 e (0.38 mV) stands clear of csa_out's noise
   (1.7 mV rms). So a comparator in the control leaf watches the reference filter itself: it compares NR1
-  (100 kOhm from csa_out) with NR3 (100 kOhm from REF) and, while AZ is high, sets a latch once NR1 rises
-  ~17 mV (tt) to ~19 mV (ss_hot) above NR3 (static trip, nominal). The latch holds DCHK low, so the check
-  fails and the sequencer repeats the correction; F clears it in OFF, WAIT and GAP. Its input gates float
-  while READY is high, so they take no current from csa_out during a hit. Cost: 3 uA.
+  (100 kOhm from csa_out) with NR3 (100 kOhm from REF) and, while AZ or W is high, sets a latch once NR1
+  rises ~17 mV (tt) to ~19 mV (ss_hot) above NR3 (static trip, nominal). The latch holds DCHK low, so the
+  check fails and the sequencer repeats the correction; the bypass clears it in OFF, WAIT and GAP. Its input
+  gates float while READY is high, so they take no current from csa_out during a hit. Cost: 3 uA.
 - A hit's lift on NR1 - NR3 is a pulse, and the watch needs more than its static trip to catch one. Late in
   AZ (0.1 to 0.5 us before its end) the nominal watch first caught 0.8 fC at tt and 1 fC at ss_hot
   (`azlate`), and smaller hits there leave the threshold up to +351 e (tt) and +471 e (ss_hot) high until
