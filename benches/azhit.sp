@@ -7,8 +7,8 @@ gempix azhit: sensor hits during the correction (second review, case 2 and F9)
 * Cycles 1 to 7 each wake again after 1 us of OFF (EN held low by a bench switch) and measure the threshold
 * as a ramp of VBL finds it (+8 mV in 0.3 us, then 8 mV/us). Cycle 1 has no hit: its threshold is the clean
 * one, in e through a 1000 e pulse before its ramp. Cycles 2 to 7 take a 1 or 2 fC hit 0.01, 0.1 or 0.3 us
-* after AZ rises. Each such hit must either repeat the correction or leave the threshold within 40 e of
-* the clean one. The ramp is faster than thresh's: its lag is the same in every cycle and cancels.
+* after AZ rises. Each such case must end, with the correction repeated or not, with its threshold within
+* 40 e of the clean one. The ramp is faster than thresh's: its lag is the same in every cycle and cancels.
 * AZ rises 66 clocks after EN's first two synchronising clocks: 1.66 us after EN (sequencer RTL, 40 MHz
 * clock of the environment); cycles are 350 clocks long, so every EN edge has the same clock phase.
 * Prints (post step, scripts/gempix_meas.py): pulses, corrections, ref_err_uv, t_wake_us, toa_ns, tot_ns,

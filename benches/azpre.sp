@@ -6,8 +6,8 @@ gempix azpre: sensor hits just before AZ rises (third review, G2)
 * threshold is the clean one. Cycles 2 to 7 take a 1 or 4 fC hit 5, 20 or 60 ns before AZ rises. Each
 * case must end, repeated or not, with its threshold within 40 e of the clean one.
 * AZ rises 1.662 us after EN (sequencer RTL, 40 MHz clock of the environment, 2 ns of buffers); cycles are
-* 350 clocks long and
-* start on the same clock phase as cycle 0. The post step checks each cycle's AZ rise against t_azr.
+* 350 clocks long and start on the same clock phase as cycle 0. The post step checks each cycle's AZ rise
+* against t_azr (within 3 ns) and prints each hit's measured lead, lead_CASE_ns.
 * Prints (post step, scripts/gempix_meas.py): thr_clean_e, and for each case CASE (q1_5ns, q1_20ns,
 * q1_60ns, q4_5ns, q4_20ns, q4_60ns) corr_CASE, watch_CASE and shift_CASE_e; cases_ok, worst_shift_e.
 .include blocks/gempix_disc.spice
