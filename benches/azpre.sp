@@ -1,10 +1,10 @@
 gempix azpre: sensor hits just before AZ rises (third review, G2)
 * Hits in the last 60 ns of WAIT, where a bypass from REF to csa_out would hand REF the whole pulse just as
 * the filter takes over. Cycle 0 wakes from a settled OFF state and only sets the rhythm: cycles 1 to 7 each
-* wake after 1 us of OFF (EN held low by a bench switch) and measure the threshold as azhit does, from a ramp of
-* VBL (+8 mV in 0.3 us, then 8 mV/us). Cycle 1 has no hit and carries the 1000 e calibration pulse: its
-* threshold is the clean one. Cycles 2 to 7 take a 1 or 4 fC hit 5, 20 or 60 ns before AZ rises. Each
-* case must end, repeated or not, with its threshold within 40 e of the clean one.
+* wake after 1 us of OFF (EN held low by a bench switch) and measure the threshold as azhit does, from a ramp
+* of VBL (+8 mV in 0.3 us, then 8 mV/us). Cycle 1 has no hit and carries the 1000 e calibration pulse: its
+* threshold is the clean one. Cycles 2 to 7 take a 1 or 4 fC hit 5, 20 or 60 ns before AZ rises. Each case
+* must end, repeated or not, with its threshold within 40 e of the clean one.
 * AZ rises 1.662 us after EN (sequencer RTL, 40 MHz clock of the environment, 2 ns of buffers); cycles are
 * 350 clocks long and start on the same clock phase as cycle 0. The post step checks each cycle's AZ rise
 * against t_azr (within 3 ns) and prints each hit's measured lead, lead_CASE_ns.

@@ -391,11 +391,12 @@ def window(data, t0, t1):
 
 
 def _case_cycles(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, ncyc=7):
-    """The cycles of azhit and azpre: cycle k (1 to ncyc) starts at t_c1 + (k - 1) t_cyc, and its VBL ramp t_ramp
-    later. Cycle 1 (no hit) carries the q_cal_e pulse at t_cal and must correct once. Returns the peak gain
-    (V/e) and, per cycle, a dict: t0, corrections (AZ rises before READY), az_rise (the first), watch (HIT set
-    before READY, None without a `hit` column) and thr (V: csa_out's rise above its level before the ramp when
-    DOUT first rises within 2.4 us of its start, None when DOUT rose before the ramp or not during it)."""
+    """The cycles of azhit and azpre: cycle k (1 to ncyc) starts at t_c1 + (k - 1) t_cyc, and its VBL ramp
+    t_ramp later. Cycle 1 (no hit) carries the q_cal_e pulse at t_cal and must correct once. Returns the peak
+    gain (V/e) and, per cycle, a dict: t0, corrections (AZ rises before READY), az_rise (the first), watch
+    (HIT set before READY, None without a `hit` column) and thr (V: csa_out's rise above its level before the
+    ramp when DOUT first rises within 2.4 us of its start, None when DOUT rose before the ramp or not during
+    it)."""
     gain, cycles = None, {}
     for k in range(1, ncyc + 1):
         t0 = t_c1 + (k - 1) * t_cyc
@@ -749,7 +750,8 @@ def gate_nets(paths, cells=MACRO_CELLS):
             elif sub in subckts:
                 ports, body = subckts[sub]
                 if len(ports) != len(nodes):
-                    raise MeasureError(f"{prefix}{words[0]}: {len(nodes)} nodes for {sub}'s {len(ports)} ports")
+                    raise MeasureError(f"{prefix}{words[0]}: {len(nodes)} nodes for "
+                                       f"{sub}'s {len(ports)} ports")
                 inner = {p: net(n) for p, n in zip(ports, nodes)}
                 expand(body, f"{prefix}{words[0]}.", inner, inside or sub in cells, depth + 1)
 
