@@ -73,7 +73,7 @@ XIRD READY RDYB VDDA VSSA gempix_disc_inv
 * VBZ: B's level in AZ (MU carries one unit); B's charge lands here when its switch closes
 XMZP VBZ VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZD VBZ VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBNL: gates of the hysteresis sink, the timer sink and the pull-up bias
+* VBNL: gates of the hysteresis sink, the timer sinks and the pull-up bias
 XMLP VBNL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMLD VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ~200 fF: the sink stack's channel charge moves VBNL by a few mV when HY switches, settling in ~10 ns
@@ -163,8 +163,8 @@ XHAO HA BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 * strong pull-down: trips at ~0.6 V, early in HB's slew
 XIHB HB HBB VDDA VSSA gempix_disc_inv wn=1 wp=0.42
 * armed in AZ and in W; FS clears the latch
-XIHZ AZ W AZN VDDA VSSA gempix_disc_nor2
-XNHS AZN HBB HSET VDDA VSSA gempix_disc_nor2
+XIHZ AZ W ARMB VDDA VSSA gempix_disc_nor2
+XNHS ARMB HBB HSET VDDA VSSA gempix_disc_nor2
 XNHL1 FS HITB HIT VDDA VSSA gempix_disc_nor2
 XNHL2 HSET HIT HITB VDDA VSSA gempix_disc_nor2
 
