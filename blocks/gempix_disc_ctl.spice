@@ -163,8 +163,8 @@ XHAO HA BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 * strong pull-down: trips at ~0.6 V, early in HB's slew
 XIHB HB HBB VDDA VSSA gempix_disc_inv wn=1 wp=0.42
 * armed in AZ and in W; FS clears the latch
-XIHZ AZ W ARMB VDDA VSSA gempix_disc_nor2
-XNHS ARMB HBB HSET VDDA VSSA gempix_disc_nor2
+XIHZ AZ W WATCHB VDDA VSSA gempix_disc_nor2
+XNHS WATCHB HBB HSET VDDA VSSA gempix_disc_nor2
 XNHL1 FS HITB HIT VDDA VSSA gempix_disc_nor2
 XNHL2 HSET HIT HITB VDDA VSSA gempix_disc_nor2
 
