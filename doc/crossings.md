@@ -8,14 +8,17 @@ whole macro are judged by `pixel`. We ran them on the design of commit 7d331b9 (
 
 | crossing | process, supply, temperature, passives | enc (e) | phase margin (deg) | pixel pulses | wake-up (us) | p_active (uW) | core thr_mv sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| ff_hot_lv | ff, 1.7 V, 70 C, low | 177.3 | 78.0 | 1 | 3.19 | 77.2 | 0.52 |
-| ff_cold | ff, 1.9 V, -20 C, low | 150.9 | 77.1 | 1 | 3.19 | 89.6 | 0.29 |
-| sf_lv | sf, 1.7 V, 27 C, typical | 173.1 | 75.3 | 1 | 3.19 | 75.2 | 0.27 |
-| fs_lv | fs, 1.7 V, 27 C, typical | 172.9 | 75.0 | 1 | 3.19 | 76.0 | 0.35 |
-| ss_cold_rclow | ss, 1.7 V, -20 C, low | 149.3 | 74.5 | 1 | 3.19 | 72.4 | 0.44 |
-| ff_hot_rchigh | ff, 1.9 V, 70 C, high | 196.9 | 75.9 | **0** | 3.19 | 87.4 | **2 of 4 samples never trip** |
+| ff_hot_lv | ff, 1.7 V, 70 C, low | 179.0 | 83.2 | 1 | 3.19 | 77.2 | 0.52 |
+| ff_cold | ff, 1.9 V, -20 C, low | 152.7 | 81.8 | 1 | 3.19 | 89.6 | 0.29 |
+| sf_lv | sf, 1.7 V, 27 C, typical | 175.2 | 80.4 | 1 | 3.19 | 75.2 | 0.27 |
+| fs_lv | fs, 1.7 V, 27 C, typical | 174.6 | 80.5 | 1 | 3.19 | 76.0 | 0.35 |
+| ss_cold_rclow | ss, 1.7 V, -20 C, low | 152.2 | 79.9 | 1 | 3.19 | 72.4 | 0.44 |
+| ff_hot_rchigh | ff, 1.9 V, 70 C, high | 198.1 | 81.1 | **0** | 3.19 | 87.4 | **2 of 4 samples never trip** |
 
-The phase margin is the lower of the two detector capacitances (0 and 100 fF).
+The phase margin is the lowest over the two detector capacitances (0 and 100 fF) and the states WAIT, its
+window, AZ and READY. Both columns come from `signoff sim` of `stab` and `enc` at each crossing once the two
+benches loaded OUT with gempix_disc (third review, G7), on the design with the window of D34; the other
+columns are from the earlier runs.
 
 ## Failure at ff_hot_rchigh
 
