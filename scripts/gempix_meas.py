@@ -9,12 +9,23 @@ stderr and exits non-zero, so the run has no value for it and its row fails.
     python3 scripts/gempix_meas.py BENCH [FOLDER]
 
 reads FOLDER/BENCH.dat (the waveforms) and FOLDER/BENCH.args (the bench's settings, `key value` lines that
-the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, azhit, azlate, thresh, frozen, tot, holdend,
-nearthr, jitter or refresh. nearthr also writes FOLDER/nearthr_toa.csv (charge_e, toa_ns).
+the deck writes with echo); FOLDER defaults to $SIGNOFF_DIR. BENCH is pixel, pixel_rtl, azhit, azpre, azlate,
+thresh, frozen, tot, holdend, nearthr, jitter or refresh. nearthr also writes FOLDER/nearthr_toa.csv (charge_e,
+toa_ns).
 
     python3 scripts/gempix_meas.py frozen_spread FOLDER
 
 prints the spread of frozen_e over the samples of `signoff sim ... frozen --samples N --out FOLDER`.
+
+    python3 scripts/gempix_meas.py pdown [FOLDER]
+
+reads the gate voltages that pdown writes 5 us after EN falls (pdown_gates.txt) and the run's netlist
+(FOLDER/run.sp), and lists every MOS gate net of the four cells with its voltage.
+
+    python3 scripts/gempix_meas.py gate_list FILE...
+
+prints the control line that pdown includes (benches/pdown_gates.spice): every gate net of the circuit in
+FILE... (gempix_env.spice's macro instance and the blocks), its supplies left out.
 
 Only the standard library is used.
 """
@@ -490,45 +501,109 @@ def window(data, t0, t1):
     return {k: [v[i] for i in keep] for k, v in data.items()}
 
 
-def measure_azhit_cases(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, limit_e=40.0):
-    """F9 cases of the `azhit` bench: cycle 1 (no hit) gives the clean threshold, cycles 2 to 7 a hit in AZ
-    each (AZHIT_CASES). A case is good when it repeats the correction or its threshold lies within limit_e
-    of the clean one. The threshold is csa_out's rise above its level before the ramp when DOUT rises."""
-    fig = {}
-    thr_mv, gain = {}, None
-    for k in range(1, 8):
+def _case_cycles(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, ncyc=7):
+    """The cycles of azhit and azpre: cycle k (1 to ncyc) starts at t_c1 + (k - 1) t_cyc, and its VBL ramp
+    t_ramp later. Cycle 1 (no hit) carries the q_cal_e pulse at t_cal and must correct once. Returns the peak
+    gain (V/e) and, per cycle, a dict: t0, corrections (AZ rises before READY), az_rise (the first), watch
+    (HIT set before READY, None without a `hit` column) and thr (V: csa_out's rise above its level before the
+    ramp when DOUT first rises within 2.4 us of its start, None when DOUT rose before the ramp or not during
+    it)."""
+    gain, cycles = None, {}
+    for k in range(1, ncyc + 1):
         t0 = t_c1 + (k - 1) * t_cyc
         cyc = window(data, t0, t0 + t_cyc - 1e-6)
         t = column(cyc, "time")
         t_ready = first_crossing(t, column(cyc, "ready"), vdd / 2, +1)
         if t_ready is None:
             raise MeasureError(f"cycle {k}: READY never rose")
-        corrections = len(_edges(t, column(cyc, "az"), vdd, +1, t_ready))
+        az_rises = _edges(t, column(cyc, "az"), vdd, +1, t_ready)
         csa = column(cyc, "csa_out")
         ps = pulses(t, column(cyc, "dout"), vdd, t_ready, None)
         if k == 1:
-            if corrections != 1:
-                raise MeasureError(f"cycle 1 (no hit) made {corrections} corrections")
+            if len(az_rises) != 1:
+                raise MeasureError(f"cycle 1 (no hit) made {len(az_rises)} corrections")
             gain = _cal_gain(t, csa, t0 + t_cal, q_cal_e)
-        else:
-            fig[f"corr_{AZHIT_CASES[k - 2]}"] = corrections
+        watch = None
+        if "hit" in cyc:
+            watch = any(v > vdd / 2 for a, v in zip(t, cyc["hit"]) if a < t_ready)
         early = [p for p in ps if p[0] < t0 + t_ramp]
         trips = [p for p in ps if t0 + t_ramp <= p[0] <= t0 + t_ramp + 2.4e-6]
-        if early or not trips:
-            if k == 1:
-                raise MeasureError("cycle 1: DOUT rose before the ramp or not during it")
+        thr = None
+        if not early and trips:
+            thr = interp_at(t, csa, trips[0][0]) - interp_at(t, csa, t0 + t_ramp - 1e-9)
+        elif k == 1:
+            raise MeasureError("cycle 1: DOUT rose before the ramp or not during it")
+        cycles[k] = {"t0": t0, "corrections": len(az_rises), "az_rise": az_rises[0] if az_rises else None,
+                     "watch": watch, "thr": thr}
+    return gain, cycles
+
+
+def _judge_cases(gain, cycles, names, limit_e):
+    """Figures of the hit cycles 2 to len(names) + 1 against the clean cycle 1. A case is good only when its
+    threshold, after a repeated correction or not, lies within limit_e of the clean one; a case whose ramp
+    gave no threshold is not good."""
+    fig = {"thr_clean_e": cycles[1]["thr"] / gain}
+    ok, worst = 0, 0.0
+    for k, name in enumerate(names, start=2):
+        c = cycles[k]
+        fig[f"corr_{name}"] = c["corrections"]
+        if c["watch"] is not None:
+            fig[f"watch_{name}"] = int(c["watch"])
+        if c["thr"] is None:
+            worst = math.inf
             continue
-        thr_mv[k] = interp_at(t, csa, trips[0][0]) - interp_at(t, csa, t0 + t_ramp - 1e-9)
-    fig["thr_clean_e"] = thr_mv[1] / gain
-    ok = 0
-    for k in range(2, 8):
-        name = AZHIT_CASES[k - 2]
-        shift = (thr_mv[k] - thr_mv[1]) / gain if k in thr_mv else None
-        if shift is not None:
-            fig[f"shift_{name}_e"] = shift
-        if fig[f"corr_{name}"] >= 2 or (shift is not None and abs(shift) <= limit_e):
+        shift = (c["thr"] - cycles[1]["thr"]) / gain
+        fig[f"shift_{name}_e"] = shift
+        worst = max(worst, abs(shift))
+        if abs(shift) <= limit_e:
             ok += 1
     fig["cases_ok"] = ok
+    if math.isfinite(worst):
+        fig["worst_shift_e"] = worst
+    return fig
+
+
+def measure_azhit_cases(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, limit_e=40.0):
+    """F9 cases of the `azhit` bench: cycle 1 (no hit) gives the clean threshold, cycles 2 to 7 a hit in AZ
+    each (AZHIT_CASES). A case is good when its threshold, with the correction repeated or not, lies within
+    limit_e of the clean one (third review, G6). The threshold is csa_out's rise above its level before the
+    ramp when DOUT rises."""
+    gain, cycles = _case_cycles(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, len(AZHIT_CASES) + 1)
+    return _judge_cases(gain, cycles, AZHIT_CASES, limit_e)
+
+
+def pre_case(q, lead):
+    """Name of a hit of q coulombs `lead` seconds before AZ rises: q1_5ns."""
+    return f"q{round(q * 1e15)}_{round(lead * 1e9)}ns"
+
+
+def measure_azpre(data, vdd, t_c1, t_cyc, t_azr, t_ramp, t_cal, q_cal_e, hits, limit_e=40.0, az_tol=3e-9):
+    """Figures of the `azpre` bench (third review, G2): cycles as in azhit_cases, each hit cycle with one hit
+    (hits = [(time, charge C)], one for each of cycles 2 on, in order) shortly before AZ rises. Every cycle's
+    AZ must rise within az_tol of t_c1 + (k - 1) t_cyc + t_azr, so that each hit's lead is close to the
+    deck's, which names the case; lead_CASE_ns is the lead measured to AZ's rise at half the supply. A case
+    is good when its threshold lies within limit_e of the clean one."""
+    if not hits:
+        raise MeasureError("settings list no hit")
+    gain, cycles = _case_cycles(data, vdd, t_c1, t_cyc, t_ramp, t_cal, q_cal_e, len(hits) + 1)
+    names, leads = [], {}
+    for k, c in cycles.items():
+        t_az = c["t0"] + t_azr
+        if c["az_rise"] is None or abs(c["az_rise"] - t_az) > az_tol:
+            raise MeasureError(f"cycle {k}: AZ did not rise within {az_tol * 1e9:g} ns of "
+                               f"{t_az * 1e6:.4f} us")
+        if k == 1:
+            continue
+        t_hit, q = hits[k - 2]
+        if not c["t0"] < t_hit < t_az:
+            raise MeasureError(f"cycle {k}: the hit at {t_hit * 1e6:.4f} us is not before AZ rises")
+        name = pre_case(q, t_az - t_hit)
+        if name in names:
+            raise MeasureError(f"two hits named {name}")
+        names.append(name)
+        leads[name] = (c["az_rise"] - t_hit) * 1e9
+    fig = _judge_cases(gain, cycles, names, limit_e)
+    fig.update({f"lead_{n}_ns": v for n, v in leads.items()})
     return fig
 
 
@@ -694,6 +769,144 @@ def measure_holdend(data, vdd, q_cal_e, first, last):
     end = _ramp_threshold(t, csa, ps, last[1], last[0], q_cal_e, "last ramp", last[2] - last[1])
     return {"thr_start_e": start, "thr_end_e": end, "hold_shift_e": end - start,
             "hold_us": (last[1] - t_ready) * 1e6}
+
+
+# ---------------------------------------------------------------- gate nets of a netlist
+
+MOS_DEVICES = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
+MACRO_CELLS = ("gempix_csa", "gempix_disc_core", "gempix_disc_ctl", "gempix_bias")
+
+
+def read_spice(paths):
+    """The subcircuits ({name: (ports, lines)}) and top-level lines of SPICE files, lower case, continuation
+    lines joined, comments and .control blocks left out. A relative .include is followed, from its file's
+    folder or else from the working folder (the project's root); an absolute one (the kit's models) is not."""
+    subckts, top = {}, []
+    todo = list(paths)
+    while todo:
+        path = todo.pop(0)
+        try:
+            with open(path) as f:
+                raw = f.read().splitlines()
+        except OSError as err:
+            raise MeasureError(f"cannot read {path}: {err}")
+        lines = []
+        for ln in raw:
+            ln = ln.split(" $ ")[0].rstrip()
+            if not ln.strip() or ln.lstrip().startswith("*"):
+                continue
+            if ln.startswith("+") and lines:
+                lines[-1] += " " + ln[1:]
+            else:
+                lines.append(ln)
+        current, skip = None, False
+        for ln in lines:
+            words = ln.lower().split()
+            key = words[0]
+            if key == ".control":
+                skip = True
+            elif key == ".endc":
+                skip = False
+            elif skip:
+                continue
+            elif key == ".include" and len(words) == 2:
+                name = ln.split()[1].strip("'\"")
+                if not os.path.isabs(name):
+                    beside = os.path.join(os.path.dirname(path), name)
+                    todo.append(beside if os.path.exists(beside) else name)
+            elif key == ".subckt":
+                current = words[1]
+                subckts[current] = ([w for w in words[2:] if "=" not in w], [])
+            elif key == ".ends":
+                current = None
+            elif current is not None:
+                subckts[current][1].append(words)
+            else:
+                top.append(words)
+    return subckts, top
+
+
+def _instance(words):
+    """Nodes and subcircuit of an X line (parameters dropped)."""
+    names = [w for w in words[1:] if "=" not in w and w != "params:"]
+    if len(names) < 2:
+        raise MeasureError(f"instance {words[0]} names no subcircuit")
+    return names[:-1], names[-1]
+
+
+def gate_nets(paths, cells=MACRO_CELLS):
+    """Every MOS gate net, by its flat ngspice name (xpix.xdisc.xcore.a), of the devices inside an instance of
+    one of `cells`, in the circuit of the SPICE files `paths` (expanded from their top-level X lines). Kit MOS
+    devices (X lines naming sky130_fd_pr__nfet_* or pfet_*) are the leaves; a device whose drain, gate and
+    source are one net (a drawn dummy) is left out."""
+    subckts, top = read_spice(paths)
+    found = set()
+
+    def expand(lines, prefix, nets, inside, depth):
+        if depth > 20:
+            raise MeasureError("subcircuits nest deeper than 20 levels")
+
+        def net(n):
+            return nets.get(n, n if n == "0" else prefix + n)
+        for words in lines:
+            if not words[0].startswith("x"):
+                continue
+            nodes, sub = _instance(words)
+            if sub.startswith(MOS_DEVICES):
+                if len(nodes) != 4:
+                    raise MeasureError(f"MOS {prefix}{words[0]} has {len(nodes)} nodes")
+                # a layout dummy with drain, gate and source on one net controls nothing
+                if inside and not nodes[0] == nodes[1] == nodes[2]:
+                    found.add(net(nodes[1]))
+            elif sub in subckts:
+                ports, body = subckts[sub]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{prefix}{words[0]}: {len(nodes)} nodes for "
+                                       f"{sub}'s {len(ports)} ports")
+                inner = {p: net(n) for p, n in zip(ports, nodes)}
+                expand(body, f"{prefix}{words[0]}.", inner, inside or sub in cells, depth + 1)
+
+    expand(top, "", {}, False, 0)
+    if not found:
+        raise MeasureError(f"no MOS gate inside {', '.join(cells)}")
+    return sorted(found)
+
+
+def measure_pdown_gates(values, nets, vdd, t_enfall, t_check, external=(), supplies=("0",), tol=0.010):
+    """Gate nets off the rails in OFF (third review, G4): values = {net: volts at t_check}, nets = the gate
+    nets of the netlist. Every net must have a value; supply nets and inputs driven from outside the macro
+    (external) are not judged. A net is off the rails when it lies more than tol from both VSSA and vdd.
+    Returns the figures and the judged nets with their values, off-rail ones first."""
+    if abs(t_check - t_enfall - 5e-6) > 1e-9:
+        raise MeasureError(f"the gates are read {1e6 * (t_check - t_enfall):.3f} us after EN falls, not 5 us")
+    missing = [n for n in nets if n not in values and n not in supplies]
+    if missing:
+        raise MeasureError(f"{len(missing)} gate nets have no value: {' '.join(missing)}")
+    judged = [n for n in nets if n not in supplies and n not in external]
+    off = [n for n in judged if min(abs(values[n]), abs(values[n] - vdd)) > tol]
+    fig = {"gates_checked": len(judged), "gates_off_rail": len(off)}
+    listing = [(n, values[n], True) for n in off] + [(n, values[n], False) for n in judged if n not in off]
+    return fig, listing
+
+
+def read_values(path):
+    """`net value` lines (a header line `gates` first); a net whose value is missing or garbled fails."""
+    try:
+        with open(path) as f:
+            lines = [ln.split() for ln in f.read().splitlines() if ln.strip()]
+    except OSError as err:
+        raise MeasureError(f"cannot read {path}: {err}")
+    if not lines or lines[0] != ["gates"]:
+        raise MeasureError(f"{path}: no header line 'gates'")
+    values = {}
+    for n, parts in enumerate(lines[1:], start=2):
+        if len(parts) != 2:
+            raise MeasureError(f"{path}:{n}: no value for {parts[0]}")
+        try:
+            values[parts[0].lower()] = float(parts[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: not a number: {parts[1]!r}")
+    return values
 
 
 def measure_refresh(data, vdd, t_hit_thr, t_hit_end, t_cal1, t_ramp1, t_cal2, t_ramp2, q_cal_e):
@@ -1027,18 +1240,49 @@ def _need(args, *keys):
     return [args[k] for k in keys]
 
 
+# The pdown circuit's supply nets, and VBL, which the column DAC holds in OFF as in READY (the macro does not
+# drive it)
+PDOWN_SUPPLIES = ("0", "vdda", "vddd", "vdddm")
+PDOWN_EXTERNAL = ("vbl",)
+
+
+def pdown_folder(folder):
+    """Gate figures of a `pdown` run: the gate nets of the run's own netlist (run.sp and what it includes)
+    against pdown_gates.txt, at the time and supply of pdown.args. Returns the figures and the log lines."""
+    args = read_args(os.path.join(folder, "pdown.args"))
+    vdd, t_enfall, t_check = _need(args, "vdd", "t_enfall", "t_check")
+    nets = gate_nets([os.path.join(folder, "run.sp")])
+    values = read_values(os.path.join(folder, "pdown_gates.txt"))
+    fig, listing = measure_pdown_gates(values, nets, vdd, t_enfall, t_check, PDOWN_EXTERNAL, PDOWN_SUPPLIES)
+    lines = [f"gate {n} {v:.6f} V{'  OFF THE RAILS' if off else ''}" for n, v, off in listing]
+    lines += [f"gate {n} {values[n]:.6f} V  driven from outside the macro, not judged"
+              for n in PDOWN_EXTERNAL if n in values]
+    return fig, lines
+
+
+def gate_list(paths):
+    """The control line that pdown includes: every gate net of the circuit of `paths` but its supplies."""
+    nets = [n for n in gate_nets(paths) if n not in PDOWN_SUPPLIES]
+    return "set gates = ( " + " ".join(nets) + " )"
+
+
 def measure(bench, folder):
     data = read_wrdata(os.path.join(folder, f"{bench}.dat"))
     args = read_args(os.path.join(folder, f"{bench}.args"))
     if bench == "pixel":
         vdd, vddd, t_en, t_hit = _need(args, "vdd", "vddd", "t_en", "t_hit")
         return measure_pixel(data, vdd, t_en, t_hit, vddd)
+    if bench == "pixel_rtl":
+        return measure_pixel(data, *_need(args, "vdd", "t_en", "t_hit"))
     if bench == "azhit":
         vdd, t_en, t_hit, t_c1 = _need(args, "vdd", "t_en", "t_hit", "t_c1")
         fig = measure_azhit(window(data, 0.0, t_c1 - 1.05e-6), vdd, t_en, t_hit)
         fig.update(measure_azhit_cases(data, vdd, t_c1,
                                        *_need(args, "t_cyc", "t_ramp", "t_cal", "q_cal_e")))
         return fig
+    if bench == "azpre":
+        return measure_azpre(data, *_need(args, "vdd", "t_c1", "t_cyc", "t_azr", "t_ramp", "t_cal", "q_cal_e"),
+                             args["hits"])
     if bench == "azlate":
         noise = read_wrdata(os.path.join(folder, "azlate_noise.dat"), "frequency")
         return measure_azlate(data, noise, *_need(args, "vdd", "t_az1", "t_cyc", "ncyc", "t_azw", "t_ramp",
@@ -1081,22 +1325,37 @@ def _fmt(v):
 
 def main(argv):
     """gempix_meas.py BENCH [FOLDER]: reads FOLDER/BENCH.dat and FOLDER/BENCH.args (FOLDER: $SIGNOFF_DIR).
-    gempix_meas.py frozen_spread FOLDER: the spread of frozen_e over the samples of a frozen run."""
-    if len(argv) not in (1, 2):
+    gempix_meas.py frozen_spread FOLDER: the spread of frozen_e over the samples of a frozen run.
+    gempix_meas.py gate_list FILE...: the gate nets that pdown saves (benches/pdown_gates.spice)."""
+    if len(argv) < 1 or (len(argv) > 2 and argv[0] != "gate_list"):
         print(__doc__, file=sys.stderr)
         return 2
     bench = argv[0]
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    lines = []
     try:
+        if bench == "gate_list":
+            line = gate_list(argv[1:])
+            print("* every MOS gate net of the four cells, written by")
+            print("* python3 scripts/gempix_meas.py gate_list " + " ".join(argv[1:]))
+            print(line)
+            return 0
         if not folder:
             raise MeasureError("no folder given and SIGNOFF_DIR is not set")
-        fig = frozen_folder(folder) if bench == "frozen_spread" else measure(bench, folder)
+        if bench == "frozen_spread":
+            fig = frozen_folder(folder)
+        elif bench == "pdown":
+            fig, lines = pdown_folder(folder)
+        else:
+            fig = measure(bench, folder)
         for k, v in fig.items():
             if isinstance(v, float) and not math.isfinite(v):
                 raise MeasureError(f"{k} is not finite")
     except MeasureError as err:
         print(f"gempix_meas {bench}: {err}", file=sys.stderr)
         return 1
+    for ln in lines:
+        print(ln)
     for k, v in fig.items():
         print(f"{k} = {_fmt(v)}")
     return 0
