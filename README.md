@@ -128,8 +128,10 @@ threshold scans into `build/model/`.
 ## Set-up
 
 ```
-make            # builds the sequencer and the core's layout, runs the pixel bench at typical: ToA and ToT
-make logic      # the sequencer's testbench around the model and its reset tests (bench `logic`)
+make            # the sequencer's RTL and the core's layout, then `pixel_rtl` at typical: ToA and ToT (~30 s)
+make pixel      # the same bench with the sequencer as its routed kit cells, as CI runs it (~15-30 min)
+make logic      # the sequencer's testbench around the model and its reset tests (bench `logic`, ~25 s)
+make layout     # the drawn core's GDS under build/layout (~2 s)
 make test       # what CI runs (.ci/run): measurement-code tests, build, `signoff run` on both configurations
 make flow       # the sequencer through ORFS under build/flow (~5 min): slack, violations, cells
 make seq-netlist  # the same run, then blocks/gempix_seq.spice written afresh (after an RTL change)
@@ -139,6 +141,10 @@ make results    # after a whole run: the results table above, from its figures
 make model-curve  # the model's ToT curve and threshold scans at MODEL_CORNER (default tt), outside CI
 make datasheet  # after a whole run: ENC against Cdet, the model's curve, then doc/datasheet.md's plots and tables
 ```
+
+Times are wall-clock times of one run on an 8-core machine with other runs beside it, from a clean `build/`
+(`make`, `make logic` and `make layout` measured in a fresh clone). `make test` prints the wall time of every
+bench of its run at the end, from the run folders (`scripts/bench_times.py`).
 
 The project needs the sign-off command `signoff` (installed on the machine, with ngspice 45 built with
 d_cosim/Icarus, Icarus Verilog, Magic, netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under
