@@ -6,7 +6,7 @@
 * bias copies come from gempix_disc_ctl. High-impedance nodes (REF, A, B) sit on the MIM top plates.
 * MOS junctions: ad = as = W * 0.29, pd = ps = 2 * (W + 0.29).
 
-.subckt gempix_disc_core INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBZ VBPD Y VDDA VSSA
+.subckt gempix_disc_core INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH ARM PO VBP VBZ VBPD Y VDDA VSSA
 
 * ---- INPUT SWITCH
 * G to INP: transmission gate, ~3 kOhm, G's ~15 fF well under 0.1 ns (ToA path)
@@ -27,9 +27,10 @@ XSSP NR AZSB REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XDS REF AZSB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDSP REF AZS REF VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Ch, Cth_up and Cth_dn from one unit, 2.19 um square (11.26 fF), so that the threshold step is a count
-* ratio: Ch 22 units (~248 fF, kT/C on REF ~0.12 mV), Cth_up 2, Cth_dn 1 (the check step at exactly
-* minus half the threshold). REF steps by (VTHH - VTHL) * Cth_up / C_REF at THR
+* Ch, Cth_up and Cth_dn from one unit, 2.19 um square (11.26 fF), so that both steps are count ratios:
+* Ch 18 units, Cth_up 2, Cth_dn 5 (C_REF ~281 fF, kT/C on REF ~0.12 mV). REF steps by
+* (VTHH - VTHL) * Cth_up / C_REF at THR, and down by 2.5 times that at CHK: the check keeps ~9 mV above
+* the trip at the low step that the threshold offset below leaves
 XCH1 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH2 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH3 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
@@ -48,13 +49,13 @@ XCH15 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH16 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH17 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH18 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCH19 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCH20 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCH21 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCH22 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTU1 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTU2 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCTD REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD1 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD2 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD3 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD4 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD5 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 
 * ---- PREAMPLIFIER
 * tail ~12 uA: six VBP-biased W=1 L=2 devices, each twice a unit
@@ -121,6 +122,11 @@ XMR2 YC X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 p
 XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hysteresis switch: the sink behind XH pulls X down while fired
 XMH1 X HY XH VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- THRESHOLD OFFSET
+* While armed (THR or READY) the sink behind PO adds a tenth of a unit to the mirror's diode, so MP2 pulls X
+* up that much harder and MD must carry as much more to fire. L = 0.5 keeps its leakage out of P in AZ
+XMO P ARM PO VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- OFF CLAMPS
 * L = 0.5: an L = 0.15 clamp leaks ~18 nA at ff_hot

@@ -106,6 +106,7 @@ mos XMRC nfet  9.28  $yn 1    0.15 topc 0 botc 1
 mos XMH1 nfet 10.61  $yn 0.42 0.15 topc 0 botc 1
 mos XMXO nfet 12.115 $yn 0.42 0.5  topc 0 botc 1
 mos XMYO nfet 13.795 $yn 0.42 0.5  topc 0 botc 1
+mos XMO  nfet 16.0   $yn 0.42 0.5  topc 0 botc 1
 
 mos XMPO pfet -9.5   $yp 0.42 0.5  topc 1 botc 0
 mos XMP1 pfet -7.925 $yp 0.42 0.5  topc 1 botc 0
@@ -121,7 +122,7 @@ mos XMP2 pfet  6.595 $yp 0.42 0.5  topc 1 botc 0
 mos XMRP pfet  9.13  $yp 0.42 2.2  topc 1 botc 0
 
 # wells and rings: VSSA taps around the NMOS row, VDDA taps around the PMOS row in one n-well
-ring psc psd -12.7 0.4 15.5 4.9
+ring psc psd -12.7 0.4 17.9 4.9
 ring nsc nsd -12.7 7.4 15.5 11.9
 rect nwell -12.965 7.135 15.765 12.165
 
@@ -166,6 +167,8 @@ strip XMXO L $M1; v1 [sx XMXO L] $M1
 strip XMXO R $M0; v1 [sx XMXO R] $M0
 strip XMYO L $M0; v1 [sx XMYO L] $M0
 strip XMYO R $M2; v1 [sx XMYO R] $M2
+strip XMO L $M4; up [sx XMO L] $M4 1 3
+strip XMO R $M2; up [sx XMO R] $M2 1 3
 
 # ---- PMOS drains and sources (the storage and input switches meet their NMOS halves straight down)
 strip XMPO L $M5; v1 [sx XMPO L] $M5
@@ -214,6 +217,8 @@ hw m2 $L1 10.61 11.6                              ;# HY
 ngate XMH1 $L1
 hw m2 $L1 12.115 13.8                             ;# BEB
 foreach n {XMXO XMYO} {ngate $n $L1}
+hw m2 $L1 16.0 17.2                               ;# ARM
+ngate XMO $L1
 
 # ---- gate tracks above the PMOS row
 proc pgate {name level} {
@@ -229,7 +234,7 @@ foreach n {XDBP XDSP XDAP} {pgate $n $T1}
 hw m2 $T2 -5.015 5.015                            ;# AZSB
 foreach n {XSBP XSSP XSAP} {pgate $n $T2}
 vw m1 -0.8 [gate XPJ p] 11.9 0.29; mc -0.8 11.9   ;# VDDA on the junction device's gate
-hw m2 $T3 -8.7 6.595                              ;# P
+hw m2 $T3 -8.7 [sx XMO L]                         ;# P, on to the offset switch
 foreach n {XMP1 XMP2} {pgate $n $T3}
 hw m2 $T4 -9.5 9.28                               ;# BE
 pgate XMPO $T4
@@ -254,6 +259,9 @@ vw m3 11.6 0 $L1 0.3;     v2 11.6 $L1                        ;# HY
 vw m3 12.5 0 $T1 0.3;     v2 12.5 $T1                        ;# VBPD
 vw m3 13.8 0 $L1 0.3;     v2 13.8 $L1                        ;# BEB
 vw m3 15.0 0 $M2 0.3;     v2 15.0 $M2                        ;# Y
+vw m3 [sx XMO R] 0 $M2 0.3                                   ;# PO
+vw m3 [sx XMO L] $M4 $T3 0.3;  v2 [sx XMO L] $T3             ;# P
+vw m3 17.2 0 $L1 0.3;     v2 17.2 $L1                        ;# ARM
 
 # ======================================================================================================
 # Nothing that switches runs under a MIM: the pair, cascodes, tail and loads sit under the capacitors, every
@@ -409,8 +417,9 @@ v1 11.995 33.8
 foreach x {-1.205 1.205} {rect li [expr {$x-0.175}] 35.6 [expr {$x+0.175}] $yt}
 
 # ---- HOLD AND THRESHOLD CAPACITORS
-# 2.19 um units, five by five: Ch (22, bottom plates on one VSSA sheet), and in the upper row Cth_up, Cth_dn,
-# Cth_up between two Ch units. Top plates (REF) joined on metal-4 lines in the gaps, down to a join below.
+# 2.19 um units, five by five: Ch (18, bottom plates on one VSSA sheet), the upper row Cth_dn, Cth_up, Cth_dn,
+# Cth_up, Cth_dn, and two more Cth_dn at the ends of the row below. Top plates (REF) joined on metal-4 lines in
+# the gaps, down to a join below.
 set ch [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2.19 l 2.19]
 set qx 5.25
 set qy 3.79
@@ -421,20 +430,28 @@ for {set c 0} {$c < 5} {incr c} {
         set yc [expr {$yc0+$r*$qy}]
         box 0 0 0 0
         getcell $ch child 0 0 parent ${xc}um ${yc}um
-        if {$r < 4 || $c == 0 || $c == 4} {identify XCH${c}_$r} elseif {$c == 2} {identify XCTD} else {identify XCTU$c}
+        if {$r == 4 && $c % 2 == 1} {
+            identify XCTU${c}
+        } elseif {$r == 4 || ($r == 3 && ($c == 0 || $c == 4))} {
+            identify XCTD${c}_$r
+        } else {
+            identify XCH${c}_$r
+        }
         rect m4 [expr {$xc-1.63}] [expr {$yc-0.5}] [expr {$xc-2.425}] [expr {$yc+0.5}]
     }
     vw m4 [expr {$xc-2.625}] 35.3 [expr {$yc0+4*$qy+0.5}] 0.4
 }
 hw m4 35.5 -13.325 20.6 0.4
-rect m3 -12.525 [expr {$yc0-1.295}] 12.525 [expr {$yc0+3*$qy+1.295}]
-foreach x {-10.5 10.5} {rect m3 [expr {$x-2.025}] [expr {$yc0+3*$qy}] [expr {$x+2.025}] [expr {$yc0+4*$qy}]}
-# threshold plates out of the top edge: Cth_dn straight up, Cth_up's two joined in metal 2
+rect m3 -12.525 [expr {$yc0-1.295}] 12.525 [expr {$yc0+2*$qy+1.295}]
+rect m3 -7.275 [expr {$yc0+2*$qy}] 7.275 [expr {$yc0+3*$qy+1.295}]
+foreach x {-10.5 10.5} {rect m3 [expr {$x-1.0}] [expr {$yc0+3*$qy}] [expr {$x+1.0}] [expr {$yc0+4*$qy}]}
+# threshold plates out of the top edge: Cth_up's two joined in metal 2, Cth_dn's three in metal 2 above them
 set ytop [expr {$yc0+4*$qy+1.295}]
-vw m3 0 $ytop 55.4 0.5
 foreach x {-5.25 5.25} {vw m3 $x $ytop 54.6 0.5; v2 $x 54.4}
 hw m2 54.4 -5.25 5.25 0.38
-vw m3 5.25 54.4 55.4 0.5
+vw m3 5.25 54.4 56.2 0.5
+foreach x {-10.5 0 10.5} {vw m3 $x $ytop 55.4 0.5; v2 $x 55.2}
+hw m2 55.2 -10.5 10.5 0.38
 
 # ---- SUPPLY AND REFERENCE RISERS
 # VSSA in metal 3 up the left side: the switch rows' ring, the dummy MIMs, the hold plate sheet, the loads' ring
@@ -452,7 +469,7 @@ vw m4 20.4 $yref 35.7 0.4
 
 # ---- PORTS
 foreach {name x} {INP -6.64 AZID -7.5 AZIB -2.7 VBZ -5.31 AZSB -1.4 AZS 0 NR 2.35 BE 9.28 XH 10.83 HY 11.6
-                  VBPD 12.5 BEB 13.8 Y 15.0 VSSA -19.6} {
+                  VBPD 12.5 BEB 13.8 Y 15.0 PO 16.395 ARM 17.2 VSSA -19.6} {
     pin $name m3 $x 0.2
 }
 pin VBP m1 -20.3 25.0
@@ -460,7 +477,7 @@ up -12.7 9.65 0 1
 pad m1 -12.7 9.65 0.29 0.6
 pin VDDA m1 -12.7 9.65
 pin PD m3 0 55.2
-pin PU m3 5.25 55.2
+pin PU m3 5.25 56.0
 pin REF m4 20.4 20.0
 
 writeall force
