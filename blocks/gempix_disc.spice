@@ -5,8 +5,8 @@
 * load's bias come from local copies in the control leaf.
 
 .subckt gempix_disc INP OUT DCHK AZ AZI CHK THR READY VTHL VTHH BIAS_EN VBP VBN VCP VCN VDDA VSSA
-xcore INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH ARM PO VBP VBZ VBPD Y VDDA VSSA gempix_disc_core
-xctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH ARM PO VBZ VBPD Y OUT DCHK AZ AZI CHK THR READY VTHL VTHH
+xcore INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBZ VBPD Y VDDA VSSA gempix_disc_core
+xctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBZ VBPD Y OUT DCHK AZ AZI CHK THR READY VTHL VTHH
 + BIAS_EN VBP VDDA VSSA gempix_disc_ctl
 
 * ---- WIRE ESTIMATES (core to control, ~10 um each)
@@ -19,7 +19,5 @@ Cw_azid AZID VSSA 1f
 Cw_azib AZIB VSSA 1f
 Cw_xh XH VSSA 0.5f
 Cw_hy HY VSSA 0.5f
-Cw_arm ARM VSSA 0.5f
-Cw_po PO VSSA 0.5f
 Cw_vbz VBZ VSSA 1f
 .ends gempix_disc

@@ -6,7 +6,7 @@
 * bias copies come from gempix_disc_ctl. High-impedance nodes (REF, A, B) sit on the MIM top plates.
 * MOS junctions: ad = as = W * 0.29, pd = ps = 2 * (W + 0.29).
 
-.subckt gempix_disc_core INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH ARM PO VBP VBZ VBPD Y VDDA VSSA
+.subckt gempix_disc_core INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBZ VBPD Y VDDA VSSA
 
 * ---- INPUT SWITCH
 * G to INP: transmission gate, ~3 kOhm, G's ~15 fF well under 0.1 ns (ToA path)
@@ -29,8 +29,8 @@ XDSP REF AZS REF VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * Ch, Cth_up and Cth_dn from one unit, 2.19 um square (11.26 fF), so that both steps are count ratios:
 * Ch 18 units, Cth_up 2, Cth_dn 5 (C_REF ~281 fF, kT/C on REF ~0.12 mV). REF steps by
-* (VTHH - VTHL) * Cth_up / C_REF at THR, and down by 2.5 times that at CHK: the check keeps ~9 mV above
-* the trip at the low step that the threshold offset below leaves
+* (VTHH - VTHL) * Cth_up / C_REF at THR, and down by 2.5 times that at CHK. The check's margin above the
+* trip then stays near 11 mV, six times csa_out's noise in AZ, although the threshold step is only ~6 mV
 XCH1 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH2 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH3 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
@@ -91,13 +91,19 @@ XCSB1 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCSB2 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCSB3 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCSB4 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+* threshold step at the push-pull input: one more unit, from PU, lifts B by ~0.17 (VTHH - VTHL) at THR.
+* Referred to the input this part of the threshold goes as one over the preamplifier's gain, which is
+* lowest at ff_hot where the CSA's gain is highest, so it narrows the threshold's spread in electrons
+* over the corners. It is drawn in place of the dummy above a B column
+XCB B PU sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 
 * ---- PUSH-PULL
 * MU: copy of the VBN unit, 1 uA with B at its AZ level
 XMU P B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* mirror short and narrow: little gate on P, low ro at X; its mismatch is stored
-XMP1 P P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 X P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mirror at minimum size: little gate on P, and a low ro at X, so that X rests near its trip in READY and a
+* hit near the threshold has less to slew; its mismatch is stored
+XMP1 P P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 X P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MD: weak inversion at 1 uA (gm ~25 uS), diode-connected in AZ
 XMD X A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -122,11 +128,6 @@ XMR2 YC X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 p
 XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hysteresis switch: the sink behind XH pulls X down while fired
 XMH1 X HY XH VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ---- THRESHOLD OFFSET
-* While armed (THR or READY) the sink behind PO adds a tenth of a unit to the mirror's diode, so MP2 pulls X
-* up that much harder and MD must carry as much more to fire. L = 0.5 keeps its leakage out of P in AZ
-XMO P ARM PO VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- OFF CLAMPS
 * L = 0.5: an L = 0.15 clamp leaks ~18 nA at ff_hot

@@ -46,8 +46,8 @@ XN T1 EN T2 VN sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 XP T1 ENB T2 VP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends gempix_disc_tg
 
-.subckt gempix_disc_ctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH ARM PO VBZ VBPD Y OUT DCHK AZ AZI CHK
-+ THR READY VTHL VTHH BIAS_EN VBP VDDA VSSA
+.subckt gempix_disc_ctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBZ VBPD Y OUT DCHK AZ AZI CHK THR
++ READY VTHL VTHH BIAS_EN VBP VDDA VSSA
 
 * ---- SWITCH DRIVERS
 XIBE1 BIAS_EN BEB VDDA VSSA gempix_disc_inv
@@ -165,22 +165,6 @@ XMH2 XH VBNL XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.5
 XMH3 XH2 VBNL XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH4 XH3 VBNL XH4 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH5 XH4 VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ---- THRESHOLD OFFSET
-* ARM: THR or READY, for the core's offset switch. The sink is a stack of ten VBNL units, a tenth of the
-* unit current at every corner. Referred to the input it grows with temperature and falls with the
-* preamplifier's gain, so it lifts the threshold most at ff_hot, where the CSA's gain is highest
-XIAR ARMB ARM VDDA VSSA gempix_disc_inv
-XMS1 PO VBNL PO1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS2 PO1 VBNL PO2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS3 PO2 VBNL PO3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS4 PO3 VBNL PO4 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS5 PO4 VBNL PO5 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS6 PO5 VBNL PO6 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS7 PO6 VBNL PO7 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS8 PO7 VBNL PO8 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS9 PO8 VBNL PO9 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMS10 PO9 VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- DECISION AND OUTPUT GATE
 * DCHK = Y and BIAS_EN (low in OFF), held low by HIT; the output gate takes Y from DCB alone

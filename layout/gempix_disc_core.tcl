@@ -106,10 +106,9 @@ mos XMRC nfet  9.28  $yn 1    0.15 topc 0 botc 1
 mos XMH1 nfet 10.61  $yn 0.42 0.15 topc 0 botc 1
 mos XMXO nfet 12.115 $yn 0.42 0.5  topc 0 botc 1
 mos XMYO nfet 13.795 $yn 0.42 0.5  topc 0 botc 1
-mos XMO  nfet 16.0   $yn 0.42 0.5  topc 0 botc 1
 
 mos XMPO pfet -9.5   $yp 0.42 0.5  topc 1 botc 0
-mos XMP1 pfet -7.925 $yp 0.42 0.5  topc 1 botc 0
+mos XMP1 pfet -7.75  $yp 0.42 0.15 topc 1 botc 0
 mos XSGP pfet -6.42  $yp 1    0.15 topc 1 botc 0
 mos XSBP pfet -5.015 $yp 0.84 0.3  topc 1 botc 0
 mos XDBP pfet -3.535 $yp 0.42 0.3  topc 1 botc 0
@@ -118,11 +117,11 @@ mos XDSP pfet  0.8   $yp 0.42 0.15 topc 1 botc 0
 mos XSSP pfet  2.13  $yp 0.84 0.15 topc 1 botc 0
 mos XDAP pfet  3.535 $yp 0.42 0.3  topc 1 botc 0
 mos XSAP pfet  5.015 $yp 0.84 0.3  topc 1 botc 0
-mos XMP2 pfet  6.595 $yp 0.42 0.5  topc 1 botc 0
+mos XMP2 pfet  6.42  $yp 0.42 0.15 topc 1 botc 0
 mos XMRP pfet  9.13  $yp 0.42 2.2  topc 1 botc 0
 
 # wells and rings: VSSA taps around the NMOS row, VDDA taps around the PMOS row in one n-well
-ring psc psd -12.7 0.4 17.9 4.9
+ring psc psd -12.7 0.4 15.5 4.9
 ring nsc nsd -12.7 7.4 15.5 11.9
 rect nwell -12.965 7.135 15.765 12.165
 
@@ -167,8 +166,6 @@ strip XMXO L $M1; v1 [sx XMXO L] $M1
 strip XMXO R $M0; v1 [sx XMXO R] $M0
 strip XMYO L $M0; v1 [sx XMYO L] $M0
 strip XMYO R $M2; v1 [sx XMYO R] $M2
-strip XMO L $M4; up [sx XMO L] $M4 1 3
-strip XMO R $M2; up [sx XMO R] $M2 1 3
 
 # ---- PMOS drains and sources (the storage and input switches meet their NMOS halves straight down)
 strip XMPO L $M5; v1 [sx XMPO L] $M5
@@ -217,8 +214,6 @@ hw m2 $L1 10.61 11.6                              ;# HY
 ngate XMH1 $L1
 hw m2 $L1 12.115 13.8                             ;# BEB
 foreach n {XMXO XMYO} {ngate $n $L1}
-hw m2 $L1 16.0 17.2                               ;# ARM
-ngate XMO $L1
 
 # ---- gate tracks above the PMOS row
 proc pgate {name level} {
@@ -234,7 +229,7 @@ foreach n {XDBP XDSP XDAP} {pgate $n $T1}
 hw m2 $T2 -5.015 5.015                            ;# AZSB
 foreach n {XSBP XSSP XSAP} {pgate $n $T2}
 vw m1 -0.8 [gate XPJ p] 11.9 0.29; mc -0.8 11.9   ;# VDDA on the junction device's gate
-hw m2 $T3 -8.7 [sx XMO L]                         ;# P, on to the offset switch
+hw m2 $T3 -8.7 6.42                               ;# P
 foreach n {XMP1 XMP2} {pgate $n $T3}
 hw m2 $T4 -9.5 9.28                               ;# BE
 pgate XMPO $T4
@@ -259,9 +254,6 @@ vw m3 11.6 0 $L1 0.3;     v2 11.6 $L1                        ;# HY
 vw m3 12.5 0 $T1 0.3;     v2 12.5 $T1                        ;# VBPD
 vw m3 13.8 0 $L1 0.3;     v2 13.8 $L1                        ;# BEB
 vw m3 15.0 0 $M2 0.3;     v2 15.0 $M2                        ;# Y
-vw m3 [sx XMO R] 0 $M2 0.3                                   ;# PO
-vw m3 [sx XMO L] $M4 $T3 0.3;  v2 [sx XMO L] $T3             ;# P
-vw m3 17.2 0 $L1 0.3;     v2 17.2 $L1                        ;# ARM
 
 # ======================================================================================================
 # Nothing that switches runs under a MIM: the pair, cascodes, tail and loads sit under the capacitors, every
@@ -348,6 +340,8 @@ hw m1 25.0 -20.4 -7.75 0.23
 # 3.44 um units in four rows of six: columns A B B A between dummy columns, dummy rows above and below.
 # The right half is mirrored. Each active column joins its top plates on a metal-4 line in the gap beside
 # it and its bottom plates in metal 3; the dummies are shorted plate to plate and tied into one VSSA ring.
+# The unit above the left B column is the threshold step into B (XCB): its top plate on that column's line,
+# its bottom plate cut out of the ring and taken up to PU.
 set cs [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.44 l 3.44]
 set px 6.5
 set py 5.04
@@ -360,9 +354,13 @@ for {set c 0} {$c < 6} {incr c} {
         set yc [expr {$y0+$r*$py}]
         set n [lindex $net $c]
         if {$r == 0 || $r == 3} {set n D}
+        if {$r == 3 && $c == 2} {set n T}
         box 0 0 0 0
         if {$f > 0} {getcell $cs child 0 0 parent ${xc}um ${yc}um} else {getcell $cs h child 0 0 parent ${xc}um ${yc}um}
-        if {$n eq "D"} {
+        if {$n eq "T"} {
+            identify XCB
+            rect m4 [expr {$xc-$f*2.255}] [expr {$yc-0.5}] [expr {$xc-$f*3.05}] [expr {$yc+0.5}]
+        } elseif {$n eq "D"} {
             identify XDCS${c}_$r
             rect m4 [expr {$xc+$f*0.795}] [expr {$yc-0.5}] [expr {$xc+$f*2.15}] [expr {$yc+0.5}]
         } else {
@@ -373,7 +371,7 @@ for {set c 0} {$c < 6} {incr c} {
     if {[lindex $net $c] ne "D"} {
         # top plates: the line in the gap, down to the joins below the array
         set xl [expr {$xc-$f*3.25}]
-        vw m4 $xl [expr {[lindex $net $c] eq "A" ? 11.75 : 12.7}] [expr {$y0+2*$py+0.5}] 0.4
+        vw m4 $xl [expr {[lindex $net $c] eq "A" ? 11.75 : 12.7}] [expr {$y0+($c == 2 ? 3 : 2)*$py+0.5}] 0.4
         # bottom plates: rows 1 and 2 joined, taken up in metal 2 from the upper one
         rect m3 [expr {$xc-2.65}] [expr {$y0+$py+1.9}] [expr {$xc+2.65}] [expr {$y0+2*$py-1.9}]
         set xb [expr {$xc+$f*1.5}]
@@ -382,7 +380,13 @@ for {set c 0} {$c < 6} {incr c} {
     }
 }
 # dummy ring in metal 3
-foreach r {0 3} {rect m3 -18.9 [expr {$y0+$r*$py-1.92}] 18.9 [expr {$y0+$r*$py+1.92}]}
+rect m3 -18.9 [expr {$y0-1.92}] 18.9 [expr {$y0+1.92}]
+rect m3 -18.9 [expr {$y0+3*$py-1.92}] -7.1 [expr {$y0+3*$py+1.92}]
+rect m3 0.6 [expr {$y0+3*$py-1.92}] 18.9 [expr {$y0+3*$py+1.92}]
+# XCB's bottom plate: a tab above the array, then metal 2 up to Cth_up's join
+rect m3 -3.5 [expr {$y0+3*$py+1.5}] -3.0 34.05
+v2 -3.25 33.8
+vw m2 -3.25 33.8 54.4 0.3
 foreach x {-16.25 16.25} {rect m3 [expr {$x-2.65}] [expr {$y0-1.92}] [expr {$x+2.65}] [expr {$y0+3*$py+1.92}]}
 # joins: A (metal 4, lower) and B (metal 4, upper), each dropped into the switch rows in metal 3
 hw m4 11.95 -13.0 13.0 0.4
@@ -469,7 +473,7 @@ vw m4 20.4 $yref 35.7 0.4
 
 # ---- PORTS
 foreach {name x} {INP -6.64 AZID -7.5 AZIB -2.7 VBZ -5.31 AZSB -1.4 AZS 0 NR 2.35 BE 9.28 XH 10.83 HY 11.6
-                  VBPD 12.5 BEB 13.8 Y 15.0 PO 16.395 ARM 17.2 VSSA -19.6} {
+                  VBPD 12.5 BEB 13.8 Y 15.0 VSSA -19.6} {
     pin $name m3 $x 0.2
 }
 pin VBP m1 -20.3 25.0
