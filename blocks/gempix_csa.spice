@@ -60,13 +60,15 @@ XIN  ENB  BIAS_EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 XCL  OUT  ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- KRUMMENACHER FEEDBACK
-* tail: two VBK units, 50 nA. The return current (tail less leakage) sets ToT at ~22 ns/fC; the LF noise
-* that a correction freezes on REF falls as 1/tail, since the mirror's shot noise grows with the current
-* and the pair's gm with its square
+* tail: a VBK unit and a 2-stack of them, 37.5 nA. The return current (tail less leakage) sets ToT at
+* ~28 ns/fC. A slower return keeps a hit near the threshold above the trip for longer, so the discriminator
+* needs less excess charge; the noise that a correction freezes on REF rises as the tail falls (57.6 e at
+* ss_hot against 55.3 e with 50 nA), which bounds it
 XKT1 KS   VBK  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKT2 KS   VBK  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair in weak inversion, own n-well on KS: 22 / 27 nA at rest with 5 nA leakage, net gm 0.42 uS,
-* small-signal return Cf/gm ~36 ns at tt
+XKT2 KS   VBK  KT2  VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKT3 KT2  VBK  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair in weak inversion, own n-well on KS: ~16 / 21 nA at rest with 5 nA leakage, net gm ~0.32 uS,
+* small-signal return Cf/gm ~48 ns at tt
 XK1  KM   FB   KS   KS   sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK2  IN   VBL  KS   KS   sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * leakage mirror, no filter capacitor: ~6.5 fF on KM, ~13 ns at tt. K1 is off during every pulse and KM

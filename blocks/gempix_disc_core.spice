@@ -100,10 +100,9 @@ XCB B PU sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 * ---- PUSH-PULL
 * MU: copy of the VBN unit, 1 uA with B at its AZ level
 XMU P B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* mirror at minimum size: little gate on P, and a low ro at X, so that X rests near its trip in READY and a
-* hit near the threshold has less to slew; its mismatch is stored
-XMP1 P P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 X P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mirror short and narrow: little gate on P, low ro at X; its mismatch is stored
+XMP1 P P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 X P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MD: weak inversion at 1 uA (gm ~25 uS), diode-connected in AZ
 XMD X A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

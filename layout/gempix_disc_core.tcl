@@ -108,7 +108,7 @@ mos XMXO nfet 12.115 $yn 0.42 0.5  topc 0 botc 1
 mos XMYO nfet 13.795 $yn 0.42 0.5  topc 0 botc 1
 
 mos XMPO pfet -9.5   $yp 0.42 0.5  topc 1 botc 0
-mos XMP1 pfet -7.75  $yp 0.42 0.15 topc 1 botc 0
+mos XMP1 pfet -7.925 $yp 0.42 0.5  topc 1 botc 0
 mos XSGP pfet -6.42  $yp 1    0.15 topc 1 botc 0
 mos XSBP pfet -5.015 $yp 0.84 0.3  topc 1 botc 0
 mos XDBP pfet -3.535 $yp 0.42 0.3  topc 1 botc 0
@@ -117,7 +117,7 @@ mos XDSP pfet  0.8   $yp 0.42 0.15 topc 1 botc 0
 mos XSSP pfet  2.13  $yp 0.84 0.15 topc 1 botc 0
 mos XDAP pfet  3.535 $yp 0.42 0.3  topc 1 botc 0
 mos XSAP pfet  5.015 $yp 0.84 0.3  topc 1 botc 0
-mos XMP2 pfet  6.42  $yp 0.42 0.15 topc 1 botc 0
+mos XMP2 pfet  6.595 $yp 0.42 0.5  topc 1 botc 0
 mos XMRP pfet  9.13  $yp 0.42 2.2  topc 1 botc 0
 
 # wells and rings: VSSA taps around the NMOS row, VDDA taps around the PMOS row in one n-well
@@ -229,7 +229,7 @@ foreach n {XDBP XDSP XDAP} {pgate $n $T1}
 hw m2 $T2 -5.015 5.015                            ;# AZSB
 foreach n {XSBP XSSP XSAP} {pgate $n $T2}
 vw m1 -0.8 [gate XPJ p] 11.9 0.29; mc -0.8 11.9   ;# VDDA on the junction device's gate
-hw m2 $T3 -8.7 6.42                               ;# P
+hw m2 $T3 -8.7 6.595                              ;# P
 foreach n {XMP1 XMP2} {pgate $n $T3}
 hw m2 $T4 -9.5 9.28                               ;# BE
 pgate XMPO $T4
