@@ -33,8 +33,8 @@ so every noise figure is a `.noise` estimate.
 On EN the sequencer switches the bias on and holds the CSA in reset, then runs the offset correction on
 non-overlapping phases of the clock. In AZ the discriminator's preamplifier stores its own offset on the
 output capacitors Cs, and the reference REF follows csa_out through a 1 MOhm filter. When AZ falls REF is
-held. CHK then lowers REF by half the threshold step, where a good correction must read the discriminator
-high. If it reads low (for example after a hit during AZ), the correction is repeated. THR lifts REF by the
+held. CHK then lowers REF by 2.5 times the threshold step, where a good correction must read the
+discriminator high. If it reads low (for example after a hit during AZ), the correction is repeated. THR lifts REF by the
 threshold step and READY rises.
 
 READY stays high for 4096 clocks (102.4 us), the hold over which the droop of REF stays small. The macro
@@ -81,13 +81,15 @@ schematic) from the run named under the table below.
 | IREF, sourced into the pin | | 1.0 | | uA |
 | VBL | | 0.45 | | V |
 | VTHL | | 0.70 | | V |
-| VTHH | | 0.861 | | V |
+| VTHH | | 0.787 | | V |
 | detector capacitance | | 100 | | fF |
 | sensor leakage out of IN | 0 | | 5 | nA |
 
-One setting of the DACs serves every corner. VTHH - VTHL sets the threshold step through the ratio of the
-MIM capacitors on REF (12.8 mV at tt, about 1420 e). VTHH centres the mean threshold between the slow and
-cold corner, where the CSA's gain is lowest, and the fast and hot one.
+One setting of the DACs serves every corner. VTHH - VTHL sets the threshold through two MIM ratios: a step
+of REF (5.9 mV at tt) and a step of the push-pull's stored input B, which weighs most at ff_hot, where the
+preamplifier's gain is lowest and the CSA's gain highest. A 1 ns hit must also overcome the discriminator's
+delay, so it fires ~3.5 mV above the static trip. VTHH centres the threshold for 1 ns hits between tt and
+ff_hot and ss_hot (1393 to 1612 e, nominal).
 
 ## Electrical characteristics
 
