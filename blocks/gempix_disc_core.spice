@@ -123,7 +123,7 @@ XDBP B AZS B VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.
 * cascode on MR2's drain, gate on BE: Y's swing stays off X and off every bias line
 XMRC Y BE YC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 YC X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up: equal copy of the local diode VBPD
+* pull-up: half the length of the local diode VBPD, so twice its current
 XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hysteresis switch: the sink behind XH pulls X down while fired
 XMH1 X HY XH VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

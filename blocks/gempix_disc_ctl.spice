@@ -148,9 +148,11 @@ XTD1 PD VTHH CHKB CHKD VDDA VSSA gempix_disc_tg
 XTD2 PD VTHL CHKD CHKB VDDA VSSA gempix_disc_tg
 
 * ---- DECISION PULL-UP BIAS
-* local PMOS diode fed by one VBNL unit (1 uA): Y's edges kick VBPD, not the shared VBP
-XMBD VBPD VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* local PMOS diode: Y's edges kick VBPD, not the shared VBP. Fed by a 2-stack of VBNL units (0.5 uA) and
+* twice as long as the pull-up, so that the pull-up still carries ~1 uA
+XMBD VBPD VBNL MBD VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBD2 MBD VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * OFF clamp: VBNL is at VSSA then and the diode would float
 XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
