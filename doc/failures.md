@@ -64,6 +64,7 @@ mark it out of reach.
 | D34 | the check's margin above the trip (P1): 3.7 / 3.7 / 2.7 / 3.9 mV at VTHH 0.861 V and 0.7 / 0.9 / -0.2 / 0.8 mV at 0.80 V, against ~1.7 mV rms of csa_out in AZ (project row: a false repeat at most once in 1e4 corrections, ~6.5 mV) | Cth_dn was one unit, so the check stepped by half the threshold step, which centring shrinks | Cth_dn five units taken from Ch (C_REF unchanged, Ch 18), the check 2.5 times the threshold step: csa_out - REF at the end of CHK less the slow ramp's trip with B's step left out (the CHK state) 13.3 / 13.7 / 12.0 / 13.7 mV at 0.787 V, 11.6 / 12.3 / 9.7 / 12.1 mV against the trip in READY (`thresh --at dv_fast=4m`, nominal, read by hand) | 1 |
 | D35 | `nearthr` at ff_hot and VTHH 0.80 V: the probe 30 e above the firing bound read no pulse (pulses_near 0) | the bisection's last firing hit (1311 e) gave a runt: Y rose to 0.78 V and DOUT to 0.94 V, just under half the supply, then fell as csa_out returned. The pulse counter needs a pass above vdd/2 plus 5% before it sees a fall, so it joined the runt with the probe's pulse 1 us later and counted none for the probe. The decision is not regenerative until HY switches, which needs DCB to pass the NAND's threshold | not a history effect of the circuit: every hit of that run fired once the charge was a few e above the bound. Open as a bench matter (the runt counted as a pulse); a runt window of a few e at the threshold remains | 1 |
 | D36 | `tot` 5.32% at ff_hot (limit 5%) after D33 and C13 | the lower static threshold: the falling edge comes nearer the baseline, where a small hit's tail is slow; the hysteresis in input terms is largest at ff_hot (lowest preamplifier gain) | hysteresis sink a fifth of the unit (five stacked VBNL units): 3.93 / 1.89 / 4.59 / 2.89% (`tot`); `nearthr` one pulse each and no retrigger at every corner | 1 |
+| D37 | p_active 91.25 uW at tt after D33 (`pixel`; 90.99 uW in CI before, analog part 82.3 against ~82.0 uW) | B's step at THR lifts MU's gate by ~15 mV for the whole of READY, so the push-pull mirror's diode branch carries ~0.2 uA more | the decision pull-up's local diode fed by a 2-stack of VBNL units (0.5 uA) and twice as long as the pull-up, which still carries ~1 uA: -0.5 uA: p_active 90.04 uW (`pixel`, tt). Thresholds, pulses and kicks as before (`nearthr`, within a bisection step), `tot` 4.57% at ff_hot, `dcore` 0.295 / 0.495 mV (tt / ff_hot) | 1 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
