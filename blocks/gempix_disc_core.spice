@@ -28,9 +28,9 @@ XDS REF AZSB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XDSP REF AZS REF VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Ch, Cth_up and Cth_dn from one unit, 2.19 um square (11.26 fF), so that both steps are count ratios:
-* Ch 18 units, Cth_up 2, Cth_dn 5 (C_REF ~281 fF, kT/C on REF ~0.12 mV). REF steps by
-* (VTHH - VTHL) * Cth_up / C_REF at THR, and down by 2.5 times that at CHK. The check's margin above the
-* trip then stays near 11 mV, six times csa_out's noise in AZ, although the threshold step is only ~6 mV
+* Ch 19 units, Cth_up 2, Cth_dn 4 (C_REF ~281 fF, kT/C on REF ~0.12 mV). REF steps by
+* (VTHH - VTHL) * Cth_up / C_REF at THR, and down by twice that at CHK. The check's margin above the trip
+* then stays near 9-10 mV, five times csa_out's noise in AZ, although the threshold step is only ~6 mV
 XCH1 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH2 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH3 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
@@ -49,13 +49,13 @@ XCH15 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH16 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH17 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH18 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCH19 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTU1 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTU2 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTD1 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTD2 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTD3 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTD4 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCTD5 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 
 * ---- PREAMPLIFIER
 * tail ~12 uA: six VBP-biased W=1 L=2 devices, each twice a unit

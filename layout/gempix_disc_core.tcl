@@ -421,7 +421,7 @@ v1 11.995 33.8
 foreach x {-1.205 1.205} {rect li [expr {$x-0.175}] 35.6 [expr {$x+0.175}] $yt}
 
 # ---- HOLD AND THRESHOLD CAPACITORS
-# 2.19 um units, five by five: Ch (18, bottom plates on one VSSA sheet), the upper row Cth_dn, Cth_up, Cth_dn,
+# 2.19 um units, five by five: Ch (19, bottom plates on one VSSA sheet), the upper row Cth_dn, Cth_up, Ch,
 # Cth_up, Cth_dn, and two more Cth_dn at the ends of the row below. Top plates (REF) joined on metal-4 lines in
 # the gaps, down to a join below.
 set ch [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2.19 l 2.19]
@@ -436,7 +436,7 @@ for {set c 0} {$c < 5} {incr c} {
         getcell $ch child 0 0 parent ${xc}um ${yc}um
         if {$r == 4 && $c % 2 == 1} {
             identify XCTU${c}
-        } elseif {$r == 4 || ($r == 3 && ($c == 0 || $c == 4))} {
+        } elseif {($c == 0 || $c == 4) && $r >= 3} {
             identify XCTD${c}_$r
         } else {
             identify XCH${c}_$r
@@ -448,13 +448,13 @@ for {set c 0} {$c < 5} {incr c} {
 hw m4 35.5 -13.325 20.6 0.4
 rect m3 -12.525 [expr {$yc0-1.295}] 12.525 [expr {$yc0+2*$qy+1.295}]
 rect m3 -7.275 [expr {$yc0+2*$qy}] 7.275 [expr {$yc0+3*$qy+1.295}]
-foreach x {-10.5 10.5} {rect m3 [expr {$x-1.0}] [expr {$yc0+3*$qy}] [expr {$x+1.0}] [expr {$yc0+4*$qy}]}
-# threshold plates out of the top edge: Cth_up's two joined in metal 2, Cth_dn's three in metal 2 above them
+foreach x {-10.5 0 10.5} {rect m3 [expr {$x-1.0}] [expr {$yc0+3*$qy}] [expr {$x+1.0}] [expr {$yc0+4*$qy}]}
+# threshold plates out of the top edge: Cth_up's two joined in metal 2, the ends' Cth_dn in metal 2 above them
 set ytop [expr {$yc0+4*$qy+1.295}]
 foreach x {-5.25 5.25} {vw m3 $x $ytop 54.6 0.5; v2 $x 54.4}
 hw m2 54.4 -5.25 5.25 0.38
 vw m3 5.25 54.4 56.2 0.5
-foreach x {-10.5 0 10.5} {vw m3 $x $ytop 55.4 0.5; v2 $x 55.2}
+foreach x {-10.5 10.5} {vw m3 $x $ytop 55.4 0.5; v2 $x 55.2}
 hw m2 55.2 -10.5 10.5 0.38
 
 # ---- SUPPLY AND REFERENCE RISERS
@@ -480,7 +480,7 @@ pin VBP m1 -20.3 25.0
 up -12.7 9.65 0 1
 pad m1 -12.7 9.65 0.29 0.6
 pin VDDA m1 -12.7 9.65
-pin PD m3 0 55.2
+pin PD m3 -10.5 55.2
 pin PU m3 5.25 56.0
 pin REF m4 20.4 20.0
 
