@@ -33,7 +33,7 @@ so every noise figure is a `.noise` estimate.
 On EN the sequencer switches the bias on and holds the CSA in reset, then runs the offset correction on
 non-overlapping phases of the clock. In AZ the discriminator's preamplifier stores its own offset on the
 output capacitors Cs, and the reference REF follows csa_out through a 1 MOhm filter. When AZ falls REF is
-held. CHK then lowers REF by 2.5 times the threshold step, where a good correction must read the
+held. CHK then lowers REF by twice the threshold step, where a good correction must read the
 discriminator high. If it reads low (for example after a hit during AZ), the correction is repeated. THR lifts REF by the
 threshold step and READY rises.
 

@@ -61,7 +61,7 @@ mark it out of reach.
 | D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, with AZ long low, as Y fell after THR: with the deck's time steps of up to 5 ns across Y's sub-ns fall, the trapezoidal step rang the inner node of DCHK's NOR to 2.3 V and kicked HIT over the latch's trip. At steps of 0.1 ns the node peaks at 1.81 V, HIT at 0.4 mV, and the sample trips at 12.64 mV (12.74 at 1 ns, 12.82 with Gear at 5 ns). A hand rerun of this sample reproduced it only with signoff's start-up file (ngbehavior=hsa draws other mismatch) | `dcore` holds its steps to 1 ns | 1 |
 | D32 | hits of 0.1 to 0.6 fC 0.1 to 0.5 us before AZ falls passed both the hit watch and the check and left the threshold 23 to 351 e high (`azlate`, tt, nominal: about 21, 35 and 58 e per 0.1 fC at 0.5, 0.3 and 0.1 us; ss_hot and ss_cold alike). The nominal watch first caught 0.8 fC, whose peak of NR1 - NR3 (30.3 mV) lies far above its static trip (17.8 mV, `hwtrip`). Under mismatch the static trip reads 4.4 mV in one of 40 samples at ss_cold, under the 4.5 mV that the noise reaches there | a hit lifts NR1 - NR3 by a pulse of ~40 mV per fC, and the watch needs 5 to 12 mV more than its static trip to set within it. The static trip spreads 4.5 mV rms at every corner (40 samples: 7.2-26.0 mV at tt, 4.4-23.5 at ss_cold, 9.6-28.4 at ff_hot, 9.1-28.1 at ss_hot), as the 4:3 pair's units (W=4 L=0.5) give by the kit's Pelgrom slope (~4 mV). A hit that moves the threshold by 40 e lifts NR1 - NR3 by only ~2.4 to 2.7 mV (~0.07 fC, 0.1 us before AZ falls), while the lift's noise in AZ (0.91 to 1.12 mV rms, `.noise` estimate) passes 4.5 to 5.6 mV once in 1e4 corrections. No trip ignores that noise and catches that hit | open: rows hw_trip_quiet (met at tt, ff_hot and ss_hot), hw_trip_catch and azlate_cases unmet. Lowering the 4:3 ratio alone puts more samples under the quiet level. A watch whose offset is stored in WAIT, with its trip near 7 mV and a faster response, would catch from ~0.25 fC and still leave up to ~150 e (estimate from the figures here) | 0 |
 | D33 | the threshold for 1 ns hits outside 1200-1800 e at every corner once the locked rows took it (design review G1): 2016 / 2355 / 1830 / 2323 e at tt / ss_cold / ff_hot / ss_hot at VTHH 0.861 V (`nearthr`, nominal) | a hit near the threshold needs 3.6-4.2 mV above the slow ramp's trip (G11), and Cf's MIM corner spreads the gain 1.37 times from ss to ff_hot, so no VTHH leaves 100 e on both sides with margin; lowering VTHH also moves the point where `jitter` takes the slope down the CSA's edge | attempt 1, VTHH alone: 0.80 V gave 1415 / 1645 / 1316 / 1634 e (~0.802 V for the window, 25-30 e inside the 100 e band), but `jitter` 148.1 ps at ff_hot and 155.0 ps at ss_hot (limit 150). Attempt 2, a current armed at THR into the push-pull's high-impedance node X (a tenth of the unit, as a sink on the mirror's diode P; a VBP stack straight into X kicked VBP through its channel and lifted csa_out by 60 mV at each edge): ratio of the ends 1.17 at 0.78 V (1404 / 1568 / 1382 / 1623 e), but `jitter` takes its slope where REF is crossed, below the real trip, and read 166 and 170 ps; `tot` 6.24% at ff_hot. Attempt 3, the same part of the threshold as a step into B through a MIM unit from PU (XCB), which `jitter` sees, with the mirror MP1/MP2 at L = 0.15 (a hit fired ~0.7 mV earlier): 1404 / 1546 / 1459 / 1612 e at 0.784 V, `jitter` 143 ps at ss_hot, but `dcore` 0.708 mV at tt (the replica's offset over a lower push-pull gain); at L = 0.25, 0.384 mV (tt) and 0.600 mV (ff_hot). Kept: XCB, the mirror at L = 0.5, the Krummenacher tail at 37.5 nA (C13), the hysteresis sink a fifth of the unit (D36), VTHH 0.787 V: 1415 / 1546 / 1393 / 1612 e (`nearthr`, nominal), 2.5 to 3.6 mV above the slow ramp's trip, `jitter` 121.2 / 115.8 / 125.6 / 143.2 ps, `dcore` 0.285 / 0.275 / 0.488 mV (tt / ss_cold / ff_hot) | 3 |
-| D34 | the check's margin above the trip (P1): 3.7 / 3.7 / 2.7 / 3.9 mV at VTHH 0.861 V and 0.7 / 0.9 / -0.2 / 0.8 mV at 0.80 V, against ~1.7 mV rms of csa_out in AZ (project row: a false repeat at most once in 1e4 corrections, ~6.5 mV) | Cth_dn was one unit, so the check stepped by half the threshold step, which centring shrinks | Cth_dn five units taken from Ch (C_REF unchanged, Ch 18), the check 2.5 times the threshold step: csa_out - REF at the end of CHK less the slow ramp's trip with B's step left out (the CHK state) 13.3 / 13.7 / 12.0 / 13.7 mV at 0.787 V, 11.6 / 12.3 / 9.7 / 12.1 mV against the trip in READY (`thresh --at dv_fast=4m`, nominal, read by hand) | 1 |
+| D34 | the check's margin above the trip (P1): 3.7 / 3.7 / 2.7 / 3.9 mV at VTHH 0.861 V and 0.7 / 0.9 / -0.2 / 0.8 mV at 0.80 V, against ~1.7 mV rms of csa_out in AZ (project row: a false repeat at most once in 1e4 corrections, ~6.5 mV) | Cth_dn was one unit, so the check stepped by half the threshold step, which centring shrinks | Cth_dn four units taken from Ch (C_REF unchanged, Ch 19), the check twice the threshold step: csa_out - REF at the end of CHK less the slow ramp's trip with B's step left out (the CHK state) 10.2 / 10.5 / 8.9 / 10.5 mV at 0.787 V, 8.5 / 9.1 / 6.6 / 8.9 mV against the trip in READY (`thresh --at dv_fast=4m`, nominal, read by hand). Five units gave 13.3 / 13.7 / 12.0 / 13.7 mV, but `model` then found no check trip at tt: its CHK ramp ends 14 mV under the baseline | 2 |
 | D35 | `nearthr` at ff_hot and VTHH 0.80 V: the probe 30 e above the firing bound read no pulse (pulses_near 0) | the bisection's last firing hit (1311 e) gave a runt: Y rose to 0.78 V and DOUT to 0.94 V, just under half the supply, then fell as csa_out returned. The pulse counter needs a pass above vdd/2 plus 5% before it sees a fall, so it joined the runt with the probe's pulse 1 us later and counted none for the probe. The decision is not regenerative until HY switches, which needs DCB to pass the NAND's threshold | not a history effect of the circuit: every hit of that run fired once the charge was a few e above the bound. Open as a bench matter (the runt counted as a pulse); a runt window of a few e at the threshold remains | 1 |
 | D36 | `tot` 5.32% at ff_hot (limit 5%) after D33 and C13 | the lower static threshold: the falling edge comes nearer the baseline, where a small hit's tail is slow; the hysteresis in input terms is largest at ff_hot (lowest preamplifier gain) | hysteresis sink a fifth of the unit (five stacked VBNL units): 3.93 / 1.89 / 4.59 / 2.89% (`tot`); `nearthr` one pulse each and no retrigger at every corner | 1 |
 | D37 | p_active 91.25 uW at tt after D33 (`pixel`; 90.99 uW in CI before, analog part 82.3 against ~82.0 uW) | B's step at THR lifts MU's gate by ~15 mV for the whole of READY, so the push-pull mirror's diode branch carries ~0.2 uA more | the decision pull-up's local diode fed by a 2-stack of VBNL units (0.5 uA) and twice as long as the pull-up, which still carries ~1 uA: -0.5 uA: p_active 90.04 uW (`pixel`, tt). Thresholds, pulses and kicks as before (`nearthr`, within a bisection step), `tot` 4.57% at ff_hot, `dcore` 0.295 / 0.495 mV (tt / ff_hot) | 1 |

@@ -61,8 +61,8 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   OFF, WAIT and AZ, so nothing switches on A, B or G when AZ rises (doc/failures.md, D10).
 - **Threshold and check capacitors (case 2).** PU, the bottom plate of Cth_up (two units on REF) and of XCB
   (one Cs unit on B), goes VTHL -> VTHH when THR rises: REF rises by s_up ~ 5.9 mV at tt and B by ~15 mV,
-  which needs another ~3 mV at the input to overcome. PD, the bottom plate of Cth_dn (five units on REF), goes
-  VTHH -> VTHL when CHK rises and lowers REF by 2.5 s_up, where a good correction must read DCHK high
+  which needs another ~3 mV at the input to overcome. PD, the bottom plate of Cth_dn (four units on REF), goes
+  VTHH -> VTHL when CHK rises and lowers REF by 2 s_up, where a good correction must read DCHK high
   (doc/failures.md D33, D34).
 - **Levels.** VBL 0.45 V (tail headroom of the preamplifier at ss_cold, doc/failures.md D27), VTHL 0.70 V, VTHH 0.787 V (benches; the chip's DACs set them; VTHH centres the threshold for 1 ns hits between tt and ff_hot, the lowest, and ss_hot, the highest; 1415 e at tt, nominal).
 - **Output gate.** DOUT is DCHK and GE, where GE is a latch that takes READY only while DCHK is low. The
@@ -77,7 +77,7 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   the copies' small, fast-settling kicks. Cost: 2 uA.
 - **Hit watch (F9).** A hit during AZ leaves REF high by (A/tau) exp(-T/tau) for a hit of area A on
   csa_out, T before AZ's end (tau ~0.28 us). The check sees only errors above its margin over the trip
-  (~11-14 mV, ~1200-1700 e), and no check step near 40 e (0.38 mV) stands clear of csa_out's noise
+  (~9-10.5 mV, ~1000-1300 e), and no check step near 40 e (0.38 mV) stands clear of csa_out's noise
   (1.7 mV rms). So a comparator in the control leaf watches the reference filter itself: it compares NR1
   (100 kOhm from csa_out) with NR3 (100 kOhm from REF) and, while AZ is high, sets a latch once NR1 rises
   ~17 mV (tt) to ~19 mV (ss_hot) above NR3 (static trip, nominal). The latch holds DCHK low, so the check
