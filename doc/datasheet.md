@@ -89,7 +89,7 @@ One setting of the DACs serves every corner. VTHH - VTHL sets the threshold thro
 of REF (5.9 mV at tt) and a step of the push-pull's stored input B, which weighs most at ff_hot, where the
 preamplifier's gain is lowest and the CSA's gain highest. A 1 ns hit must also overcome the discriminator's
 delay, so it fires 2.5 to 3.6 mV above the static trip. VTHH centres the threshold for 1 ns hits between tt and
-ff_hot and ss_hot (1393 to 1612 e, nominal).
+ff_hot and ss_hot (1393 to 1623 e, nominal).
 
 ## Electrical characteristics
 

@@ -22,7 +22,7 @@ mark it out of reach.
 | C10 | csa_out 13.3 mV below its baseline 200 ns after the 8 fC pulse ends, deepest 27.6 mV (`tot`, tt, first-cut CSA, with the new undershoot_mv figure) | the leakage mirror starves during every pulse: K1 is off and KM sinks through KM1's own falling current, 80 mV after 500 ns (CSA alone, tt). At the pulse's end K1 must first recharge KM (W=1 L=2 devices) before the mirror sinks again, and K2's current flows into IN meanwhile. An ideal mirror (a current-controlled source in place of KM1, KM2) left no undershoot | mirror W=0.5 L=1.5 (0.75 um^2, ~6.5 fF on KM) and a 50 nA tail, so K1 recharges a smaller KM twice as fast: undershoot_mv 0.13 / 0.50 / 0.04 / 0.70 mV, deepest 13.8 / 7.1 / 21.5 / 9.4 mV and gone within ~100 ns (`tot`, tt / ss_cold / ff_hot / ss_hot). ToT is now ~22 ns/fC, INL 0.74 / 1.69 / 2.50 / 0.80% | 1 |
 | C11 | frozen noise 63.2 e at ff_hot, 69.4 e at ss_hot (`jitter` thr_noise_e, project row at most 63 e) | REF's `.noise` in the AZ state (tt): 88% from the Krummenacher branch, the mirror's white noise 65% and the pair's 20%, 1/f 5%. Below the branch's corner csa_out carries its noise current over its net gm, so the power goes as 1/tail current | tail 25 -> 50 nA (two VBK units): 49.7 / 49.3 / 52.1 / 59.1 e (`jitter`, tt / ss_cold / ff_hot / ss_hot); the brute-force spread is under "Rows still missed" | 1 |
 | C12 | with a 0.5 um^2 mirror (W=0.5 L=1) and the 50 nA tail, frozen noise read 62.5 e at ss_hot (`jitter`, limit 63 e) | the mirror's 1/f noise grows as its area falls: 32% of REF's noise at ss_hot. The undershoot of C10 grows with the area (KM's charge), so the two pull the area apart | 0.75 um^2 (W=0.5 L=1.5), between the two: REF 432 uV at ss_hot against 459 uV (0.5 um^2) and 419 uV (1 um^2); deepest undershoot at 8 fC 16 mV at tt against 8 and 22 mV (CSA with its bias alone, `.noise` of REF in the AZ state from the jitter netlist); `jitter` then read 59.1 e at ss_hot | 2 |
-| C13 | a hit near the threshold stays above the trip for only ~25 ns, too short for the discriminator at that overdrive, so the hit threshold lay 3.6-4.2 mV above the slow ramp's trip (D33) | the return: the 50 nA tail returns a near-threshold pulse with Cf/gm ~36 ns at tt | tail a VBK unit and a 2-stack (37.5 nA): nominal hit thresholds 80-100 e lower at tt, ff_hot and ss_hot (`nearthr`, 0.784 V). ENC 170.9 / 164.3 / 174.4 / 192.4 e (`enc`), frozen noise 50.0 / 47.8 / 51.9 / 57.6 e (`jitter`), ToT ~28 ns/fC. Two L = 10 units (40 nA) gave the same thresholds within a bisection step | 1 |
+| C13 | a hit near the threshold stays above the trip for only ~25 ns, too short for the discriminator at that overdrive, so the hit threshold lay 3.6-4.2 mV above the slow ramp's trip (D33) | the return: the 50 nA tail returns a near-threshold pulse with Cf/gm ~36 ns at tt | tail a VBK unit and a 2-stack (37.5 nA): nominal hit thresholds 80-100 e lower at tt, ff_hot and ss_hot (`nearthr`, 0.784 V). ENC 170.9 / 164.3 / 174.4 / 192.4 e (`enc`), frozen noise 50.0 / 47.8 / 51.9 / 57.6 e (`jitter`), ToT ~28 ns/fC. Two L = 10 units (40 nA) gave the same thresholds within a bisection step. csa_out settles more slowly after GAP's dump (D26): `azhit` ref_err 190 uV at ss_hot (128 uV before, limit 200) | 1 |
 
 ## Discriminator (gempix_disc)
 
@@ -60,7 +60,7 @@ mark it out of reach.
 | D30 | no pulse for the 2 fC hit at the crossing ff, 1.9 V, 70 C, high-resistance poly (`make crossings`, `pixel`), and 2 of 4 core samples never tripped (`dcore`) | the ~12 uA tail of D28 through the 100 kOhm loads at the resistors' high corner puts OG and OR at 1.00 V, under the cascodes' sources at 1.05 V: the cascodes leave saturation and the gain collapses | D28's third attempt, 52 kOhm loads at the same tail: at this crossing `pixel` (RTL sequencer) gives one pulse and `dcore` trips in 4 of 4 samples, spread 0.394 mV | 1 |
 | D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, with AZ long low, as Y fell after THR: with the deck's time steps of up to 5 ns across Y's sub-ns fall, the trapezoidal step rang the inner node of DCHK's NOR to 2.3 V and kicked HIT over the latch's trip. At steps of 0.1 ns the node peaks at 1.81 V, HIT at 0.4 mV, and the sample trips at 12.64 mV (12.74 at 1 ns, 12.82 with Gear at 5 ns). A hand rerun of this sample reproduced it only with signoff's start-up file (ngbehavior=hsa draws other mismatch) | `dcore` holds its steps to 1 ns | 1 |
 | D32 | hits of 0.1 to 0.6 fC 0.1 to 0.5 us before AZ falls passed both the hit watch and the check and left the threshold 23 to 351 e high (`azlate`, tt, nominal: about 21, 35 and 58 e per 0.1 fC at 0.5, 0.3 and 0.1 us; ss_hot and ss_cold alike). The nominal watch first caught 0.8 fC, whose peak of NR1 - NR3 (30.3 mV) lies far above its static trip (17.8 mV, `hwtrip`). Under mismatch the static trip reads 4.4 mV in one of 40 samples at ss_cold, under the 4.5 mV that the noise reaches there | a hit lifts NR1 - NR3 by a pulse of ~40 mV per fC, and the watch needs 5 to 12 mV more than its static trip to set within it. The static trip spreads 4.5 mV rms at every corner (40 samples: 7.2-26.0 mV at tt, 4.4-23.5 at ss_cold, 9.6-28.4 at ff_hot, 9.1-28.1 at ss_hot), as the 4:3 pair's units (W=4 L=0.5) give by the kit's Pelgrom slope (~4 mV). A hit that moves the threshold by 40 e lifts NR1 - NR3 by only ~2.4 to 2.7 mV (~0.07 fC, 0.1 us before AZ falls), while the lift's noise in AZ (0.91 to 1.12 mV rms, `.noise` estimate) passes 4.5 to 5.6 mV once in 1e4 corrections. No trip ignores that noise and catches that hit | open: rows hw_trip_quiet (met at tt, ff_hot and ss_hot), hw_trip_catch and azlate_cases unmet. Lowering the 4:3 ratio alone puts more samples under the quiet level. A watch whose offset is stored in WAIT, with its trip near 7 mV and a faster response, would catch from ~0.25 fC and still leave up to ~150 e (estimate from the figures here) | 0 |
-| D33 | the threshold for 1 ns hits outside 1200-1800 e at every corner once the locked rows took it (design review G1): 2016 / 2355 / 1830 / 2323 e at tt / ss_cold / ff_hot / ss_hot at VTHH 0.861 V (`nearthr`, nominal) | a hit near the threshold needs 3.6-4.2 mV above the slow ramp's trip (G11), and Cf's MIM corner spreads the gain 1.37 times from ss to ff_hot, so no VTHH leaves 100 e on both sides with margin; lowering VTHH also moves the point where `jitter` takes the slope down the CSA's edge | attempt 1, VTHH alone: 0.80 V gave 1415 / 1645 / 1316 / 1634 e (~0.802 V for the window, 25-30 e inside the 100 e band), but `jitter` 148.1 ps at ff_hot and 155.0 ps at ss_hot (limit 150). Attempt 2, a current armed at THR into the push-pull's high-impedance node X (a tenth of the unit, as a sink on the mirror's diode P; a VBP stack straight into X kicked VBP through its channel and lifted csa_out by 60 mV at each edge): ratio of the ends 1.17 at 0.78 V (1404 / 1568 / 1382 / 1623 e), but `jitter` takes its slope where REF is crossed, below the real trip, and read 166 and 170 ps; `tot` 6.24% at ff_hot. Attempt 3, the same part of the threshold as a step into B through a MIM unit from PU (XCB), which `jitter` sees, with the mirror MP1/MP2 at L = 0.15 (a hit fired ~0.7 mV earlier): 1404 / 1546 / 1459 / 1612 e at 0.784 V, `jitter` 143 ps at ss_hot, but `dcore` 0.708 mV at tt (the replica's offset over a lower push-pull gain); at L = 0.25, 0.384 mV (tt) and 0.600 mV (ff_hot). Kept: XCB, the mirror at L = 0.5, the Krummenacher tail at 37.5 nA (C13), the hysteresis sink a fifth of the unit (D36), VTHH 0.787 V: 1415 / 1546 / 1393 / 1612 e (`nearthr`, nominal), 2.5 to 3.6 mV above the slow ramp's trip, `jitter` 121.2 / 115.8 / 125.6 / 143.2 ps, `dcore` 0.285 / 0.275 / 0.488 mV (tt / ss_cold / ff_hot) | 3 |
+| D33 | the threshold for 1 ns hits outside 1200-1800 e at every corner once the locked rows took it (design review G1): 2016 / 2355 / 1830 / 2323 e at tt / ss_cold / ff_hot / ss_hot at VTHH 0.861 V (`nearthr`, nominal) | a hit near the threshold needs 3.6-4.2 mV above the slow ramp's trip (G11), and Cf's MIM corner spreads the gain 1.37 times from ss to ff_hot, so no VTHH leaves 100 e on both sides with margin; lowering VTHH also moves the point where `jitter` takes the slope down the CSA's edge | attempt 1, VTHH alone: 0.80 V gave 1415 / 1645 / 1316 / 1634 e (~0.802 V for the window, 25-30 e inside the 100 e band), but `jitter` 148.1 ps at ff_hot and 155.0 ps at ss_hot (limit 150). Attempt 2, a current armed at THR into the push-pull's high-impedance node X (a tenth of the unit, as a sink on the mirror's diode P; a VBP stack straight into X kicked VBP through its channel and lifted csa_out by 60 mV at each edge): ratio of the ends 1.17 at 0.78 V (1404 / 1568 / 1382 / 1623 e), but `jitter` takes its slope where REF is crossed, below the real trip, and read 166 and 170 ps; `tot` 6.24% at ff_hot. Attempt 3, the same part of the threshold as a step into B through a MIM unit from PU (XCB), which `jitter` sees, with the mirror MP1/MP2 at L = 0.15 (a hit fired ~0.7 mV earlier): 1404 / 1546 / 1459 / 1612 e at 0.784 V, `jitter` 143 ps at ss_hot, but `dcore` 0.708 mV at tt (the replica's offset over a lower push-pull gain); at L = 0.25, 0.384 mV (tt) and 0.600 mV (ff_hot). Kept: XCB, the mirror at L = 0.5, the Krummenacher tail at 37.5 nA (C13), the hysteresis sink a fifth of the unit (D36), VTHH 0.787 V, with D34 and D37: 1415 / 1557 / 1393 / 1623 e (`nearthr`, nominal), 2.5 to 3.6 mV above the slow ramp's trip, `jitter` 120.9 / 115.7 / 125.1 / 143.1 ps, `dcore` 0.295 / 0.265 / 0.495 mV (tt / ss_cold / ff_hot) | 3 |
 | D34 | the check's margin above the trip (P1): 3.7 / 3.7 / 2.7 / 3.9 mV at VTHH 0.861 V and 0.7 / 0.9 / -0.2 / 0.8 mV at 0.80 V, against ~1.7 mV rms of csa_out in AZ (project row: a false repeat at most once in 1e4 corrections, ~6.5 mV) | Cth_dn was one unit, so the check stepped by half the threshold step, which centring shrinks | Cth_dn four units taken from Ch (C_REF unchanged, Ch 19), the check twice the threshold step: csa_out - REF at the end of CHK less the slow ramp's trip with B's step left out (the CHK state) 10.2 / 10.5 / 8.9 / 10.5 mV at 0.787 V, 8.5 / 9.1 / 6.6 / 8.9 mV against the trip in READY (`thresh --at dv_fast=4m`, nominal, read by hand). Five units gave 13.3 / 13.7 / 12.0 / 13.7 mV, but `model` then found no check trip at tt: its CHK ramp ends 14 mV under the baseline | 2 |
 | D35 | `nearthr` at ff_hot and VTHH 0.80 V: the probe 30 e above the firing bound read no pulse (pulses_near 0) | the bisection's last firing hit (1311 e) gave a runt: Y rose to 0.78 V and DOUT to 0.94 V, just under half the supply, then fell as csa_out returned. The pulse counter needs a pass above vdd/2 plus 5% before it sees a fall, so it joined the runt with the probe's pulse 1 us later and counted none for the probe. The decision is not regenerative until HY switches, which needs DCB to pass the NAND's threshold | not a history effect of the circuit: every hit of that run fired once the charge was a few e above the bound. Open as a bench matter (the runt counted as a pulse); a runt window of a few e at the threshold remains | 1 |
 | D36 | `tot` 5.32% at ff_hot (limit 5%) after D33 and C13 | the lower static threshold: the falling edge comes nearer the baseline, where a small hit's tail is slow; the hysteresis in input terms is largest at ff_hot (lowest preamplifier gain) | hysteresis sink a fifth of the unit (five stacked VBNL units): 3.93 / 1.89 / 4.59 / 2.89% (`tot`); `nearthr` one pulse each and no retrigger at every corner | 1 |
@@ -198,9 +198,9 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
     run's 40-sample means are in the README's table.
   - Attempt 5, on 1 ns hits (the rows since the third review, G1; D33, C13, D36): the threshold step split
     between REF and the push-pull's input B, the Krummenacher tail at 37.5 nA, VTHH 0.787 V. Nominal
-    bisection (`nearthr`): 1415 / 1546 / 1393 / 1612 e at tt / ss_cold / ff_hot / ss_hot, 93 e above 1300
-    and 88 e below 1700. Not yet run under mismatch: the `thresh` bench prints no thr_hit_e yet. Its slow
-    ramp over 8 samples (`thresh --samples 8`) spreads 18.7 / 17.1 / 39.5 / 19.4 e.
+    bisection (`nearthr`): 1415 / 1557 / 1393 / 1623 e at tt / ss_cold / ff_hot / ss_hot, 93 e above 1300
+    and 77 e below 1700. Not yet run under mismatch: the `thresh` bench prints no thr_hit_e yet. Its slow
+    ramp over 8 samples (`thresh --samples 8`) spreads 18.6 / 16.7 / 41.2 / 19.4 e.
 - **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). First cut: 63.4 e at
   ff_hot (60.0 tt, 58.4 ss_cold; 69.4 e at ss_hot once that corner was locked); REF's sample of the CSA's
   low-frequency noise dominates.
