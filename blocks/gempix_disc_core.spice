@@ -27,9 +27,10 @@ XSSP NR AZSB REF VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XDS REF AZSB REF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDSP REF AZS REF VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Ch, Cth_up and Cth_dn from one unit, 2.19 um square (11.26 fF), so that the threshold step is a count
-* ratio: Ch 22 units (~248 fF, kT/C on REF ~0.12 mV), Cth_up 2, Cth_dn 1 (the check step at exactly
-* minus half the threshold). REF steps by (VTHH - VTHL) * Cth_up / C_REF at THR
+* Ch, Cth_up and Cth_dn from one unit, 2.19 um square (11.26 fF), so that both steps are count ratios:
+* Ch 19 units, Cth_up 2, Cth_dn 4 (C_REF ~281 fF, kT/C on REF ~0.12 mV). REF steps by
+* (VTHH - VTHL) * Cth_up / C_REF at THR, and down by twice that at CHK. The check's margin above the trip
+* then stays near 9-10 mV, five times csa_out's noise in AZ, although the threshold step is only ~6 mV
 XCH1 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH2 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH3 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
@@ -49,12 +50,12 @@ XCH16 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH17 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH18 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCH19 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCH20 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCH21 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCH22 REF VSSA sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTU1 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTU2 REF PU sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
-XCTD REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD1 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD2 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD3 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
+XCTD4 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 
 * ---- PREAMPLIFIER
 * tail ~12 uA: six VBP-biased W=1 L=2 devices, each twice a unit
@@ -90,6 +91,11 @@ XCSB1 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCSB2 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCSB3 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCSB4 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
+* threshold step at the push-pull input: one more unit, from PU, lifts B by ~0.17 (VTHH - VTHL) at THR.
+* Referred to the input this part of the threshold goes as one over the preamplifier's gain, which is
+* lowest at ff_hot where the CSA's gain is highest, so it narrows the threshold's spread in electrons
+* over the corners. It is drawn in place of the dummy above a B column
+XCB B PU sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 
 * ---- PUSH-PULL
 * MU: copy of the VBN unit, 1 uA with B at its AZ level
@@ -117,7 +123,7 @@ XDBP B AZS B VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.
 * cascode on MR2's drain, gate on BE: Y's swing stays off X and off every bias line
 XMRC Y BE YC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 YC X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up: equal copy of the local diode VBPD
+* pull-up: half the length of the local diode VBPD, so twice its current
 XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hysteresis switch: the sink behind XH pulls X down while fired
 XMH1 X HY XH VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

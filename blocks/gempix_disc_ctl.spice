@@ -133,7 +133,7 @@ XIF FS FSB VDDA VSSA gempix_disc_inv
 XDF NR FSB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- HIT WATCH
-* A hit in AZ shifts REF by less than the check at -s/2 can see through csa_out's noise, so this comparator
+* A hit in AZ shifts REF by less than the check step can see through csa_out's noise, so this comparator
 * watches the filter instead: a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ or W is
 * high once that passes ~17 mV. HIT holds DCHK low, so the correction is repeated; the bypass clears it. The
 * tail stays on: gating it would switch a channel under VBP.
@@ -176,9 +176,11 @@ XTD1 PD VTHH CHKB CHKD VDDA VSSA gempix_disc_tg
 XTD2 PD VTHL CHKD CHKB VDDA VSSA gempix_disc_tg
 
 * ---- DECISION PULL-UP BIAS
-* local PMOS diode fed by one VBNL unit (1 uA): Y's edges kick VBPD, not the shared VBP
-XMBD VBPD VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* local PMOS diode: Y's edges kick VBPD, not the shared VBP. Fed by a 2-stack of VBNL units (0.5 uA) and
+* twice as long as the pull-up, so that the pull-up still carries ~1 uA
+XMBD VBPD VBNL MBD VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBD2 MBD VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * OFF clamp: VBNL is at VSSA then and the diode would float
 XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -187,12 +189,13 @@ XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * balance, and through the check, where it would hold a noisy DCHK high
 XNAR THR READY ARMB VDDA VSSA gempix_disc_nor2
 XNHY DCB ARMB HY VDDA VSSA gempix_disc_nor2
-* sink: a stack of four VBNL units, a quarter of the unit current at every corner, ~1.6-2.4 mV at the input
+* sink: a stack of five VBNL units, a fifth of the unit current at every corner, ~1.3-1.9 mV at the input
 * against the preamplifier's gain of ~4-7 (estimate); a larger sink stretches the ToT of small hits at ff_hot
 XMH2 XH VBNL XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH3 XH2 VBNL XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH4 XH3 VBNL XH4 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH5 XH4 VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH5 XH4 VBNL XH5 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH6 XH5 VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- DECISION AND OUTPUT GATE
 * DCHK = Y and BIAS_EN (low in OFF), held low by HIT; the output gate takes Y from DCB alone

@@ -340,6 +340,8 @@ hw m1 25.0 -20.4 -7.75 0.23
 # 3.44 um units in four rows of six: columns A B B A between dummy columns, dummy rows above and below.
 # The right half is mirrored. Each active column joins its top plates on a metal-4 line in the gap beside
 # it and its bottom plates in metal 3; the dummies are shorted plate to plate and tied into one VSSA ring.
+# The unit above the left B column is the threshold step into B (XCB): its top plate on that column's line,
+# its bottom plate cut out of the ring and taken up to PU.
 set cs [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 3.44 l 3.44]
 set px 6.5
 set py 5.04
@@ -352,9 +354,13 @@ for {set c 0} {$c < 6} {incr c} {
         set yc [expr {$y0+$r*$py}]
         set n [lindex $net $c]
         if {$r == 0 || $r == 3} {set n D}
+        if {$r == 3 && $c == 2} {set n T}
         box 0 0 0 0
         if {$f > 0} {getcell $cs child 0 0 parent ${xc}um ${yc}um} else {getcell $cs h child 0 0 parent ${xc}um ${yc}um}
-        if {$n eq "D"} {
+        if {$n eq "T"} {
+            identify XCB
+            rect m4 [expr {$xc-$f*2.255}] [expr {$yc-0.5}] [expr {$xc-$f*3.05}] [expr {$yc+0.5}]
+        } elseif {$n eq "D"} {
             identify XDCS${c}_$r
             rect m4 [expr {$xc+$f*0.795}] [expr {$yc-0.5}] [expr {$xc+$f*2.15}] [expr {$yc+0.5}]
         } else {
@@ -365,7 +371,7 @@ for {set c 0} {$c < 6} {incr c} {
     if {[lindex $net $c] ne "D"} {
         # top plates: the line in the gap, down to the joins below the array
         set xl [expr {$xc-$f*3.25}]
-        vw m4 $xl [expr {[lindex $net $c] eq "A" ? 11.75 : 12.7}] [expr {$y0+2*$py+0.5}] 0.4
+        vw m4 $xl [expr {[lindex $net $c] eq "A" ? 11.75 : 12.7}] [expr {$y0+($c == 2 ? 3 : 2)*$py+0.5}] 0.4
         # bottom plates: rows 1 and 2 joined, taken up in metal 2 from the upper one
         rect m3 [expr {$xc-2.65}] [expr {$y0+$py+1.9}] [expr {$xc+2.65}] [expr {$y0+2*$py-1.9}]
         set xb [expr {$xc+$f*1.5}]
@@ -374,7 +380,13 @@ for {set c 0} {$c < 6} {incr c} {
     }
 }
 # dummy ring in metal 3
-foreach r {0 3} {rect m3 -18.9 [expr {$y0+$r*$py-1.92}] 18.9 [expr {$y0+$r*$py+1.92}]}
+rect m3 -18.9 [expr {$y0-1.92}] 18.9 [expr {$y0+1.92}]
+rect m3 -18.9 [expr {$y0+3*$py-1.92}] -7.1 [expr {$y0+3*$py+1.92}]
+rect m3 0.6 [expr {$y0+3*$py-1.92}] 18.9 [expr {$y0+3*$py+1.92}]
+# XCB's bottom plate: a tab above the array, then metal 2 up to Cth_up's join
+rect m3 -3.5 [expr {$y0+3*$py+1.5}] -3.0 34.05
+v2 -3.25 33.8
+vw m2 -3.25 33.8 54.4 0.3
 foreach x {-16.25 16.25} {rect m3 [expr {$x-2.65}] [expr {$y0-1.92}] [expr {$x+2.65}] [expr {$y0+3*$py+1.92}]}
 # joins: A (metal 4, lower) and B (metal 4, upper), each dropped into the switch rows in metal 3
 hw m4 11.95 -13.0 13.0 0.4
@@ -409,8 +421,9 @@ v1 11.995 33.8
 foreach x {-1.205 1.205} {rect li [expr {$x-0.175}] 35.6 [expr {$x+0.175}] $yt}
 
 # ---- HOLD AND THRESHOLD CAPACITORS
-# 2.19 um units, five by five: Ch (22, bottom plates on one VSSA sheet), and in the upper row Cth_up, Cth_dn,
-# Cth_up between two Ch units. Top plates (REF) joined on metal-4 lines in the gaps, down to a join below.
+# 2.19 um units, five by five: Ch (19, bottom plates on one VSSA sheet), the upper row Cth_dn, Cth_up, Ch,
+# Cth_up, Cth_dn, and two more Cth_dn at the ends of the row below. Top plates (REF) joined on metal-4 lines in
+# the gaps, down to a join below.
 set ch [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2.19 l 2.19]
 set qx 5.25
 set qy 3.79
@@ -421,20 +434,28 @@ for {set c 0} {$c < 5} {incr c} {
         set yc [expr {$yc0+$r*$qy}]
         box 0 0 0 0
         getcell $ch child 0 0 parent ${xc}um ${yc}um
-        if {$r < 4 || $c == 0 || $c == 4} {identify XCH${c}_$r} elseif {$c == 2} {identify XCTD} else {identify XCTU$c}
+        if {$r == 4 && $c % 2 == 1} {
+            identify XCTU${c}
+        } elseif {($c == 0 || $c == 4) && $r >= 3} {
+            identify XCTD${c}_$r
+        } else {
+            identify XCH${c}_$r
+        }
         rect m4 [expr {$xc-1.63}] [expr {$yc-0.5}] [expr {$xc-2.425}] [expr {$yc+0.5}]
     }
     vw m4 [expr {$xc-2.625}] 35.3 [expr {$yc0+4*$qy+0.5}] 0.4
 }
 hw m4 35.5 -13.325 20.6 0.4
-rect m3 -12.525 [expr {$yc0-1.295}] 12.525 [expr {$yc0+3*$qy+1.295}]
-foreach x {-10.5 10.5} {rect m3 [expr {$x-2.025}] [expr {$yc0+3*$qy}] [expr {$x+2.025}] [expr {$yc0+4*$qy}]}
-# threshold plates out of the top edge: Cth_dn straight up, Cth_up's two joined in metal 2
+rect m3 -12.525 [expr {$yc0-1.295}] 12.525 [expr {$yc0+2*$qy+1.295}]
+rect m3 -7.275 [expr {$yc0+2*$qy}] 7.275 [expr {$yc0+3*$qy+1.295}]
+foreach x {-10.5 0 10.5} {rect m3 [expr {$x-1.0}] [expr {$yc0+3*$qy}] [expr {$x+1.0}] [expr {$yc0+4*$qy}]}
+# threshold plates out of the top edge: Cth_up's two joined in metal 2, the ends' Cth_dn in metal 2 above them
 set ytop [expr {$yc0+4*$qy+1.295}]
-vw m3 0 $ytop 55.4 0.5
 foreach x {-5.25 5.25} {vw m3 $x $ytop 54.6 0.5; v2 $x 54.4}
 hw m2 54.4 -5.25 5.25 0.38
-vw m3 5.25 54.4 55.4 0.5
+vw m3 5.25 54.4 56.2 0.5
+foreach x {-10.5 10.5} {vw m3 $x $ytop 55.4 0.5; v2 $x 55.2}
+hw m2 55.2 -10.5 10.5 0.38
 
 # ---- SUPPLY AND REFERENCE RISERS
 # VSSA in metal 3 up the left side: the switch rows' ring, the dummy MIMs, the hold plate sheet, the loads' ring
@@ -459,8 +480,8 @@ pin VBP m1 -20.3 25.0
 up -12.7 9.65 0 1
 pad m1 -12.7 9.65 0.29 0.6
 pin VDDA m1 -12.7 9.65
-pin PD m3 0 55.2
-pin PU m3 5.25 55.2
+pin PD m3 -10.5 55.2
+pin PU m3 5.25 56.0
 pin REF m4 20.4 20.0
 
 writeall force

@@ -56,8 +56,8 @@ CSA_STOP = 4.3e-6
 DISC = {
     "t_az": 0.9e-6, "t_azf": 1.7e-6, "t_aif": 1.7125e-6, "t_chr": 1.725e-6, "t_chf": 2.225e-6,
     "t_thr": 2.2375e-6, "t_rdy": 2.4375e-6,
-    # CHK: a slow fall from -2 to -14 mV over 420 ns finds the check's trip
-    "t_c0": 1.76e-6, "t_c1": 2.18e-6, "v_c0": -2e-3, "v_c1": -14e-3, "t_cback": 2.2e-6,
+    # CHK: a slow fall from -2 to -20 mV over 420 ns finds the check's trip
+    "t_c0": 1.76e-6, "t_c1": 2.18e-6, "v_c0": -2e-3, "v_c1": -20e-3, "t_cback": 2.2e-6,
     # after READY: +6 mV, then 20 mV/us up to +26 mV and back down to -4 mV
     "t_s0": 2.6e-6, "t_s1": 2.8e-6, "v_s1": 6e-3, "t_s2": 3.8e-6, "v_s2": 26e-3, "t_s3": 5.3e-6, "v_s3": -4e-3,
     # the CSA's own 4 fC pulse, 400 ns of it

@@ -22,6 +22,7 @@ mark it out of reach.
 | C10 | csa_out 13.3 mV below its baseline 200 ns after the 8 fC pulse ends, deepest 27.6 mV (`tot`, tt, first-cut CSA, with the new undershoot_mv figure) | the leakage mirror starves during every pulse: K1 is off and KM sinks through KM1's own falling current, 80 mV after 500 ns (CSA alone, tt). At the pulse's end K1 must first recharge KM (W=1 L=2 devices) before the mirror sinks again, and K2's current flows into IN meanwhile. An ideal mirror (a current-controlled source in place of KM1, KM2) left no undershoot | mirror W=0.5 L=1.5 (0.75 um^2, ~6.5 fF on KM) and a 50 nA tail, so K1 recharges a smaller KM twice as fast: undershoot_mv 0.13 / 0.50 / 0.04 / 0.70 mV, deepest 13.8 / 7.1 / 21.5 / 9.4 mV and gone within ~100 ns (`tot`, tt / ss_cold / ff_hot / ss_hot). ToT is now ~22 ns/fC, INL 0.74 / 1.69 / 2.50 / 0.80% | 1 |
 | C11 | frozen noise 63.2 e at ff_hot, 69.4 e at ss_hot (`jitter` thr_noise_e, project row at most 63 e) | REF's `.noise` in the AZ state (tt): 88% from the Krummenacher branch, the mirror's white noise 65% and the pair's 20%, 1/f 5%. Below the branch's corner csa_out carries its noise current over its net gm, so the power goes as 1/tail current | tail 25 -> 50 nA (two VBK units): 49.7 / 49.3 / 52.1 / 59.1 e (`jitter`, tt / ss_cold / ff_hot / ss_hot); the brute-force spread is under "Rows still missed" | 1 |
 | C12 | with a 0.5 um^2 mirror (W=0.5 L=1) and the 50 nA tail, frozen noise read 62.5 e at ss_hot (`jitter`, limit 63 e) | the mirror's 1/f noise grows as its area falls: 32% of REF's noise at ss_hot. The undershoot of C10 grows with the area (KM's charge), so the two pull the area apart | 0.75 um^2 (W=0.5 L=1.5), between the two: REF 432 uV at ss_hot against 459 uV (0.5 um^2) and 419 uV (1 um^2); deepest undershoot at 8 fC 16 mV at tt against 8 and 22 mV (CSA with its bias alone, `.noise` of REF in the AZ state from the jitter netlist); `jitter` then read 59.1 e at ss_hot | 2 |
+| C13 | a hit near the threshold stays above the trip for only ~25 ns, too short for the discriminator at that overdrive, so the hit threshold lay 3.6-4.2 mV above the slow ramp's trip (D33) | the return: the 50 nA tail returns a near-threshold pulse with Cf/gm ~36 ns at tt | tail a VBK unit and a 2-stack (37.5 nA): nominal hit thresholds 80-100 e lower at tt, ff_hot and ss_hot (`nearthr`, 0.784 V). ENC 170.9 / 164.3 / 174.4 / 192.4 e (`enc`), frozen noise 50.0 / 47.8 / 51.9 / 57.6 e (`jitter`), ToT ~28 ns/fC. Two L = 10 units (40 nA) gave the same thresholds within a bisection step. csa_out settles more slowly after GAP's dump (D26): `azhit` ref_err 190 uV at ss_hot (128 uV before, limit 200) | 1 |
 
 ## Discriminator (gempix_disc)
 
@@ -62,6 +63,11 @@ mark it out of reach.
 | D33 | 5 us into OFF three gate nets of the control leaf sat off the rails (`pdown`, ff_hot: VBZ and B 0.34 V, VBNL 0.38 V, HA 0.22 V) against "power-down drives every gate to a rail" (third review, G4) | the local diodes VBZ and VBNL and the watch's mirror diode HA lost their current with VBP at VDDA and only decayed through their own channels; B follows VBZ through its closed switch | NMOS clamps on BEB (W=0.42 L=0.5, as the other clamps) on VBZ, VBNL and HA. `pdown` now reads every MOS gate net of the four cells from the run's netlist (71 nets with D34's window; the drawn core's dummies with drain, gate and source on one net left out, VBL left to the column DAC): none off the rails at tt, ss_cold, ff_hot and ss_hot; ipd 0.73 / 0.72 / 2.54 / 0.47 nA (8.26 nA at ff_hot before) | 1 |
 | D34 | a 1 fC hit 5 ns before AZ rose passed the hit watch and the check and left the threshold 319 e high (`azpre`, tt, nominal); 1 fC at 20 and 60 ns and 4 fC at 5, 20 and 60 ns repeated the correction, the 1 fC ones through the check alone, their REF left 4.7 to 5.9 mV high (third review, G2) | in WAIT the bypass tied REF to csa_out, so REF rode the pulse and kept it once AZ opened the bypass, while the watch trips only on csa_out above REF. REF's ~250 fF on csa_out also slowed the pulse's rise, so only its rest showed as lift after AZ rose | attempt 1, a 3:4 pair on the watch's tail for the other sign (11% of the tail, no more current): it did not trip on REF 30 mV above csa_out within ~200 ns, and the 20 and 60 ns cases were caught by the check alone; attempt 2, the same with 100 kOhm in the bypass: the faster pulse left REF 2.7 and 3.7 mV high, between 40 e and the check, +302 and +404 e. Kept (attempt 3): a second bypass timer sets W 0.61 (ff_hot), 0.90 (tt), 1.16 (ss_hot) and 1.27 us (ss_cold) after BIAS_EN, once csa_out has settled from RST; W opens the bypass and arms the watch, so the rest of WAIT is filtered and watched like AZ. E, its node, needed a third series device on BE in the latch, which at tt held E at 0.29 V against its OFF clamp. `azpre`: 6 of 6 at tt, ss_cold, ff_hot and ss_hot, each caught by the watch, the repeated thresholds +3.2, +9.0, +7.5 and +16.1 e off the clean one. Open: a hit in the ~100 ns before W is still handed to REF and then filtered for 1.1 (ss_cold) to 1.8 us (ff_hot), which leaves ~0.9 mV (~110 e) for 1 fC at ss_cold (estimate); GAP ends before W, so its bypass stays closed until AZ | 3 |
 | D35 | phase margin 52.4 deg in WAIT at ff_hot with 100 fF (61.4 deg at tt) once `stab` loaded OUT with gempix_disc instead of 25 fF (third review, G7) | with the bypass closed REF's ~250 fF hung on csa_out through the ~1.5 kOhm switch, a second pole at the output | res_high_po in series with the bypass: 100 kOhm gave 120.8 deg but moved azhit_ref to -164 uV at ss_cold (REF further behind csa_out's rise after GAP's dump, D26); 25 kOhm 68.5 deg. Kept 50 kOhm: `stab` lowest over WAIT, its window, AZ and READY at 0 and 100 fF 80.4 / 76.3 / 83.2 / 79.0 deg (tt / ss_cold / ff_hot / ss_hot), WAIT itself 84.8 deg at ff_hot with 100 fF; azhit_ref -64 / -103 / -93 / -115 uV; `enc` with the discriminator in READY on OUT 174.9 / 168.2 / 179.1 / 196.7 e | 3 |
+| D36 | the threshold for 1 ns hits outside 1200-1800 e at every corner once the locked rows took it (design review G1): 2016 / 2355 / 1830 / 2323 e at tt / ss_cold / ff_hot / ss_hot at VTHH 0.861 V (`nearthr`, nominal) | a hit near the threshold needs 3.6-4.2 mV above the slow ramp's trip (G11), and Cf's MIM corner spreads the gain 1.37 times from ss to ff_hot, so no VTHH leaves 100 e on both sides with margin; lowering VTHH also moves the point where `jitter` takes the slope down the CSA's edge | attempt 1, VTHH alone: 0.80 V gave 1415 / 1645 / 1316 / 1634 e (~0.802 V for the window, 25-30 e inside the 100 e band), but `jitter` 148.1 ps at ff_hot and 155.0 ps at ss_hot (limit 150). Attempt 2, a current armed at THR into the push-pull's high-impedance node X (a tenth of the unit, as a sink on the mirror's diode P; a VBP stack straight into X kicked VBP through its channel and lifted csa_out by 60 mV at each edge): ratio of the ends 1.17 at 0.78 V (1404 / 1568 / 1382 / 1623 e), but `jitter` takes its slope where REF is crossed, below the real trip, and read 166 and 170 ps; `tot` 6.24% at ff_hot. Attempt 3, the same part of the threshold as a step into B through a MIM unit from PU (XCB), which `jitter` sees, with the mirror MP1/MP2 at L = 0.15 (a hit fired ~0.7 mV earlier): 1404 / 1546 / 1459 / 1612 e at 0.784 V, `jitter` 143 ps at ss_hot, but `dcore` 0.708 mV at tt (the replica's offset over a lower push-pull gain); at L = 0.25, 0.384 mV (tt) and 0.600 mV (ff_hot). Kept: XCB, the mirror at L = 0.5, the Krummenacher tail at 37.5 nA (C13), the hysteresis sink a fifth of the unit (D39), VTHH 0.787 V, with D37 and D40: 1415 / 1557 / 1393 / 1623 e (`nearthr`, nominal), 2.5 to 3.6 mV above the slow ramp's trip, `jitter` 120.9 / 115.7 / 125.1 / 143.1 ps, `dcore` 0.295 / 0.265 / 0.495 mV (tt / ss_cold / ff_hot) | 3 |
+| D37 | the check's margin above the trip (P1): 3.7 / 3.7 / 2.7 / 3.9 mV at VTHH 0.861 V and 0.7 / 0.9 / -0.2 / 0.8 mV at 0.80 V, against ~1.7 mV rms of csa_out in AZ (project row: a false repeat at most once in 1e4 corrections, ~6.5 mV) | Cth_dn was one unit, so the check stepped by half the threshold step, which centring shrinks | Cth_dn four units taken from Ch (C_REF unchanged, Ch 19), the check twice the threshold step: csa_out - REF at the end of CHK less the slow ramp's trip with B's step left out (the CHK state) 10.2 / 10.5 / 8.9 / 10.5 mV at 0.787 V, 8.5 / 9.1 / 6.6 / 8.9 mV against the trip in READY (`thresh --at dv_fast=4m`, nominal, read by hand). Five units gave 13.3 / 13.7 / 12.0 / 13.7 mV, but `model` then found no check trip at tt: its CHK ramp ends 14 mV under the baseline | 2 |
+| D38 | `nearthr` at ff_hot and VTHH 0.80 V: the probe 30 e above the firing bound read no pulse (pulses_near 0) | the bisection's last firing hit (1311 e) gave a runt: Y rose to 0.78 V and DOUT to 0.94 V, just under half the supply, then fell as csa_out returned. The pulse counter needs a pass above vdd/2 plus 5% before it sees a fall, so it joined the runt with the probe's pulse 1 us later and counted none for the probe. The decision is not regenerative until HY switches, which needs DCB to pass the NAND's threshold | not a history effect of the circuit: every hit of that run fired once the charge was a few e above the bound. Open as a bench matter (the runt counted as a pulse); a runt window of a few e at the threshold remains | 1 |
+| D39 | `tot` 5.32% at ff_hot (limit 5%) after D36 and C13 | the lower static threshold: the falling edge comes nearer the baseline, where a small hit's tail is slow; the hysteresis in input terms is largest at ff_hot (lowest preamplifier gain) | hysteresis sink a fifth of the unit (five stacked VBNL units): 3.93 / 1.89 / 4.59 / 2.89% (`tot`); `nearthr` one pulse each and no retrigger at every corner | 1 |
+| D40 | p_active 91.25 uW at tt after D36 (`pixel`; 90.99 uW in CI before, analog part 82.3 against ~82.0 uW) | B's step at THR lifts MU's gate by ~15 mV for the whole of READY, so the push-pull mirror's diode branch carries ~0.2 uA more | the decision pull-up's local diode fed by a 2-stack of VBNL units (0.5 uA) and twice as long as the pull-up, which still carries ~1 uA: -0.5 uA: p_active 90.04 uW (`pixel`, tt). Thresholds, pulses and kicks as before (`nearthr`, within a bisection step), `tot` 4.57% at ff_hot, `dcore` 0.295 / 0.495 mV (tt / ff_hot) | 1 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
@@ -197,6 +203,11 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
     with VTHH 0.866 V the means read 1806 e (ss_cold) and 1290 e (ff_hot), a ratio of 1.40. VTHH 0.861 V
     centres the window (~1755 and ~1255 e by the step's slope of 11.1 and 6.75 e per mV of VTHH); the whole
     run's 40-sample means are in the README's table.
+  - Attempt 5, on 1 ns hits (the rows since the third review, G1; D36, C13, D39): the threshold step split
+    between REF and the push-pull's input B, the Krummenacher tail at 37.5 nA, VTHH 0.787 V. Nominal
+    bisection (`nearthr`): 1415 / 1557 / 1393 / 1623 e at tt / ss_cold / ff_hot / ss_hot, 93 e above 1300
+    and 77 e below 1700. Not yet run under mismatch: the `thresh` bench prints no thr_hit_e yet. Its slow
+    ramp over 8 samples (`thresh --samples 8`) spreads 18.6 / 16.7 / 41.2 / 19.4 e.
 - **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). First cut: 63.4 e at
   ff_hot (60.0 tt, 58.4 ss_cold; 69.4 e at ss_hot once that corner was locked); REF's sample of the CSA's
   low-frequency noise dominates.
