@@ -546,7 +546,8 @@ def disc_deck(env, pulse, near):
 .param vb={{vbase}} tr=0.2n
 VVBL vbl_s 0 {{vbl}}
 
-* ---- PHASES through kit buffers: bias on from the start, then AZ, release, CHK, THR, READY
+* ---- PHASES through kit buffers: OFF for 0.1 us (the control leaf's latches and timers start from it),
+* then WAIT, AZ, release, CHK, THR, READY
 VCAZ caz 0 pwl(0 0 {d['t_az']:g} 0 {{{d['t_az']:g}+tr}} {{vddd}} {d['t_azf']:g} {{vddd}} {{{d['t_azf']:g}+tr}} 0)
 VCAI cai 0 pwl(0 0 {d['t_az']:g} 0 {{{d['t_az']:g}+tr}} {{vddd}} {d['t_aif']:g} {{vddd}} {{{d['t_aif']:g}+tr}} 0)
 VCCK cck 0 pwl(0 0 {d['t_chr']:g} 0 {{{d['t_chr']:g}+tr}} {{vddd}} {d['t_chf']:g} {{vddd}} {{{d['t_chf']:g}+tr}} 0)
@@ -557,7 +558,8 @@ XBAI cai 0 0 vddd vddd azi sky130_fd_sc_hd__buf_2
 XBCK cck 0 0 vddd vddd chk sky130_fd_sc_hd__buf_2
 XBTH cth 0 0 vddd vddd thr sky130_fd_sc_hd__buf_2
 XBRD crd 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
-Vben bias_en 0 {{vddd}}
+VCBE cbe 0 pwl(0 0 0.1u 0 {{0.1u+tr}} {{vddd}})
+XBBE cbe 0 0 vddd vddd bias_en sky130_fd_sc_hd__buf_2
 
 * ---- INP: csa_out's stand-in, and the ladder's scaled near-threshold pulses on top
 VIN inp_m 0 pwl({pwl})
