@@ -22,7 +22,7 @@ mark it out of reach.
 | C10 | csa_out 13.3 mV below its baseline 200 ns after the 8 fC pulse ends, deepest 27.6 mV (`tot`, tt, first-cut CSA, with the new undershoot_mv figure) | the leakage mirror starves during every pulse: K1 is off and KM sinks through KM1's own falling current, 80 mV after 500 ns (CSA alone, tt). At the pulse's end K1 must first recharge KM (W=1 L=2 devices) before the mirror sinks again, and K2's current flows into IN meanwhile. An ideal mirror (a current-controlled source in place of KM1, KM2) left no undershoot | mirror W=0.5 L=1.5 (0.75 um^2, ~6.5 fF on KM) and a 50 nA tail, so K1 recharges a smaller KM twice as fast: undershoot_mv 0.13 / 0.50 / 0.04 / 0.70 mV, deepest 13.8 / 7.1 / 21.5 / 9.4 mV and gone within ~100 ns (`tot`, tt / ss_cold / ff_hot / ss_hot). ToT is now ~22 ns/fC, INL 0.74 / 1.69 / 2.50 / 0.80% | 1 |
 | C11 | frozen noise 63.2 e at ff_hot, 69.4 e at ss_hot (`jitter` thr_noise_e, project row at most 63 e) | REF's `.noise` in the AZ state (tt): 88% from the Krummenacher branch, the mirror's white noise 65% and the pair's 20%, 1/f 5%. Below the branch's corner csa_out carries its noise current over its net gm, so the power goes as 1/tail current | tail 25 -> 50 nA (two VBK units): 49.7 / 49.3 / 52.1 / 59.1 e (`jitter`, tt / ss_cold / ff_hot / ss_hot); the brute-force spread is under "Rows still missed" | 1 |
 | C12 | with a 0.5 um^2 mirror (W=0.5 L=1) and the 50 nA tail, frozen noise read 62.5 e at ss_hot (`jitter`, limit 63 e) | the mirror's 1/f noise grows as its area falls: 32% of REF's noise at ss_hot. The undershoot of C10 grows with the area (KM's charge), so the two pull the area apart | 0.75 um^2 (W=0.5 L=1.5), between the two: REF 432 uV at ss_hot against 459 uV (0.5 um^2) and 419 uV (1 um^2); deepest undershoot at 8 fC 16 mV at tt against 8 and 22 mV (CSA with its bias alone, `.noise` of REF in the AZ state from the jitter netlist); `jitter` then read 59.1 e at ss_hot | 2 |
-| C13 | a hit near the threshold stays above the trip for only ~25 ns, too short for the discriminator at that overdrive, so the hit threshold lay 3.6-4.2 mV above the slow ramp's trip (D33) | the return: the 50 nA tail returns a near-threshold pulse with Cf/gm ~36 ns at tt | tail a VBK unit and a 2-stack (37.5 nA): nominal hit thresholds 80-100 e lower at tt, ff_hot and ss_hot (`nearthr`, 0.784 V). ENC 170.9 / 164.3 / 174.4 / 192.4 e (`enc`), frozen noise 50.0 / 47.8 / 51.9 / 57.6 e (`jitter`), ToT ~28 ns/fC. Two L = 10 units (40 nA) gave the same thresholds within a bisection step. csa_out settles more slowly after GAP's dump (D26): `azhit` ref_err 190 uV at ss_hot (128 uV before, limit 200) | 1 |
+| C13 | a hit near the threshold stays above the trip for only ~25 ns, too short for the discriminator at that overdrive, so the hit threshold lay 3.6-4.2 mV above the slow ramp's trip (D36) | the return: the 50 nA tail returns a near-threshold pulse with Cf/gm ~36 ns at tt | tail a VBK unit and a 2-stack (37.5 nA): nominal hit thresholds 80-100 e lower at tt, ff_hot and ss_hot (`nearthr`, 0.784 V). ENC 170.9 / 164.3 / 174.4 / 192.4 e (`enc`), frozen noise 50.0 / 47.8 / 51.9 / 57.6 e (`jitter`), ToT ~28 ns/fC. Two L = 10 units (40 nA) gave the same thresholds within a bisection step. csa_out settles more slowly after GAP's dump (D26): `azhit` ref_err 190 uV at ss_hot (128 uV before, limit 200) | 1 |
 
 ## Discriminator (gempix_disc)
 
@@ -206,8 +206,10 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
   - Attempt 5, on 1 ns hits (the rows since the third review, G1; D36, C13, D39): the threshold step split
     between REF and the push-pull's input B, the Krummenacher tail at 37.5 nA, VTHH 0.787 V. Nominal
     bisection (`nearthr`): 1415 / 1557 / 1393 / 1623 e at tt / ss_cold / ff_hot / ss_hot, 93 e above 1300
-    and 77 e below 1700. Not yet run under mismatch: the `thresh` bench prints no thr_hit_e yet. Its slow
-    ramp over 8 samples (`thresh --samples 8`) spreads 18.6 / 16.7 / 41.2 / 19.4 e.
+    and 77 e below 1700. Under mismatch (`signoff sim ... thresh --samples 40`, the merged design of ab6cb4d,
+    before CI): thr_hit_e 1414 / 1538 / 1390 / 1602 e mean, 50.2 / 65.0 / 56.5 / 48.8 e rms; met. The hit's
+    excess over the slow ramp's trip (overdrive_e) spreads 34 / 56 / 31 / 35 e rms of its own, about as much
+    as the trip itself (37 / 36 / 47 / 36 e), so the dispersion on hits is larger than on the ramp.
 - **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). First cut: 63.4 e at
   ff_hot (60.0 tt, 58.4 ss_cold; 69.4 e at ss_hot once that corner was locked); REF's sample of the CSA's
   low-frequency noise dominates.
