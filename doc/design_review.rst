@@ -1,9 +1,10 @@
 Design review
 =============
 
-Both rounds of review of the gempix plan, and how each finding is handled. The first round read the plan
+Every round of review of the gempix plan, and how each finding is handled. The first round read the plan
 before any circuit existed (R1 to R8). The second round read the plan with the first cut in hand (S1 to
-S4), then ran the first cut and read its netlists (F1 to F11). Severity is the finding's own. A figure names
+S4), then ran the first cut and read its netlists (F1 to F11). The third round read and ran the corrected
+and drawn macro (G1 to G11) and then the plan of the next work (P1 to P5). Severity is the finding's own. A figure names
 its run: CI is ``signoff run`` on both configurations in ``.ci/run`` on a clean clone (see the README's
 results table for every corner). Figures are tt / ss_cold / ff_hot unless the row says otherwise.
 
@@ -132,3 +133,83 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
      - minor
      - REF, A and B on the MIM top plates; only the quiet preamplifier devices under the MIMs
      - layout script; LVS checks the plate order
+   * - G1
+     - the threshold rows measured a slow ramp's trip, not hits: a 1 ns hit needed ~540 e more (2016 / 2355 / 1830 / 2323 e at tt / ss_cold / ff_hot / ss_hot), outside 1200-1800 e at every corner
+     - serious (rows)
+     - ``thresh`` bisects 1 ns sensor hits in every sample (thr_hit_e, 10 e); part of the threshold step goes into the push-pull input B, whose input-referred share grows where the preamplifier's gain falls (ff_hot) and so tracks Cf's MIM corner; Krummenacher tail 37.5 nA; VTHH 0.787 V (failures D36, C13). Before CI, 40 samples: 1414 / 1538 / 1390 / 1602 e, 50 / 65 / 57 / 49 e rms
+     - ``thresh`` (rows thr_mean, thr_disp at four corners); ``nearthr``; ``model`` (row model_hit_thr)
+   * - G2
+     - a hit just before AZ rises reaches REF whole through the bypass; 1 fC 5 ns before AZ left the threshold 319 e high
+     - serious
+     - a window W ~0.6-1.3 us into WAIT opens the bypass and arms the hit watch, so the rest of WAIT is filtered and watched like AZ (failure D34). Open: a hit in the ~100 ns before W, a hit in GAP before a repeated AZ, and the window under mismatch (pending)
+     - ``azpre`` (row azpre_cases, 1 and 4 fC 5, 20, 60 ns before AZ) at every corner
+   * - G3
+     - power 1.8 times its budget, and nothing lists it
+     - serious
+     - the next issue (the analog power budget); p_active did not rise here (failure D40)
+     - ``pixel`` (row p_active); the power issue's split
+   * - G4
+     - OFF leaves VBNL, VBZ (and B) and HA off the rails
+     - serious
+     - clamps on BEB for VBZ, VBNL and HA, on BIAS_EN for the boost node BP (failures D33, B20)
+     - ``pdown`` reads every MOS gate net of the four cells from the run's netlist (row pdown_gates) at every corner
+   * - G5
+     - the refresh waits without bound for DCHK low
+     - serious
+     - the sequencer issue (a bound in clocks, then GAP)
+     - the sequencer issue's ``logic`` case
+   * - G6
+     - a repeat counted as good whatever it stored
+     - serious
+     - a case is good only with its threshold within 40 e of the clean one, repeated or not
+     - ``azhit`` and ``azpre`` (rows azhit_cases, azpre_cases); unit tests
+   * - G7
+     - csa_out loaded by an ideal 25 fF in ``enc`` and ``stab``; 56.3 deg in WAIT at ff_hot with REF's 250 fF on csa_out
+     - serious (stability)
+     - both benches load csa_out with gempix_disc in the state of each figure (READY for ENC; WAIT, the window, AZ and READY for stability); 50 kOhm in series with the bypass (failure D35)
+     - ``stab`` (row csa_pm, every state), ``enc`` (row enc) at every corner
+   * - G8
+     - the lock's own gaps: core_thr_disp at tt only, the threshold rows without ss_hot
+     - minor
+     - fixed in the lock
+     - ``dcore`` at three corners; ``thresh`` at four
+   * - G9
+     - ``make`` took half an hour
+     - minor
+     - ``make`` runs ``pixel_rtl`` (the RTL through d_cosim, ~30 s); CI keeps the kit cells in ``pixel``
+     - ``make``
+   * - G10
+     - ToT is coarse at 40 MHz (~22 ns/fC)
+     - minor
+     - the slower return of G1 gives ~28 ns/fC; the datasheet states a count's charge
+     - ``tot``; datasheet
+   * - G11
+     - the discriminator is slow near its threshold: DOUT rose 42 ns after a hit just above it
+     - minor
+     - not a row; ``nearthr`` prints the ToA delay from the threshold to 8 fC at every corner and the datasheet plots it; the model's comparator carries one pole for it
+     - ``nearthr`` (toa_thr11_ns, toa_2fc_ns); datasheet
+   * - P1
+     - a centred threshold shrinks the check, which stepped by half the threshold step
+     - serious (row)
+     - Cth_dn four units, the check at twice the threshold step (failure D37)
+     - ``jitter`` (row chk_false_repeat, at most 1e-4 a correction, nominal); ``thresh`` prints each sample's margin
+   * - P2
+     - the budget has no line for the control leaf
+     - open
+     - the power issue names the line that carries it
+     - the power issue
+   * - P3
+     - cutting the discriminator's current undoes the centring
+     - open
+     - the power issue re-centres VTHH on its final currents, with core_thr_disp and tot_lin_tr at ff_hot as guards
+     - the power issue
+   * - P4
+     - longer benches pass signoff's time-out
+     - minor
+     - G2's cases in their own bench (``azpre``, ~5 min a corner); CI prints each bench's wall time
+     - ``make test`` (``scripts/bench_times.py``)
+   * - P5
+     - no timed run reaches a refresh on the routed logic
+     - open
+     - the sequencer issue
+     - the sequencer issue's timed gate-level run
