@@ -82,7 +82,7 @@ Rh_b xdisc.xcore.b hb 1e20 noisy=0
 Vh_b hb 0 0
 
 .csparam ncalc={ncal} vdddc={vddd} t_azfc={t_azf} t_chrc={t_chr} t_chfc={t_chf} t_hitc={t_hit} t_calc={t_cal}
-.csparam vddc={vdd} t_rampc={t_ramp}
+.csparam vddc={vdd} t_rampc={t_ramp} t_thrc={t_thr}
 .tran 0.2n 12u
 .control
 save v(csa_out) v(xdisc.ref) v(xdisc.xcore.a) v(xdisc.xcore.b) v(xdisc.xcore.or) v(xdisc.xcore.og) v(dout)
@@ -113,9 +113,14 @@ option numdgt=12
 let csa_out = v(csa_out)
 let ref = v(xdisc.ref)
 let dout = v(dout)
-wrdata jitter.dat csa_out ref dout
+let pre_r = v(xdisc.xcore.or)
+let pre_g = v(xdisc.xcore.og)
+let b = v(xdisc.xcore.b)
+wrdata jitter.dat csa_out ref dout pre_r pre_g b
 echo "vdd $&vddc" > jitter.args
+echo "t_chr $&t_chrc" >> jitter.args
 echo "t_chf $&t_chfc" >> jitter.args
+echo "t_thr $&t_thrc" >> jitter.args
 echo "t_cal $&t_calc" >> jitter.args
 echo "t_ramp $&t_rampc" >> jitter.args
 echo "t_ramp_end $&t_ramp_end" >> jitter.args

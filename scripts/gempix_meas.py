@@ -366,16 +366,25 @@ def gauss_tail(x):
     return 0.5 * math.erfc(x / math.sqrt(2.0))
 
 
-def measure_jitter(data, vdd, t_chf, t_cal, t_ramp, t_ramp_end, vn_csa_az_uv):
-    """Figures of the `jitter` post step (P1): the check's margin (check_margin at the trip of the slow VBL
-    ramp from t_ramp, the first DOUT rise after it; none may come between the calibration pulse at t_cal and
-    the ramp), that margin over csa_out's noise in the AZ state (.noise, uV rms), and the chance that the
-    noise alone fails a clean check, its one-sided Gaussian tail."""
+def measure_jitter(data, vdd, t_chr, t_chf, t_thr, t_cal, t_ramp, t_ramp_end, vn_csa_az_uv):
+    """Figures of the `jitter` post step (P1): the check's margin, that margin over csa_out's noise in the AZ
+    state (.noise, uV rms), and the chance that the noise alone fails a clean check, its one-sided Gaussian
+    tail. The static trip comes from the slow VBL ramp from t_ramp (the first DOUT rise after it; none may
+    come between the calibration pulse at t_cal and the ramp), in READY. Part of the threshold step lifts B
+    from THR's rise at t_thr, which the check does not see, so the margin is taken on the preamplifier's
+    output OR - OG: its value 5 ns before CHK falls, less its value at the trip, plus B's own step over B's
+    coupling from OG (both read at the CHK and THR edges), all over the preamplifier's gain from the check
+    step. A's coupling from OR is taken equal to B's from OG; A carries less gate than B, so B's step is
+    overstated by up to ~20% at the input. The margin against csa_out - REF alone, which counts B's step as
+    if it acted in CHK (a lower bound), is printed beside it."""
     t = column(data, "time")
     csa = column(data, "csa_out")
     ref = column(data, "ref")
-    if not t[0] < t_chf < t_cal < t_ramp < t_ramp_end:
-        raise MeasureError("CHK's fall, the calibration pulse and the ramp are not in order")
+    pre_g = column(data, "pre_g")
+    vd = [r - g for r, g in zip(column(data, "pre_r"), pre_g)]
+    b = column(data, "b")
+    if not t[0] < t_chr < t_chf < t_thr < t_cal < t_ramp < t_ramp_end:
+        raise MeasureError("CHK's rise and fall, THR's rise, the calibration pulse and the ramp are not in order")
     if vn_csa_az_uv <= 0:
         raise MeasureError(f"csa_out's noise in AZ is {vn_csa_az_uv:g} uV, not positive")
     rises = dout_rises(t, column(data, "dout"), vdd, t_cal)
@@ -383,9 +392,27 @@ def measure_jitter(data, vdd, t_chf, t_cal, t_ramp, t_ramp_end, vn_csa_az_uv):
         raise MeasureError(f"DOUT rose at {rises[0] * 1e6:.3f} us, before the ramp")
     if not rises or rises[0] > t_ramp_end:
         raise MeasureError("DOUT did not rise during the ramp: no static trip")
-    margin = check_margin(t, csa, ref, t_chf, rises[0])
+
+    def at(y, when):
+        return interp_at(t, y, when)
+    t_h, t_c, t_t0, t_t1 = t_chr - 1e-9, t_chf - 5e-9, t_thr - 1e-9, t_thr + 100e-9
+    step_in = (at(csa, t_c) - at(ref, t_c)) - (at(csa, t_h) - at(ref, t_h))
+    if step_in <= 0:
+        raise MeasureError("the check step did not raise csa_out - REF")
+    pre_gain = (at(vd, t_c) - at(vd, t_h)) / step_in
+    if pre_gain <= 0:
+        raise MeasureError(f"the preamplifier's output moved against the check step (gain {pre_gain:g})")
+    d_og = at(pre_g, t_c) - at(pre_g, t_h)
+    if d_og >= 0:
+        raise MeasureError("OG did not fall with the check step")
+    coupling = (at(b, t_c) - at(b, t_h)) / d_og
+    if not 0 < coupling <= 1:
+        raise MeasureError(f"B follows OG by {coupling:g}, not a capacitive share")
+    b_own = (at(b, t_t1) - at(b, t_t0)) - coupling * (at(pre_g, t_t1) - at(pre_g, t_t0))
+    margin = (at(vd, t_c) - at(vd, rises[0]) + b_own / coupling) / pre_gain
     sigma = margin / (vn_csa_az_uv * 1e-6)
-    return {"chk_margin_mv": margin * 1e3, "chk_sigma": sigma, "chk_false_rate": gauss_tail(sigma)}
+    return {"chk_margin_mv": margin * 1e3, "chk_margin_ready_mv": check_margin(t, csa, ref, t_chf, rises[0]) * 1e3,
+            "chk_b_step_mv": b_own * 1e3, "chk_sigma": sigma, "chk_false_rate": gauss_tail(sigma)}
 
 
 def dout_rises(t, dout, vdd, t_from=None):
@@ -1302,7 +1329,8 @@ def measure(bench, folder):
         write_curve(os.path.join(folder, "nearthr_toa.csv"), curve, ["charge_e", "toa_ns"])
         return fig
     if bench == "jitter":
-        return measure_jitter(data, *_need(args, "vdd", "t_chf", "t_cal", "t_ramp", "t_ramp_end", "vn_csa_az_uv"))
+        return measure_jitter(data, *_need(args, "vdd", "t_chr", "t_chf", "t_thr", "t_cal", "t_ramp",
+                                           "t_ramp_end", "vn_csa_az_uv"))
     if bench == "refresh":
         return measure_refresh(data, *_need(args, "vdd", "t_hit_thr", "t_hit_end", "t_cal1", "t_ramp1",
                                             "t_cal2", "t_ramp2", "q_cal_e"))

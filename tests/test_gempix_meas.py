@@ -826,21 +826,30 @@ class NearThr(unittest.TestCase):
         self.assertEqual(rows[1].split(","), ["1000", "21"])
 
 
-def jitter_record(chk_mv=6.8, trip_mv=1.7, extra=None):
-    """jitter's transient: CHK falls at 3.125 us with csa_out chk_mv over REF, REF then 12 mV over csa_out; the
-    2 fC hit fires DOUT at 4.2 us, the calibration pulse at 5.2 us does not; a ramp of csa_out from 5.45 us,
-    20 mV/us, trips DOUT where csa_out is trip_mv over REF. The check's margin is chk_mv - trip_mv."""
+def jitter_record(chk_mv=6.8, trip_mv=1.7, extra=None, b_step_mv=0.0, gain=4.0, share=0.8):
+    """jitter's transient: CHK from 2.625 to 3.125 us lowers REF by chk_mv, then REF sits 12 mV over csa_out;
+    the 2 fC hit fires DOUT at 4.2 us, the calibration pulse at 5.2 us does not; a ramp of csa_out from
+    5.45 us, 20 mV/us, trips DOUT where csa_out is trip_mv over REF. OR - OG is gain times csa_out - REF
+    less the trip's own offset, split evenly; B follows OG by share and steps by b_step_mv of its own at
+    THR's rise (3.1375 us), which the trip in READY carries as b_step_mv / (share * gain) at the input. The
+    check's margin is chk_mv less that offset."""
     t = grid(0, 7e-6, 1e-9)
     t_ramp = 5.45e-6
     t_trip = t_ramp + (12e-3 + trip_mv * 1e-3) / 20e3
     csa = [0.5 + (20e3 * (x - t_ramp) if x > t_ramp else 0.0) for x in t]
     ref = [0.5 - (chk_mv * 1e-3 if 2.625e-6 < x < 3.125e-6 else 0.0) + (12e-3 if x >= 3.125e-6 else 0.0)
            for x in t]
+    offset = trip_mv * 1e-3 - b_step_mv * 1e-3 / (share * gain)
+    vd = [gain * (c - r - offset) for c, r in zip(csa, ref)]
+    pre_r = [0.5 + v / 2 for v in vd]
+    pre_g = [0.5 - v / 2 for v in vd]
+    b = [0.9 + share * (g - 0.5) + (b_step_mv * 1e-3 if x >= 3.1375e-6 else 0.0) for x, g in zip(t, pre_g)]
     dout = ramp_edges(sorted([(4.23e-6, VDD), (4.33e-6, 0.0), (t_trip, VDD)] + (extra or [])), t, width=1e-9)
-    return gm.read_wrdata(write({"time": t, "csa_out": csa, "ref": ref, "dout": dout}))
+    return gm.read_wrdata(write({"time": t, "csa_out": csa, "ref": ref, "dout": dout, "pre_r": pre_r,
+                                 "pre_g": pre_g, "b": b}))
 
 
-JITTER_ARGS = (VDD, 3.125e-6, 5.2e-6, 5.45e-6, 6.5e-6)
+JITTER_ARGS = (VDD, 2.625e-6, 3.125e-6, 3.1375e-6, 5.2e-6, 5.45e-6, 6.5e-6)
 
 
 class Jitter(unittest.TestCase):
@@ -853,13 +862,23 @@ class Jitter(unittest.TestCase):
 
     def test_margin_sigma_and_rate(self):
         f = gm.measure_jitter(jitter_record(6.8, 1.7), *JITTER_ARGS, 1700.0)
-        self.assertAlmostEqual(f["chk_margin_mv"], 5.1, delta=0.025)
+        self.assertAlmostEqual(f["chk_margin_mv"], 5.1, delta=0.03)
+        self.assertAlmostEqual(f["chk_margin_ready_mv"], 5.1, delta=0.03)
+        self.assertAlmostEqual(f["chk_b_step_mv"], 0.0, delta=0.01)
         self.assertAlmostEqual(f["chk_sigma"], f["chk_margin_mv"] / 1.7, places=9)
-        self.assertAlmostEqual(f["chk_false_rate"], 1.35e-3, delta=0.05e-3)
+        self.assertAlmostEqual(f["chk_false_rate"], 1.35e-3, delta=0.06e-3)
+
+    def test_b_step_is_not_in_the_check(self):
+        # B's own 9.6 mV step lifts the READY trip by 9.6 / (0.8 * 3) = 4 mV at the input; the check does not
+        # see it
+        f = gm.measure_jitter(jitter_record(10.0, 6.0, b_step_mv=9.6, gain=3.0), *JITTER_ARGS, 1700.0)
+        self.assertAlmostEqual(f["chk_margin_mv"], 8.0, delta=0.03)
+        self.assertAlmostEqual(f["chk_margin_ready_mv"], 4.0, delta=0.03)
+        self.assertAlmostEqual(f["chk_b_step_mv"], 9.6, delta=0.01)
 
     def test_negative_margin_repeats_most_checks(self):
         f = gm.measure_jitter(jitter_record(6.8, 8.5), *JITTER_ARGS, 1700.0)
-        self.assertAlmostEqual(f["chk_margin_mv"], -1.7, delta=0.025)
+        self.assertAlmostEqual(f["chk_margin_mv"], -1.7, delta=0.03)
         self.assertAlmostEqual(f["chk_false_rate"], 0.8413, delta=0.005)
 
     def test_rise_before_the_ramp_fails(self):
@@ -875,13 +894,20 @@ class Jitter(unittest.TestCase):
         with self.assertRaises(gm.MeasureError):
             gm.measure_jitter(jitter_record(), *JITTER_ARGS, 0.0)
 
+    def test_swapped_outputs_fail(self):
+        d = jitter_record()
+        d["pre_r"], d["pre_g"] = d["pre_g"], d["pre_r"]
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_jitter(d, *JITTER_ARGS, 1700.0)
+
     def test_settings_from_the_deck(self):
         folder = tempfile.mkdtemp()
         os.replace(write(jitter_record()), os.path.join(folder, "jitter.dat"))
-        text = "vdd 1.8\nt_chf 3.125E-06\nt_cal 5.2E-06\nt_ramp 5.45E-06\nt_ramp_end 6.5E-06\n"
+        text = ("vdd 1.8\nt_chr 2.625E-06\nt_chf 3.125E-06\nt_thr 3.1375E-06\nt_cal 5.2E-06\nt_ramp 5.45E-06\n"
+                "t_ramp_end 6.5E-06\n")
         with open(os.path.join(folder, "jitter.args"), "w") as f:
             f.write(text + "vn_csa_az_uv 1700\n")
-        self.assertAlmostEqual(gm.measure("jitter", folder)["chk_sigma"], 3.0, delta=0.015)
+        self.assertAlmostEqual(gm.measure("jitter", folder)["chk_sigma"], 3.0, delta=0.02)
         with open(os.path.join(folder, "jitter.args"), "w") as f:
             f.write(text)
         with self.assertRaises(gm.MeasureError):
