@@ -60,7 +60,7 @@ DOUT     _________________________________________________________________/â€¾â€
 | WAIT | 64 (RST the first 16) | bias settles, REF is brought onto csa_out through the bypass |
 | AZ | 32 | Cs stores the preamplifier's offset, REF follows csa_out through 1 MOhm |
 | release | 1 | AZ falls, AZI half a clock later |
-| CHK | 20 | REF lowered by half the step; the discriminator must read high, or GAP (16) and AZ again |
+| CHK | 20 | REF lowered by twice the step; the discriminator must read high, or GAP (16) and AZ again |
 | THR | 8 | REF lifted by the threshold step |
 | READY | 4096 | hits are taken; then a refresh from GAP and AZ |
 
@@ -95,7 +95,8 @@ ff_hot and ss_hot (1393 to 1623 e, nominal).
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistance and capacitance), ff_hot (1.9 V,
 70 C, low) and ss_hot (1.7 V, 70 C, high). The threshold rows run 40 fixed-seed mismatch samples at tt,
-ss_cold and ff_hot. The drawn core is simulated extracted in every bench that includes it, and the CSA, the
+ss_cold, ff_hot and ss_hot, each sample's threshold the charge at which a 1 ns sensor hit fires (a bisection
+to 10 e). The drawn core is simulated extracted in every bench that includes it, and the CSA, the
 bias cell and the control logic are schematic.
 
 <!-- characteristics begin -->
@@ -143,13 +144,20 @@ spread is an estimate of sqrt(thr_disp^2 + thr_noise_e^2), listed beside thr_dis
 
 ## Curves
 
-![threshold after correction, 40 samples at each corner](ds_threshold.png)
+![threshold for 1 ns hits after correction, 40 samples at each corner](ds_threshold.png)
+
+![ToA against the charge of a 1 ns hit, nominal, each corner](ds_toa.png)
+
+The ToA curve is `nearthr` at each corner (nominal circuit): the delay from the hit's start to DOUT's
+rise, from just above the threshold to 8 fC. Near the threshold the discriminator needs more than one
+40 MHz clock (30 to 35 ns at 1.1 times the threshold), so a hit's time stamp there walks by one or two
+counts against a large hit's; above about 0.5 fC the delay is within one clock of its 8 fC value.
 
 ![ToT against charge, the model at tt over the transistors at each corner](ds_tot.png)
 
 The model's curve is `make model-curve` at tt. Its parameters come from the blocks' runs at that corner,
-and its comparator delay is taken from a 4 fC pulse, so the model reads a few ns long at 8 fC and short at
-1 fC (doc/model.md).
+and its comparator delays are taken from a 4 fC pulse, so the model reads a few ns long at 8 fC and short at
+1 fC (doc/model.md). One count of the 40 MHz clock is about 0.9 fC of ToT at tt.
 
 ![ENC against detector capacitance, 5 nA leakage](ds_enc.png)
 
