@@ -124,10 +124,9 @@ XRR1 INP NR1 VSSA sky130_fd_pr__res_high_po w=0.35 l=106
 XRR2 NR1 NR2 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
 XRR3 NR2 NR3 VSSA sky130_fd_pr__res_high_po w=0.35 l=424
 XRR4 NR3 NR VSSA sky130_fd_pr__res_high_po w=0.35 l=106
-* bypass FS across the resistor, with a half-size dummy on NR. XRB (50 kOhm) keeps REF's ~250 fF off
-* csa_out: tied through the switch alone it left the CSA 52 deg of phase margin in WAIT (ff_hot, 100 fF).
-* More resistance leaves REF further behind csa_out's rise after GAP's dump
-XRB INP NB VSSA sky130_fd_pr__res_high_po w=0.35 l=53
+* bypass FS across the resistor, with a half-size dummy on NR. XRB (25 kOhm) keeps REF's ~250 fF off
+* csa_out's loop in WAIT and GAP; more resistance leaves REF behind csa_out's rise after GAP's dump
+XRB INP NB VSSA sky130_fd_pr__res_high_po w=0.35 l=26.5
 XSF NB FS NR VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIF FS FSB VDDA VSSA gempix_disc_inv
 XDF NR FSB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

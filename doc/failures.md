@@ -68,6 +68,7 @@ mark it out of reach.
 | D38 | `nearthr` at ff_hot and VTHH 0.80 V: the probe 30 e above the firing bound read no pulse (pulses_near 0) | the bisection's last firing hit (1311 e) gave a runt: Y rose to 0.78 V and DOUT to 0.94 V, just under half the supply, then fell as csa_out returned. The pulse counter needs a pass above vdd/2 plus 5% before it sees a fall, so it joined the runt with the probe's pulse 1 us later and counted none for the probe. The decision is not regenerative until HY switches, which needs DCB to pass the NAND's threshold | not a history effect of the circuit: every hit of that run fired once the charge was a few e above the bound. Open as a bench matter (the runt counted as a pulse); a runt window of a few e at the threshold remains | 1 |
 | D39 | `tot` 5.32% at ff_hot (limit 5%) after D36 and C13 | the lower static threshold: the falling edge comes nearer the baseline, where a small hit's tail is slow; the hysteresis in input terms is largest at ff_hot (lowest preamplifier gain) | hysteresis sink a fifth of the unit (five stacked VBNL units): 3.93 / 1.89 / 4.59 / 2.89% (`tot`); `nearthr` one pulse each and no retrigger at every corner | 1 |
 | D40 | p_active 91.25 uW at tt after D36 (`pixel`; 90.99 uW in CI before, analog part 82.3 against ~82.0 uW) | B's step at THR lifts MU's gate by ~15 mV for the whole of READY, so the push-pull mirror's diode branch carries ~0.2 uA more | the decision pull-up's local diode fed by a 2-stack of VBNL units (0.5 uA) and twice as long as the pull-up, which still carries ~1 uA: -0.5 uA: p_active 90.04 uW (`pixel`, tt). Thresholds, pulses and kicks as before (`nearthr`, within a bisection step), `tot` 4.57% at ff_hot, `dcore` 0.295 / 0.495 mV (tt / ff_hot) | 1 |
+| D41 | after a repeated correction REF ended 312 uV below csa_out at ss_hot and 211 uV at ss_cold (`azhit`, row azhit_ref, limit 200 uV; -19 / -2 uV at tt / ff_hot), once the 37.5 nA Krummenacher tail (C13) and the 50 kOhm bypass resistor (D35) met in one design; each alone had read 190 and -115 uV at ss_hot | GAP's dump leaves csa_out rising at the repeated AZ's start, the lower tail slows that rise, and the bypass resistor leaves REF further behind it | XRB 25 kOhm: azhit_ref +0.8 / -88 / -49 / -83 uV (tt / ss_cold / ff_hot / ss_hot, `signoff sim`, nominal); `stab` at least 75.8 deg over the states at every corner run | 1 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
