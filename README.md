@@ -54,7 +54,9 @@ missed and the open review cases are listed in `signoff/pending`, which CI print
 
 `signoff run` covers `signoff/gempix.toml` (the macro, kind models: four corners, 40 fixed-seed mismatch
 samples a corner for the threshold rows) and `signoff/gempix_disc.toml` (the drawn core, kind analog: DRC,
-LVS and the core's own dispersion). `.noise` rows are estimates, because ngspice's devices are silent in
+LVS and the core's own dispersion at three corners). A sample's threshold is the charge at which a 1 ns
+sensor hit fires after its one correction, found by bisection to 10 e in the same run (`thresh`); the slow
+ramp's trip is printed beside it (thr_e), with the hit's excess (overdrive_e). `.noise` rows are estimates, because ngspice's devices are silent in
 transient. The combined dispersion beside thr_disp adds the noise a correction freezes (thr_noise_e, a
 `.noise` estimate) in quadrature; it is an estimate, not a row.
 <!-- results begin -->
@@ -107,21 +109,22 @@ from each run's `spec/values.csv` and `spec/table.md`.
 | core_thr_disp | 0.312 |  |  |  | <= 0.6 | mV | core extracted, rest schematic | met |
 <!-- results end -->
 
-The core's own row (core_thr_disp, 40 samples) runs at tt alone, the locked row naming no other corner;
-`signoff sim` of `dcore` (40 samples) at ss_cold and ff_hot gave 0.295 and 0.483 mV on the design of b0bb8a1. The mismatch rows run only at the
-corners they name, so the threshold rows have no ss_hot column. The datasheet (doc/datasheet.md) gives the
-characteristics as min, typ and max with the curves. Crossings outside the locked corners are in `doc/crossings.md`.
+The mismatch rows run only at the corners they name: the threshold rows at all four, the core's own row
+at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.md) gives the characteristics as min, typ and max
+with the curves. Crossings outside the locked corners are in `doc/crossings.md`.
 
 ## Model
 
 The real-number model (`model/gempix_fe.sv`, SystemVerilog for Icarus) follows the circuit's equations: the
 CSA as a charge integrator with two lags, the Krummenacher pair's weak-inversion split and its leakage
 mirror as a diode node, a reference filtered in AZ and held, the check and threshold steps, the residual
-offset and frozen noise, a comparator with hysteresis and two delays, the hit watch and the output gate.
+offset and frozen noise, a comparator with hysteresis, one pole and two delays, the hit watch and the output
+gate.
 `model/gempix_pixel.sv` wraps it with the sequencer's own RTL. The command bench `model` takes every
 parameter from block simulations at the corner (the CSA with its bias, its `.noise`, and the discriminator
 with the drawn core extracted), runs the model over 15 charges from 1 to 8 fC for `tot_inl_pct`, and
-compares its ToT at 4 fC with a run of the whole macro on transistors for `tot4_err_pct`. `doc/model.md`
+compares its ToT at 4 fC and its threshold for 1 ns hits with a run of the whole macro on transistors
+(`tot4_err_pct`, `thr_hit_err_pct`). `doc/model.md`
 lists the parameters and their extraction. `make model-curve` writes the model's full ToT curve and
 threshold scans into `build/model/`.
 
