@@ -4,26 +4,26 @@
 
 module gempix_fe #(
     // CSA (defaults: the bench model's extraction at tt)
-    parameter real GAIN         = 6.31e13,   // V/C, charge held on the feedback capacitance to csa_out
-    parameter real T_RISE       = 1.53e-9,   // s, each of two lags from IN onto the feedback
-    parameter real I_TAIL       = 46.6e-9,   // A, Krummenacher tail: the return saturates at I_TAIL - I_LEAK
-    parameter real V_PAIR       = 46.7e-3,   // V, the pair's n kT/q at csa_out
-    parameter real T_MIRROR     = 20.3e-9,   // s, the leakage mirror's time constant at its rest current
+    parameter real GAIN         = 6.32e13,   // V/C, charge held on the feedback capacitance to csa_out
+    parameter real T_RISE       = 1.57e-9,   // s, each of two lags from IN onto the feedback
+    parameter real I_TAIL       = 35.5e-9,   // A, Krummenacher tail: the return saturates at I_TAIL - I_LEAK
+    parameter real V_PAIR       = 46.8e-3,   // V, the pair's n kT/q at csa_out
+    parameter real T_MIRROR     = 25.9e-9,   // s, the leakage mirror's time constant at its rest current
     parameter real I_LEAK       = 5e-9,      // A, sensor leakage out of IN
-    parameter real V_BASE       = 0.464,     // V, csa_out at rest
+    parameter real V_BASE       = 0.468,     // V, csa_out at rest
     parameter real T_SETTLE     = 0.2e-6,    // s, csa_out's approach to V_BASE once the bias is on
-    parameter real V_NOISE      = 1.7e-3,    // V rms, noise at csa_out
-    parameter real T_NOISE      = 11e-9,     // s, correlation time of that noise (the peaking time)
+    parameter real V_NOISE      = 1.69e-3,   // V rms, noise at csa_out
+    parameter real T_NOISE      = 11.8e-9,   // s, correlation time of that noise (the peaking time)
     // discriminator
-    parameter real V_STEP       = 12.4e-3,   // V, REF's lift in THR
-    parameter real V_CHECK      = 6.2e-3,    // V, REF's drop in CHK
-    parameter real V_OFFSET     = 1.0e-3,    // V, mean residual offset after the correction
+    parameter real V_STEP       = 6.26e-3,   // V, REF's lift in THR
+    parameter real V_CHECK      = 15.6e-3,   // V, REF's drop in CHK
+    parameter real V_OFFSET     = 3.91e-3,   // V, mean residual offset after the correction
     parameter real SIGMA_OFFSET = 0.25e-3,   // V rms, residual offset spread, one draw a pixel
     parameter real SIGMA_FROZEN = 0.45e-3,   // V rms, noise frozen on REF, one draw a correction
-    parameter real V_HYST       = 5.2e-3,    // V, armed while THR or READY is high
-    parameter real T_POLE       = 0.0,       // s, the push-pull node's pole on a rising overdrive
-    parameter real T_DELAY_RISE = 14.5e-9,   // s, decision to DCHK's rise
-    parameter real T_DELAY_FALL = 23.0e-9,   // s, crossing to DCHK's fall, after a 4 fC pulse
+    parameter real V_HYST       = 4.88e-3,   // V, armed while THR or READY is high
+    parameter real T_POLE       = 11.8e-9,   // s, the push-pull node's pole on a rising overdrive
+    parameter real T_DELAY_RISE = 12.3e-9,   // s, decision to DCHK's rise
+    parameter real T_DELAY_FALL = 13.9e-9,   // s, crossing to DCHK's fall, after a 4 fC pulse
     parameter real T_REF        = 0.28e-6,   // s, reference filter (1 MOhm on REF) in AZ
     parameter real T_BYPASS     = 60e-9,     // s, every control low this long closes the bypass
     parameter real V_WATCH      = 22e-3,     // V, csa_out above REF in AZ that sets the hit watch

@@ -5,7 +5,7 @@
 module gempix_pixel #(
     parameter int unsigned N_HOLD = 4096,  // passed to the sequencer
     parameter int  SEED     = 1,           // noise and residual offset draws
-    parameter real V_OFFSET = 1.03e-3      // V, mean residual offset; above V_CHECK every check fails
+    parameter real V_OFFSET = 3.91e-3      // V, mean residual offset; above V_CHECK every check fails
 ) (
     input  logic clk,
     input  logic rst_n,

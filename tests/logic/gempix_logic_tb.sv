@@ -8,7 +8,7 @@ module gempix_logic_tb;
   localparam int unsigned N_HOLD = 100;   // short, so that every case reaches a refresh soon
   localparam real Q_HIT = 2e-15;          // C
   localparam real Q_LONG = 4e-15;         // C, a pulse that spans READY's fall
-  localparam real V_OFFSET_BAD = 10e-3;   // V, above half the threshold step: every check fails
+  localparam real V_OFFSET_BAD = 20e-3;   // V, above the check step V_CHECK: every check fails
 
   typedef enum int {P_OFF, P_WAIT, P_AZ, P_REL, P_CHK, P_THR, P_READY, P_REFRESH, P_GAP} phase_t;
 

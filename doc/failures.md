@@ -59,7 +59,7 @@ mark it out of reach.
 | D29 | REF drooped 2.0 mV/ms at ff_hot (`pdown`, first cut; project row hold_ref at most 1 mV/ms) | four n+ diffusions on REF (S, the G-REF switch and their dummies) leak to the substrate at 70 C | attempt 1, S a transmission gate (p+ on REF): -1.04 mV/ms; attempt 2, both REF switches transmission gates: -0.06 mV/ms; kept for the layout: S a transmission gate and a p+ junction device (gate off) as large as the G-REF switch's n+: -0.36 mV/ms with the drawn core, and the threshold 3.8 e lower after 91 us of hold (`holdend`, ff_hot) | 3 |
 | D30 | no pulse for the 2 fC hit at the crossing ff, 1.9 V, 70 C, high-resistance poly (`make crossings`, `pixel`), and 2 of 4 core samples never tripped (`dcore`) | the ~12 uA tail of D28 through the 100 kOhm loads at the resistors' high corner puts OG and OR at 1.00 V, under the cascodes' sources at 1.05 V: the cascodes leave saturation and the gain collapses | D28's third attempt, 52 kOhm loads at the same tail: at this crossing `pixel` (RTL sequencer) gives one pulse and `dcore` trips in 4 of 4 samples, spread 0.394 mV | 1 |
 | D31 | `dcore` at tt, sample 31 (CI run): no trip, the figure missing; the core had fired (Y high) but DCHK stayed low | the hit watch's latch set at 3.06 us, with AZ long low, as Y fell after THR: with the deck's time steps of up to 5 ns across Y's sub-ns fall, the trapezoidal step rang the inner node of DCHK's NOR to 2.3 V and kicked HIT over the latch's trip. At steps of 0.1 ns the node peaks at 1.81 V, HIT at 0.4 mV, and the sample trips at 12.64 mV (12.74 at 1 ns, 12.82 with Gear at 5 ns). A hand rerun of this sample reproduced it only with signoff's start-up file (ngbehavior=hsa draws other mismatch) | `dcore` holds its steps to 1 ns | 1 |
-| D32 | hits of 0.1 to 0.6 fC 0.1 to 0.5 us before AZ falls passed both the hit watch and the check and left the threshold 23 to 351 e high (`azlate`, tt, nominal: about 21, 35 and 58 e per 0.1 fC at 0.5, 0.3 and 0.1 us; ss_hot and ss_cold alike). The nominal watch first caught 0.8 fC, whose peak of NR1 - NR3 (30.3 mV) lies far above its static trip (17.8 mV, `hwtrip`). Under mismatch the static trip reads 4.4 mV in one of 40 samples at ss_cold, under the 4.5 mV that the noise reaches there | a hit lifts NR1 - NR3 by a pulse of ~40 mV per fC, and the watch needs 5 to 12 mV more than its static trip to set within it. The static trip spreads 4.5 mV rms at every corner (40 samples: 7.2-26.0 mV at tt, 4.4-23.5 at ss_cold, 9.6-28.4 at ff_hot, 9.1-28.1 at ss_hot), as the 4:3 pair's units (W=4 L=0.5) give by the kit's Pelgrom slope (~4 mV). A hit that moves the threshold by 40 e lifts NR1 - NR3 by only ~2.4 to 2.7 mV (~0.07 fC, 0.1 us before AZ falls), while the lift's noise in AZ (0.91 to 1.12 mV rms, `.noise` estimate) passes 4.5 to 5.6 mV once in 1e4 corrections. No trip ignores that noise and catches that hit | open: rows hw_trip_quiet (met at tt, ff_hot and ss_hot), hw_trip_catch and azlate_cases unmet. Lowering the 4:3 ratio alone puts more samples under the quiet level. A watch whose offset is stored in WAIT, with its trip near 7 mV and a faster response, would catch from ~0.25 fC and still leave up to ~150 e (estimate from the figures here) | 0 |
+| D32 | hits of 0.1 to 0.6 fC 0.1 to 0.5 us before AZ falls passed both the hit watch and the check and left the threshold 23 to 351 e high (`azlate`, tt, nominal: about 21, 35 and 58 e per 0.1 fC at 0.5, 0.3 and 0.1 us; ss_hot and ss_cold alike). The nominal watch first caught 0.8 fC, whose peak of NR1 - NR3 (30.3 mV) lies far above its static trip (17.8 mV, `hwtrip`). Under mismatch the static trip reads 4.4 mV in one of 40 samples at ss_cold, under the 4.5 mV that the noise reaches there | a hit lifts NR1 - NR3 by a pulse of ~40 mV per fC, and the watch needs 5 to 12 mV more than its static trip to set within it. The static trip spreads 4.5 mV rms at every corner (40 samples: 7.2-26.0 mV at tt, 4.4-23.5 at ss_cold, 9.6-28.4 at ff_hot, 9.1-28.1 at ss_hot), as the 4:3 pair's units (W=4 L=0.5) give by the kit's Pelgrom slope (~4 mV). A hit that moves the threshold by 40 e lifts NR1 - NR3 by only ~2.4 to 2.7 mV (~0.07 fC, 0.1 us before AZ falls), while the lift's noise in AZ (0.91 to 1.12 mV rms, `.noise` estimate) passes 4.5 to 5.6 mV once in 1e4 corrections. No trip ignores that noise and catches that hit | open: rows hw_trip_catch and azlate_cases unmet; hw_trip_quiet met at every corner on the later design (CI run of 952eab9: lowest trip 7.2 mV, at ss_cold). Lowering the 4:3 ratio alone puts more samples under the quiet level. A watch whose offset is stored in WAIT, with its trip near 7 mV and a faster response, would catch from ~0.25 fC and still leave up to ~150 e (estimate from the figures here) | 0 |
 | D33 | 5 us into OFF three gate nets of the control leaf sat off the rails (`pdown`, ff_hot: VBZ and B 0.34 V, VBNL 0.38 V, HA 0.22 V) against "power-down drives every gate to a rail" (third review, G4) | the local diodes VBZ and VBNL and the watch's mirror diode HA lost their current with VBP at VDDA and only decayed through their own channels; B follows VBZ through its closed switch | NMOS clamps on BEB (W=0.42 L=0.5, as the other clamps) on VBZ, VBNL and HA. `pdown` now reads every MOS gate net of the four cells from the run's netlist (71 nets with D34's window; the drawn core's dummies with drain, gate and source on one net left out, VBL left to the column DAC): none off the rails at tt, ss_cold, ff_hot and ss_hot; ipd 0.73 / 0.72 / 2.54 / 0.47 nA (8.26 nA at ff_hot before) | 1 |
 | D34 | a 1 fC hit 5 ns before AZ rose passed the hit watch and the check and left the threshold 319 e high (`azpre`, tt, nominal); 1 fC at 20 and 60 ns and 4 fC at 5, 20 and 60 ns repeated the correction, the 1 fC ones through the check alone, their REF left 4.7 to 5.9 mV high (third review, G2) | in WAIT the bypass tied REF to csa_out, so REF rode the pulse and kept it once AZ opened the bypass, while the watch trips only on csa_out above REF. REF's ~250 fF on csa_out also slowed the pulse's rise, so only its rest showed as lift after AZ rose | attempt 1, a 3:4 pair on the watch's tail for the other sign (11% of the tail, no more current): it did not trip on REF 30 mV above csa_out within ~200 ns, and the 20 and 60 ns cases were caught by the check alone; attempt 2, the same with 100 kOhm in the bypass: the faster pulse left REF 2.7 and 3.7 mV high, between 40 e and the check, +302 and +404 e. Kept (attempt 3): a second bypass timer sets W 0.61 (ff_hot), 0.90 (tt), 1.16 (ss_hot) and 1.27 us (ss_cold) after BIAS_EN, once csa_out has settled from RST; W opens the bypass and arms the watch, so the rest of WAIT is filtered and watched like AZ. E, its node, needed a third series device on BE in the latch, which at tt held E at 0.29 V against its OFF clamp. `azpre`: 6 of 6 at tt, ss_cold, ff_hot and ss_hot, each caught by the watch, the repeated thresholds +3.2, +9.0, +7.5 and +16.1 e off the clean one. Open: a hit in the ~100 ns before W is still handed to REF and then filtered for 1.1 (ss_cold) to 1.8 us (ff_hot), which leaves ~0.9 mV (~110 e) for 1 fC at ss_cold (estimate); GAP ends before W, so its bypass stays closed until AZ | 3 |
 | D35 | phase margin 52.4 deg in WAIT at ff_hot with 100 fF (61.4 deg at tt) once `stab` loaded OUT with gempix_disc instead of 25 fF (third review, G7) | with the bypass closed REF's ~250 fF hung on csa_out through the ~1.5 kOhm switch, a second pole at the output | res_high_po in series with the bypass: 100 kOhm gave 120.8 deg but moved azhit_ref to -164 uV at ss_cold (REF further behind csa_out's rise after GAP's dump, D26); 25 kOhm 68.5 deg. Kept 50 kOhm: `stab` lowest over WAIT, its window, AZ and READY at 0 and 100 fF 80.4 / 76.3 / 83.2 / 79.0 deg (tt / ss_cold / ff_hot / ss_hot), WAIT itself 84.8 deg at ff_hot with 100 fF; azhit_ref -64 / -103 / -93 / -115 uV; `enc` with the discriminator in READY on OUT 174.9 / 168.2 / 179.1 / 196.7 e | 3 |
@@ -133,6 +133,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | V4 | tot_inl_pct 3.0% at tt and 2.7% at ss_cold where the model itself is linear to ~1% | the sweep ran with the model's csa_out noise on (1.7 mV rms, seeded), which moved each ToT by a few ns at the threshold's slope | the sweep runs with noise and offset spread off, as silent as the transistors' transient: tot_inl_pct 1.15% (tt) and 1.06% (ss_cold), tot4_err_pct 2.0% and 0.8% | 1 |
 | V5 | the first planted fault for the model (csa_out's wire estimate in the top level at 3 pF instead of 3 fF) gave no figure, so no catch: the macro needed a repeated correction (READY at 5.91 us, after the bench's 4 fC hit at 5.0 us), and in `tot` its 4 fC hit fired twice (252 ns, then 160 ns) | the CSA slews onto 3 pF: csa_out still rose through AZ, and its slow return retriggered the discriminator | the macro's 4 fC hit at 6.1 us, after a wake-up with one repeat as well; the planted fault moved to the tail's bias line in the top level (tests/faults), which leaves one short pulse | 1 |
 | V6 | the planted fault of V5's fix gave no figure at ff_hot (caught at tt, ss_cold and ss_hot): the bench stopped on two DOUT pulses after the macro's 4 fC hit | with the tail far above 50 nA the 4 fC pulse ends fast and its undershoot retriggers the discriminator | the macro's ToT read from DOUT's first rise to its last fall, the pulse count printed beside it: tot4_err_pct 427% at ff_hot (27.6 ns over two pulses) | 1 |
+| V7 | the logic bench failed 18 of its checks in CI (run of 952eab9): the model pixel repeated its first correction, so READY rose 69 clocks late, and every case after it with it | the model's defaults were still the extraction before D36-D41 (V_CHECK 6.2 mV, no pole); with the non-inertial comparator of the hit-threshold fit, a noise dip of csa_out (1.7 mV rms) below the check's 5.2 mV margin now reached DCHK as a fall where the old inertial delay had swallowed it | the defaults set to the extraction at tt of that run (V_CHECK 15.6 mV, V_OFFSET 3.91 mV, T_POLE 11.8 ns), and the bench's offset pixel at 20 mV, above V_CHECK: 0 failures of 75 checks | 1 |
 
 ## Benches and method
 

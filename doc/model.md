@@ -34,25 +34,26 @@ above V_CHECK on `gempix_pixel`, which fails every check.
 ## Parameters and their extraction
 
 The bench `model` (`scripts/model_bench.py`) runs at each corner and passes the parameters to the model as
-defparams. The defaults in `gempix_fe.sv` are its extraction at tt.
+defparams. The defaults in `gempix_fe.sv` are its extraction at tt in the CI run of 952eab9, rounded;
+the logic bench runs the model on them.
 
 | parameter | unit | default (tt) | from |
 |---|---|---|---|
-| GAIN | V/C | 6.31e13 | fit: the CSA's 4 fC peak (first estimate: the 1 fC peak over the charge not yet returned) |
-| T_RISE | s | 1.53e-9 | the CSA's 4 fC rise, 10 to 90%, over 3.36 |
-| I_TAIL | A | 46.6e-9 | fit: the CSA's 8 fC slope between 80% and 50% of its height, plus I_LEAK |
-| V_PAIR | V | 46.7e-3 | fit: the CSA's 1 fC fall from 80% to 20% |
-| T_MIRROR | s | 20.3e-9 | fit: the CSA's undershoot after 4 fC |
-| V_BASE | V | 0.464 | the CSA's baseline |
+| GAIN | V/C | 6.32e13 | fit: the CSA's 4 fC peak (first estimate: the 1 fC peak over the charge not yet returned) |
+| T_RISE | s | 1.57e-9 | the CSA's 4 fC rise, 10 to 90%, over 3.36 |
+| I_TAIL | A | 35.5e-9 | fit: the CSA's 8 fC slope between 80% and 50% of its height, plus I_LEAK |
+| V_PAIR | V | 46.8e-3 | fit: the CSA's 1 fC fall from 80% to 20% |
+| T_MIRROR | s | 25.9e-9 | fit: the CSA's undershoot after 4 fC |
+| V_BASE | V | 0.468 | the CSA's baseline |
 | I_LEAK | A | 5e-9 | the benches' leakage |
 | V_NOISE | V | 1.69e-3 | `.noise` of the CSA's output, 1 kHz to 10 GHz (an estimate) |
-| T_NOISE | s | 11e-9 | the CSA's peaking time at 1 fC |
-| V_STEP | V | 12.4e-3 | the discriminator: REF's rise in THR |
-| V_OFFSET | V | 1.03e-3 | the discriminator: the trip after THR less V_STEP |
-| V_CHECK | V | 6.2e-3 | the discriminator: V_OFFSET less the trip in CHK |
-| V_HYST | V | 5.2e-3 | the discriminator: rising trip less falling trip on a 20 mV/us ramp |
-| T_POLE | s | 0 (none) | the discriminator fed the CSA's near-threshold pulse, scaled by a bisection on its peak: the pole that makes the model CSA's own pulse of that charge fire at the same peak |
-| T_DELAY_RISE, T_DELAY_FALL | s | 14.5e-9, 23.0e-9 | the discriminator fed the CSA's own 4 fC pulse, less the pole's own lag there |
+| T_NOISE | s | 11.8e-9 | the CSA's peaking time at 1 fC |
+| V_STEP | V | 6.26e-3 | the discriminator: the trip's rise in THR (REF's lift and B's step together) |
+| V_OFFSET | V | 3.91e-3 | the discriminator: the trip after THR less V_STEP |
+| V_CHECK | V | 15.6e-3 | the discriminator: V_OFFSET less the trip in CHK |
+| V_HYST | V | 4.88e-3 | the discriminator: rising trip less falling trip on a 20 mV/us ramp |
+| T_POLE | s | 11.8e-9 | the discriminator fed the CSA's near-threshold pulse, scaled by a bisection on its peak: the pole that makes the model CSA's own pulse of that charge fire at the same peak |
+| T_DELAY_RISE, T_DELAY_FALL | s | 12.3e-9, 13.9e-9 | the discriminator fed the CSA's own 4 fC pulse, less the pole's own lag there |
 | SIGMA_OFFSET | V | 0.25e-3 | not extracted: the drawn core's spread at tt (`dcore`, 39 samples) |
 | SIGMA_FROZEN | V | 0.45e-3 | not extracted: about 45 e of frozen noise at tt (`jitter`, thr_noise_e) |
 | T_REF, T_BYPASS, V_WATCH | s, s, V | 0.28e-6, 60e-9, 22e-3 | the design's values (doc/interfaces.md) |
