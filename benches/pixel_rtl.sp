@@ -8,14 +8,16 @@ gempix pixel_rtl: pixel with the sequencer's RTL through d_cosim, the README's f
 .param t_en=1u t_enfall=1 ileak=5n
 .param t_hit=5.9u qhit=2f
 .include benches/gempix_env.spice
+.include benches/gempix_split.spice
 VVBL vbl_s 0 {vbl}
 
 * ---- HIT
 * 2 fC in 1 ns out of IN, 100 ps edges
 Ihit in 0 pwl(0 0 {t_hit} 0 {t_hit+0.1n} {qhit/1n} {t_hit+1.0n} {qhit/1n} {t_hit+1.1n} 0)
 
-.csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit}
+.csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit} rload_wc={rload_w} rload_lc={rload_l}
 .save v(dout) v(ready) v(xpix.az) v(xpix.csa_out) i(vdda) i(virefsup)
+.save i(v.xpix.vm_csa) i(v.xpix.vm_bias) i(v.xpix.xdisc.vm_core) i(v.xpix.xdisc.vm_ctl) i(esplit_og) i(esplit_or)
 .tran 1n 6.5u
 .control
 run
@@ -28,9 +30,16 @@ let az = v(xpix.az)
 let csa_out = v(xpix.csa_out)
 let i_vdda = i(vdda)
 let i_iref = i(virefsup)
-wrdata pixel_rtl.dat ready dout az csa_out i_vdda i_iref
+let i_csa = i(v.xpix.vm_csa)
+let i_bias = i(v.xpix.vm_bias)
+let i_core = i(v.xpix.xdisc.vm_core)
+let i_ctl = i(v.xpix.xdisc.vm_ctl)
+let i_pre = -(i(esplit_og) + i(esplit_or))
+wrdata pixel_rtl.dat ready dout az csa_out i_vdda i_iref i_csa i_bias i_core i_ctl i_pre
 echo "vdd $&vddc" > pixel_rtl.args
 echo "t_en $&t_enc" >> pixel_rtl.args
 echo "t_hit $&t_hitc" >> pixel_rtl.args
+echo "rload_w $&rload_wc" >> pixel_rtl.args
+echo "rload_l $&rload_lc" >> pixel_rtl.args
 .endc
 .end

@@ -5,9 +5,14 @@
 * load's bias come from local copies in the control leaf.
 
 .subckt gempix_disc INP OUT DCHK AZ AZI CHK THR READY VTHL VTHH BIAS_EN VBP VBN VCP VCN VDDA VSSA
-xcore INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBZ VBPD Y VDDA VSSA gempix_disc_core
+xcore INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBZ VBPD Y vdda_core VSSA gempix_disc_core
 xctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBZ VBPD Y OUT DCHK AZ AZI CHK THR READY VTHL VTHH
-+ BIAS_EN VBP VDDA VSSA gempix_disc_ctl
++ BIAS_EN VBP vdda_ctl VSSA gempix_disc_ctl
+
+* ---- SUPPLY MONITORS
+* 0 V, one a leaf, for the power split; a short in layout
+Vm_core VDDA vdda_core 0
+Vm_ctl  VDDA vdda_ctl 0
 
 * ---- WIRE ESTIMATES (core to control, ~10 um each)
 Cw_nr NR VSSA 1f

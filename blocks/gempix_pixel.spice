@@ -4,10 +4,15 @@
 * `pixel`, the RTL through d_cosim (gempix_seq_cosim.spice) in every other bench.
 .subckt gempix_pixel IN INJ DOUT READY EN CLK RST_N IREF VBL VTHL VTHH VDDA VSSA VDDD VSSD
 xseq  CLK RST_N EN dchk bias_en rst az azi chk thr READY VDDD VSSD gempix_seq
-xbias IREF bias_en vbp vcp vbn vcn vbk VDDA VSSA gempix_bias
+xbias IREF bias_en vbp vcp vbn vcn vbk vdda_bias VSSA gempix_bias
 * FB on OUT here: stab breaks the loop at this wire
-xcsa  IN INJ csa_out csa_out VBL rst bias_en vbp vcp vbn vcn vbk VDDA VSSA gempix_csa
+xcsa  IN INJ csa_out csa_out VBL rst bias_en vbp vcp vbn vcn vbk vdda_csa VSSA gempix_csa
 xdisc csa_out DOUT dchk az azi chk thr READY VTHL VTHH bias_en vbp vbn vcp vcn VDDA VSSA gempix_disc
+
+* ---- SUPPLY MONITORS
+* 0 V, one a block, so that benches read each block's VDDA current; a short in layout
+Vm_bias VDDA vdda_bias 0
+Vm_csa  VDDA vdda_csa 0
 
 * ---- WIRE ESTIMATES
 * csa_out: 15 um of metal 2 to the discriminator's input switch

@@ -252,7 +252,52 @@ def _cal_gain(t, csa, t_cal, q_cal_e, what=""):
     return gain
 
 
-def measure_pixel(data, vdd, t_en, t_hit, vddd=None):
+def load_geometry(path, names=("xrlg", "xrlr")):
+    """(w, l) of the preamplifier's load resistors in the core's netlist at path; both must be there, alike."""
+    subckts, top = read_spice([path])
+    found = {}
+    for _, body in list(subckts.values()) + [(None, top)]:
+        for words in body:
+            if words[0] in names:
+                keys = dict(w.split("=", 1) for w in words if "=" in w)
+                try:
+                    found[words[0]] = (float(keys["w"]), float(keys["l"]))
+                except (KeyError, ValueError):
+                    raise MeasureError(f"{words[0]} in {path} has no numeric w and l")
+    if set(found) != set(names):
+        raise MeasureError(f"{path} lacks {', '.join(sorted(set(names) - set(found)))}")
+    if len(set(found.values())) != 1:
+        raise MeasureError(f"the loads {', '.join(names)} in {path} differ: {found}")
+    return found[names[0]]
+
+
+def power_split(data, vdd, t0, t1):
+    """The blocks' VDDA currents in uA, averaged over t0..t1: the CSA, the preamplifier's tail (its loads),
+    the second stage (the rest of the core: push-pull, decision replica, switches), the control leaf, the
+    bias cell and the IREF column source. The monitors must add up to VDDA's own current within 1%."""
+    t = column(data, "time")
+
+    def mean_ua(name, sign=1.0):
+        return sign * average(t, column(data, name), t0, t1) * 1e6
+    fig = {
+        "i_csa_ua": mean_ua("i_csa"),
+        "i_pre_ua": mean_ua("i_pre"),
+        "i_second_ua": mean_ua("i_core") - mean_ua("i_pre"),
+        "i_ctl_ua": mean_ua("i_ctl"),
+        "i_bias_ua": mean_ua("i_bias"),
+        "i_iref_ua": mean_ua("i_iref", -1.0),
+    }
+    for name, value in fig.items():
+        if value <= 0:
+            raise MeasureError(f"{name} is {value:g} uA, not positive: a monitor's sign or column is wrong")
+    blocks = fig["i_csa_ua"] + mean_ua("i_core") + fig["i_ctl_ua"] + fig["i_bias_ua"]
+    total = mean_ua("i_vdda", -1.0)
+    if abs(blocks - total) > 0.01 * total:
+        raise MeasureError(f"the blocks draw {blocks:.3f} uA but VDDA delivers {total:.3f} uA")
+    return fig
+
+
+def measure_pixel(data, vdd, t_en, t_hit, vddd=None, split=False):
     """Figures of the `pixel` bench: one wake-up from a settled OFF state, a 2 fC hit at t_hit. With vddd
     (`pixel`, the sequencer as kit cells), the macro's own VDDD current i_vddd counts in the active power,
     and the logic's power is printed in READY and in OFF; without it (azhit, the RTL in d_cosim), VDDA and
@@ -289,6 +334,11 @@ def measure_pixel(data, vdd, t_en, t_hit, vddd=None):
         fig["p_logic_off_uw"] = vddd * average(t, i_logic, off0, off1) * 1e6
         p_active += p_logic
     fig["p_active_uw"] = p_active * 1e6
+    if split:
+        parts = power_split(data, vdd, t0, t1)
+        fig.update(parts)
+        if vddd is not None:
+            fig["p_budget_uw"] = vdd * sum(parts.values()) + fig["p_logic_ready_uw"]
     # drift: csa_out at the hit minus at the end of AZ (last falling edge of AZ before READY)
     az_falls = _edges(t, column(data, "az"), vdd, -1, t_ready)
     if not az_falls:
@@ -1267,9 +1317,10 @@ def _need(args, *keys):
     return [args[k] for k in keys]
 
 
-# The pdown circuit's supply nets, and VBL, which the column DAC holds in OFF as in READY (the macro does not
-# drive it)
-PDOWN_SUPPLIES = ("0", "vdda", "vddd", "vdddm")
+# The pdown circuit's supply nets (the blocks' own behind their 0 V monitors), and VBL, which the column DAC
+# holds in OFF as in READY (the macro does not drive it)
+PDOWN_SUPPLIES = ("0", "vdda", "vddd", "vdddm", "xpix.vdda_bias", "xpix.vdda_csa", "xpix.xdisc.vdda_core",
+                  "xpix.xdisc.vdda_ctl")
 PDOWN_EXTERNAL = ("vbl",)
 
 
@@ -1293,14 +1344,26 @@ def gate_list(paths):
     return "set gates = ( " + " ".join(nets) + " )"
 
 
+CORE_NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "blocks", "gempix_disc_core.spice")
+
+
+def check_loads(args, path=CORE_NETLIST):
+    """The bench's copies of the preamplifier's loads must be the core's own."""
+    w, l = _need(args, "rload_w", "rload_l")
+    if (w, l) != load_geometry(path):
+        raise MeasureError(f"the bench's load copies (w={w:g} l={l:g}) are not the core's {load_geometry(path)}")
+
+
 def measure(bench, folder):
     data = read_wrdata(os.path.join(folder, f"{bench}.dat"))
     args = read_args(os.path.join(folder, f"{bench}.args"))
     if bench == "pixel":
         vdd, vddd, t_en, t_hit = _need(args, "vdd", "vddd", "t_en", "t_hit")
-        return measure_pixel(data, vdd, t_en, t_hit, vddd)
+        check_loads(args)
+        return measure_pixel(data, vdd, t_en, t_hit, vddd, split=True)
     if bench == "pixel_rtl":
-        return measure_pixel(data, *_need(args, "vdd", "t_en", "t_hit"))
+        check_loads(args)
+        return measure_pixel(data, *_need(args, "vdd", "t_en", "t_hit"), split=True)
     if bench == "azhit":
         vdd, t_en, t_hit, t_c1 = _need(args, "vdd", "t_en", "t_hit", "t_c1")
         fig = measure_azhit(window(data, 0.0, t_c1 - 1.05e-6), vdd, t_en, t_hit)

@@ -129,7 +129,7 @@ class Primitives(unittest.TestCase):
         self.assertAlmostEqual(gm.compression_pct(0.060, 0.007, 0.5092, 0.0), 5.0, places=6)
 
 
-def pixel_record(t_en=1e-6, t_ready=4e-6, t_hit=6e-6, tot=100e-9, extra=None, az_edges=None):
+def pixel_record(t_en=1e-6, t_ready=4e-6, t_hit=6e-6, tot=100e-9, extra=None, az_edges=None, split=None):
     t = grid(0, 8e-6, 1e-9)
     ready = ramp_edges([(t_ready, VDD)], t)
     edges = [(t_hit + 3e-9, VDD), (t_hit + 3e-9 + tot, 0.0)] + (extra or [])
@@ -140,8 +140,14 @@ def pixel_record(t_en=1e-6, t_ready=4e-6, t_hit=6e-6, tot=100e-9, extra=None, az
     i_a = [-25e-6 for _ in t]
     i_r = [-1e-6 for _ in t]
     i_d = [-(2e-6 if x < t_en else 30e-6) for x in t]            # logic: 2 uA in OFF, 30 uA running
-    return write({"time": t, "ready": ready, "dout": dout, "az": az, "csa_out": csa, "ref": ref,
-                  "i_vdda": i_a, "i_iref": i_r, "i_vddd": i_d})
+    cols = {"time": t, "ready": ready, "dout": dout, "az": az, "csa_out": csa, "ref": ref,
+            "i_vdda": i_a, "i_iref": i_r, "i_vddd": i_d}
+    # monitors: CSA 15, core 6 (preamplifier 4.5), control 3, bias 1: 25 uA as VDDA gives
+    for name, amps in (("i_csa", 15e-6), ("i_core", 6e-6), ("i_pre", 4.5e-6), ("i_ctl", 3e-6),
+                       ("i_bias", 1e-6)):
+        cols[name] = [amps for _ in t]
+    cols.update(split or {})
+    return write(cols)
 
 
 class Pixel(unittest.TestCase):
@@ -188,15 +194,76 @@ class Pixel(unittest.TestCase):
         d = tempfile.mkdtemp()
         os.replace(pixel_record(), os.path.join(d, "pixel_rtl.dat"))
         with open(os.path.join(d, "pixel_rtl.args"), "w") as f:
-            f.write("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\n")
+            f.write("vdd 1.8\nt_en 1e-6\nt_hit 6e-6\nrload_w 0.35\nrload_l 55\n")
         fig = gm.measure("pixel_rtl", d)
+        self.assertAlmostEqual(fig["i_ctl_ua"], 3.0, places=6)
+        self.assertNotIn("p_budget_uw", fig)
         self.assertAlmostEqual(fig["p_active_uw"], 26e-6 * VDD * 1e6, places=6)
         self.assertNotIn("p_logic_ready_uw", fig)
         self.assertAlmostEqual(fig["tot_ns"], 100.0, delta=0.01)
         with open(os.path.join(d, "pixel_rtl.args"), "w") as f:
-            f.write("vdd 1.8\nt_en 1e-6\n")
+            f.write("vdd 1.8\nt_en 1e-6\nrload_w 0.35\nrload_l 55\n")
         with self.assertRaises(gm.MeasureError):
             gm.measure("pixel_rtl", d)
+
+
+CORE_LOADS = """.subckt core OG OR VSSA
+XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=55
+XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l={l}
+.ends core
+"""
+
+
+def core_file(l_right=55):
+    fd, path = tempfile.mkstemp(suffix=".spice")
+    with os.fdopen(fd, "w") as f:
+        f.write(CORE_LOADS.format(l=l_right))
+    return path
+
+
+class PowerSplit(unittest.TestCase):
+    def test_known_split(self):
+        # VDD 1.7 V and VDDD 1.8 V apart, so that a swapped supply shows
+        d = gm.read_wrdata(pixel_record())
+        f = gm.measure_pixel(d, 1.7, 1e-6, 6e-6, vddd=1.8, split=True)
+        want = {"i_csa_ua": 15.0, "i_pre_ua": 4.5, "i_second_ua": 1.5, "i_ctl_ua": 3.0, "i_bias_ua": 1.0,
+                "i_iref_ua": 1.0}
+        for name, value in want.items():
+            self.assertAlmostEqual(f[name], value, places=6, msg=name)
+        self.assertAlmostEqual(f["p_budget_uw"], 26.0 * 1.7 + 30.0 * 1.8, places=6)
+        self.assertAlmostEqual(f["p_budget_uw"], f["p_active_uw"], places=6)
+
+    def test_monitors_must_add_up(self):
+        d = gm.read_wrdata(pixel_record(split={"i_ctl": [5e-6] * 8001}))
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_pixel(d, VDD, 1e-6, 6e-6, split=True)
+
+    def test_wrong_sign_fails(self):
+        d = gm.read_wrdata(pixel_record(split={"i_pre": [-4.5e-6] * 8001}))
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_pixel(d, VDD, 1e-6, 6e-6, split=True)
+
+    def test_missing_monitor_fails(self):
+        d = gm.read_wrdata(pixel_record())
+        del d["i_csa"]
+        with self.assertRaises(gm.MeasureError):
+            gm.measure_pixel(d, VDD, 1e-6, 6e-6, split=True)
+
+    def test_load_geometry(self):
+        self.assertEqual(gm.load_geometry(core_file()), (0.35, 55.0))
+        with self.assertRaises(gm.MeasureError):
+            gm.load_geometry(core_file(l_right=40))
+        fd, empty = tempfile.mkstemp(suffix=".spice")
+        os.close(fd)
+        with self.assertRaises(gm.MeasureError):
+            gm.load_geometry(empty)
+
+    def test_bench_copies_must_match(self):
+        gm.check_loads({"rload_w": 0.35, "rload_l": 55.0}, core_file())
+        with self.assertRaises(gm.MeasureError):
+            gm.check_loads({"rload_w": 0.35, "rload_l": 27.5}, core_file())
+        with self.assertRaises(gm.MeasureError):
+            gm.check_loads({"rload_w": 0.35}, core_file())
 
 
 def thresh_record(trip_mv=12.8, early=False):
@@ -1144,8 +1211,10 @@ class CommandLine(unittest.TestCase):
         return d
 
     def test_prints_figures(self):
-        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\nt_hit 6e-6\n")])
+        rc, out, _ = self.run_main(["pixel", self.folder("vdd 1.8\nvddd 1.8\nt_en 1e-6\nt_hit 6e-6\n"
+                                                         "rload_w 0.35\nrload_l 55\n")])
         self.assertEqual(rc, 0)
+        self.assertIn("i_pre_ua = 4.5", out)
         self.assertIn("pulses = 1", out)
         self.assertIn("t_wake_us = 3", out)
         self.assertIn("p_logic_off_uw = 3.6", out)
