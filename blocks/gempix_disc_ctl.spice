@@ -67,34 +67,31 @@ XICH1 CHK CHKB VDDA VSSA gempix_disc_inv
 XICH2 CHKB CHKD VDDA VSSA gempix_disc_inv
 XIRD READY RDYB VDDA VSSA gempix_disc_inv
 
-* ---- LOCAL BIAS COPIES
-* Switching loads take these copies, never VBN: each is an NMOS diode fed by one VBP unit, whose gate is
-* static and whose drain sees only the copy's small, fast-settling kicks.
-* VBZ: B's level in AZ (MU carries one unit); B's charge lands here when its switch closes
+* ---- LOCAL BIAS COPY
+* Switching loads take this copy, never VBN: an NMOS diode fed by one VBP unit, whose gate is static and whose
+* drain sees only the copy's small, fast-settling kicks. VBZ is B's level in AZ (MU carries one unit) and the
+* gate of the hysteresis sink, the timer sinks, the pull-up bias and the hit watch's feed. None of these
+* switches while B's switch opens at AZ's fall, so B stores a quiet level
 XMZP VBZ VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZD VBZ VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBNL: gates of the hysteresis sink, the timer sinks and the pull-up bias
-XMLP VBNL VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLD VBNL VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* ~200 fF: the sink stack's channel charge moves VBNL by a few mV when HY switches, settling in ~10 ns
-XCBL VBNL VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* OFF clamps: with VBP at VDDA the two diodes would only decay towards VSSA (0.34 and 0.38 V left 5 us into
-* OFF at ff_hot); B follows VBZ through its closed switch
+* ~200 fF: the sink stack's channel charge moves VBZ by a few mV when HY switches, settling in ~10 ns
+XCBZ VBZ VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* OFF clamp: with VBP at VDDA the diode would only decay towards VSSA (0.38 V left 5 us into OFF at
+* ff_hot); B follows VBZ through its closed switch
 XMZO VBZ BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLO VBNL BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- BYPASS TIMERS
 * F is set once every control has been low for > ~60 ns (OFF, WAIT, GAP), where REF must travel up to
 * 0.45 V; the 12.5 ns gaps of the release are too short. D discharges through a starved NMOS on the
-* local copy VBNL (~0.2 uA) into ~25 fF. AZ itself clears F, so a hit in AZ's first half clock is filtered
+* local copy VBZ (~0.2 uA) into ~25 fF. AZ itself clears F, so a hit in AZ's first half clock is filtered
 * like any other.
 XNFR SSB AZ AZI FR VDDA VSSA gempix_disc_nor3
 XIFR FR FRB VDDA VSSA gempix_disc_inv
 XFDP D FR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFDN D FR DS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFDS DS VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFDS DS VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCD D VSSA sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-* D held low in OFF, where VBNL is at VSSA and D would float into a crowbar in XNF
+* D held low in OFF, where VBZ is at VSSA and D would float into a crowbar in XNF
 XFDO D BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNF FRB D F VDDA VSSA gempix_disc_nor2
 * Window W: E runs down like D, into ~170 fF, and sets W ~0.6 (ff_hot) to ~1.3 us (ss_cold) into WAIT, once
@@ -103,7 +100,7 @@ XNF FRB D F VDDA VSSA gempix_disc_nor2
 * for 1.2 us or more. GAP (0.4 us) ends before W.
 XEP E FR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEN E FR ES VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XES ES VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XES ES VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCE E VSSA sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 * E held high in OFF, so that every wake-up starts the window afresh
 XEO E BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -134,12 +131,29 @@ XDF NR FSB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * ---- HIT WATCH
 * A hit in AZ shifts REF by less than the check step can see through csa_out's noise, so this comparator
 * watches the filter instead: a hit lifts NR1 - NR3 by 0.8 of its height, and HIT is set while AZ or W is
-* high once that passes ~17 mV. HIT holds DCHK low, so the correction is repeated; the bypass clears it. The
-* tail stays on: gating it would switch a channel under VBP.
-* tail 3 uA: a 30 mV step trips it within 34 ns at ss_hot, inside a 1 fC pulse
-XHT1 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHT2 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XHT3 HT VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* high once that passes ~17 mV. HIT holds DCHK low, so the correction is repeated; the bypass clears it.
+
+* power: WEN while F, AZ or AZI is high (WAIT, AZ, GAP after its first ~60 ns), off from AZI's fall through
+* CHK, THR and READY. AZI, not AZ, ends it, so B's switch has opened before VBZ sees the feed switch, and F
+* keeps it off in the 12.5 ns gaps of the release. The tail mirrors VBW, a PMOS diode of its own fed from
+* VBZ through a switch, so the switching moves only VBW and the feed's drain; VBP never sees it
+XNWA F AZ AZI WAB VDDA VSSA gempix_disc_nor3
+XNWE WAB BEB WEN VDDA VSSA gempix_disc_nor2
+* feed: a 2-stack of VBZ units (~0.6 uA) under a cascode switch
+XWF1 WF1 VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XWF2 WF2 VBZ WF1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XWFS VBW WEN WF2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* diode: a 2-stack of VBP-sized units, so each tail unit carries twice the feed
+XWD1 WD VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWD2 VBW VBW WD VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OFF clamp only: once the feed is cut, the diode lets VBW rise on its own, and the tail's current falls as
+* about 1/t. Its source HT then falls slowly, so the pair's gate charge reaches csa_out through the filter as
+* a small, slow current (a clamp here kicked csa_out by -10 mV at AZI's fall)
+XWDO VBW BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail ~3.6 uA: a 30 mV step trips it within 34 ns at ss_hot, inside a 1 fC pulse
+XHT1 HT VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHT2 HT VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHT3 HT VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W1 and W3 float while READY is high, so the watch's ~80 fF takes no current from csa_out during a hit;
 * through CHK they follow csa_out back after a hit in AZ and bring no charge into GAP
 XWS1 NR1 RDYB W1 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -156,7 +170,9 @@ XHB3 HB W3 HT VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * mirror: HB low while the W1 side carries more than half the tail
 XHNA HA HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHNB HB HA VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* OFF clamps: the tail is off, HB would float into the inverter and HA decay through its diode
+* OFF clamps: the tail is off, HB would float into the inverter and HA decay through its diode. Outside OFF
+* they stay open, since HA's fall would reach NR1 through the pair's Cgd; as the tail decays, the mirror
+* still takes 4/7 of it and holds HB low
 XHBO HB BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHAO HA BEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * strong pull-down: trips at ~0.6 V, early in HB's slew
@@ -175,12 +191,12 @@ XTD1 PD VTHH CHKB CHKD VDDA VSSA gempix_disc_tg
 XTD2 PD VTHL CHKD CHKB VDDA VSSA gempix_disc_tg
 
 * ---- DECISION PULL-UP BIAS
-* local PMOS diode: Y's edges kick VBPD, not the shared VBP. Fed by a 2-stack of VBNL units (0.5 uA) and
+* local PMOS diode: Y's edges kick VBPD, not the shared VBP. Fed by a 2-stack of VBZ units (0.5 uA) and
 * twice as long as the pull-up, so that the pull-up still carries ~1 uA
-XMBD VBPD VBNL MBD VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBD2 MBD VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBD VBPD VBZ MBD VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBD2 MBD VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* OFF clamp: VBNL is at VSSA then and the diode would float
+* OFF clamp: VBZ is at VSSA then and the diode would float
 XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- HYSTERESIS
@@ -188,13 +204,13 @@ XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * balance, and through the check, where it would hold a noisy DCHK high
 XNAR THR READY ARMB VDDA VSSA gempix_disc_nor2
 XNHY DCB ARMB HY VDDA VSSA gempix_disc_nor2
-* sink: a stack of five VBNL units, a fifth of the unit current at every corner, ~1.3-1.9 mV at the input
+* sink: a stack of five VBZ units, a fifth of the unit current at every corner, ~1.3-1.9 mV at the input
 * against the preamplifier's gain of ~4-7 (estimate); a larger sink stretches the ToT of small hits at ff_hot
-XMH2 XH VBNL XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH3 XH2 VBNL XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH4 XH3 VBNL XH4 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH5 XH4 VBNL XH5 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH6 XH5 VBNL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH2 XH VBZ XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH3 XH2 VBZ XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH4 XH3 VBZ XH4 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH5 XH4 VBZ XH5 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH6 XH5 VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- DECISION AND OUTPUT GATE
 * DCHK = Y and BIAS_EN (low in OFF), held low by HIT; the output gate takes Y from DCB alone
