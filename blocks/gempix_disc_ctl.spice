@@ -139,13 +139,12 @@ XDF NR FSB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * VBZ through a switch, so the switching moves only VBW and the feed's drain; VBP never sees it
 XNWA F AZ AZI WAB VDDA VSSA gempix_disc_nor3
 XNWE WAB BEB WEN VDDA VSSA gempix_disc_nor2
-* feed: a 2-stack of VBZ units (~0.6 uA) under a cascode switch
-XWF1 WF1 VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XWF2 WF2 VBZ WF1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XWFS VBW WEN WF2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* diode: a 2-stack of VBP-sized units, so each tail unit carries twice the feed
-XWD1 WD VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XWD2 VBW VBW WD VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* feed: one VBZ unit (~1.2 uA) under a cascode switch. VBW's ~130 fF then settles within ~0.16 us of WEN's
+* rise at ss_cold, inside the ~0.34 us that GAP leaves before a repeated AZ arms the latch
+XWF WF VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XWFS VBW WEN WF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* diode: one VBP-sized unit, so each tail unit carries the feed's current
+XWD VBW VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * OFF clamp only: once the feed is cut, the diode lets VBW rise on its own, and the tail's current falls as
 * about 1/t. Its source HT then falls slowly, so the pair's gate charge reaches csa_out through the filter as
 * a small, slow current (a clamp here kicked csa_out by -10 mV at AZI's fall)
