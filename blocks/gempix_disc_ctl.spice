@@ -139,17 +139,17 @@ XDF NR FSB NR VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * VBZ through a switch, so the switching moves only VBW and the feed's drain; VBP never sees it
 XNWA F AZ AZI WAB VDDA VSSA gempix_disc_nor3
 XNWE WAB BEB WEN VDDA VSSA gempix_disc_nor2
-* feed: one VBZ unit (~1.2 uA) under a cascode switch. VBW's ~130 fF then settles within ~0.16 us of WEN's
-* rise at ss_cold, inside the ~0.34 us that GAP leaves before a repeated AZ arms the latch
+* feed: one VBZ unit (~1.2 uA) under a cascode switch. It slews VBW's ~130 fF by ~1.4 V (ss_cold) in
+* ~0.16 us, inside the ~0.34 us that GAP leaves before a repeated AZ arms the latch
 XWF WF VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XWFS VBW WEN WF VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * diode: one VBP-sized unit, so each tail unit carries the feed's current
 XWD VBW VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* OFF clamp only: once the feed is cut, the diode lets VBW rise on its own, and the tail's current falls as
-* about 1/t. Its source HT then falls slowly, so the pair's gate charge reaches csa_out through the filter as
-* a small, slow current (a clamp here kicked csa_out by -10 mV at AZI's fall)
+* OFF clamp only: once the feed is cut, the diode lets VBW rise on its own and the tail's current falls as
+* about 1/t, so HT falls slowly and the pair's gate charge reaches csa_out through the filter as a small,
+* slow current. A clamp here would collapse the tail within a nanosecond and kick csa_out through the pair
 XWDO VBW BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* tail ~3.6 uA: a 30 mV step trips it within 34 ns at ss_hot, inside a 1 fC pulse
+* tail ~3.4 uA: its speed in AZ sets the smallest hit that trips it within the pulse
 XHT1 HT VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHT2 HT VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHT3 HT VBW VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
