@@ -69,7 +69,7 @@ mark it out of reach.
 | D39 | `tot` 5.32% at ff_hot (limit 5%) after D36 and C13 | the lower static threshold: the falling edge comes nearer the baseline, where a small hit's tail is slow; the hysteresis in input terms is largest at ff_hot (lowest preamplifier gain) | hysteresis sink a fifth of the unit (five stacked VBNL units): 3.93 / 1.89 / 4.59 / 2.89% (`tot`); `nearthr` one pulse each and no retrigger at every corner | 1 |
 | D40 | p_active 91.25 uW at tt after D36 (`pixel`; 90.99 uW in CI before, analog part 82.3 against ~82.0 uW) | B's step at THR lifts MU's gate by ~15 mV for the whole of READY, so the push-pull mirror's diode branch carries ~0.2 uA more | the decision pull-up's local diode fed by a 2-stack of VBNL units (0.5 uA) and twice as long as the pull-up, which still carries ~1 uA: -0.5 uA: p_active 90.04 uW (`pixel`, tt). Thresholds, pulses and kicks as before (`nearthr`, within a bisection step), `tot` 4.57% at ff_hot, `dcore` 0.295 / 0.495 mV (tt / ff_hot) | 1 |
 | D41 | after a repeated correction REF ended 312 uV below csa_out at ss_hot and 211 uV at ss_cold (`azhit`, row azhit_ref, limit 200 uV; -19 / -2 uV at tt / ff_hot), once the 37.5 nA Krummenacher tail (C13) and the 50 kOhm bypass resistor (D35) met in one design; each alone had read 190 and -115 uV at ss_hot | GAP's dump leaves csa_out rising at the repeated AZ's start, the lower tail slows that rise, and the bypass resistor leaves REF further behind it | XRB 25 kOhm: azhit_ref +0.8 / -88 / -49 / -83 uV (tt / ss_cold / ff_hot / ss_hot, `signoff sim`, nominal); `stab` at least 75.8 deg over the states at every corner run | 1 |
-| D46 | the control leaf drew 6.51 uA in READY at tt with no line in the power budget (third review, G3; 7.13 uA before D40): VBZ and VBNL, one VBP unit each (1.21 uA each), the hit watch's tail on three VBP units (3.53 uA) and VBPD (0.56 uA) (`pixel_rtl` with ammeters in a scratch copy, tt) | VBZ and VBNL were the same copy at the same level, and the watch ran in every state although its latch is armed only in W and AZ; gating a tail whose gates sit on VBP would switch a channel under the shared line | one copy, VBZ, with VBNL's 200 fF, for B's AZ level and every sink: B stores it at AZ's fall, when no load of the line switches. The watch's tail mirrors VBW, a PMOS diode of its own fed by one VBZ unit through a cascode switch, on while F, AZ or AZI is high (WAIT, AZ, GAP from ~60 ns) and off from AZI's fall. READY 1.77 / 1.74 / 1.79 / 1.72 uA at tt / ss_cold / ff_hot / ss_hot, p_active 72.5 uW at tt (81.1 before, `pixel_rtl`). The larger line takes another share of B's switch charge, and B stores ~1.4 mV lower: thr_hit_e 1385.9 e at tt, nominal (1404.7 e before, `thresh`), check margin 8.82 mV (8.66 before). `hwtrip`, 40 samples: 10.4-27.0 mV at tt, 7.6-24.6 mV at ss_cold (sigma 4.3 mV); `azhit`, `azpre`, `refresh` met at tt (azhit_ref +67 uV, +0.8 before); `pdown` at ff_hot 2.6 nA, 73 gates on the rails | 1 |
+| D46 | the control leaf drew 6.51 uA in READY at tt with no line in the power budget (third review, G3; 7.13 uA before D40): VBZ and VBNL, one VBP unit each (1.21 uA each), the hit watch's tail on three VBP units (3.53 uA) and VBPD (0.56 uA) (`pixel_rtl` with ammeters in a scratch copy, tt) | VBZ and VBNL were the same copy at the same level, and the watch ran in every state although its latch is armed only in W and AZ; gating a tail whose gates sit on VBP would switch a channel under the shared line | one copy, VBZ, with VBNL's 200 fF, for B's AZ level and every sink: B stores it at AZ's fall, when no load of the line switches. The watch's tail mirrors VBW, a PMOS diode of its own fed by one VBZ unit through a cascode switch, on while F, AZ or AZI is high (WAIT, AZ, GAP from ~60 ns) and off from AZI's fall. READY 1.77 / 1.74 / 1.79 / 1.72 uA at tt / ss_cold / ff_hot / ss_hot, p_active 72.5 uW at tt (81.1 before, `pixel_rtl`). The larger line takes another share of B's switch charge, and B stores ~1.4 mV lower: thr_hit_e 1385.9 e at tt, nominal (1404.7 e before, `thresh`), check margin 8.82 mV (8.66 before). `hwtrip`, 40 samples: 10.4-27.0 mV at tt, 7.6-24.6 mV at ss_cold (sigma 4.3 mV), 12.8-29.3 mV at ff_hot; `azlate` at tt 12 of 15 missed, worst +325 e (+345 e on the design before, same run); `azhit`, `azpre`, `refresh` met at tt (azhit_ref +67 uV, +0.8 before); `pdown` at ff_hot 2.6 nA, 73 gates on the rails | 1 |
 | D47 | the first gated watch (VBW and the HA and HB clamps all switched with the enable) kicked csa_out 12 mV down ~5 ns after AZI's fall, beside the input switch's own kick, and the taps NR1 and NR3 by -55 to -70 mV (`pixel_rtl` scratch copy, tt); an enable of CHK, THR and READY all low also turned the watch on in the 12.5 ns gap between CHK and THR | HA's 0.5 V fall to its clamp reached NR1 through the four A-side units' Cgd, and the tail, collapsed within a nanosecond, pulled HT and both taps through Cgs. The gap is where F was made to stay low | HA and HB clamped in OFF only, since the mirror still takes 4/7 of the decaying tail and holds HB low, and VBW clamped in OFF only, so the diode lets VBW rise on its own and the tail's current falls as ~1/t; the enable takes F, AZ and AZI. csa_out then moves at most 2.8 mV for ~60 ns after AZI's fall and is back within 0.02 mV at CHK's end; REF within 0.03 mV and VBP within 0.1 mV of the design before at every instant. The slower 1/t decay of a two-unit diode halved that kick, but see D48 | 2 |
 | D48 | with a feed of two stacked VBZ units (0.6 uA) into a diode of two stacked units, VBW settled ~0.75 us after BIAS_EN at ss_cold (`pixel_rtl` scratch copy), and its ~165 fF would need ~0.39 us for its 1.4 V swing in GAP, where F leaves ~0.34 us before a repeated AZ arms the latch (estimate) | the feed's current against VBW's capacitance | one VBZ unit into one diode unit, ~1.2 uA into ~130 fF, ~0.16 us; the watch draws ~4.6 uA while on (tt) | 1 |
 
