@@ -58,13 +58,13 @@ XCTD3 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTD4 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 
 * ---- PREAMPLIFIER
-* tail ~12 uA: six VBP-biased W=1 L=2 devices, each twice a unit
+* tail ~12.4 uA at tt: five VBP-biased W=1 L=2 devices, each twice a unit. Six (14.8 uA) bought gain that
+* the outputs' capacitance then spent; at 6 uA jitter misses by 30% (doc/failures.md D42-D45)
 XMT1 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT4 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT5 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT6 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair: L = 0.15 for headroom at 1.7 V, W = 2 x 5 a side at ~6 uA.
 * Each side is two W = 5 units, drawn as a common-centroid quad (G R R G) with dummies
 XMGA DG G TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
