@@ -69,6 +69,9 @@ mark it out of reach.
 | D39 | `tot` 5.32% at ff_hot (limit 5%) after D36 and C13 | the lower static threshold: the falling edge comes nearer the baseline, where a small hit's tail is slow; the hysteresis in input terms is largest at ff_hot (lowest preamplifier gain) | hysteresis sink a fifth of the unit (five stacked VBNL units): 3.93 / 1.89 / 4.59 / 2.89% (`tot`); `nearthr` one pulse each and no retrigger at every corner | 1 |
 | D40 | p_active 91.25 uW at tt after D36 (`pixel`; 90.99 uW in CI before, analog part 82.3 against ~82.0 uW) | B's step at THR lifts MU's gate by ~15 mV for the whole of READY, so the push-pull mirror's diode branch carries ~0.2 uA more | the decision pull-up's local diode fed by a 2-stack of VBNL units (0.5 uA) and twice as long as the pull-up, which still carries ~1 uA: -0.5 uA: p_active 90.04 uW (`pixel`, tt). Thresholds, pulses and kicks as before (`nearthr`, within a bisection step), `tot` 4.57% at ff_hot, `dcore` 0.295 / 0.495 mV (tt / ff_hot) | 1 |
 | D41 | after a repeated correction REF ended 312 uV below csa_out at ss_hot and 211 uV at ss_cold (`azhit`, row azhit_ref, limit 200 uV; -19 / -2 uV at tt / ff_hot), once the 37.5 nA Krummenacher tail (C13) and the 50 kOhm bypass resistor (D35) met in one design; each alone had read 190 and -115 uV at ss_hot | GAP's dump leaves csa_out rising at the repeated AZ's start, the lower tail slows that rise, and the bypass resistor leaves REF further behind it | XRB 25 kOhm: azhit_ref +0.8 / -88 / -49 / -83 uV (tt / ss_cold / ff_hot / ss_hot, `signoff sim`, nominal); `stab` at least 75.8 deg over the states at every corner run | 1 |
+| D42 | the preamplifier's tail at its line of 6 uA (third review, G3: 14.83 uA at tt in READY): six W=1 L=4 sources (7.03 uA at ss_hot) at the 52 kOhm loads read jitter 136.5 ps at ss_hot but a gain of 2.84 (5.36 before) and frozen noise 62.1 e; loads of 85 and 104 kOhm for the gain read jitter 176.8 / 151.2 ps and 198.0 / 167.6 ps (ss_hot / ff_hot) at a gain of 4.60 / 3.29 and 5.57 / 3.96 (hand runs of the `jitter` deck, extracted core, devices edited in a copy) | the outputs' pole: CSA noise below 10 MHz passes the preamplifier whole (D28), so jitter follows R_L C_out, here about as its square root, and not the gain. Budget in READY at tt from the admittance at 55 MHz (extracted core): OR 36 fF (Cs bottom plates and OR's wiring 14, OG and B 3, cascode drain and load end 2, the push-pull side through Cs 16) and OG 58 fF (17, 2, 2 and 37, of which XCB 12 and the rest MU's gate and B's 15.6 fF of wiring). With 12 fF off OR and 25 fF off OG (negative capacitors in the same deck) the 104 kOhm case still read 166.5 ps at ss_hot | not kept. 6 uA at today's gain needs ~40% of the outputs' capacitance gone (estimate from the runs above), which means B's load (XCB, MU, B's wiring) and the Cs array drawn afresh | 1 |
+| D43 | tail ~9.4 uA (six W=1 L=3 sources, 9.40 uA at ss_hot) with 62 and 71 kOhm loads: jitter 152.1 / 132.0 ps and 164.3 / 141.2 ps (ss_hot / ff_hot) at a gain of 4.39 / 3.13 and 5.04 / 3.58 (hand runs as in D42) | as D42: the loads that keep the gain near 3.8 at ff_hot, which `dcore` needs (0.48 mV there, limit 0.6), slow the outputs' pole beyond the jitter row at ss_hot | not kept | 2 |
+| D44 | the push-pull and replica at their line of 2 uA (G3: 3.80 uA at tt in READY, MU 1.38, MD's branch 1.28, replica 1.14): MU W=0.42 L=4.7 (the longest that fits its place) and the pull-up L=3.3 draw 2.55 uA at ss_hot and leave jitter as it was (144.8 against 144.7 ps), but `tot` read 6.41% at ff_hot (4.64% before, limit 5%) | the hysteresis sink in gempix_disc_ctl stays at 0.2 uA while MD's current falls by a third, so the hysteresis at the input and a small hit's fall delay grow. With that sink cut to ~0.8 of itself (XMH6 L = 9, in a copy) `tot` still read 5.54%, so the slower stage counts as well. A 2:1 mirror (MP2 L = 1, MU W=0.42 L=4, pull-up L=5.5, 1.66 uA) left X at 0.45 V through READY (1.43 V before), at the replica's trip | not kept: the second stage stays at ~3.8 uA. Its line needs the hysteresis sink scaled with the stage's current and less capacitance on X | 3 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
