@@ -72,6 +72,7 @@ mark it out of reach.
 | D42 | the preamplifier's tail at its line of 6 uA (third review, G3: 14.83 uA at tt in READY): six W=1 L=4 sources (7.03 uA at ss_hot) at the 52 kOhm loads read jitter 136.5 ps at ss_hot but a gain of 2.84 (5.36 before) and frozen noise 62.1 e; loads of 85 and 104 kOhm for the gain read jitter 176.8 / 151.2 ps and 198.0 / 167.6 ps (ss_hot / ff_hot) at a gain of 4.60 / 3.29 and 5.57 / 3.96 (hand runs of the `jitter` deck, extracted core, devices edited in a copy) | the outputs' pole: CSA noise below 10 MHz passes the preamplifier whole (D28), so jitter follows R_L C_out, here about as its square root, and not the gain. Budget in READY at tt from the admittance at 55 MHz (extracted core): OR 36 fF (Cs bottom plates and OR's wiring 14, OG and B 3, cascode drain and load end 2, the push-pull side through Cs 16) and OG 58 fF (17, 2, 2 and 37, of which XCB 12 and the rest MU's gate and B's 15.6 fF of wiring). With 12 fF off OR and 25 fF off OG (negative capacitors in the same deck) the 104 kOhm case still read 166.5 ps at ss_hot | not kept. 6 uA at today's gain needs ~40% of the outputs' capacitance gone (estimate from the runs above), which means B's load (XCB, MU, B's wiring) and the Cs array drawn afresh | 1 |
 | D43 | tail ~9.4 uA (six W=1 L=3 sources, 9.40 uA at ss_hot) with 62 and 71 kOhm loads: jitter 152.1 / 132.0 ps and 164.3 / 141.2 ps (ss_hot / ff_hot) at a gain of 4.39 / 3.13 and 5.04 / 3.58 (hand runs as in D42) | as D42: the loads that keep the gain near 3.8 at ff_hot, which `dcore` needs (0.48 mV there, limit 0.6), slow the outputs' pole beyond the jitter row at ss_hot | not kept | 2 |
 | D44 | the push-pull and replica at their line of 2 uA (G3: 3.80 uA at tt in READY, MU 1.38, MD's branch 1.28, replica 1.14): MU W=0.42 L=4.7 (the longest that fits its place) and the pull-up L=3.3 draw 2.55 uA at ss_hot and leave jitter as it was (144.8 against 144.7 ps), but `tot` read 6.41% at ff_hot (4.64% before, limit 5%) | the hysteresis sink in gempix_disc_ctl stays at 0.2 uA while MD's current falls by a third, so the hysteresis at the input and a small hit's fall delay grow. With that sink cut to ~0.8 of itself (XMH6 L = 9, in a copy) `tot` still read 5.54%, so the slower stage counts as well. A 2:1 mirror (MP2 L = 1, MU W=0.42 L=4, pull-up L=5.5, 1.66 uA) left X at 0.45 V through READY (1.43 V before), at the replica's trip | not kept: the second stage stays at ~3.8 uA. Its line needs the hysteresis sink scaled with the stage's current and less capacitance on X | 3 |
+| D45 | the best cut that keeps every guard row: the tail at five sources instead of six, loads and second stage as they were | one source less leaves the outputs' pole where it was and lowers the gain by 13 to 15% (4.43 / 5.70 / 3.28 / 4.58 at tt / ss_cold / ff_hot / ss_hot, against 5.15, 3.78 and 5.36 at tt, ff_hot and ss_hot before), which the guards on `dcore` and `tot` at ff_hot still allow | kept, tail ~12.4 uA at tt (five sixths of 14.83 uA, the ratio measured at ss_hot, 11.86 against 14.21 uA): `jitter` 121.9 / 115.8 / 124.4 / 143.1 ps, frozen noise 50.6 / 48.1 / 52.7 / 58.3 e, check margin 13.4 / 12.6 / 12.8 / 13.3 mV (chk_false_rate 8.8e-12 at ff_hot); `tot` 4.69% at ff_hot; `dcore` (40 samples) 0.374 mV (tt), 0.270 mV (ss_cold), 0.523 mV (ff_hot), against 0.295, 0.265 and 0.495 mV in D40; thr_hit_e 1489 e at tt, nominal, VTHH 0.787 V (1415 e before, `nearthr`). DRC and LVS pass (`signoff run signoff/gempix_disc.toml --only drc,lvs`). Runs: `signoff sim` on commit fd5606b | 1 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
