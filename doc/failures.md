@@ -69,6 +69,10 @@ mark it out of reach.
 | D39 | `tot` 5.32% at ff_hot (limit 5%) after D36 and C13 | the lower static threshold: the falling edge comes nearer the baseline, where a small hit's tail is slow; the hysteresis in input terms is largest at ff_hot (lowest preamplifier gain) | hysteresis sink a fifth of the unit (five stacked VBNL units): 3.93 / 1.89 / 4.59 / 2.89% (`tot`); `nearthr` one pulse each and no retrigger at every corner | 1 |
 | D40 | p_active 91.25 uW at tt after D36 (`pixel`; 90.99 uW in CI before, analog part 82.3 against ~82.0 uW) | B's step at THR lifts MU's gate by ~15 mV for the whole of READY, so the push-pull mirror's diode branch carries ~0.2 uA more | the decision pull-up's local diode fed by a 2-stack of VBNL units (0.5 uA) and twice as long as the pull-up, which still carries ~1 uA: -0.5 uA: p_active 90.04 uW (`pixel`, tt). Thresholds, pulses and kicks as before (`nearthr`, within a bisection step), `tot` 4.57% at ff_hot, `dcore` 0.295 / 0.495 mV (tt / ff_hot) | 1 |
 | D41 | after a repeated correction REF ended 312 uV below csa_out at ss_hot and 211 uV at ss_cold (`azhit`, row azhit_ref, limit 200 uV; -19 / -2 uV at tt / ff_hot), once the 37.5 nA Krummenacher tail (C13) and the 50 kOhm bypass resistor (D35) met in one design; each alone had read 190 and -115 uV at ss_hot | GAP's dump leaves csa_out rising at the repeated AZ's start, the lower tail slows that rise, and the bypass resistor leaves REF further behind it | XRB 25 kOhm: azhit_ref +0.8 / -88 / -49 / -83 uV (tt / ss_cold / ff_hot / ss_hot, `signoff sim`, nominal); `stab` at least 75.8 deg over the states at every corner run | 1 |
+| D42 | the preamplifier's tail at its line of 6 uA (third review, G3: 14.83 uA at tt in READY): six W=1 L=4 sources (7.03 uA at ss_hot) at the 52 kOhm loads read jitter 136.5 ps at ss_hot but a gain of 2.84 (5.36 before) and frozen noise 62.1 e; loads of 85 and 104 kOhm for the gain read jitter 176.8 / 151.2 ps and 198.0 / 167.6 ps (ss_hot / ff_hot) at a gain of 4.60 / 3.29 and 5.57 / 3.96 (hand runs of the `jitter` deck, extracted core, devices edited in a copy) | the outputs' pole: CSA noise below 10 MHz passes the preamplifier whole (D28), so jitter follows R_L C_out, here about as its square root, and not the gain. Budget in READY at tt from the admittance at 55 MHz (extracted core): OR 36 fF (Cs bottom plates and OR's wiring 14, OG and B 3, cascode drain and load end 2, the push-pull side through Cs 16) and OG 58 fF (17, 2, 2 and 37, of which XCB 12 and the rest MU's gate and B's 15.6 fF of wiring). With 12 fF off OR and 25 fF off OG (negative capacitors in the same deck) the 104 kOhm case still read 166.5 ps at ss_hot | not kept. 6 uA at today's gain needs ~40% of the outputs' capacitance gone (estimate from the runs above), which means B's load (XCB, MU, B's wiring) and the Cs array drawn afresh | 1 |
+| D43 | tail ~9.4 uA (six W=1 L=3 sources, 9.40 uA at ss_hot) with 62 and 71 kOhm loads: jitter 152.1 / 132.0 ps and 164.3 / 141.2 ps (ss_hot / ff_hot) at a gain of 4.39 / 3.13 and 5.04 / 3.58 (hand runs as in D42) | as D42: the loads that keep the gain near 3.8 at ff_hot, which `dcore` needs (0.48 mV there, limit 0.6), slow the outputs' pole beyond the jitter row at ss_hot | not kept | 2 |
+| D44 | the push-pull and replica at their line of 2 uA (G3: 3.80 uA at tt in READY, MU 1.38, MD's branch 1.28, replica 1.14): MU W=0.42 L=4.7 (the longest that fits its place) and the pull-up L=3.3 draw 2.55 uA at ss_hot and leave jitter as it was (144.8 against 144.7 ps), but `tot` read 6.41% at ff_hot (4.64% before, limit 5%) | the hysteresis sink in gempix_disc_ctl stays at 0.2 uA while MD's current falls by a third, so the hysteresis at the input and a small hit's fall delay grow. With that sink cut to ~0.8 of itself (XMH6 L = 9, in a copy) `tot` still read 5.54%, so the slower stage counts as well. A 2:1 mirror (MP2 L = 1, MU W=0.42 L=4, pull-up L=5.5, 1.66 uA) left X at 0.45 V through READY (1.43 V before), at the replica's trip | not kept: the second stage stays at ~3.8 uA. Its line needs the hysteresis sink scaled with the stage's current and less capacitance on X | 3 |
+| D45 | the best cut that keeps every guard row: the tail at five sources instead of six, loads and second stage as they were | one source less leaves the outputs' pole where it was and lowers the gain by 13 to 15% (4.43 / 5.70 / 3.28 / 4.58 at tt / ss_cold / ff_hot / ss_hot, against 5.15, 3.78 and 5.36 at tt, ff_hot and ss_hot before), which the guards on `dcore` and `tot` at ff_hot still allow | kept, tail ~12.4 uA at tt (five sixths of 14.83 uA, the ratio measured at ss_hot, 11.86 against 14.21 uA): `jitter` 121.9 / 115.8 / 124.4 / 143.1 ps, frozen noise 50.6 / 48.1 / 52.7 / 58.3 e, check margin 13.4 / 12.6 / 12.8 / 13.3 mV (chk_false_rate 8.8e-12 at ff_hot); `tot` 4.69% at ff_hot; `dcore` (40 samples) 0.374 mV (tt), 0.270 mV (ss_cold), 0.523 mV (ff_hot), against 0.295, 0.265 and 0.495 mV in D40; thr_hit_e 1489 e at tt, nominal, VTHH 0.787 V (1415 e before, `nearthr`). DRC and LVS pass (`signoff run signoff/gempix_disc.toml --only drc,lvs`). Runs: `signoff sim` on commit fd5606b | 1 |
 | D46 | the control leaf drew 6.51 uA in READY at tt with no line in the power budget (third review, G3; 7.13 uA before D40): VBZ and VBNL, one VBP unit each (1.21 uA each), the hit watch's tail on three VBP units (3.53 uA) and VBPD (0.56 uA) (`pixel_rtl` with ammeters in a scratch copy, tt) | VBZ and VBNL were the same copy at the same level, and the watch ran in every state although its latch is armed only in W and AZ; gating a tail whose gates sit on VBP would switch a channel under the shared line | one copy, VBZ, with VBNL's 200 fF, for B's AZ level and every sink: B stores it at AZ's fall, when no load of the line switches. The watch's tail mirrors VBW, a PMOS diode of its own fed by one VBZ unit through a cascode switch, on while F, AZ or AZI is high (WAIT, AZ, GAP from ~60 ns) and off from AZI's fall. READY 1.77 / 1.74 / 1.79 / 1.72 uA at tt / ss_cold / ff_hot / ss_hot, p_active 72.5 uW at tt (81.1 before, `pixel_rtl`). The larger line takes another share of B's switch charge, and B stores ~1.4 mV lower: thr_hit_e 1385.9 e at tt, nominal (1404.7 e before, `thresh`), check margin 8.82 mV (8.66 before). `hwtrip`, 40 samples: 10.4-27.0 mV at tt, 7.6-24.6 mV at ss_cold (sigma 4.3 mV), 12.8-29.3 mV at ff_hot; `azlate` at tt 12 of 15 missed, worst +325 e (+345 e on the design before, same run); `azhit`, `azpre`, `refresh` met at tt (azhit_ref +67 uV, +0.8 before); `pdown` at ff_hot 2.6 nA, 73 gates on the rails | 1 |
 | D47 | the first gated watch (VBW and the HA and HB clamps all switched with the enable) kicked csa_out 12 mV down ~5 ns after AZI's fall, beside the input switch's own kick, and the taps NR1 and NR3 by -55 to -70 mV (`pixel_rtl` scratch copy, tt); an enable of CHK, THR and READY all low also turned the watch on in the 12.5 ns gap between CHK and THR | HA's 0.5 V fall to its clamp reached NR1 through the four A-side units' Cgd, and the tail, collapsed within a nanosecond, pulled HT and both taps through Cgs. The gap is where F was made to stay low | HA and HB clamped in OFF only, since the mirror still takes 4/7 of the decaying tail and holds HB low, and VBW clamped in OFF only, so the diode lets VBW rise on its own and the tail's current falls as ~1/t; the enable takes F, AZ and AZI. csa_out then moves at most 2.8 mV for ~60 ns after AZI's fall and is back within 0.02 mV at CHK's end; REF within 0.03 mV and VBP within 0.1 mV of the design before at every instant. The slower 1/t decay of a two-unit diode halved that kick, but see D48 | 2 |
 | D48 | with a feed of two stacked VBZ units (0.6 uA) into a diode of two stacked units, VBW settled ~0.75 us after BIAS_EN at ss_cold (`pixel_rtl` scratch copy), and its ~165 fF would need ~0.39 us for its 1.4 V swing in GAP, where F leaves ~0.34 us before a repeated AZ arms the latch (estimate) | the feed's current against VBW's capacitance | one VBZ unit into one diode unit, ~1.2 uA into ~130 fF, ~0.16 us; the watch draws ~4.6 uA while on (tt) | 1 |
