@@ -1,24 +1,10 @@
 gempix azhit: sensor hits during the correction (second review, case 2 and F9)
-* Cycle 0 wakes from a settled OFF state with 5 nA of leakage. An 8 fC hit arrives 250 ns before AZ falls:
-* csa_out is still ~200 mV up when the preamp's offset is stored and REF holds a filtered sample of the
-* pulse. The check fails and the sequencer repeats the correction before READY. A 2 fC hit 2 us after READY
-* must then give one clean pulse, and the wake-up, with the repeat, must stay within 5 us. ref_err_uv is
-* REF - csa_out when the last AZ falls before READY.
-* Cycles 1 to 7 each wake again after 1 us of OFF (EN held low by a bench switch) and measure the threshold
-* as a ramp of VBL finds it (+8 mV in 0.3 us, then 8 mV/us). Cycle 1 has no hit: its threshold is the clean
-* one, in e through a 1000 e pulse before its ramp. Cycles 2 to 7 take a 1 or 2 fC hit 0.01, 0.1 or 0.3 us
-* after AZ rises. Each such case must end, with the correction repeated or not, with its threshold within
-* 40 e of the clean one. The ramp is faster than thresh's: its lag is the same in every cycle and cancels.
-* AZ rises 66 clocks after EN's first two synchronising clocks: 1.66 us after EN (sequencer RTL, 40 MHz
-* clock of the environment); cycles are 350 clocks long, so every EN edge has the same clock phase.
-* Prints (post step, scripts/gempix_meas.py): pulses, corrections, ref_err_uv, t_wake_us, toa_ns, tot_ns,
-* edge_ps, p_active_uw, drift_uv (cycle 0); thr_clean_e, and for each case CASE (q1_t0, q1_t01, q1_t03,
-* q2_t0, q2_t01, q2_t03) corr_CASE and shift_CASE_e; cases_ok.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n
 .param t_azhit=3.21u q_azhit=8f t_hit=8.0u qhit=2f
+* AZ rises 1.66 us after EN (RTL at 40 MHz), and cycles of 350 clocks give every EN edge one clock phase
 .param t_c1=9.75u t_cyc=8.75u t_azr=1.66u t_ramp=5.2u t_cal=4.9u q_cal_e=1000
 .include benches/gempix_env.spice
 

@@ -1,17 +1,4 @@
 gempix azlate: small hits late in AZ, their threshold shift and the hit watch (second review, F9)
-* The CSA, the discriminator and the bias cell, wired as in gempix_pixel, the sequencer's phases from pulse
-* sources through kit buffers (interfaces: AZ 32 clocks, CHK 20, THR 8). After the wake-up each cycle of
-* 4.2 us is GAP, AZ, release, CHK, THR and READY, then a refresh. The controls never repeat a correction,
-* so every cycle reaches READY and its threshold is measured after a caught hit as well: the shift that the
-* hit would leave if nothing caught it. The threshold is csa_out's rise above its level before a VBL ramp
-* (+10 mV in 0.2 us, then 10 mV/us) when DOUT rises, in e through a 1000 e pulse in cycle 0.
-* Cycles 1 and 17 have no hit (the clean threshold and its drift). Cycles 2 to 16 take one hit of 0.1 to
-* 0.5 fC (times qscale), 0.5 us (cycles 2 to 6), 0.3 us (7 to 11) and 0.1 us (12 to 16) before AZ falls.
-* Each cycle's HIT latch, DCHK at CHK's end and the peak of NR1 - NR3 on the watch's gates are kept. After
-* the transient, a .noise point in the AZ state gives the noise of NR1 - NR3 (azlate_noise.dat).
-* Prints (post step, scripts/gempix_meas.py): thr_clean_e, gain_uv_per_e, drift_e, settle_mv,
-* lift_noise_uv, lift_noise_mhz, quiet_mv; for each hit CASE (200ac_100ns: 0.2 fC, 0.1 us before AZ falls)
-* shift_CASE_e, lift_CASE_mv, caught_CASE; must_lift_mv, missed and worst_missed_e.
 
 * qscale multiplies every hit's charge
 .param qscale=1 ileak=5n q_cal_e=1000 qcal={q_cal_e*1.602176634e-19}

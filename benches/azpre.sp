@@ -1,19 +1,9 @@
 gempix azpre: sensor hits just before AZ rises (third review, G2)
-* Hits in the last 60 ns of WAIT, where a bypass from REF to csa_out would hand REF the whole pulse just as
-* the filter takes over. Cycle 0 wakes from a settled OFF state and only sets the rhythm: cycles 1 to 7 each
-* wake after 1 us of OFF (EN held low by a bench switch) and measure the threshold as azhit does, from a ramp
-* of VBL (+8 mV in 0.3 us, then 8 mV/us). Cycle 1 has no hit and carries the 1000 e calibration pulse: its
-* threshold is the clean one. Cycles 2 to 7 take a 1 or 4 fC hit 5, 20 or 60 ns before AZ rises. Each case
-* must end, repeated or not, with its threshold within 40 e of the clean one.
-* AZ rises 1.662 us after EN (sequencer RTL, 40 MHz clock of the environment, 2 ns of buffers); cycles are
-* 350 clocks long and start on the same clock phase as cycle 0. The post step checks each cycle's AZ rise
-* against t_azr (within 3 ns) and prints each hit's measured lead, lead_CASE_ns.
-* Prints (post step, scripts/gempix_meas.py): thr_clean_e, and for each case CASE (q1_5ns, q1_20ns,
-* q1_60ns, q4_5ns, q4_20ns, q4_60ns) corr_CASE, watch_CASE and shift_CASE_e; cases_ok, worst_shift_e.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n
+* AZ rises t_azr after EN (RTL at 40 MHz, 2 ns of buffers), and the post step checks every cycle's to 3 ns
 .param t_c1=6u t_cyc=8.75u t_azr=1.662u t_ramp=5.2u t_cal=4.9u q_cal_e=1000
 .include benches/gempix_env.spice
 

@@ -1,14 +1,4 @@
 gempix dcore: trip level of the discriminator core after one correction, with its own drivers
-* The core (extracted once drawn) runs inside gempix_disc with the control leaf and the bias cell that
-* drive it on the macro; the sequencer's controls come from PWL sources through kit buffers (0.2 ns edges)
-* in the order of doc/interfaces.md: OFF, WAIT (BIAS_EN), AZ with AZI, release, CHK, THR, READY.
-* INP stands in for csa_out through 10 kOhm and 20 fF: at VSSA in OFF, at the baseline from 0.5 us, and
-* after READY +9 mV in 0.2 us, then 2 mV/us until DCHK rises, where the run stops.
-* thr_mv = INP at the DCHK rise - INP at AZ's fall, so the figure holds every error of the core above the
-* baseline that the pixel sees: REF's sample with S's injection, the threshold step and the residual
-* offset of the preamplifier and the push-pull. INP is flat through WAIT and AZ, so its value at AZ's
-* fall is the baseline. ref_mv (REF held before CHK, less that baseline) is printed beside it.
-* The slow ramp reads ~0.1 mV high (the block's lag, benches/blocks/disc_speed.sp), alike in every sample.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_disc_ctl.spice
 .include blocks/gempix_bias.spice
@@ -35,6 +25,7 @@ XBTH cth 0 0 vddd vddd thr sky130_fd_sc_hd__buf_2
 XBRD crd 0 0 vddd vddd ready sky130_fd_sc_hd__buf_2
 
 * ---- INP: csa_out stand-in
+* after READY +9 mV in 0.2 us, then 2 mV/us, which reads ~0.1 mV high by the block's lag in every sample
 VIN inp_s 0 pwl(0 0 0.4u 0 0.5u {vb} {t_r0} {vb} {t_r1} {vb+dv0} {t_end} {vb+dv0+slope*(t_end-t_r1)})
 RIN inp_s inp 10k
 CIN inp 0 20f
@@ -50,10 +41,8 @@ xbufdchk dchk 0 0 vddd vddd dchkq sky130_fd_sc_hd__buf_1
 
 .csparam t_azfc={t_azf} t_chrc={t_chr} t_r0c={t_r0} vstopc={0.5*vdd}
 .save v(inp) v(dchk) v(dout) v(xdisc.ref)
-* The charges that the switches inject (~1 fC) are far below ngspice's default chgtol (10 fC): with it, the
-* step control lost up to 0.35 mV on REF, as much as the spread to be measured. 1e-16 C agrees with a
-* run at reltol=1e-5 within ~0.07 mV. Steps of up to 5 ns across Y's sub-ns fall once rang the output
-* NOR's inner node to 2.3 V and set the hit watch's latch (doc/failures.md D31): steps are held to 1 ns.
+* The switches inject ~1 fC, far below the default chgtol of 10 fC, at which REF lost up to 0.35 mV.
+* Steps across Y's sub-ns fall once set the hit watch's latch (design failures, D31), so they are held to 1 ns.
 .option chgtol=1e-16
 .tran 5n {t_end} 0 1n
 .control

@@ -1,13 +1,6 @@
-* enc: equivalent noise charge of gempix_csa with a 100 fF detector and 5 nA leakage
+gempix enc: equivalent noise charge of gempix_csa with a 100 fF detector and 5 nA leakage
 
-* ENC = output noise at OUT (.noise, 1 kHz to 10 GHz) over the peak gain of a 1000 e, 1 ns pulse (1000 e as in
-* jitter and thresh: a pulse near the threshold could fire the discriminator, whose edge kicks OUT).
-* The leakage source is noiseless in ngspice, so its shot noise 2*q*IL comes from a resistor of
-* 2*kT/(q*IL) held at 27 C and AC-coupled to IN.
-* OUT carries gempix_disc in READY and pixel's wire estimate: G's gate and the 1 MOhm filter chain. A short
-* transient from the AZ state runs the release, the check and THR into READY, and the pulse comes after it.
-* For the .noise point REF, A and B are held (noiseless 10 MOhm) at their values before the pulse, as in
-* jitter; the bench fails if a held node sits more than 0.1 mV off that value.
+* 1000 e stays under the threshold, so no DOUT edge kicks OUT near the pulse's peak
 .param cdet=100f ncal=1000 qsig={ncal*1.602177e-19}
 .param tr=0.2n t_azf=0.1u t_aif=0.1125u t_chr=0.125u t_chf=0.625u t_thr=0.6375u t_rdy=0.8375u t_sig=1u
 
@@ -51,7 +44,8 @@ XRXD dchk 0 0 vddd vddd dchk_b sky130_fd_sc_hd__buf_1
 Cw_dchk dchk 0 5f
 
 * ---- SENSOR
-* detector, leakage out of IN with its shot noise, and the pulse out of IN
+* ngspice's current sources are noiseless, so the leakage's shot noise 2 q IL comes from a resistor of
+* 2 kT / (q IL) held at 27 C and AC-coupled to IN
 Cdet in 0 {cdet}
 Ileak in 0 5n
 Rshot in nshot {2*1.380649e-23*300.15/(1.602177e-19*5n)} temp=27
@@ -60,6 +54,7 @@ Isig in 0 dc 0 ac 1 pwl(0 0 {t_sig} 0 {t_sig+0.1n} {qsig/1n} {t_sig+1.0n} {qsig/
 Vinj inj 0 0
 
 * ---- HOLDS FOR THE .NOISE POINT
+* open (1e20 Ohm) in the transient, then 10 MOhm to the value before the pulse
 Rh_ref xdisc.ref href 1e20 noisy=0
 Vh_ref href 0 0
 Rh_a xdisc.xcore.a ha 1e20 noisy=0

@@ -1,16 +1,4 @@
 gempix frozen: threshold of one correction with the CSA's noise injected at IN (seeded, brute force)
-* ngspice's devices are silent in transient, so the CSA's own noise is put back as a current at IN: its
-* input-referred spectrum (.noise of csa_out over a current at IN, AZ state) from 1 kHz to 20 MHz, drawn as
-* 20 tones a decade with Gaussian in-phase and quadrature parts, summed on a 2 ns grid into a PWL source.
-* The draw comes from the run's seed (one mismatch sample a run), so each sample runs twice: without the
-* noise, then with it, and frozen_e is the difference of the two thresholds (post step, each measured as
-* in thresh). The noise runs from the start to 50 ns after AZ falls, when REF and Cs hold: what it leaves
-* in the threshold is what a correction freezes. The ramp and the calibration pulse run without noise.
-* Above 20 MHz the REF filter passes under 1e-3 of the power. Only the CSA's noise is injected, so the
-* spread of frozen_e compares with REF's own .noise (vn_ref_uv, printed here), not with the
-* preamplifier's stored part of thr_noise_e. The blocks are wired and driven as in jitter (sequencer
-* timing from sources through kit buffers). noise_gain scales the injected current.
-* Prints: vn_ref_uv, vn_in_tone_na (rms of the injected current); post step: frozen_e, thr_e, thr0_e, gain.
 
 .param noise_gain=1
 .param ileak=5n

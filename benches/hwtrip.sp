@@ -1,11 +1,4 @@
 gempix hwtrip: the hit watch's trip level in AZ, NR1 - NR3 when HIT sets
-* The discriminator (core and control leaf) runs with the bias cell, the sequencer's controls from PWL
-* sources through kit buffers as in dcore. AZ rises after WAIT and stays high. INP, a csa_out stand-in,
-* is flat through the first 0.8 us of AZ (a correction's length) and then rises as a parabola, so that the
-* filter's lift NR1 - NR3 (0.8 of tau times INP's slope) grows at ~15 mV/us with little common-mode travel.
-* trip_mv is the lift on the watch's gates (W1 - W3) when HIT rises; it reads ~0.4 mV above a static trip
-* (0.39 mV lower at half the rate, nominal, tt). settle_mv is the largest lift in those first 0.8 us, which
-* the correction itself makes, early_hits 1 if HIT set then, inp_rise_mv INP's rise at the trip.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_disc_ctl.spice
 .include blocks/gempix_bias.spice

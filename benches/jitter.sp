@@ -1,24 +1,4 @@
 gempix jitter: ToA jitter at 2 fC, and the noise frozen by a correction (.noise estimates)
-* ngspice's devices are silent in transient, so both figures are .noise estimates, not measured jitter.
-*
-* jitter_ps (design review R5, second review case 4): the combined noise of the CSA and the discriminator
-* at the preamplifier's output (OR - OG), in the READY state with its READY load, over that output's slope
-* where a 2 fC hit trips the push-pull stage (A - B back at its value stored when AZ fell), from a
-* transient of the same circuit. In READY the reference REF and the push-pull inputs A, B float on their
-* capacitors; for the .noise operating point each is held at its value from the transient at the hit by a
-* noiseless 10 MOhm resistor (R5: an operating point resting on gmin reads any noise; 10 MOhm outweighs
-* the junctions' gmin and, with ~250 fF, AC-grounds the node only below ~0.1 MHz). The bench fails if a
-* held node sits more than 0.1 mV away from its transient value.
-* thr_noise_e (review R2, second review case 1): the noise a correction freezes into the threshold: REF's
-* noise in the AZ state (CSA noise through the band-limited reference path, kT/C), and the preamplifier's
-* output noise in the AZ state (both inputs on REF) referred to its input by its gain from the check step;
-* over the peak gain of a 1000 e sensor pulse (as in thresh: below the threshold, so that no DOUT edge
-* kicks csa_out during its peak). The bench fails if REF is more than 1 mV from csa_out then.
-* Also prints: jitter_csa_ps (CSA noise at csa_out over csa_out's slope at its crossing, the plan's first
-* estimate), vn_pre_uv, slope_pre_mv_per_ns, vn_csa_uv, slope_csa_mv_per_ns, thr_noise_uv, vn_ref_uv,
-* vn_azpre_uv, vn_csa_az_uv (csa_out in the AZ state), pre_gain, gain_uv_per_e.
-* The blocks are driven as the sequencer drives them (interfaces: WAIT 64 clocks, AZ 32, CHK 20, THR 8),
-* from sources through kit buffers on VDDD; each source's DC value is its READY level, for the .noise point.
 
 .param ileak=5n qhit=2f ncal=1000 qcal={ncal*1.602176634e-19}
 .param t_on=0.2u t_rstf=0.6u t_az=1.8u t_azf=2.6u t_aif=2.6125u t_chr=2.625u t_chf=3.125u t_thr=3.1375u

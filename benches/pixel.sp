@@ -1,4 +1,4 @@
-gempix pixel: the sequencer as routed kit cells; wake-up from a settled OFF state, then a 2 fC hit 1.7 us after READY
+gempix pixel: wake-up from a settled OFF state and a 2 fC hit 1.7 us after READY, the sequencer as kit cells
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq.spice

@@ -1,7 +1,5 @@
 gempix pixel_rtl: pixel with the sequencer's RTL through d_cosim, the README's first run
-* The hit, the wake-up and the figures are pixel's. The sequencer is rtl/gempix_seq.sv in Icarus and the clock a
-* sine (gempix_env), so the macro's VDDD feeds only the bridges' kit buffers: p_active_uw counts VDDA and the
-* IREF column source, as in azhit, and no logic power is printed.
+* The sequencer is its RTL, so VDDD feeds only the bridges' buffers and p_active_uw counts VDDA and IREF.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice

@@ -1,14 +1,4 @@
 gempix refresh: hits across READY's rise and across the start of a refresh (second review, F8)
-* One wake-up from a settled OFF state with 5 nA of leakage, on a sequencer built with a hold of 400 clocks
-* (10 us) so that the run reaches a refresh; the product's hold is 4096 clocks.
-* A 2 fC hit during THR keeps DCHK high across READY's rise: DOUT must stay low (no false ToA edge). A
-* 1000 e pulse and a VBL ramp (+8 mV in 0.3 us, then 8 mV/us) then measure the threshold. A 4 fC hit 40 ns
-* before the hold ends spans READY's fall: its DOUT pulse must end with DCHK (not cut), and AZ must rise
-* only after DCHK has fallen. After the refresh a second pulse and ramp measure the threshold again; the
-* two ramps lag alike, so their difference is the refresh's own error.
-* READY rises 3.186 us after EN (127 clocks and the synchroniser); the hold ends 400 clocks later.
-* Prints (post step, scripts/gempix_meas.py): pulses_at_ready, pulses_across, cut_ns, az_after_ns,
-* thr_before_e, thr_after_e, thr_shift_e.
 
 * the sequencer with a 400-clock hold (build/rtl/gempix_seq_hold400.vvp from make rtl), defined before
 * gempix_seq_cosim.spice so that its gempix_seq_rtl is the one used
@@ -21,6 +11,7 @@ ASEQ [CLK RST_N EN DCHK] [BIAS_EN RST AZ AZI CHK THR READY] seq_rtl_hold
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice
 .param t_en=1u t_enfall=1 ileak=5n
+* READY rises 3.186 us after EN, and the 400-clock hold ends 10 us later
 .param t_ready=4.186u t_hold=10u
 .param t_hit_thr={t_ready-0.1u} q_thr=2f t_hit_end={t_ready+t_hold-40n} q_end=4f
 .param t_cal1=5.0u t_ramp1=5.5u t_cal2=17.5u t_ramp2=18.0u q_cal_e=1000

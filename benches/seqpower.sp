@@ -1,19 +1,11 @@
 gempix seqpower: the sequencer's clocked cells in READY and in OFF, as the kit's cells, at 40 MHz
-* A hand netlist of what rtl/gempix_seq.sv clocks in each state (doc/interfaces.md, Sequencer clocks),
-* not the synthesised sequencer: its flops that hold still see no clock edge and are left out.
-* READY: the three clock gates (sync and main disabled, hold enabled) and the 12-stage hold counter,
-* stage 0 a dfrtp on the gate's output, stages 1 to 11 dfrtn on the stage before, each toggling
-* through a clkinv, hold_done a dfrtn on stage 2 with its D low.
-* OFF: the sync gate enabled into en_q1, run_n (dfrtp) and run_q (dfrtn), all three held in reset by
-* EN low; the main and hold gates disabled.
-* Each state has its own supply and its own clock driver, a kit clkbuf_1; the energy that charges the
-* gates' CLK inputs is that buffer's supply less an unloaded twin's. Averages over 64 clocks (1.6 us).
-* Prints: p_ready_uw, p_ready_clk_uw (CLK inputs), p_off_uw, p_off_clk_uw.
+* A hand netlist of what rtl/gempix_seq.sv clocks in READY and in OFF, not the synthesised sequencer.
 
 VREADY vready 0 {vdd}
 VOFF voff 0 {vdd}
 VCLK clk_s 0 PULSE(0 {vdd} 5n 0.2n 0.2n 12.3n 25n)
-* clock drivers (A VGND VNB VPB VPWR X), each on its own supply
+* clock drivers (A VGND VNB VPB VPWR X), each on its own supply: the CLK inputs take a driver's
+* supply current less its unloaded twin's
 VBR vbr 0 {vdd}
 VBRE vbre 0 {vdd}
 VBO vbo 0 {vdd}

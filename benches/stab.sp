@@ -1,16 +1,5 @@
-* stab: loop gain of the CSA's Cf loop (design figure: phase margin) with its real load, in WAIT, AZ and READY
-* The loop is broken at FB, which the top level ties to OUT, by a Tian probe (a 0 V source in series
-* between OUT and FB plus a current source into FB): two AC runs, voltage then current injection, give
-* the bilateral loop gain T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(OUT)/v(FB), Ti = i(OUT side)/i(FB side).
-* The probe leaves the operating point untouched (closed loop at DC).
-* OUT carries gempix_disc and pixel's wire estimate. In WAIT (RST released) the bypass and S hang REF's
-* ~250 fF on OUT until the window W opens the bypass; then, and in AZ, the reference filter does; in READY
-* G's gate and the filter chain with REF held. WAIT's bypass is a DC state only with the window's timer
-* node E held high (10 kOhm, noiseless). For READY's operating point REF, A and B are held (noiseless
-* 10 MOhm) at their values after a correction run in a short transient from the AZ state, as in jitter.
-* Prints pm_deg (phase margin at the last unity crossing of |T|) once for each state, and pm_wait_deg,
-* pm_window_deg, pm_az_deg, pm_ready_deg with the unity-gain frequencies.
-* cdet: detector capacitance on IN (the sign-off tool sets 0 or 100f).
+gempix stab: loop gain of the CSA's Cf loop with its real load in WAIT, AZ and READY (phase margin)
+* cdet on IN: signoff sets 0 and 100f for csa_pm
 .param cdet=100f
 .param tr=0.2n t_azf=0.1u t_aif=0.1125u t_chr=0.125u t_chf=0.625u t_thr=0.6375u t_rdy=0.8375u
 
@@ -61,11 +50,13 @@ Ileak in 0 5n
 Vinj inj 0 0
 
 * ---- TIAN PROBE
+* 0 V in series from OUT to FB and a current into FB: one AC run injects voltage, the next current
 Vprb fb out dc 0 ac 1
 Iprb 0 fb dc 0 ac 0
 
 * ---- HOLDS
-* open (1e20 Ohm) until their state, READY's 10 MOhm to the value after the transient
+* open (1e20 Ohm) until their state. WAIT holds E, the window timer's node, high by 10 kOhm, or its DC
+* point would find the window open. READY holds REF, A and B by 10 MOhm at their transient values.
 Rh_e xdisc.xctl.e he 1e20 noisy=0
 Vh_e he 0 {vdd}
 Rh_ref xdisc.ref href 1e20 noisy=0

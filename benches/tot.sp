@@ -1,13 +1,4 @@
 gempix tot: ToT at 1, 4 and 8 fC with 5 nA leakage, and the CSA's linear swing (design review R7)
-* One wake-up from a settled OFF state; hits of 1, 4 and 8 fC after READY, 1.5 us apart.
-* inl_pct: largest distance of ToT from the line through its 1 and 8 fC points, in % of ToT(8) - ToT(1).
-* compression_pct = 1 - (P8 + R8) / (8 (P1 + R1)), P the csa_out peak above its baseline, R the charge that
-* the Krummenacher feedback returned into IN before the peak (integral of the current above its value
-* before the hit), over Cf (the CSA's MIM, 15 fF drawn).
-* undershoot_mv: csa_out below its baseline (before the 8 fC hit) 200 ns after DOUT falls on that hit;
-* undershoot_peak_mv: its deepest point after that fall (second review, F2).
-* Prints (post step, scripts/gempix_meas.py): inl_pct, compression_pct, raw_peak_ratio, tot1_ns .. tot8_ns,
-* undershoot_mv, undershoot_peak_mv.
 .include blocks/gempix_disc.spice
 .include blocks/gempix_pixel.spice
 .include blocks/gempix_seq_cosim.spice

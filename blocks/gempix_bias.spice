@@ -1,59 +1,34 @@
-* gempix_bias: bias cell of the gempix pixel front-end.
-* Mirrors and cascode references from IREF (1 uA sourced into the pin from the column DAC).
-* Outputs (voltage mode, gates only; see doc/interfaces.md):
-*   VBP  gate of the PMOS unit source   pfet W=1 L=4 : 1 uA
-*   VCP  PMOS cascode gate, about VDDA-0.95 V at tt
-*   VBN  gate of the NMOS unit sink     nfet W=0.5 L=4 : 1 uA (under a W=2 L=0.5 cascode at VCN)
-*   VCN  NMOS cascode gate, about 0.80 V at tt
-*   VBK  gate of the Krummenacher tail unit pfet W=1 L=8 : 25 nA
-* Static current: IREF 1 uA + VBP branch ~0.59 + VCP branch ~0.13 + VBK branch ~0.23: 1.94 uA at tt.
-* Current ratios come from stacks of the NMOS unit (a stack of n units is a unit n times as long)
-* and from unit devices side by side as separate instances, so every ratio is made of the unit
-* geometry that the loads use.
-* Power-down (BIAS_EN low): a series switch opens IREF (the column source goes into compliance;
-* the pin is never clamped); VBP VCP VBK are pulled to VDDA, VBN VCN to VSSA.
-* Wake-up boost: the outputs start from the rails, and a branch of 0.1 to 0.5 uA alone would take
-* microseconds to slew its load. For ~0.65 us after BIAS_EN rises (BST, from a MIM timer discharged
-* by a mirror of IREF) VBP gets six more copies of its own branch, at the same current density, so
-* it settles fast near its final value and has little to recover when BST opens; VCP and VBK get a
-* plain 1 uA unit sink each and recover in weak inversion.
-* Settling (benches/blocks/bias_wake.sp, stand-in loads): 0.5 to 1.2 us to ~1 % of the unit
-* currents, first cut; the column line's charge lifting VBN at wake-up is what remains to cut.
-* Junction areas: ad=as=W*0.29, pd=ps=2*(W+0.29).
+* gempix_bias: bias cell of the gempix pixel (unit mirrors and cascode references from IREF)
+* Every ratio is a stack of NMOS units or unit devices side by side, made of the geometry that the loads use.
 
 .subckt gempix_bias IREF BIAS_EN VBP VCP VBN VCN VBK VDDA VSSA
 
-* ---- local complement of BIAS_EN (on VDDA) for the NMOS clamps; L=0.5 for low off leakage
+* ---- LOCAL COMPLEMENT
+* ENB on VDDA for the NMOS clamps and the IREF switch, L=0.5 for low off leakage
 XIP ENB BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN ENB BIAS_EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- IREF series switch: a common-gate PMOS (source at the pin, drain into VBN, gate ENB), on
-* when BIAS_EN is high. It also isolates the column line from VBN: the line's 1 pF, left at VDDA
-* in OFF, discharges through its source instead of hanging on VBN as a load, and the pin settles
-* at VSG ~1.22 V at tt (the column source keeps ~0.5 V of compliance at 1.7 V). OFF: gate at
-* VDDA, open; the column source goes into compliance and the pin is never clamped. L=1: pA
-* leakage in OFF.
+* ---- IREF SWITCH
+* Common-gate PMOS from the pin into VBN, so the column line's 1 pF discharges through it instead of
+* loading VBN. The pin settles at VSG ~1.22 V at tt. L=1 keeps its OFF leakage at pA.
 XSW VBN ENB IREF VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- VBN / VCN reference: IREF enters VBN, the gate of the unit sink MN0 (W=0.5 L=4), and flows
-* through RCN (25 kOhm) to VCN and through MC0, a diode-connected replica of the NMOS cascode
-* (W=2 L=0.5), into MN0. MN0 thus sits at the drain voltage VCN - VGS(cascode) (~0.19 V) that every
-* cascoded unit sink sees, so a unit under a W=2 L=0.5 cascode at VCN carries IREF (a plain diode
-* at 0.8 V would leave it ~12 % short). VCN = VBN - 25 mV ~0.81 V at tt, and settles with VBN.
+* ---- VBN AND VCN
+* IREF runs through RCN (VCN = VBN - 25 mV) and MC0, a diode copy of the W=2 L=0.5 cascode, into MN0, whose
+* drain then sits where a cascoded sink's does (~0.19 V). A plain diode would leave them ~12 % short.
 XRCN VBN VCN VSSA sky130_fd_pr__res_high_po w=0.35 l=24
 XMC0 VCN VCN x0 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN0 x0 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- VBP: 2-stack of NMOS units (~0.59 uA at VBN) into a 2-stack of PMOS units as the diode: the
-* diode runs at about the unit's current density, so a unit pfet W=1 L=4 at VBP carries ~1.08 uA
-* at VSD 0.25 V (every corner), 1.22 uA at VSD 1.5 V.
+* ---- VBP
+* 2-stack of NMOS units (~0.59 uA) into a 2-stack PMOS diode at the unit's current density: a W=1 L=4
+* unit at VBP carries 1.08 uA at VSD 0.25 V and 1.22 uA at 1.5 V
 XMN1A VBP VBN n1_1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN1B n1_1 VBN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMP1A p1_1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1B VBP VBP p1_1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* boost: six copies of the VBP branch (3.5 uA), sinks on the boost gate line GB, diodes at BP;
-* BP joins VBP through a small switch (W=0.42 L=0.3: ~0.5 fC into ~0.7 pF when it opens). Unit
-* devices as separate instances: in this kit a wide device does not carry n units' current.
+* boost: six copies of this branch (3.5 uA), sinks on GB and diodes on BP. XS2 joins BP to VBP while
+* BST is high and is small (W=0.42 L=0.3), so it injects only ~0.5 fC into ~0.7 pF when it opens.
 XMN50A BP GB n50_1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN50B n50_1 GB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN51A BP GB n51_1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -80,8 +55,9 @@ XMP55A p55_1 BP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XMP55B BP BP p55_1 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 BP BST VBP VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- VCP: 8-stack of NMOS units (~0.13 uA) into a short PMOS diode W=1 L=1: VSG ~0.95 V at tt,
-* tracking the PMOS threshold as the cascodes it biases do. Weak inversion, tau ~50 ns.
+* ---- VCP
+* 8-stack of NMOS units (~0.13 uA) into a short PMOS diode: VSG ~0.95 V at tt, tracking the PMOS
+* threshold. No block uses VCP now, because the CSA's PMOS cascode sits on VBP.
 XMN2A VCP VBN n2_1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN2B n2_1 VBN n2_2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN2C n2_2 VBN n2_3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -94,8 +70,8 @@ XMP2 VCP VCP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * boost: one NMOS unit (1 uA) on GB
 XMN6 VCP GB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- VBK: 5-stack of NMOS units (~0.23 uA) into nine Krummenacher tail units (pfet W=1 L=8) as
-* the diode: ~25 nA per unit at VBK. Weak inversion, gm ~6 uS.
+* ---- VBK
+* 5-stack of NMOS units (~0.23 uA) into nine Krummenacher tail units as the diode: ~25 nA a unit
 XMN4A VBK VBN n4_1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN4B n4_1 VBN n4_2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN4C n4_2 VBN n4_3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -113,17 +89,13 @@ XMP4I VBK VBK VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 * boost: one NMOS unit (1 uA) on GB
 XMN7 VBK GB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- boost timer: CT is held at VDDA in OFF and discharged by a 4-stack unit mirror (0.25 uA)
-* from BIAS_EN rising: 0.17 pF x ~1 V / 0.25 uA ~ 0.65 us at tt (faster while the column line's
-* charge lifts VBN); VBP stays on its replica until VBN has nearly settled. BST follows CT
-* through two inverters (the first one long, to limit its crowbar current on the slow ramp).
-* Every boost sink, the timer's too, hangs on the gate line GB, joined to VBN by XSG while BST is
-* high and grounded by XGD after it (BSTB, one inverter later, so the two never conduct together):
-* when the boost ends VBN loses only XSG's charge, not the channel charge of 17 sinks entering
-* triode (~9 mV of VBN dip when they were switched at their drains). In OFF, BST is high and
-* everything sits at the clamped rails with VBN at VSSA.
+* ---- BOOST TIMER
+* GB, the boost sinks' gate line, is joined to VBN by XSG while BST is high and grounded by XGD after,
+* so VBN loses only XSG's charge when the boost ends (~9 mV of dip when the sinks were cut at their drains).
 XSG GB BST VBN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGD GB BSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* TM (on XCT, 0.17 pF) is held at VDDA in OFF and discharged by a 4-stack unit (0.25 uA) from BIAS_EN's
+* rise, so the boost lasts ~0.65 us at tt. The first inverter is long, to limit its crowbar current.
 XTP TM BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTNA TM GB nt_1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTNB nt_1 GB nt_2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -132,8 +104,8 @@ XTND nt_3 GB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.
 XCT TM VSSA sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 XI1P TMB TM VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1N TMB TM VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* XTF: once the first inverter flips, TMB pulls CT to VSSA at once (a clean edge, no crowbar
-* current on the slow end of the ramp); XTF2 opens that latch in OFF, so that XTP can precharge CT
+* XTF pulls TM to VSSA once the first inverter flips, for a clean edge. XTF2 opens that latch in OFF,
+* so that XTP can precharge TM.
 XTF TM TMB ntf VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTF2 ntf BIAS_EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2P BST TMB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -141,17 +113,18 @@ XI2N BST TMB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 XI3P BSTB BST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI3N BSTB BST VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- power-down clamps: PMOS to VDDA (gate BIAS_EN), NMOS to VSSA (gate ENB).
-* L=0.5: off leakage into the branch nodes stays far below 0.1 % at ff_hot.
+* ---- POWER-DOWN CLAMPS
+* PMOS to VDDA and NMOS to VSSA. L=0.5 keeps their off leakage into the branches far below 0.1 % at ff_hot.
 XCP1 VBP BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP2 VCP BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP3 VBK BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCN1 VBN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCN2 VCN ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* BP: XS2 passes VDDA only down to a threshold below it (1.41 V at ff_hot)
+* BP needs its own clamp, because XS2, an NMOS, passes VDDA only up to a threshold below it (1.41 V at ff_hot)
 XCP4 BP BIAS_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- wire estimates inside the cell (outputs to the cell edge, ~20 um of metal each)
+* ---- WIRE ESTIMATES
+* the outputs to the cell's edge (~20 um of metal each) and the boost's nodes
 CW1 VBP VSSA 3f $ * wire estimate
 CW2 VCP VSSA 3f $ * wire estimate
 CW3 VBN VSSA 3f $ * wire estimate

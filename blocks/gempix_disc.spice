@@ -1,8 +1,6 @@
 * gempix_disc: auto-zeroed leading-edge discriminator of the gempix pixel
 
-* Parent of the drawn core and the control leaf, with the wire loads between them. Benches include it; the
-* two leaves are the listed cells. VBN, VCP and VCN are unused here: B's AZ level VBZ and every switching
-* load's bias come from local copies in the control leaf.
+* Benches include this parent of the drawn core and the control leaf, which are the listed cells.
 
 .subckt gempix_disc INP OUT DCHK AZ AZI CHK THR READY VTHL VTHH BIAS_EN VBP VBN VCP VCN VDDA VSSA
 xcore INP REF NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBP VBZ VBPD Y VDDA VSSA gempix_disc_core

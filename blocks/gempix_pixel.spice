@@ -1,11 +1,11 @@
 * gempix_pixel: top level of the gempix pixel front-end
 
-* Two files define gempix_seq, and each bench includes one: the routed kit cells (gempix_seq.spice) in
-* `pixel`, the RTL through d_cosim (gempix_seq_cosim.spice) in every other bench.
+* Two files define gempix_seq: the routed kit cells (gempix_seq.spice) for `pixel`, and the RTL through
+* d_cosim (gempix_seq_cosim.spice) for the other benches of the whole macro.
 .subckt gempix_pixel IN INJ DOUT READY EN CLK RST_N IREF VBL VTHL VTHH VDDA VSSA VDDD VSSD
 xseq  CLK RST_N EN dchk bias_en rst az azi chk thr READY VDDD VSSD gempix_seq
 xbias IREF bias_en vbp vcp vbn vcn vbk VDDA VSSA gempix_bias
-* FB on OUT here: stab breaks the loop at this wire
+* FB tied to OUT: stab breaks the loop at this wire in its own copy
 xcsa  IN INJ csa_out csa_out VBL rst bias_en vbp vcp vbn vcn vbk VDDA VSSA gempix_csa
 xdisc csa_out DOUT dchk az azi chk thr READY VTHL VTHH bias_en vbp vbn vcp vcn VDDA VSSA gempix_disc
 

@@ -1,16 +1,4 @@
-* bias_wake: gempix_bias wake-up with the real loads: settling of every output, unit currents,
-* supply and power-down current.
-* Run like the project's benches: the models, `.param vdd` and the block subcircuit (gempix_bias)
-* are prepended; this deck includes neither.
-* OFF from 0 to 1 us, BIAS_EN rises at 1 us (kit buffer on VDDD), falls at 7 us, OFF again to 10 us.
-* IREF: column DAC (kit pfet on VDDA, mirror of a 1 uA reference) through a 10 kOhm, 1 pF line,
-* left at VDDA in OFF (the source in compliance).
-* Loads: the consumers the other blocks put on each net (gempix_csa, gempix_disc), their drains and
-* sources held at their operating levels, plus the wire of the distribution.
-* Prints: t_set_<net>_ns, time after BIAS_EN rises from which the output stays within 0.1 mV of its
-* final value (mean over 6.8-7.0 us); dev_<net>_uv, largest distance from that value from 1.0 to 3.0 us
-* after BIAS_EN (the window of the correction, which must stay under 100 uV); the unit currents; the
-* bias current (IREF included); the power-down current and the OFF levels.
+gempix bias_wake: gempix_bias wake-up with its loads, unit currents, supply and power-down current
 .option reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 VDDA vdda 0 {vdd}
@@ -46,8 +34,8 @@ VND nds 0 0.3
 VNP np 0 1.0
 VNK nks 0 0.6
 
-* ---- VBP: 15 CSA fold units (one of them the check unit XUP), the CSA's PMOS cascode gate
-* (W=4 L=0.25), 6 preamp tail units and 1 replica pull-up unit, 5 fF of wire
+* ---- VBP: 15 CSA fold units (XUP the measured one), the CSA's PMOS cascode gate (W=4 L=0.25), the
+* earlier discriminator's 6 preamp tail units and replica pull-up unit, 5 fF of wire
 XUP up_d vbp vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VUP up_d na 0
 XLF2 na vbp vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,9 +62,8 @@ XLT6 na vbp vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XLRP ny vbp vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWBP vbp 0 5f
 
-* ---- VBN: 3 CSA sink units (one of them the check unit XUN under its cascode), the discriminator's
-* MU gate on B, joined to VBN by its Cs switch (closed in OFF, WAIT and AZ) with Cs (100 fF MIM) to
-* the preamp output, the switch's dummy, the W=0.42 L=16 starved NMOS of the pre-charge, 5 fF of wire
+* ---- VBN: 3 CSA sink units (XUN the measured one) and the earlier discriminator's loads: MU's gate
+* on B through its Cs switch, Cs (100 fF MIM), the switch's dummy and the pre-charge's starved NMOS
 XUN un_d vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLS2 nb vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLS3 nb vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -87,14 +74,14 @@ XLCS nog lb sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XLFD nds vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CWBN vbn 0 5f
 
-* ---- VCN: three CSA cascode gates (nfet W=2 L=0.5, one of them over the check unit), 5 fF of wire
+* ---- VCN: three CSA cascode gates (nfet W=2 L=0.5, XUNC over the measured unit), 5 fF of wire
 XUNC un_o vcn un_d 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VUN un_o nout 0
 XLC2 nout vcn nb 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLC3 nout vcn nb 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWCN vcn 0 5f
 
-* ---- VBK: the Krummenacher tail unit (the check unit, drain at 0.6 V), 3 fF of wire
+* ---- VBK: one Krummenacher tail unit (drain at 0.6 V), 3 fF of wire
 XUK uk_o vbk vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VUK uk_o nks 0
 CWBK vbk 0 3f

@@ -1,9 +1,5 @@
-* csa_pdown: gempix_csa supply current in power-down and active (schematic, transient, 5 nA leakage)
-* Run like the project's benches (models, `.param vdd` and block subcircuits prepended). The CSA has its
-* own VDDA source so that its share is measured apart from the bias block's.
-* OFF (BIAS_EN low, RST high) from 0 to 20 us, then BIAS_EN high (RST low 0.4 us later) to 30 us.
-* Prints ipd_csa_na (mean CSA supply current, 10-20 us, OFF), iact_csa_ua (mean, 25-30 us, active),
-* out_off_mv and in_off_mv (OUT and IN in OFF: clamped to VSSA, carrying the leakage).
+gempix csa_pdown: gempix_csa supply current in power-down and active, with 5 nA leakage
+* The CSA has its own VDDA source, so that its share is measured apart from the bias cell's.
 
 Vdda vdda 0 {vdd}
 Vdda_csa vdda_csa 0 {vdd}

@@ -1,14 +1,4 @@
-* csa_pulse: gempix_csa stand-alone transient: wake-up, gain, rise, ToT and swing (schematic, 5 nA leakage)
-* Run like the project's benches: the models, `.param vdd` and the block subcircuits (gempix_csa,
-* gempix_bias) are prepended; this deck includes neither.
-* Sequence: OFF (BIAS_EN low, RST high) for 1 us; BIAS_EN rises at 1 us, RST falls at 1.4 us; sensor
-* pulses of 1 ns out of IN: 1500 e at 5 us, then 1, 2, 4, 8 fC at 7, 9, 11, 14 us.
-* Prints: baseline_v, settle_mv (OUT 1.2 us after BIAS_EN rose minus OUT at 4.9 us), gain_uv_per_e (1500 e
-* peak over 1500 e), peak gain per fC, rise_ns (10-90% of the 2 fC pulse), slope_mv_per_ns (at the
-* 12.8 mV crossing of the 2 fC pulse), tot1_ns..tot8_ns (OUT above baseline + 12.8 mV), inl_pct (largest
-* distance of ToT(4) from the line through ToT(1) and ToT(8), in % of ToT(8) - ToT(1)), ret_ns_per_fc,
-* compression_pct = 1 - (P8 + R8)/(8 (P1 + R1)) with R the charge returned before the peak over Cf
-* (returned charge: integral of the Krummenacher pair's net current into IN minus the leakage).
+gempix csa_pulse: gempix_csa with its bias cell: wake-up, gain, rise, ToT and swing, with 5 nA leakage
 .param cf_nom=15f qe=1.602177e-19
 
 Vdda vdda 0 {vdd}

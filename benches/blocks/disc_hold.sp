@@ -1,10 +1,4 @@
-gempix_disc: hold after READY: droop of REF and of the Cs nodes (transient, 100 us)
-* The corner header (models, temperature, vdd, vddd) and the block come first (signoff supplies them).
-* Sequence as the sequencer drives it (interfaces.md): OFF -> BIAS_EN at 0.2 us -> AZ = AZI = 1 at 1.4 us for
-* 1.0 us -> AZ falls -> 12.5 ns -> AZI falls -> 12.5 ns -> CHK for 0.5 us -> 12.5 ns -> THR -> 0.2 us -> READY.
-* INP stays at the baseline VB after READY; REF, A, B are read at 4 us and 104 us (100 us of hold).
-* Figures: droop_ref_mv_per_ms, droop_a_mv_per_ms, droop_b_mv_per_ms, droop_ab_mv_per_ms (A - B),
-* droop_in_mv_per_ms (A - B over the preamp gain, input-referred), dchk_end.
+gempix disc_hold: droop of REF and of the Cs nodes over 100 us after READY
 .param vb=0.58 vthl=0.70 vthh=0.85
 .param t_on=0.2u t_az=1.4u t_azf=2.4u t_aif=2.4125u t_chr=2.425u t_chf=2.925u t_thr=2.9375u t_rdy=3.1375u
 .param t_hit=3.6u t_r0=4.5u t_r1=14.5u

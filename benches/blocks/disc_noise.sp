@@ -1,14 +1,4 @@
-gempix_disc: preamplifier gain, bandwidth and input-referred noise (.ac, .noise)
-* The corner header (models, temperature, vdd, vddd) and the block come first (signoff supplies them).
-* .noise in the AZ state (review R5: no node floats): BIAS_EN = AZ = AZI = 1, G and REF tied, REF on INP
-* through the 1 MOhm. The preamp's own noise reaches its differential output OR - OG as in operation; it is
-* referred to the input with the differential gain measured in the same deck by a transient: from the AZ
-* state (t = 0), AZ falls at 1.0 us, AZI 12.5 ns later, CHK rises (S open, REF held), and INP steps by +2 mV
-* at 1.5 us (0.1 ns edge): gain_pre = step of OR - OG over 2 mV, tau_ns = its 10-90 % time / 2.2.
-* INP is an ideal source (the source impedance's noise is the CSA's).
-* Figures: gain_pre, tau_ns, vn_in_uv (input-referred rms, 1 MHz to 1 GHz), en_10mhz_nv (input-referred
-* density at 10 MHz), vn_out_uv (at OR - OG).
-* .noise is an estimate (ngspice has no periodic noise analysis); KLU is not used here.
+gempix disc_noise: preamplifier gain, bandwidth and input-referred noise of gempix_disc (.ac, .noise)
 .param vb=0.58 vthl=0.70 vthh=0.85
 .option gmin=1e-15
 VDDA vdda 0 {vdd}
@@ -33,6 +23,7 @@ XDUT inp dout dchk az azi chk thr ready vthl vthh bias_en vbp vbn vcp vcn vdda v
 CDOUT dout 0 20f
 
 .control
+* AZ state, where no node floats (design review R5)
 noise v(xdut.or, xdut.og) vin dec 20 1e6 1e9
 setplot noise1
 * 20 points a decade from 1 MHz: index 20 is 10 MHz

@@ -1,21 +1,4 @@
-gempix_disc: response near the threshold (ToT end, ToA, slow ramp) and kicks into INP (transient)
-* The corner header (models, temperature, vdd, vddd) and the block come first (signoff supplies them).
-* Sequence as the sequencer drives it (interfaces.md): OFF -> BIAS_EN at 0.2 us -> AZ = AZI = 1 at 1.4 us for
-* 1.0 us -> AZ falls -> 12.5 ns -> AZI falls -> 12.5 ns -> CHK for 0.5 us -> 12.5 ns -> THR -> 0.2 us -> READY.
-* INP is csa_out: clamped to VSSA in OFF, at the baseline VB from 0.7 us, through 10 kOhm plus 20 fF.
-* Stimulus after READY, all from the baseline VB:
-*  hit A at 3.5 us: +150 mV in 5 ns (a 2 fC-like ToA step), down at 1.3 mV/ns to +30 mV, then 0.2 mV/ns
-*    through the threshold to VB (the CSA's slow return near the baseline);
-*  hit B at 4.5 us: +60 mV in 5 ns (1 fC), the same return;
-*  fast ramp at 5.5 us: 2 mV/us from VB to +20 mV; back to VB; then the static ramp: +8 mV at 18 us, 0.1 mV/us
-*    from 19 us to +17 mV (its trip is the static threshold: lag ~ tau_total * 0.1 mV/us, < 5 uV here).
-* Every trip point is read against REF at that instant (REF's droop cancels).
-* Figures: thr_static_mv (static trip above REF), ramp_err_mv (2 mV/us trip minus static), toa_150_ns and
-*  toa_60_ns (DOUT rise after INP crosses the static threshold), fall_150_ns, fall_60_ns (DOUT fall after the
-*  falling crossing), dchk_fall_150_ns, dchk_fall_60_ns, fall_diff_ns, kick_*_fc (largest charge that the block
-*  pushes into INP after AZI's fall, CHK's rise, CHK's fall + THR's rise, and at the DOUT falls: the integral of
-*  the current through the 10 kOhm, the steady input-loading current before the event subtracted),
-*  i_disc_ua (VDDA current of the block, READY idle), ipd_na (VDDA current in OFF).
+gempix disc_speed: gempix_disc near the threshold (ToA, ToT end, ramps) and its kicks into INP
 .param vb=0.58 vthl=0.70 vthh=0.86
 .param t_on=0.2u t_az=1.4u t_azf=2.4u t_aif=2.4125u t_chr=2.425u t_chf=2.925u t_thr=2.9375u t_rdy=3.1375u
 .param t_ha=3.5u t_hb=4.5u
@@ -23,6 +6,7 @@ gempix_disc: response near the threshold (ToT end, ToA, slow ramp) and kicks int
 .param ta1={t_ha+5n} ta2={t_ha+5n+92.3n} ta3={t_ha+5n+92.3n+150n}
 * hit B: 60 mV peak, 1.3 mV/ns to +30 mV (23.1 ns), 0.2 mV/ns to VB (150 ns)
 .param tb1={t_hb+5n} tb2={t_hb+5n+23.1n} tb3={t_hb+5n+23.1n+150n}
+* 2 mV/us ramp from tr0, then the static ramp: +8 mV at ts0 and 0.1 mV/us from ts1, which lags < 5 uV
 .param tr0=5.5u tr1=15.5u tr2=16.5u ts0=18u ts1=19u ts2=109u
 
 * ngspice puts gmin (default 1e-12 S) across every MOS junction: ~0.6 pA per junction on a 0.6 V node,

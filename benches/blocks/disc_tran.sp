@@ -1,17 +1,4 @@
-gempix_disc: wake-up, correction, check, one 2 fC-like hit, slow threshold ramp (transient)
-* The corner header (models, temperature, vdd, vddd) and the block come first (signoff supplies them).
-* Sequence as the sequencer drives it (interfaces.md): OFF -> BIAS_EN at 0.2 us -> AZ = AZI = 1 at 1.4 us for
-* 1.0 us -> AZ falls -> 12.5 ns -> AZI falls -> 12.5 ns -> CHK for 0.5 us -> 12.5 ns -> THR -> 0.2 us -> READY.
-* INP is csa_out: clamped to VSSA in OFF, at the baseline VB from 0.7 us, through 10 kOhm.
-* Hit at 3.6 us: +150 mV in 5 ns, back at 1.3 mV/ns. From 4.5 us: +10 mV in 1 us, then 0.2 mV/us to +20 mV:
-* DCHK's trip gives thr_mv. The ramp is slow so that it reads the static threshold: the block's lag is
-* ~40 ns (second cut; disc_speed.sp: 2 mV/us reads 0.09 mV high), so 0.2 mV/us reads < 0.01 mV high.
-* raw_mv: the same sample's threshold without correction = REF step + (push-pull gate offset in AZ - preamp
-* output offset in AZ) / preamp gain, all read in the AZ state (static offsets referred to the input).
-* Second cut: MD is no longer a copy of MU, so A - B in AZ holds their designed Vgs difference (~ -0.2 V at tt)
-* besides the offset, and raw_mv is only meaningful against a mismatch-free run at the same corner.
-* Figures: thr_mv (trip point above the baseline held at AZ end), chk_ok, dout_early_v, pulses, ref_err_mv,
-* i_pre_ua, i_pp_ua, delay_ns, tot_ns, ipd_na (VDDA current in OFF).
+gempix disc_tran: gempix_disc wake-up, correction, check, one 2 fC-like hit and a slow threshold ramp
 .param vb=0.58 vthl=0.70 vthh=0.85
 .param t_on=0.2u t_az=1.4u t_azf=2.4u t_aif=2.4125u t_chr=2.425u t_chf=2.925u t_thr=2.9375u t_rdy=3.1375u
 .param t_hit=3.6u t_r0=4.5u t_r1=5.5u t_r2=55.5u
@@ -60,6 +47,7 @@ RTH vth0 vthh 10k
 CTH vthh 0 1p
 
 * --- INP: csa_out stand-in through 10 kOhm
+* hit at 3.6 us; from 4.5 us +10 mV in 1 us, then 0.2 mV/us, slow enough to read the static threshold
 VIN inp0 0 pwl(0 0 0.6u 0 0.7u {vb} {t_hit} {vb} {t_hit+5n} {vb+0.150} {t_hit+5n+115.4n} {vb}
 + {t_r0} {vb} {t_r1} {vb+0.010} {t_r2} {vb+0.020})
 RIN inp0 inp 10k

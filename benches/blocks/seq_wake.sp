@@ -1,9 +1,4 @@
-* seq_wake: gempix_seq through d_cosim (blocks/gempix_seq_cosim.spice): wake-up, repeat, return to OFF
-* 40 MHz clock with 1 ns edges through 1 kOhm; EN, RST_N and the DCHK stand-in through 1 kOhm.
-* Run 1: EN rises at 0.1 us with DCHK high: READY ~3.0 us later; EN falls at 3.6 us: OFF.
-* Run 2: EN rises at 4.0 us with DCHK low at the end of the first CHK: one repeat, DCHK high
-* from 7.5 us, READY ~4.5 us after EN.
-* Loads: each output drives a gate load of ~10 fF plus 20 fF of wire.
+gempix seq_wake: gempix_seq through d_cosim: wake-up, a repeated correction and the return to OFF
 
 VDDD vddd 0 {vddd}
 VCLK clk_s 0 PULSE(0 {vddd} 5n 1n 1n 11.5n 25n)
@@ -13,11 +8,13 @@ VRST rstn_s 0 PWL(0 0 50n 0 51n {vddd})
 RRST rstn_s rst_n 1k
 VEN en_s 0 PWL(0 0 100n 0 101n {vddd} 3.6u {vddd} 3.601u 0 4.0u 0 4.001u {vddd})
 REN en_s en 1k
+* DCHK low from 3.5 us fails run 2's first check, so the correction repeats; high again from 7.5 us
 VDCHK dchk_s 0 PWL(0 {vdd} 3.5u {vdd} 3.501u 0 7.5u 0 7.501u {vdd})
 RDCHK dchk_s dchk 1k
 
 XSEQ clk rst_n en dchk bias_en rst az azi chk thr ready vddd 0 gempix_seq
 
+* each output: ~10 fF of gates and 20 fF of wire
 CL1 bias_en 0 30f
 CL2 rst 0 30f
 CL3 az 0 30f
