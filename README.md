@@ -113,6 +113,84 @@ The mismatch rows run only at the corners they name: the threshold rows at all f
 at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.md) gives the characteristics as min, typ and max
 with the curves. Crossings outside the locked corners are in `doc/crossings.md`.
 
+## Benches
+
+Each bench is a plain ngspice deck that signoff runs with the kit's models, the corner and the listed
+cells. `flow`, `logic` and `model` are commands instead. The transient benches of the whole macro include
+`benches/gempix_env.spice` (supplies, IREF and the DACs through their column lines, the logic inputs, and a
+100 fF sensor with 5 nA of leakage) and wake the macro from a settled OFF state. Their sequencer is the RTL
+in d_cosim on a sine clock, except in `pixel`. `enc`, `jitter`, `stab`, `frozen` and `azlate` wire the
+blocks as gempix_pixel does and drive the controls from sources through kit buffers with the sequencer's
+phase lengths, so that a `.noise` or `.ac` point can set each control to its state. A bench with a post step
+writes its waveforms and settings, and `scripts/gempix_meas.py` prints its figures. The decks under
+`benches/blocks/` test one block each, and no configuration lists them, so no row reads them.
+
+| bench | what it runs | what it prints | rows |
+|---|---|---|---|
+| `pixel` | a wake-up, then a 2 fC hit 1.7 us after READY, with the sequencer as routed kit cells on a pulse clock | pulses, t_wake_us, toa_ns, tot_ns, edge_ps, p_active_uw (VDDA, the IREF source and VDDD), p_logic_ready_uw, p_logic_off_uw, drift_uv | function_tt, function, wakeup, p_active |
+| `pixel_rtl` | the same with the sequencer's RTL (`make`) | as `pixel`, with p_active_uw from VDDA and the IREF source only | none |
+| `thresh` | one mismatch sample: after READY a 1000 e pulse, 8 hits that bisect their charge from 800 to 3200 e, then a slow VBL ramp | thr_hit_e, thr_e, overdrive_e, raw_e, thr_mv, raw_mv, gain_uv_per_e, pre_gain, chk_margin_mv | thr_disp, thr_disp_stretch, thr_mean, thr_raw |
+| `tot` | hits of 1, 4 and 8 fC 1.5 us apart after READY | inl_pct, compression_pct, raw_peak_ratio, tot1_ns, tot4_ns, tot8_ns, undershoot_mv, undershoot_peak_mv | tot_lin_tr, swing, undershoot |
+| `pdown` | a wake-up, then EN low from 12 us | ipd_na (VDDA and the IREF source, 4 to 5 us after EN falls), droop_mv_per_ms (REF, 2 to 7 us after READY) and A's and B's, every MOS gate's level in OFF | ipd, hold_ref, pdown_gates |
+| `enc` | the CSA, bias cell and discriminator in READY: `.noise` at OUT | enc_e, gain_uv_per_e, vnoise_uv, the shares of the input device, the Krummenacher feedback and the leakage, held_err_uv | enc |
+| `jitter` | one correction, a 2 fC hit, a 1000 e pulse and a slow ramp, then `.noise` points in READY and AZ | jitter_ps, thr_noise_e, jitter_csa_ps and the noises and slopes beside them, chk_margin_mv, chk_margin_ready_mv, chk_sigma, chk_false_rate | jitter, jitter_stretch, frozen_noise, chk_false_repeat |
+| `stab` | the Cf loop's gain through a Tian probe at FB in WAIT, in WAIT's window, in AZ and in READY | pm_deg for each state, pm_wait_deg, pm_window_deg, pm_az_deg, pm_ready_deg, ugf_*_mhz | csa_pm (0 and 100 fF on IN) |
+| `azhit` | cycle 0: an 8 fC hit 250 ns before AZ falls, then a 2 fC hit 2 us after READY. Cycles 1 to 7: the clean threshold, then 1 or 2 fC hits 0.01, 0.1 or 0.3 us after AZ rises | `pixel`'s figures, corrections, ref_err_uv, thr_clean_e, corr_CASE, shift_CASE_e, cases_ok | azhit_function, azhit_wakeup, azhit_ref, azhit_cases |
+| `azpre` | as azhit's cycles 1 to 7, with 1 or 4 fC hits 5, 20 or 60 ns before AZ rises | thr_clean_e, corr_CASE, watch_CASE, shift_CASE_e, lead_CASE_ns, cases_ok, worst_shift_e | azpre_cases |
+| `holdend` | thresh's ramp right after READY and again ~10 us before the 4096-clock hold ends | hold_shift_e, thr_start_e, thr_end_e, hold_us | hold_end (ff_hot) |
+| `frozen` | one correction with the CSA's noise injected at IN, and the same without it | vn_ref_uv, vn_in_tone_na, frozen_e, thr_e, thr0_e, gain_uv_per_e | none (`make frozen`) |
+| `nearthr` | thresh's bisection, then hits at 1 to 2 times the firing bound and of 1 to 8 fC | hits_one_pulse, retriggers, runts, thr_bisect_e, toa_TAG_ns, DOUT's kicks on csa_out and VBN, and ToA against charge in nearthr_toa.csv | nearthr_single, nearthr_retrigger |
+| `refresh` | a 400-clock hold: a 2 fC hit in THR that spans READY's rise, a 4 fC hit 40 ns before the hold ends, and a threshold ramp before and after the refresh | pulses_at_ready, pulses_across, cut_ns, az_after_ns, thr_before_e, thr_after_e, thr_shift_e | refresh_ready_edge, refresh_across, refresh_cut, refresh_start, refresh_thr |
+| `azlate` | 18 cycles of 4.2 us that never repeat a correction, with hits of 0.1 to 0.5 fC (times qscale) 0.5, 0.3 or 0.1 us before AZ falls, then a `.noise` point in AZ | thr_clean_e, drift_e, settle_mv, lift_noise_uv, quiet_mv, shift_CASE_e, lift_CASE_mv, caught_CASE, must_lift_mv, missed, worst_missed_e | azlate_cases (tt) |
+| `hwtrip` | the discriminator and bias cell with AZ held high, and a stand-in for csa_out that rises as a parabola after 0.8 us | trip_mv, settle_mv, early_hits, inp_rise_mv | hw_trip_quiet, hw_trip_catch |
+| `seqpower` | the kit cells that READY and OFF clock, netlisted by hand, over 64 clocks | p_ready_uw, p_ready_clk_uw, p_off_uw, p_off_clk_uw | none |
+| `dcore` | (`signoff/gempix_disc.toml`) the extracted core with the control leaf and bias cell: one correction, then a stand-in for csa_out +9 mV and 2 mV/us | thr_mv, ref_mv | core_thr_disp |
+| `flow` | the sequencer through ORFS | setup_slack_ns, hold_slack_ns, violations, cells, area_um2 | flow_setup, flow_hold, flow_drc |
+| `logic` | the sequencer's testbench around the model and its reset test, in Icarus | cases, checks, failures, unknown_outputs | logic_failures, logic_unknown |
+| `model` | the model's parameters from block runs, its ToT curve, and the macro on transistors at 4 fC and for 1 ns hits | tot_inl_pct, tot4_err_pct, thr_hit_err_pct | tot_inl, model_tot4, model_hit_thr |
+| `blocks/bias_wake` | gempix_bias with its loads, BIAS_EN high from 1 to 7 us | t_set_NET_ns, dev_NET_uv (1 to 3 us after BIAS_EN), unit_p_ua, unit_n_ua, unit_k_na, i_bias_ua, i_pd_na, the OFF levels | none |
+| `blocks/csa_pdown` | gempix_csa with its bias cell, OFF to 20 us, then active | ipd_csa_na, iact_csa_ua, out_off_mv, in_off_mv | none |
+| `blocks/csa_pulse` | gempix_csa with its bias cell: a wake-up, then hits of 1500 e and 1, 2, 4 and 8 fC | baseline_v, settle_mv, gain_uv_per_e, peakN_mv, totN_ns (above the baseline + 12.8 mV), rise_ns, slope_mv_per_ns, inl_pct, compression_pct | none |
+| `blocks/disc_tran` | gempix_disc with a bias stand-in: one correction, a 150 mV step, a slow ramp | thr_mv, resid_mv, raw_mv, chk_ok, pulses, delay_ns, tot_ns, REF's steps, the stages' currents, ipd_na | none |
+| `blocks/disc_speed` | the same with 150 and 60 mV steps that return as csa_out does, and ramps of 2 and 0.1 mV/us | thr_static_mv, ramp_err_mv, the ToA and fall delays, kick_*_fc, i_disc_ua, ipd_na | none |
+| `blocks/disc_hold` | the same, held for 100 us after READY | droop_ref_mv_per_ms, droop_a_mv_per_ms, droop_b_mv_per_ms, droop_in_mv_per_ms, dchk_end | none |
+| `blocks/disc_noise` | the preamplifier in AZ: `.noise`, and its gain from a 2 mV step | gain_pre, tau_ns, vn_in_uv, vn_out_uv, en_10mhz_nv | none |
+| `blocks/seq_wake` | gempix_seq through d_cosim: a wake-up, EN low, and a wake-up with one repeat | t_wake_us, t_wake_repeat_us, chk_count_run2, the phases' lengths | none |
+
+- A hit is 1 ns of current out of IN with 100 ps edges. Thresholds are converted to electrons by the peak
+  of a 1000 e pulse, which stays under the threshold, so that no DOUT edge kicks csa_out near its peak. In
+  `thresh` and `nearthr` a DOUT rise counts for a hit only within 300 ns of it and at 90% of VDDA. A VBL
+  ramp's trip reads late by the comparator's lag at its rate, so a ramp's fast part ends well under the
+  trip, and benches that compare two thresholds of one run read both from equal ramps, whose lags cancel.
+- ENC is the output noise at OUT from 1 kHz to 10 GHz over the peak gain. ngspice's current sources are
+  noiseless, so the leakage's shot noise comes from a resistor of 2kT/(q IL) AC-coupled to IN. jitter_ps is
+  the noise of the preamplifier's output (OR - OG) in READY over that output's slope where a 2 fC hit trips
+  the push-pull stage. thr_noise_e adds REF's noise in AZ to the preamplifier's output noise in AZ, referred
+  to its input by its gain from the check step. `frozen` checks it by brute force: the CSA's input-referred
+  noise, drawn from the run's seed as 20 tones a decade from 1 kHz to 20 MHz, runs until 50 ns after AZ
+  falls. Only the CSA's noise is injected, so the spread of frozen_e compares with REF's own (vn_ref_uv).
+- REF, A and B float in READY, and an operating point that rests on gmin reads any noise (design review,
+  R5). For their READY points `enc`, `jitter` and `stab` hold each of them at its value from a transient
+  through a noiseless 10 MOhm, which outweighs the junctions' gmin and, with ~250 fF, AC-grounds the node
+  only below ~0.1 MHz. The bench fails if a held node sits more than 0.1 mV off. `stab` also holds the
+  window timer's node high in WAIT, or its DC point would find the bypass open. The `.noise` and `.ac`
+  points run at ngspice's default gmin, and the transients at the configuration's 1e-15 S.
+- `stab` breaks the loop between OUT and FB (tied together at the top level) with a 0 V source in series and
+  a current source into FB. One AC run injects voltage and one current, which give the bilateral loop gain
+  T = (Tv Ti - 1)/(Tv + Ti + 2), and the phase margin is read at the last unity crossing of |T|. OUT carries
+  the discriminator: REF's ~250 fF through the bypass in WAIT, the reference filter in the window and in AZ,
+  and G's gate and the filter with REF held in READY.
+- In `tot`, compression_pct = 1 - (P8 + R8) / (8 (P1 + R1)), where P is csa_out's peak above its baseline
+  and R the charge that the Krummenacher feedback returned into IN before the peak, over the drawn Cf
+  (15 fF). inl_pct is ToT's largest distance from the line through its 1 and 8 fC points, in % of
+  ToT(8) - ToT(1).
+- `hwtrip` keeps INP flat through the first 0.8 us of AZ, a correction's length, and then lets the filter's
+  lift NR1 - NR3 grow at ~15 mV/us with little common-mode travel. trip_mv, the lift when HIT sets, reads
+  ~0.4 mV above a static trip.
+- The discriminator's block decks (disc_*) date from before its split into the drawn core and the control
+  leaf. They read nodes that now lie inside the core, and `bias_wake` loads VBP and VBN with that
+  discriminator's devices.
+
 ## Model
 
 The real-number model (`model/gempix_fe.sv`, SystemVerilog for Icarus) follows the circuit's equations: the

@@ -19,7 +19,7 @@ departs from it and why (the second review of the plan, cases 1 to 3), and fixes
 |---|---|---|
 | VBP | gate of the PMOS unit source: pfet_01v8 W=1 L=4 from VDDA carries 1 uA | VDDA |
 | VCP | gate of PMOS cascodes; about VDDA - 0.95 V at tt (no block uses it in this cut: the CSA's PMOS cascode sits on VBP, see below) | VDDA |
-| VBN | gate of the NMOS unit sink: nfet_01v8 W=0.5 L=4 to VSSA carries 1 uA | VSSA |
+| VBN | gate of the NMOS unit sink: nfet_01v8 W=0.5 L=4 to VSSA carries 1 uA under a W=2 L=0.5 cascode at VCN | VSSA |
 | VCN | gate of NMOS cascodes; about 0.80 V at tt | VSSA |
 | VBK | gate of the Krummenacher tail unit: pfet_01v8 W=1 L=8 from VDDA carries 25 nA | VDDA |
 
@@ -28,7 +28,8 @@ the width does not carry n units' current in this kit: a pfet W=15 L=4 falls in 
 9.3 uA for 15 units, a pfet W=10 L=8 about a third of ten units (narrow-width effect of the W=1 unit).
 The CSA's PMOS cascode (W=4 L=0.25) has its gate on VBP: with VCP at VDDA - 0.95 V this kit's pfets left the
 fold source in triode (doc/failures.md, C2). IREF is 1 uA sourced into the pin from a
-kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA including IREF.
+kit pfet on VDDA through the column line (10 kOhm, 1 pF). In OFF a series switch opens IREF, so the column
+source goes into compliance and the pin is never clamped. Bias budget 2 uA including IREF (1.94 uA at tt).
 
 ## Ports
 | cell | ports, in order |
