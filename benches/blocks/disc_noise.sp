@@ -1,4 +1,4 @@
-gempix disc_noise: preamplifier gain, bandwidth and input-referred noise of gempix_disc (.ac, .noise)
+gempix disc_noise: preamplifier gain, bandwidth and input-referred noise of gempix_disc (.noise)
 .param vb=0.58 vthl=0.70 vthh=0.85
 .option gmin=1e-15
 VDDA vdda 0 {vdd}
