@@ -105,12 +105,12 @@ XCSB4 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCB B PU sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 
 * ---- PUSH-PULL
-* MU: copy of the VBN unit, 1 uA with B at its AZ level
-XMU P B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* MU: half the VBZ unit (W/L = 0.42/6.7 against 0.5/4), ~0.6 uA with B at its AZ level
+XMU P B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * mirror short and narrow: little gate on P, low ro at X; its mismatch is stored
 XMP1 P P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 X P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* MD: weak inversion at 1 uA (gm ~25 uS), diode-connected in AZ
+* MD: weak inversion at ~0.6 uA, diode-connected in AZ
 XMD X A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- STORAGE SWITCHES
@@ -126,12 +126,12 @@ XDB B AZSB B VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.
 XDBP B AZS B VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- DECISION REPLICA
-* MR2 equals MD, its pull-up ~1 uA: Y trips where X sits at its own AZ balance
+* MR2 equals MD, its pull-up ~MU's current: Y trips where X sits at its own AZ balance
 * cascode on MR2's drain, gate on BE: Y's swing stays off X and off every bias line
 XMRC Y BE YC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 YC X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up: half the length of the local diode VBPD, so twice its current
-XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-up: equal to the local diode VBPD, so it carries the diode's half unit
+XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hysteresis switch: the sink behind XH pulls X down while fired
 XMH1 X HY XH VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
