@@ -191,7 +191,7 @@ XTD2 PD VTHL CHKD CHKB VDDA VSSA gempix_disc_tg
 
 * ---- DECISION PULL-UP BIAS
 * local PMOS diode: Y's edges kick VBPD, not the shared VBP. Fed by a 2-stack of VBZ units (half a unit)
-* and equal to the pull-up, which carries the same half unit as MU
+* and shorter than the pull-up
 XMBD VBPD VBZ MBD VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBD2 MBD VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -203,18 +203,15 @@ XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * balance, and through the check, where it would hold a noisy DCHK high
 XNAR THR READY ARMB VDDA VSSA gempix_disc_nor2
 XNHY DCB ARMB HY VDDA VSSA gempix_disc_nor2
-* sink: a stack of ten VBZ units, a tenth of the unit and a fifth of MD's half unit at every corner, so the
-* hysteresis at the push-pull input follows MD's gm; a larger sink stretches the ToT of small hits at ff_hot
+* sink: a stack of seven VBZ units, a seventh of the unit and about a fifth of MD's current at every corner,
+* so the hysteresis at the push-pull input follows MD's gm; a larger sink stretches the ToT of small hits
 XMH2 XH VBZ XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH3 XH2 VBZ XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH4 XH3 VBZ XH4 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH5 XH4 VBZ XH5 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH6 XH5 VBZ XH6 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH7 XH6 VBZ XH7 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH8 XH7 VBZ XH8 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH9 XH8 VBZ XH9 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH10 XH9 VBZ XH10 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH11 XH10 VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH8 XH7 VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- DECISION AND OUTPUT GATE
 * DCHK = Y and BIAS_EN (low in OFF), held low by HIT; the output gate takes Y from DCB alone
