@@ -105,13 +105,12 @@ XCSB4 B OG sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCB B PU sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 
 * ---- PUSH-PULL
-* MU: half the VBZ unit (W/L = 0.42/6.7 against 0.5/4), ~0.6 uA with B at its AZ level
-XMU P B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=6.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mirror short and narrow: little gate on P, low ro at X; its mismatch is stored. MP2 is 1.5 times MP1,
-* so that X's branch keeps the current that sets its slew while MU's branch takes less
+* MU: copy of the VBN unit, 1 uA with B at its AZ level
+XMU P B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* mirror short and narrow: little gate on P, low ro at X; its mismatch is stored
 XMP1 P P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 X P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-* MD: weak inversion at ~0.9 uA, diode-connected in AZ
+XMP2 X P VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MD: weak inversion at 1 uA (gm ~25 uS), diode-connected in AZ
 XMD X A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- STORAGE SWITCHES
@@ -127,8 +126,8 @@ XDB B AZSB B VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.
 XDBP B AZS B VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- DECISION REPLICA
-* MR2 equals MD. Its pull-up carries about half of MD's current, so Y trips ~25 mV under X's AZ balance,
-* well inside X's swing
+* MR2 equals MD. Its pull-up carries ~0.4 of MD's current, so Y trips ~35 mV under X's AZ balance, well
+* inside X's swing. A weaker pull-up only delays Y's rise, by the same time for every hit
 * cascode on MR2's drain, gate on BE: Y's swing stays off X and off every bias line
 XMRC Y BE YC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 YC X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58

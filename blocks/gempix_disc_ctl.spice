@@ -203,15 +203,13 @@ XMPDO VBPD BE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 * balance, and through the check, where it would hold a noisy DCHK high
 XNAR THR READY ARMB VDDA VSSA gempix_disc_nor2
 XNHY DCB ARMB HY VDDA VSSA gempix_disc_nor2
-* sink: a stack of seven VBZ units, a seventh of the unit and about a fifth of MD's current at every corner,
-* so the hysteresis at the push-pull input follows MD's gm; a larger sink stretches the ToT of small hits
+* sink: a stack of five VBZ units, a fifth of the unit current at every corner, ~1.3-1.9 mV at the input
+* against the preamplifier's gain of ~4-7 (estimate); a larger sink stretches the ToT of small hits at ff_hot
 XMH2 XH VBZ XH2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH3 XH2 VBZ XH3 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH4 XH3 VBZ XH4 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH5 XH4 VBZ XH5 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH6 XH5 VBZ XH6 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH7 XH6 VBZ XH7 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMH8 XH7 VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH6 XH5 VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- DECISION AND OUTPUT GATE
 * DCHK = Y and BIAS_EN (low in OFF), held low by HIT; the output gate takes Y from DCB alone

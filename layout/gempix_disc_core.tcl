@@ -90,7 +90,7 @@ proc pin {name layer x y} {
 set yn 3.5
 set yp 8.4
 
-mos XMU  nfet -11.035 $yn 0.42 6.7 topc 0 botc 1
+mos XMU  nfet -9.675 $yn 0.5  4    topc 0 botc 1
 mos XSGN nfet -6.42  $yn 1    0.15 topc 0 botc 1
 mos XSB  nfet -5.015 $yn 0.84 0.3  topc 0 botc 1
 mos XDB  nfet -3.535 $yn 0.42 0.3  topc 0 botc 1
@@ -117,11 +117,11 @@ mos XDSP pfet  0.8   $yp 0.42 0.15 topc 1 botc 0
 mos XSSP pfet  2.13  $yp 0.84 0.15 topc 1 botc 0
 mos XDAP pfet  3.535 $yp 0.42 0.3  topc 1 botc 0
 mos XSAP pfet  5.015 $yp 0.84 0.3  topc 1 botc 0
-mos XMP2 pfet  6.595 $yp 0.63 0.5  topc 1 botc 0
+mos XMP2 pfet  6.595 $yp 0.42 0.5  topc 1 botc 0
 mos XMRP pfet 10.78  $yp 0.42 5.5  topc 1 botc 0
 
 # wells and rings: VSSA taps around the NMOS row, VDDA taps around the PMOS row in one n-well
-ring psc psd -15.4 0.4 15.5 4.9
+ring psc psd -12.7 0.4 15.5 4.9
 ring nsc nsd -12.7 7.4 15.5 11.9
 rect nwell -12.965 7.135 15.765 12.165
 
@@ -131,7 +131,7 @@ set M0 4.9; set M1 5.4; set M2 5.9; set M3 6.4; set M4 6.9; set M5 7.4
 set T1 9.9; set T2 10.4; set T3 10.9; set T4 11.4
 
 # supply tracks on the ring edges, tied to the taps between the device columns
-hw m2 $M0 -15.4 15.5
+hw m2 $M0 -12.7 15.5
 hw m2 $M5 -12.7 15.5
 foreach x {-12.3 -0.0 15.0} {up $x $M0 0 2}
 foreach x {-12.3 -0.0 15.0} {up $x $M5 0 2}
@@ -196,7 +196,7 @@ proc ngate {name level} {
     vw m1 $x [gate $name n] $level 0.29
     v1 $x $level
 }
-hw m2 $L1 -11.035 -4.4                            ;# B
+hw m2 $L1 -9.675 -4.4                             ;# B
 ngate XMU $L1
 hw m2 $L2 -5.015 5.015                            ;# AZS
 foreach n {XSB XSS XSA} {ngate $n $L2}
@@ -459,7 +459,7 @@ hw m2 55.2 -10.5 10.5 0.38
 
 # ---- SUPPLY AND REFERENCE RISERS
 # VSSA in metal 3 up the left side: the switch rows' ring, the dummy MIMs, the hold plate sheet, the loads' ring
-hw m2 $M0 -19.6 -15.4
+hw m2 $M0 -19.6 -12.7
 up -19.6 $M0 2 3
 vw m3 -19.6 0 39.3 0.6
 rect m3 -19.6 [expr {$y0-1.92}] -18.9 [expr {$y0+3*$py+1.92}]
