@@ -126,13 +126,12 @@ XDB B AZSB B VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.
 XDBP B AZS B VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- DECISION REPLICA
-* MR2 equals MD. Its pull-up carries ~0.4 of MD's current, so Y trips ~35 mV under X's AZ balance, well
-* inside X's swing. A weaker pull-up only delays Y's rise, by the same time for every hit
+* MR2 equals MD, its pull-up ~1 uA: Y trips where X sits at its own AZ balance
 * cascode on MR2's drain, gate on BE: Y's swing stays off X and off every bias line
 XMRC Y BE YC VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR2 YC X VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pull-up: 1.25 times the length of the local diode VBPD, so ~0.4 of the unit
-XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=5.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-up: half the length of the local diode VBPD, so twice its current
+XMRP Y VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hysteresis switch: the sink behind XH pulls X down while fired
 XMH1 X HY XH VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

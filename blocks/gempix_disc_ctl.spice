@@ -190,8 +190,8 @@ XTD1 PD VTHH CHKB CHKD VDDA VSSA gempix_disc_tg
 XTD2 PD VTHL CHKD CHKB VDDA VSSA gempix_disc_tg
 
 * ---- DECISION PULL-UP BIAS
-* local PMOS diode: Y's edges kick VBPD, not the shared VBP. Fed by a 2-stack of VBZ units (half a unit)
-* and shorter than the pull-up
+* local PMOS diode: Y's edges kick VBPD, not the shared VBP. Fed by a 2-stack of VBZ units (0.5 uA) and
+* twice as long as the pull-up, so that the pull-up still carries ~1 uA
 XMBD VBPD VBZ MBD VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBD2 MBD VBZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD VBPD VBPD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

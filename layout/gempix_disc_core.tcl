@@ -118,7 +118,7 @@ mos XSSP pfet  2.13  $yp 0.84 0.15 topc 1 botc 0
 mos XDAP pfet  3.535 $yp 0.42 0.3  topc 1 botc 0
 mos XSAP pfet  5.015 $yp 0.84 0.3  topc 1 botc 0
 mos XMP2 pfet  6.595 $yp 0.42 0.5  topc 1 botc 0
-mos XMRP pfet 10.78  $yp 0.42 5.5  topc 1 botc 0
+mos XMRP pfet  9.13  $yp 0.42 2.2  topc 1 botc 0
 
 # wells and rings: VSSA taps around the NMOS row, VDDA taps around the PMOS row in one n-well
 ring psc psd -12.7 0.4 15.5 4.9
@@ -233,7 +233,7 @@ hw m2 $T3 -8.7 6.595                              ;# P
 foreach n {XMP1 XMP2} {pgate $n $T3}
 hw m2 $T4 -9.5 9.28                               ;# BE
 pgate XMPO $T4
-hw m2 $T1 10.78 12.5                              ;# VBPD
+hw m2 $T1 9.13 12.5                               ;# VBPD
 pgate XMRP $T1
 
 # ---- metal-3 columns: between the channels and down to the ports on the lower edge
