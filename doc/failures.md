@@ -78,7 +78,7 @@ mark it out of reach.
 | D48 | with a feed of two stacked VBZ units (0.6 uA) into a diode of two stacked units, VBW settled ~0.75 us after BIAS_EN at ss_cold (`pixel_rtl` scratch copy), and its ~165 fF would need ~0.39 us for its 1.4 V swing in GAP, where F leaves ~0.34 us before a repeated AZ arms the latch (estimate) | the feed's current against VBW's capacitance | one VBZ unit into one diode unit, ~1.2 uA into ~130 fF, ~0.16 us; the watch draws ~4.6 uA while on (tt) | 1 |
 | D49 | the push-pull and replica at their line of 2 uA, second try (third review, G3), with the hysteresis scaled with the stage: MU W=0.42 L=6.7 (half the VBZ unit), the pull-up equal to its diode VBPD (half a unit), the sink a stack of ten VBZ units (a tenth, a fifth of MD's current as before). i_second_ua 1.93 at tt (`pixel_rtl`), but `tot` read 8.33% at ff_hot (ToT 141.1 / 203.3 / 321.3 ns at 1 / 4 / 8 fC). Runs: `signoff sim`, commit 0e92fb4 | the release, not the hysteresis. DOUT falls 55 / 44 / 39 ns after csa_out returns through its baseline, against 19 / 22 / 21 ns with the push-pull at its old current (D51's run, same deck). While fired X sits near VSSA, and on release it must climb to Y's trip on what MP2 gives beyond MD and the sink; at half the current A has to fall further below its balance before that climb ends, and the 1 fC hit's slow return near the baseline gets there last | not kept | 1 |
 | D50 | the stage's current shared unevenly, to keep X's branch fast: MU at half the unit with MP2 1.5 times MP1 (MD ~0.75 of the unit), the pull-up 0.4 of the unit (L 5.5 on the 4.4 diode), the sink seven units: `tot` 7.78% at ff_hot (129.2 / 193.4 / 312.2 ns; commit 433b621). MP2 twice MP1, so MD at its old unit, with the old five-unit sink (a copy of that commit): 9.82% (134.1 / 192.6 / 311.1 ns), DOUT falling 52 / 38 / 34 ns after csa_out's baseline crossing. MU W=0.42 L=4.7 (~0.7 of the unit) with the 1:1 mirror, the sink seven units and the 0.4 pull-up (a copy of commit 340a703): 5.43% (111.8 / 183.9 / 304.4 ns), release 30 / 30 / 27 ns | MU's own current sets the release as well as MD's. A hit turns MU off (B follows OG down), P rises towards VDDA, and MP2 can lift X only once MU has pulled P back, which at half the unit takes longer even with MD at its old current | not kept. The release needs MU and MD each near the unit, or a smaller swing on X while fired (X held just under Y's trip) and less capacitance on X and P | 3 |
-| D51 | the decision replica's pull-up alone at 0.4 of the unit (W=0.42 L=5.5 on the L=4.4 diode VBPD, MU, mirror and sink as before; commit 340a703): i_second_ua 3.10 at tt (`pixel_rtl`), `tot` 4.09 / 1.97 / 4.69 / 3.03% (tt / ss_cold / ff_hot / ss_hot), `nearthr` one pulse and no retrigger at tt, ss_cold, ff_hot and ss_hot. But the charge at which a 1 ns hit fires rose: thr_bisect_e 1658 / 1780 / 1705 / 1873 e (`nearthr`, nominal), 1873 against 1686 e at ss_hot on the design before (same bench and corner), over thr_mean's 1800 e, and toa_1fc_ns 36.5 against 21.5 ns there | Y must pass the NAND's trip while a small hit is still above the threshold, and at 0.4 of the unit the pull-up charges Y about 2.5 times slower, so a near-threshold hit needs ~190 e more. The slower rise is the same for every hit, so `tot` does not see it | not kept: the second stage stays at ~3.8 uA. Its line needs X's swing and capacitance reduced first (D50) | 1 |
+| D51 | the decision replica's pull-up alone at 0.4 of the unit (W=0.42 L=5.5 on the L=4.4 diode VBPD, MU, mirror and sink as before; commit 340a703): i_second_ua 3.10 at tt (`pixel_rtl`), `tot` 4.09 / 1.97 / 4.69 / 3.03% (tt / ss_cold / ff_hot / ss_hot), `nearthr` one pulse and no retrigger at tt, ss_cold, ff_hot and ss_hot. But the charge at which a 1 ns hit fires rose: thr_bisect_e 1658 / 1780 / 1705 / 1873 e (`nearthr`, nominal), 1658 against 1461 e at tt and 1873 against 1686 e at ss_hot on the design before (same bench and corners), over thr_mean's 1800 e, and toa_1fc_ns 36.5 against 21.5 ns there | Y must pass the NAND's trip while a small hit is still above the threshold, and at 0.4 of the unit the pull-up charges Y about 2.5 times slower, so a near-threshold hit needs ~190 e more. The slower rise is the same for every hit, so `tot` does not see it | not kept: the second stage stays at ~3.8 uA. Its line needs X's swing and capacitance reduced first (D50) | 1 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
