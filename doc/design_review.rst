@@ -136,7 +136,7 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - G1
      - the threshold rows measured a slow ramp's trip, not hits: a 1 ns hit needed ~540 e more (2016 / 2355 / 1830 / 2323 e at tt / ss_cold / ff_hot / ss_hot), outside 1200-1800 e at every corner
      - serious (rows)
-     - ``thresh`` bisects 1 ns sensor hits in every sample (thr_hit_e, 10 e); part of the threshold step goes into the push-pull input B, whose input-referred share grows where the preamplifier's gain falls (ff_hot) and so tracks Cf's MIM corner; Krummenacher tail 37.5 nA; VTHH 0.787 V (failures D36, C13). Before CI, 40 samples: 1414 / 1538 / 1390 / 1602 e, 50 / 65 / 57 / 49 e rms
+     - ``thresh`` bisects 1 ns sensor hits in every sample (thr_hit_e, 10 e); part of the threshold step goes into the push-pull input B, whose input-referred share grows where the preamplifier's gain falls (ff_hot) and so tracks Cf's MIM corner; Krummenacher tail 37.5 nA; VTHH 0.787 V (failures D36, C13). CI run of 0628917, 40 samples: 1415 / 1540 / 1391 / 1604 e, 49 / 66 / 57 / 50 e rms
      - ``thresh`` (rows thr_mean, thr_disp at four corners); ``nearthr``; ``model`` (row model_hit_thr)
    * - G2
      - a hit just before AZ rises reaches REF whole through the bypass; 1 fC 5 ns before AZ left the threshold 319 e high
@@ -166,7 +166,7 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - G7
      - csa_out loaded by an ideal 25 fF in ``enc`` and ``stab``; 56.3 deg in WAIT at ff_hot with REF's 250 fF on csa_out
      - serious (stability)
-     - both benches load csa_out with gempix_disc in the state of each figure (READY for ENC; WAIT, the window, AZ and READY for stability); 50 kOhm in series with the bypass (failure D35)
+     - both benches load csa_out with gempix_disc in the state of each figure (READY for ENC; WAIT, the window, AZ and READY for stability); 25 kOhm in series with the bypass (failures D35, D41); csa_pm 77.1 deg or more, ENC 194.3 e at ss_hot (CI run of 0628917)
      - ``stab`` (row csa_pm, every state), ``enc`` (row enc) at every corner
    * - G8
      - the lock's own gaps: core_thr_disp at tt only, the threshold rows without ss_hot

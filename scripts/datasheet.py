@@ -152,6 +152,9 @@ def plot_toa(points, out):
 
 
 # ---- ENC AGAINST DETECTOR CAPACITANCE
+ENC_CDET_FF = [0.0, 50.0, 100.0, 150.0, 200.0]   # the Makefile's sweep
+
+
 def farads(text):
     scale = {"f": 1e-15, "p": 1e-12}
     if text[-1] in scale:
@@ -173,6 +176,10 @@ def enc_curves(folders):
                 curves.setdefault(corner, []).append((cdet * 1e15, float(row["value"])))
     if not curves:
         raise SystemExit("datasheet: no enc sweep found")
+    for corner, points in curves.items():
+        if sorted(round(c, 3) for c, _ in points) != ENC_CDET_FF:
+            raise SystemExit(f"datasheet: the enc sweep at {corner} has {sorted(c for c, _ in points)} fF, "
+                             f"not {ENC_CDET_FF}")
     return curves
 
 

@@ -209,7 +209,8 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
     between REF and the push-pull's input B, the Krummenacher tail at 37.5 nA, VTHH 0.787 V. Nominal
     bisection (`nearthr`): 1415 / 1557 / 1393 / 1623 e at tt / ss_cold / ff_hot / ss_hot, 93 e above 1300
     and 77 e below 1700. Under mismatch (`signoff sim ... thresh --samples 40`, the merged design of ab6cb4d,
-    before CI): thr_hit_e 1414 / 1538 / 1390 / 1602 e mean, 50.2 / 65.0 / 56.5 / 48.8 e rms; met. The hit's
+    before CI): thr_hit_e 1414 / 1538 / 1390 / 1602 e mean, 50.2 / 65.0 / 56.5 / 48.8 e rms; met. The CI
+    run of 0628917 (the same design with D41): 1415 / 1540 / 1391 / 1604 e, 49.4 / 65.7 / 56.8 / 49.7 e rms. The hit's
     excess over the slow ramp's trip (overdrive_e) spreads 34 / 56 / 31 / 35 e rms of its own, about as much
     as the trip itself (37 / 36 / 47 / 36 e), so the dispersion on hits is larger than on the ramp.
 - **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). First cut: 63.4 e at

@@ -56,7 +56,7 @@ kit pfet on VDDA through the column line (10 kOhm, 1 pF). Bias budget 2 uA inclu
   100 kOhm, taps NR1 to NR3) and the switch S (tau about
   0.28 us at tt), with a bypass across the resistor while all controls have been low for more than ~60 ns
   (OFF, WAIT and GAP, where REF travels from VSSA to the baseline or back from a hit). The bypass runs
-  through 100 kOhm, so that REF's ~250 fF never hangs on csa_out directly. S is driven like the Cs switches:
+  through 25 kOhm, so that REF's ~250 fF never hangs on csa_out directly. S is driven like the Cs switches:
   REF holds from the instant AZ falls, on Ch + Cth_up + Cth_dn + parasitics (~250 fF).
 - **Window before AZ.** A second timer in the control leaf sets W once all controls have been low for ~0.6
   (ff_hot) to ~1.3 us (ss_cold), after csa_out has settled from RST's release. W opens the bypass and arms

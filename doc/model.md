@@ -73,20 +73,23 @@ model's sweeps run with noise and offset spread off, because the transistors' tr
 
 ## Figures
 
-`signoff sim signoff/gempix.toml model --corner C`, one corner at a time (drawn core extracted, the other
-blocks schematic), all four from the same code:
+The CI run of 0628917 (`signoff run`, drawn core extracted, the other blocks schematic), one bench run a
+corner, all four from the same code:
 
 | figure | tt | ss_cold | ff_hot | ss_hot | limit |
 |---|---|---|---|---|---|
-| tot_inl_pct | 1.15 | 1.06 | 1.70 | 1.56 | 5 |
-| tot4_err_pct | 2.02 | 0.77 | 2.75 | 1.62 | 5 |
-| model ToT at 1 / 4 / 8 fC (ns) | 76.8 / 146.2 / 243.2 | 72.6 / 144.9 / 242.1 | 77.0 / 145.7 / 243.7 | 96.8 / 169.3 / 266.6 | |
-| macro ToT at 4 fC (ns) | 143.3 | 143.8 | 141.8 | 166.6 | |
-| csa_fit_err_pct | 0.40 | 0.58 | 0.77 | 0.18 | |
-| gain_uv_per_e | 10.10 | 8.63 | 11.90 | 8.61 | |
-| i_dis_na | 41.6 | 41.0 | 42.4 | 39.9 | |
-| thr_e (the discriminator's trip over the fitted gain) | 1330 | 1624 | 1170 | 1600 | |
-| t_delay_rise_ns / t_delay_fall_ns | 14.5 / 23.0 | 15.4 / 24.2 | 14.2 / 22.2 | 15.9 / 29.5 | |
+| tot_inl_pct | 1.62 | 0.99 | 1.43 | 1.49 | 5 |
+| tot4_err_pct | 3.67 | 1.63 | 3.88 | 2.75 | 5 |
+| thr_hit_err_pct | -0.54 | 1.26 | 1.87 | 3.72 | 5 (project row) |
+| model ToT at 1 / 4 / 8 fC (ns) | 112.2 / 204.1 / 335.0 | 108.5 / 203.3 / 333.6 | 103.4 / 197.8 / 331.2 | 138.7 / 234.2 / 364.5 | |
+| macro ToT at 4 fC (ns) | 196.9 | 200.0 | 190.4 | 227.9 | |
+| macro / model threshold for 1 ns hits (e) | 1406 / 1398 | 1538 / 1558 | 1372 / 1398 | 1598 / 1658 | |
+| csa_fit_err_pct | 0.15 | 0.98 | 0.67 | 0.73 | |
+| gain_uv_per_e | 10.13 | 8.64 | 11.94 | 8.61 | |
+| i_dis_na | 30.5 | 30.1 | 31.0 | 29.4 | |
+| thr_e (the discriminator's slow-ramp trip over the fitted gain) | 1004 | 1149 | 1008 | 1183 | |
+| t_pole_ns | 11.8 | 10.9 | 10.8 | 15.3 | |
+| t_delay_rise_ns / t_delay_fall_ns | 12.3 / 13.9 | 13.2 / 13.4 | 11.9 / 13.8 | 13.7 / 16.9 | |
 
 ## Planted fault
 
