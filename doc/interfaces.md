@@ -78,10 +78,11 @@ source goes into compliance and the pin is never clamped. Bias budget 2 uA inclu
 - **Hysteresis.** The sink that pulls X down while fired is armed only while THR or READY is high. In AZ an
   active sink would be stored into X's balance, and in CHK it would hold a noisy DCHK high.
 - **Quiet bias lines.** No switching node of the discriminator loads VBP, VBN, VCN or VBK. The control leaf
-  makes two local NMOS diodes, each fed by one VBP unit: VBZ, the level B is reset to in AZ (B's charge lands
-  there when its switch closes), and VBNL, the gate of the hysteresis sink, the bypass timer's sink and the
-  decision pull-up's bias (~200 fF of MIM on it). The VBP units' gates are static and their drains see only
-  the copies' small, fast-settling kicks. Cost: 2 uA.
+  makes one local NMOS diode, VBZ, fed by one VBP unit and held by ~200 fF of MIM. It is the level B is reset
+  to in AZ (B's charge lands there when its switch closes), and the gate of the hysteresis sink, the bypass
+  timers' sinks, the decision pull-up's feed and the hit watch's feed. The VBP unit's gate is static and its
+  drain sees only the copy's small, fast-settling kicks. Cost: ~1.2 uA, and ~1.8 uA for the whole leaf in
+  READY at tt.
 - **Hit watch (F9).** A hit during AZ leaves REF high by (A/tau) exp(-T/tau) for a hit of area A on
   csa_out, T before AZ's end (tau ~0.28 us). The check sees only errors above its margin over the trip
   (~9-10.5 mV, ~1000-1300 e), and no check step near 40 e (0.38 mV) stands clear of csa_out's noise
@@ -89,7 +90,10 @@ source goes into compliance and the pin is never clamped. Bias budget 2 uA inclu
   (100 kOhm from csa_out) with NR3 (100 kOhm from REF) and, while AZ or W is high, sets a latch once NR1
   rises ~17 mV (tt) to ~19 mV (ss_hot) above NR3 (static trip, nominal). The latch holds DCHK low, so the
   check fails and the sequencer repeats the correction; the bypass clears it in OFF, WAIT and GAP. Its input
-  gates float while READY is high, so they take no current from csa_out during a hit. Cost: 3 uA.
+  gates float while READY is high, so they take no current from csa_out during a hit. The watch is powered
+  only while it can act: its tail mirrors VBW, a PMOS diode of its own fed from VBZ through a switch that is
+  on while F, AZ or AZI is high (WAIT, AZ, GAP after its first ~60 ns), so nothing on a shared line switches
+  with it. Cost: ~4.6 uA while on, ~5 nA in READY.
 - A hit's lift on NR1 - NR3 is a pulse, and the watch needs more than its static trip to catch one. Late in
   AZ (0.1 to 0.5 us before its end) the nominal watch first caught 0.8 fC at tt and 1 fC at ss_hot
   (`azlate`), and smaller hits there leave the threshold up to +351 e (tt) and +471 e (ss_hot) high until
