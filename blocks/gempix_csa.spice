@@ -28,8 +28,8 @@ XMS11 A    VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XMS12 A    VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- CASCODES AND LOAD
-* PMOS cascode at 2 uA on VBP: Vsg 0.88 V at tt tracks VBP's own threshold; short for a fold-node pole
-* well above the loop's unity gain; own n-well on A
+* PMOS cascode at 2 uA on VBP: Vsg 0.88 V at tt tracks VBP's own threshold;
+* short for a fold-node pole well above the loop's unity gain; own n-well on A
 XMC  OUT  VBP  A    A    sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * NMOS cascode: the W=2 L=0.5 device that gempix_bias replicates for VCN, one per sink unit
 XMNC1 OUT VCN  B    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
