@@ -23,6 +23,9 @@ mark it out of reach.
 | C11 | frozen noise 63.2 e at ff_hot, 69.4 e at ss_hot (`jitter` thr_noise_e, project row at most 63 e) | REF's `.noise` in the AZ state (tt): 88% from the Krummenacher branch, the mirror's white noise 65% and the pair's 20%, 1/f 5%. Below the branch's corner csa_out carries its noise current over its net gm, so the power goes as 1/tail current | tail 25 -> 50 nA (two VBK units): 49.7 / 49.3 / 52.1 / 59.1 e (`jitter`, tt / ss_cold / ff_hot / ss_hot); the brute-force spread is under "Rows still missed" | 1 |
 | C12 | with a 0.5 um^2 mirror (W=0.5 L=1) and the 50 nA tail, frozen noise read 62.5 e at ss_hot (`jitter`, limit 63 e) | the mirror's 1/f noise grows as its area falls: 32% of REF's noise at ss_hot. The undershoot of C10 grows with the area (KM's charge), so the two pull the area apart | 0.75 um^2 (W=0.5 L=1.5), between the two: REF 432 uV at ss_hot against 459 uV (0.5 um^2) and 419 uV (1 um^2); deepest undershoot at 8 fC 16 mV at tt against 8 and 22 mV (CSA with its bias alone, `.noise` of REF in the AZ state from the jitter netlist); `jitter` then read 59.1 e at ss_hot | 2 |
 | C13 | a hit near the threshold stays above the trip for only ~25 ns, too short for the discriminator at that overdrive, so the hit threshold lay 3.6-4.2 mV above the slow ramp's trip (D36) | the return: the 50 nA tail returns a near-threshold pulse with Cf/gm ~36 ns at tt | tail a VBK unit and a 2-stack (37.5 nA): nominal hit thresholds 80-100 e lower at tt, ff_hot and ss_hot (`nearthr`, 0.784 V). ENC 170.9 / 164.3 / 174.4 / 192.4 e (`enc`), frozen noise 50.0 / 47.8 / 51.9 / 57.6 e (`jitter`), ToT ~28 ns/fC. Two L = 10 units (40 nA) gave the same thresholds within a bisection step. csa_out settles more slowly after GAP's dump (D26): `azhit` ref_err 190 uV at ss_hot (128 uV before, limit 200) | 1 |
+| C14 | with the CSA cut to 14.4 uA (fold source 15 -> 12 units, load 3 -> 2 units, all else as C13), ToA jitter 157.4 ps at ss_hot (limit 150), ENC 194.8 e, frozen noise 58.1 e (hand runs of the `jitter` and `enc` decks with that netlist, ss_hot) | the jitter is the preamplifier output's noise over its slope, and 59% of that noise at ss_hot comes from the Krummenacher branch (its two NMOS mirror devices 43%), which does not fall with the input device's gm, while the slope does (48.5 -> 44.5 mV/ns). ENC stayed put because the rise's band narrows with gm as well. The fold source and the load give only 2.3% and 2.1% of the noise (`.noise` split, ss_hot). A W=40 L=0.15 input device read 171.5 ps (gain 7.62 against 7.90 uV/e, slope 39.6 mV/ns), and Cc 20 -> 13.5 fF 150.5 ps | the leakage mirror at a ratio below one (C15, C16) | 1 |
+| C15 | with the mirror at a ratio of 0.5 (two W=0.5 L=1.5 diode units, one output unit) the noise closed, jitter 140.2 ps, ENC 176.4 e, frozen noise 53.9 e at ss_hot, but ToT's nonlinearity read 6.21% at ff_hot (`signoff sim ... tot`, ff_hot, that netlist uncommitted) | K2 balances a smaller mirror current, so the branch's noise per unit of feedback gm falls (in this kit's models the mirror nfets make 1.5 to 2 times 2qI, the pfet pair 0.5), but ToT's shape changed with it. Shorter mirror units (W=0.42 L=1.0 with Cc 15 fF, L=0.8 with 20 fF) straightened ff_hot (3.6% and 2.2%) and bent ss_hot the other way (5.66% and 5.67%, concave). There csa_out alone already stays 14 mV above its baseline for 114, 221 and 336 ns at 1, 4 and 8 fC (4.8% off the line), so the discriminator is not the cause. A W=0.5 L=0.5 pair gave 2.1% at ff_hot and 7.0% at ss_hot, W=0.5 units at L=1.0, 1.25 and 1.5 gave 4.65, 5.8 and 6.21% (Cc 20 fF) at ff_hot against 5.69, 4.82 and 2.93% at ss_hot (hand runs of the `tot` deck) | a ratio between 0.5 and 2/3 (C16) | 1 |
+| C16 | with the mirror at 2/3 (three diode units, two output units, W=0.42) ToT read 5.55 to 5.69% at ff_hot for unit lengths 0.6, 0.8 and 1.0, and 0.5 to 2.7% at ss_hot (hand runs of the `tot` deck) | at this ratio ff_hot's bend no longer follows the mirror's speed, and every other knob tried (mirror length, pair size, Cc) moved ff_hot and ss_hot in opposite directions | two W=0.42 L=0.8 diode units and a wider W=0.6 L=0.8 output unit, a ratio of ~0.6, with Cc 15 fF: ToT 4.46% (ff_hot) and 4.42% (ss_hot); ENC 162.9 / 159.8 / 164.8 / 183.7 e, jitter 120.2 / 114.3 / 123.2 / 141.5 ps, frozen noise 50.1 / 48.8 / 51.6 / 57.6 e (`signoff sim`, tt / ss_cold / ff_hot / ss_hot, 49c3be7) | 1 |
 
 ## Discriminator (gempix_disc)
 
