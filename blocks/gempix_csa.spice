@@ -34,7 +34,7 @@ XMC  OUT  VBP  A    A    sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8
 * NMOS cascode: the W=2 L=0.5 device that gempix_bias replicates for VCN, one per sink unit
 XMNC1 OUT VCN  B    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC2 OUT VCN  B    VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* load sink: two VBN units. One unit puts the cascode's pole near the loop's unity gain and slows the rise
+* load sink: two VBN units. With one, the input device's extra 1 uA bought no jitter because the rise slowed
 XMNS1 B    VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNS2 B    VBN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
