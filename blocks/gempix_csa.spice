@@ -58,18 +58,18 @@ XCL  OUT  ENB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.121
 
 * ---- KRUMMENACHER FEEDBACK
 * tail: two VBK units, 50 nA. The return current (tail less leakage) sets ToT at ~20 ns/fC. The mirror's
-* ratio below one costs feedback gm, and csa_out must settle after REF's dump in GAP, so the tail is not cut
-* further; a slower return would also keep a hit near the threshold above the trip for longer
+* ratio below one costs feedback gm, and csa_out must settle after REF's dump in GAP, which sets this tail
 XKT1 KS   VBK  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKT2 KS   VBK  VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair in weak inversion, own n-well on KS: K1 ~20 nA and K2 ~18 nA at rest with 5 nA leakage (tt)
+* pair in weak inversion, own n-well on KS: K1 ~27 nA and K2 ~22 nA at rest with 5 nA leakage (tt)
 XK1  KM   FB   KS   KS   sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK2  IN   VBL  KS   KS   sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* leakage mirror at a ratio of ~0.6 (two diode units, one wider output). The branch then carries less of the
-* NMOS devices' white noise per unit of feedback gm: in this kit's models an nfet in weak inversion makes 1.5
-* to 2 times 2qI, a pfet 0.5. No filter capacitor, because KM must recharge fast after K1 has been off for a
-* pulse (undershoot). The ratio bends ToT against charge, concave at ss_hot as it falls and convex at ff_hot
-* as it rises, and the short units keep ff_hot straight
+* leakage mirror at a ratio of ~0.6 (two diode units, one wider output; 0.57 at ff_hot, 0.77 at ss_cold).
+* The branch then carries less of the NMOS devices' white noise per unit of feedback gm: in this kit's models
+* an nfet in weak inversion makes 1.5 to 2 times 2qI, a pfet 0.5. No filter capacitor, because KM must
+* recharge fast after K1 has been off for a pulse (undershoot). The ratio bends ToT against charge, concave
+* at ss_hot as it falls and convex at ff_hot as it rises, and the short units keep ff_hot straight. Mismatch
+* costs ~16 mV rms of baseline offset at ss_cold
 XKM1  KM   KM   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKM1B KM   KM   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XKM2  IN   KM   VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78
