@@ -26,7 +26,7 @@ mark it out of reach.
 | C14 | with the CSA cut to 14.4 uA (fold source 15 -> 12 units, load 3 -> 2 units, all else as C13), ToA jitter 157.4 ps at ss_hot (limit 150), ENC 194.8 e, frozen noise 58.1 e (hand runs of the `jitter` and `enc` decks with that netlist, ss_hot) | the jitter is the preamplifier output's noise over its slope, and 59% of that noise at ss_hot comes from the Krummenacher branch (its two NMOS mirror devices 43%), which does not fall with the input device's gm, while the slope does (48.5 -> 44.5 mV/ns). ENC stayed put because the rise's band narrows with gm as well. The fold source and the load give only 2.3% and 2.1% of the noise (`.noise` split, ss_hot). A W=40 L=0.15 input device read 171.5 ps (gain 7.62 against 7.90 uV/e, slope 39.6 mV/ns), and Cc 20 -> 13.5 fF 150.5 ps | the leakage mirror at a ratio below one (C15, C16) | 1 |
 | C15 | with the mirror at a ratio of 0.5 (two W=0.5 L=1.5 diode units, one output unit) the noise closed, jitter 140.2 ps, ENC 176.4 e, frozen noise 53.9 e at ss_hot, but ToT's nonlinearity read 6.21% at ff_hot (`signoff sim ... tot`, ff_hot, that netlist uncommitted) | K2 balances a smaller mirror current, so the branch's noise per unit of feedback gm falls (in this kit's models the mirror nfets make 1.5 to 2 times 2qI, the pfet pair 0.5), but ToT's shape changed with it. Shorter mirror units (W=0.42 L=1.0 with Cc 15 fF, L=0.8 with 20 fF) straightened ff_hot (3.6% and 2.2%) and bent ss_hot the other way (5.66% and 5.67%, concave). There csa_out alone already stays 14 mV above its baseline for 114, 221 and 336 ns at 1, 4 and 8 fC (4.8% off the line), so the discriminator is not the cause. A W=0.5 L=0.5 pair gave 2.1% at ff_hot and 7.0% at ss_hot, W=0.5 units at L=1.0, 1.25 and 1.5 gave 4.65, 5.8 and 6.21% (Cc 20 fF) at ff_hot against 5.69, 4.82 and 2.93% at ss_hot (hand runs of the `tot` deck) | a ratio between 0.5 and 2/3 (C16) | 1 |
 | C16 | with the mirror at 2/3 (three diode units, two output units, W=0.42) ToT read 5.55 to 5.69% at ff_hot for unit lengths 0.6, 0.8 and 1.0, and 0.5 to 2.7% at ss_hot (hand runs of the `tot` deck) | at this ratio ff_hot's bend no longer follows the mirror's speed, and every other knob tried (mirror length, pair size, Cc) moved ff_hot and ss_hot in opposite directions | two W=0.42 L=0.8 diode units and a wider W=0.6 L=0.8 output unit, a ratio of ~0.6, with Cc 15 fF: ToT 4.46% (ff_hot) and 4.42% (ss_hot); ENC 162.9 / 159.8 / 164.8 / 183.7 e, jitter 120.2 / 114.3 / 123.2 / 141.5 ps, frozen noise 50.1 / 48.8 / 51.6 / 57.6 e (`signoff sim`, tt / ss_cold / ff_hot / ss_hot, 49c3be7) | 1 |
-| C17 | with C16's CSA, `azhit` at ss_hot read ref_err_uv -380.7 uV (limit 200 uV either way) and every repeated correction 43.6 to 45.7 e off the clean threshold (cases_ok 0 of 6, limit 40 e); at tt -12.3 uV and 10.4 to 10.7 e, met (`signoff sim ... azhit`, ss_hot and tt, 49c3be7) | the ratio lowers the Krummenacher's net gm (K2 and 0.6 of K1, about 0.8 of K2 and K1), so csa_out settles more slowly after a hit and after REF's dump in GAP, the sensitivity that C13 showed at ss_hot when the tail went from 50 to 37.5 nA. Two tail units (50 nA) would restore the gm but bend ToT to 6.23% at ff_hot (hand run of the `tot` deck), and a ratio nearer one gives back the noise of C14 | open: the 15 uA CSA meets ENC, jitter, frozen noise, ToT, stability and OFF current, not `azhit` at ss_hot | 1 |
+| C17 | with C16's CSA (tail 37.5 nA), `azhit` at ss_hot read ref_err_uv -380.7 uV (limit 200 uV either way) and every repeated correction 43.6 to 45.7 e off the clean threshold (cases_ok 0 of 6, limit 40 e); tt and ss_cold met, -12.3 and -188.9 uV, worst 10.7 and 23.7 e (`signoff sim ... azhit`, 49c3be7) | the ratio lowers the Krummenacher's net gm (K2 and 0.6 of K1, against K2 and K1), so csa_out settles more slowly after a hit and after REF's dump in GAP, the sensitivity that C13 showed at ss_hot. Two tail units alone bent ToT to 6.23% at ff_hot (hand run of the `tot` deck) | two tail units (50 nA) and the mirror's units at L = 0.6, which straighten ff_hot again: `azhit` at ss_hot -97.1 uV, cases 6 of 6 (worst 19.9 e); ToT 0.05 / 1.38 / 3.94 / 4.69%, ENC 165.4 / 163.5 / 166.5 / 187.7 e, jitter 120.6 / 116.4 / 122.9 / 143.5 ps, frozen noise 50.1 / 49.7 / 51.0 / 58.3 e, phase margin 70.3 deg or more (`signoff sim`, tt / ss_cold / ff_hot / ss_hot, 082ec67). csa_out's offset from VBL spreads 15.8 mV rms at ss_cold against 13.7 mV before (CSA and bias alone, 40 seeds) | 2 |
 
 ## Discriminator (gempix_disc)
 
