@@ -117,6 +117,19 @@ The mismatch rows run only at the corners they name: the threshold rows at all f
 at tt, ss_cold and ff_hot. The datasheet (doc/datasheet.md) gives the characteristics as min, typ and max
 with the curves. Crossings outside the locked corners are in `doc/crossings.md`.
 
+## Power
+
+`pixel` reads each block's VDDA current in READY from 0 V monitors in gempix_pixel and gempix_disc (the
+preamplifier's tail from its two loads), averaged over 1.5 us before its hit, and adds the logic's VDDD
+power for `p_budget_uw` (project row power_budget, at most 50 uW at tt). The specification's lines leave
+nothing for the discriminator's control leaf. We carry its READY current, ~1.8 uA after its hit watch was
+gated to WAIT, AZ and GAP, on the second stage's line, since it is the stage's bias copy, drivers and
+output gate; that line is itself open (design failures D44, D49 to D51), as is the preamplifier's (D42 to
+D45).
+
+<!-- power begin -->
+<!-- power end -->
+
 ## Benches
 
 Each bench is a plain ngspice deck that signoff runs with the kit's models, the corner and the listed
