@@ -227,6 +227,10 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
     run of 0628917 (the same design with D41): 1415 / 1540 / 1391 / 1604 e, 49.4 / 65.7 / 56.8 / 49.7 e rms. The hit's
     excess over the slow ramp's trip (overdrive_e) spreads 34 / 56 / 31 / 35 e rms of its own, about as much
     as the trip itself (37 / 36 / 47 / 36 e), so the dispersion on hits is larger than on the ramp.
+  - Attempt 6, on the power cuts (C14-C17, D45, D46): the CSA's 50 nA tail returns a near-threshold hit
+    sooner, so nominal `nearthr` read 1583 / 1742 / 1545 / 1817 e at VTHH 0.787 V (ss_hot over 1700) and
+    1367 / 1517 / 1348 / 1564 e at 0.771 V (12.3 to 15.8 e per mV of VTHH). VTHH 0.775 V centres the
+    window: ~1421 / 1573 / 1397 / 1627 e by those slopes; the 40-sample means are in the README's table.
 - **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). First cut: 63.4 e at
   ff_hot (60.0 tt, 58.4 ss_cold; 69.4 e at ss_hot once that corner was locked); REF's sample of the CSA's
   low-frequency noise dominates.
