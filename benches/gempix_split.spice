@@ -1,6 +1,6 @@
 * gempix supply split: the blocks' VDDA currents for the power budget
 
-* The blocks' own currents come from the 0 V monitors in gempix_pixel and gempix_disc. The preamplifier's
+* The blocks' own currents come from the 1 mOhm monitors in gempix_pixel and gempix_disc. The preamplifier's
 * tail leaves only through its two loads, so it is read from copies of XRLG and XRLR driven from OG and OR;
 * the copies must match the core's loads (the post step checks them against the core's netlist).
 .param rload_w=0.35 rload_l=55

@@ -15,7 +15,7 @@ Ihit in 0 pwl(0 0 {t_hit} 0 {t_hit+0.1n} {qhit/1n} {t_hit+1.0n} {qhit/1n} {t_hit
 
 .csparam vddc={vdd} vdddc={vddd} t_enc={t_en} t_hitc={t_hit} rload_wc={rload_w} rload_lc={rload_l}
 .save v(dout) v(ready) v(xpix.az) v(xpix.csa_out) i(vdda) i(virefsup) i(vdddm)
-.save i(v.xpix.vm_csa) i(v.xpix.vm_bias) i(v.xpix.xdisc.vm_core) i(v.xpix.xdisc.vm_ctl) i(esplit_og) i(esplit_or)
+.save @r.xpix.rm_csa[i] @r.xpix.rm_bias[i] @r.xpix.xdisc.rm_core[i] @r.xpix.xdisc.rm_ctl[i] i(esplit_og) i(esplit_or)
 * The sequencer's ~2,000 kit transistors make the project's chgtol of 1e-16 C cost hours. At ngspice's
 * default this deck's figures moved by 0.2% at most (the RTL version at tt, design failures M15).
 .option klu chgtol=1e-14
@@ -31,10 +31,10 @@ let az = v(xpix.az)
 let csa_out = v(xpix.csa_out)
 let i_vdda = i(vdda)
 let i_iref = i(virefsup)
-let i_csa = i(v.xpix.vm_csa)
-let i_bias = i(v.xpix.vm_bias)
-let i_core = i(v.xpix.xdisc.vm_core)
-let i_ctl = i(v.xpix.xdisc.vm_ctl)
+let i_csa = @r.xpix.rm_csa[i]
+let i_bias = @r.xpix.rm_bias[i]
+let i_core = @r.xpix.xdisc.rm_core[i]
+let i_ctl = @r.xpix.xdisc.rm_ctl[i]
 let i_pre = -(i(esplit_og) + i(esplit_or))
 let i_vddd = i(vdddm)
 wrdata pixel.dat ready dout az csa_out i_vdda i_iref i_vddd i_csa i_bias i_core i_ctl i_pre

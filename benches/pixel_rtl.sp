@@ -15,7 +15,7 @@ Ihit in 0 pwl(0 0 {t_hit} 0 {t_hit+0.1n} {qhit/1n} {t_hit+1.0n} {qhit/1n} {t_hit
 
 .csparam vddc={vdd} t_enc={t_en} t_hitc={t_hit} rload_wc={rload_w} rload_lc={rload_l}
 .save v(dout) v(ready) v(xpix.az) v(xpix.csa_out) i(vdda) i(virefsup)
-.save i(v.xpix.vm_csa) i(v.xpix.vm_bias) i(v.xpix.xdisc.vm_core) i(v.xpix.xdisc.vm_ctl) i(esplit_og) i(esplit_or)
+.save @r.xpix.rm_csa[i] @r.xpix.rm_bias[i] @r.xpix.xdisc.rm_core[i] @r.xpix.xdisc.rm_ctl[i] i(esplit_og) i(esplit_or)
 .tran 1n 6.5u
 .control
 run
@@ -28,10 +28,10 @@ let az = v(xpix.az)
 let csa_out = v(xpix.csa_out)
 let i_vdda = i(vdda)
 let i_iref = i(virefsup)
-let i_csa = i(v.xpix.vm_csa)
-let i_bias = i(v.xpix.vm_bias)
-let i_core = i(v.xpix.xdisc.vm_core)
-let i_ctl = i(v.xpix.xdisc.vm_ctl)
+let i_csa = @r.xpix.rm_csa[i]
+let i_bias = @r.xpix.rm_bias[i]
+let i_core = @r.xpix.xdisc.rm_core[i]
+let i_ctl = @r.xpix.xdisc.rm_ctl[i]
 let i_pre = -(i(esplit_og) + i(esplit_or))
 wrdata pixel_rtl.dat ready dout az csa_out i_vdda i_iref i_csa i_bias i_core i_ctl i_pre
 echo "vdd $&vddc" > pixel_rtl.args

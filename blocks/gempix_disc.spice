@@ -8,9 +8,9 @@ xctl INP NR PU PD AZID AZIB AZS AZSB BE BEB HY XH VBZ VBPD Y OUT DCHK AZ AZI CHK
 + BIAS_EN VBP vdda_ctl VSSA gempix_disc_ctl
 
 * ---- SUPPLY MONITORS
-* 0 V, one a leaf, for the power split; a short in layout
-Vm_core VDDA vdda_core 0
-Vm_ctl  VDDA vdda_ctl 0
+* 1 mOhm, one a leaf, for the power split; a short in layout
+Rm_core VDDA vdda_core 1m
+Rm_ctl VDDA vdda_ctl 1m
 
 * ---- WIRE ESTIMATES (core to control, ~10 um each)
 Cw_nr NR VSSA 1f

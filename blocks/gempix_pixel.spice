@@ -10,9 +10,10 @@ xcsa  IN INJ csa_out csa_out VBL rst bias_en vbp vcp vbn vcn vbk vdda_csa VSSA g
 xdisc csa_out DOUT dchk az azi chk thr READY VTHL VTHH bias_en vbp vbn vcp vcn VDDA VSSA gempix_disc
 
 * ---- SUPPLY MONITORS
-* 0 V, one a block, so that benches read each block's VDDA current; a short in layout
-Vm_bias VDDA vdda_bias 0
-Vm_csa  VDDA vdda_csa 0
+* 1 mOhm, one a block, so that benches read each block's VDDA current; a short in layout. A 0 V source here
+* stalled the transient of `thresh` (time step too small beside the sequencer's bridges)
+Rm_bias VDDA vdda_bias 1m
+Rm_csa VDDA vdda_csa 1m
 
 * ---- WIRE ESTIMATES
 * csa_out: 15 um of metal 2 to the discriminator's input switch

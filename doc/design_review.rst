@@ -146,7 +146,7 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - G3
      - power 1.8 times its budget, and nothing lists it
      - serious
-     - ``pixel`` prints each block's current in READY (0 V monitors) and p_budget_uw (project row power_budget, 50 uW at tt). The CSA at 14.4 uA (failures C14-C17), the control leaf at 1.8 uA with its hit watch powered only in WAIT, AZ and GAP (D46-D48), the preamplifier's tail at 12.4 uA (D42-D45) and the second stage at 3.8 uA (D44, D49-D51) after three attempts each; pending (power_budget, power_preamplifier, power_second_stage)
+     - ``pixel`` prints each block's current in READY (1 mOhm monitors) and p_budget_uw (project row power_budget, 50 uW at tt). The CSA at 14.4 uA (failures C14-C17), the control leaf at 1.8 uA with its hit watch powered only in WAIT, AZ and GAP (D46-D48), the preamplifier's tail at 12.4 uA (D42-D45) and the second stage at 3.8 uA (D44, D49-D51) after three attempts each; pending (power_budget, power_preamplifier, power_second_stage)
      - ``pixel`` (rows p_active, power_budget); the README's split
    * - G4
      - OFF leaves VBNL, VBZ (and B) and HA off the rails

@@ -1317,7 +1317,7 @@ def _need(args, *keys):
     return [args[k] for k in keys]
 
 
-# The pdown circuit's supply nets (the blocks' own behind their 0 V monitors), and VBL, which the column DAC
+# The pdown circuit's supply nets (the blocks' own behind their 1 mOhm monitors), and VBL, which the column DAC
 # holds in OFF as in READY (the macro does not drive it)
 PDOWN_SUPPLIES = ("0", "vdda", "vddd", "vdddm", "xpix.vdda_bias", "xpix.vdda_csa", "xpix.xdisc.vdda_core",
                   "xpix.xdisc.vdda_ctl")

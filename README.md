@@ -119,7 +119,7 @@ with the curves. Crossings outside the locked corners are in `doc/crossings.md`.
 
 ## Power
 
-`pixel` reads each block's VDDA current in READY from 0 V monitors in gempix_pixel and gempix_disc (the
+`pixel` reads each block's VDDA current in READY from 1 mOhm monitors in gempix_pixel and gempix_disc (the
 preamplifier's tail from its two loads), averaged over 1.5 us before its hit, and adds the logic's VDDD
 power for `p_budget_uw` (project row power_budget, at most 50 uW at tt). The specification's lines leave
 nothing for the discriminator's control leaf. We carry its READY current, ~1.8 uA after its hit watch was

@@ -171,6 +171,7 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
 | M16 | `nearthr` at ff_hot with VTHH 0.80 V (nominal) read pulses_near = 0: the probe 30 e above the bisection's firing bound seemed silent | the bisection's last hit (1310.94 e) gave DOUT a runt 43 ns after the hit, up to 1.03 V (54% of VDD) and ~3 ns wide at 10%. The deck counted any DOUT sample above VDD/2 as firing, and the post step's pulse counter (5% hysteresis) never saw the runt fall, so it joined it to the probe's own clean pulse 1 us later. csa_out sat at the same baseline (within 1 uV) before every hit, and every hit above 1310.94 e fired | a hit fires only when DOUT passes 90% of VDD, in the deck and in the post step, and shorter excursions are counted apart (`runts`): the same case then read pulses_near = 1, bracket 1306.25-1315.62 e, no runt (signoff sim nearthr, ff_hot, vthh=0.80) |
 | M17 | `nearthr` wrote its probes 1fc and 8fc as 1E-15 and 8E-15 | ngspice's control language reads a word that starts with a digit as a number | the tags are quoted in the `set` list |
 | M18 | `jitter` printed "time: no such node" 712 times and lost every figure once its transient stopped at the ramp's trip | the `stop when time ...` condition stayed armed through the `.noise` analyses, which have no time vector | `delete all` after the transient |
+| M19 | with 0 V sources as the blocks' supply monitors (the power split of `pixel`), every `thresh` sample stalled after READY, for over 20 min at tt in a CI run, and without the top level's two a sample stopped on "timestep too small" at the control leaf's THRD (tt, two samples) | not found; each voltage source adds a branch current to the matrix that the d_cosim bridges and KLU share, and the monitors were the only change | 1 mOhm resistors as monitors, their current read as @r[i]: two samples ran in 2.5 min and read the same raw spread as without monitors (646.7 against 647.0 e) | 1 |
 
 ## Rows still missed, with their attempts
 
