@@ -102,8 +102,7 @@ let vn = onoise_total
 let n_in = onoise_total.m.xcsa.xm1.msky130_fd_pr__nfet_01v8
 let n_pair = onoise_total.m.xcsa.xk1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xcsa.xk2.msky130_fd_pr__pfet_01v8^2
 let n_tail = onoise_total.m.xcsa.xkt1.msky130_fd_pr__pfet_01v8^2 + onoise_total.m.xcsa.xkt2.msky130_fd_pr__pfet_01v8^2
-let n_mir = onoise_total.m.xcsa.xkm1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xcsa.xkm1b.msky130_fd_pr__nfet_01v8^2
-let n_mir = n_mir + onoise_total.m.xcsa.xkm2.msky130_fd_pr__nfet_01v8^2
+let n_mir = onoise_total.m.xcsa.xkm1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xcsa.xkm2.msky130_fd_pr__nfet_01v8^2
 let n_leak = onoise_total_rshot
 let sh_in = 100*n_in^2/vn^2
 let sh_krum = 100*(n_pair + n_tail + n_mir)/vn^2

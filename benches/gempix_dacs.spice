@@ -19,7 +19,7 @@ Ccol_iref iref 0 1p
 
 * ---- DAC SETTINGS
 * one setting for every bench and corner: the chip's DACs hold one code
-.param vbl=0.45 vthl=0.70 vthh=0.775
+.param vbl=0.45 vthl=0.70 vthh=0.787
 
 * ---- DAC VOLTAGES
 * each bench drives VBL's line from its own source VVBL (node vbl_s)

@@ -58,13 +58,13 @@ XCTD3 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 XCTD4 REF PD sky130_fd_pr__cap_mim_m3_1 w=2.19 l=2.19
 
 * ---- PREAMPLIFIER
-* tail ~12.4 uA at tt: five VBP-biased W=1 L=2 devices, each twice a unit. Jitter follows the outputs'
-* pole, not the gain, so a smaller tail with larger loads needs less capacitance on OR and OG first
+* tail ~12 uA: six VBP-biased W=1 L=2 devices, each twice a unit
 XMT1 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT4 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT5 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 TS VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * pair: L = 0.15 for headroom at 1.7 V, W = 2 x 5 a side at ~6 uA.
 * Each side is two W = 5 units, drawn as a common-centroid quad (G R R G) with dummies
 XMGA DG G TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -74,21 +74,14 @@ XMRB DR REF TS TS sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps
 * cascodes, gate on VSSA: body effect sets DG, DR ~0.35 V under TS, no bias line; stop the Miller kick into G
 XMCG OG VSSA DG VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCR OR VSSA DR VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* loads ~52 kOhm: outputs 0.36-0.39 V in READY at ss_hot, ~0.45 V under the cascodes' sources.
-* Their pole sets the slope where the push-pull trips. Output capacitance in READY at tt, extracted core,
-* from the admittance at 55 MHz (fF):
-*                                     OR    OG
-*   Cs bottom plates, own wiring      14    17
-*   the other output, B               3     2
-*   cascode drain, load end           2     2
-*   push-pull side through Cs         16    37    (XCB 12 of OG's)
-*   total                             36    58
+* loads ~52 kOhm: outputs 0.42-0.48 V in READY at ss_hot, ~0.5 V under the cascodes' sources. With ~40 fF
+* on each output (the Cs bottom plates, the push-pull gates through Cs) their pole sets the slope where the
+* push-pull trips
 XRLG OG VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=55
 XRLR OR VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=55
 
 * ---- OFFSET STORAGE
-* Cs ~105 fF each: A keeps ~0.85 of OR's swing, B ~0.65 of OG's (XCB, MU's gate and B's wiring load it);
-* A and B on the top plate.
+* Cs ~105 fF each: 0.87 of the swing across the ~15 fF push-pull gates; A and B on the top plate.
 * Four 3.44 um units a side, interleaved in columns (A B B A) inside a ring of dummies
 XCSA1 A OR sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44
 XCSA2 A OR sky130_fd_pr__cap_mim_m3_1 w=3.44 l=3.44

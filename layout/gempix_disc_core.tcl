@@ -316,12 +316,12 @@ strip XMCG L 19.8; v1 [sx XMCG L] 19.8; hw m2 19.8 -14.5 [sx XMCG L]
 strip XMCR R 19.8; v1 [sx XMCR R] 19.8; hw m2 19.8 [sx XMCR R] 14.5
 
 # ---- TAIL
-# five sources (W=1 L=2), three below facing two above: drains and sources meet in the middle
+# six sources (W=1 L=2), two rows facing each other: drains and sources meet in the middle
 set ya 24.0
 set yb 26.2
 foreach x {-5.2 0 5.2} i {1 2 3} {
     mos XMT$i pfet $x $ya 1 2 topc 0 botc 1
-    if {$i < 3} {mos XMT[expr {$i+3}] pfet $x $yb 1 2 topc 1 botc 0}
+    mos XMT[expr {$i+3}] pfet $x $yb 1 2 topc 1 botc 0
     strip XMT$i L $yb; strip XMT$i R $yb
 }
 ring nsc nsd -8.1 22.55 8.1 27.6

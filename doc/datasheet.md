@@ -81,15 +81,15 @@ schematic) from the run named under the table below.
 | IREF, sourced into the pin | | 1.0 | | uA |
 | VBL | | 0.45 | | V |
 | VTHL | | 0.70 | | V |
-| VTHH | | 0.775 | | V |
+| VTHH | | 0.787 | | V |
 | detector capacitance | | 100 | | fF |
 | sensor leakage out of IN | 0 | | 5 | nA |
 
 One setting of the DACs serves every corner. VTHH - VTHL sets the threshold through two MIM ratios: a step
 of REF (5.9 mV at tt) and a step of the push-pull's stored input B, which weighs most at ff_hot, where the
 preamplifier's gain is lowest and the CSA's gain highest. A 1 ns hit must also overcome the discriminator's
-delay, so it fires a few mV above the static trip. VTHH centres the threshold for 1 ns hits between ff_hot
-and ss_hot (about 1400 to 1630 e, nominal).
+delay, so it fires 2.5 to 3.6 mV above the static trip. VTHH centres the threshold for 1 ns hits between tt and
+ff_hot and ss_hot (1393 to 1623 e, nominal).
 
 ## Electrical characteristics
 
