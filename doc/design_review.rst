@@ -146,7 +146,7 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - G3
      - power 1.8 times its budget, and nothing lists it
      - serious
-     - ``pixel`` prints each block's current in READY (1 mOhm monitors) and p_budget_uw (project row power_budget, 50 uW at tt). The CSA at 14.4 uA (failures C14-C17), the control leaf at 1.8 uA with its hit watch powered only in WAIT, AZ and GAP (D46-D48), the preamplifier's tail at 12.4 uA (D42-D45) and the second stage at 3.8 uA (D44, D49-D51) after three attempts each; pending (power_budget, power_preamplifier, power_second_stage)
+     - ``pixel`` prints each block's current in READY (1 mOhm monitors) and p_budget_uw (project row power_budget, 50 uW at tt). The control leaf at 1.8 uA, its hit watch powered only in WAIT, AZ and GAP (D46-D48). The CSA at 14.4 uA (C14-C17) and the preamplifier's tail at 12.4 uA (D42-D45) each held their rows alone, but together they raised thr_disp past 80 e (D52), so both stay at their landed currents; the second stage stays at 3.8 uA (D44, D49-D51). Pending: power_budget, power_csa, power_preamplifier, power_second_stage
      - ``pixel`` (rows p_active, power_budget); the README's split
    * - G4
      - OFF leaves VBNL, VBZ (and B) and HA off the rails
@@ -181,7 +181,7 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - G10
      - ToT is coarse at 40 MHz (~22 ns/fC)
      - minor
-     - G1's slower return gave ~28 ns/fC; the CSA's power cut needs the 50 nA tail again (failure C17), ~20 ns/fC; the datasheet states a count's charge
+     - the slower return of G1 gives ~28 ns/fC; the datasheet states a count's charge
      - ``tot``; datasheet
    * - G11
      - the discriminator is slow near its threshold: DOUT rose 42 ns after a hit just above it
@@ -201,7 +201,7 @@ results table for every corner). Figures are tt / ss_cold / ff_hot unless the ro
    * - P3
      - cutting the discriminator's current undoes the centring
      - open
-     - VTHH re-centred on the final currents; core_thr_disp and tot_lin_tr at ff_hot held (failures D42-D45, D49-D51)
+     - the cuts that moved the threshold (the CSA's 50 nA tail, the preamplifier's gain) raised its spread as well and are not landed (D52); VTHH stays 0.787 V
      - ``thresh`` (four corners, 40 samples), ``nearthr``, ``dcore``, ``tot``
    * - P4
      - longer benches pass signoff's time-out

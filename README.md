@@ -124,8 +124,10 @@ preamplifier's tail from its two loads), averaged over 1.5 us before its hit, an
 power for `p_budget_uw` (project row power_budget, at most 50 uW at tt). The specification's lines leave
 nothing for the discriminator's control leaf. We carry its READY current, ~1.8 uA after its hit watch was
 gated to WAIT, AZ and GAP, on the second stage's line, since it is the stage's bias copy, drivers and
-output gate; that line is itself open (design failures D44, D49 to D51), as is the preamplifier's (D42 to
-D45).
+output gate; that line is itself open (design failures D44, D49 to D51), as are the preamplifier's (D42 to
+D45) and the CSA's (C14 to C18). The CSA's and the preamplifier's cuts each held their rows alone, but
+together they spread the threshold for hits to 85 and 88 e at ss_cold and ff_hot (D52), so neither is in
+the landed design.
 
 <!-- power begin -->
 <!-- power end -->

@@ -27,6 +27,7 @@ mark it out of reach.
 | C15 | with the mirror at a ratio of 0.5 (two W=0.5 L=1.5 diode units, one output unit) the noise closed, jitter 140.2 ps, ENC 176.4 e, frozen noise 53.9 e at ss_hot, but ToT's nonlinearity read 6.21% at ff_hot (`signoff sim ... tot`, ff_hot, that netlist uncommitted) | K2 balances a smaller mirror current, so the branch's noise per unit of feedback gm falls (in this kit's models the mirror nfets make 1.5 to 2 times 2qI, the pfet pair 0.5), but ToT's shape changed with it. Shorter mirror units (W=0.42 L=1.0 with Cc 15 fF, L=0.8 with 20 fF) straightened ff_hot (3.6% and 2.2%) and bent ss_hot the other way (5.66% and 5.67%, concave). There csa_out alone already stays 14 mV above its baseline for 114, 221 and 336 ns at 1, 4 and 8 fC (4.8% off the line), so the discriminator is not the cause. A W=0.5 L=0.5 pair gave 2.1% at ff_hot and 7.0% at ss_hot, W=0.5 units at L=1.0, 1.25 and 1.5 gave 4.65, 5.8 and 6.21% (Cc 20 fF) at ff_hot against 5.69, 4.82 and 2.93% at ss_hot (hand runs of the `tot` deck) | a ratio between 0.5 and 2/3 (C16) | 1 |
 | C16 | with the mirror at 2/3 (three diode units, two output units, W=0.42) ToT read 5.55 to 5.69% at ff_hot for unit lengths 0.6, 0.8 and 1.0, and 0.5 to 2.7% at ss_hot (hand runs of the `tot` deck) | at this ratio ff_hot's bend no longer follows the mirror's speed, and every other knob tried (mirror length, pair size, Cc) moved ff_hot and ss_hot in opposite directions | two W=0.42 L=0.8 diode units and a wider W=0.6 L=0.8 output unit, a ratio of ~0.6, with Cc 15 fF: ToT 4.46% (ff_hot) and 4.42% (ss_hot); ENC 162.9 / 159.8 / 164.8 / 183.7 e, jitter 120.2 / 114.3 / 123.2 / 141.5 ps, frozen noise 50.1 / 48.8 / 51.6 / 57.6 e (`signoff sim`, tt / ss_cold / ff_hot / ss_hot, 49c3be7) | 1 |
 | C17 | with C16's CSA (tail 37.5 nA), `azhit` at ss_hot read ref_err_uv -380.7 uV (limit 200 uV either way) and every repeated correction 43.6 to 45.7 e off the clean threshold (cases_ok 0 of 6, limit 40 e); tt and ss_cold met, -12.3 and -188.9 uV, worst 10.7 and 23.7 e (`signoff sim ... azhit`, 49c3be7) | the ratio lowers the Krummenacher's net gm (K2 and 0.6 of K1, against K2 and K1), so csa_out settles more slowly after a hit and after REF's dump in GAP, the sensitivity that C13 showed at ss_hot. Two tail units alone bent ToT to 6.23% at ff_hot (hand run of the `tot` deck) | two tail units (50 nA) and the mirror's units at L = 0.6, which straighten ff_hot again: `azhit` at ss_hot -97.1 uV, cases 6 of 6 (worst 19.9 e); ToT 0.05 / 1.38 / 3.94 / 4.69%, ENC 165.4 / 163.5 / 166.5 / 187.7 e, jitter 120.6 / 116.4 / 122.9 / 143.5 ps, frozen noise 50.1 / 49.7 / 51.0 / 58.3 e, phase margin 70.3 deg or more (`signoff sim`, tt / ss_cold / ff_hot / ss_hot, 082ec67). csa_out's offset from VBL spreads 15.8 mV rms at ss_cold against 13.7 mV before (CSA and bias alone, 40 seeds) | 2 |
+| C18 | C17's CSA (14.4 uA) merged with the control leaf's and the preamplifier's cuts spread the threshold for hits past 80 e at ss_cold and ff_hot (failure D52) | its 50 nA return and small mirror units make the hit's excess over the trip larger and less even, and its gain is ~9% lower | not landed: the CSA stays at its 18 uA sizes (line power_csa pending with C14-C17 and D52) | 1 |
 
 ## Discriminator (gempix_disc)
 
@@ -76,13 +77,14 @@ mark it out of reach.
 | D42 | the preamplifier's tail at its line of 6 uA (third review, G3: 14.83 uA at tt in READY): six W=1 L=4 sources (7.03 uA at ss_hot) at the 52 kOhm loads read jitter 136.5 ps at ss_hot but a gain of 2.84 (5.36 before) and frozen noise 62.1 e; loads of 85 and 104 kOhm for the gain read jitter 176.8 / 151.2 ps and 198.0 / 167.6 ps (ss_hot / ff_hot) at a gain of 4.60 / 3.29 and 5.57 / 3.96 (hand runs of the `jitter` deck, extracted core, devices edited in a copy) | the outputs' pole: CSA noise below 10 MHz passes the preamplifier whole (D28), so jitter follows R_L C_out, here about as its square root, and not the gain. Budget in READY at tt from the admittance at 55 MHz (extracted core): OR 36 fF (Cs bottom plates and OR's wiring 14, OG and B 3, cascode drain and load end 2, the push-pull side through Cs 16) and OG 58 fF (17, 2, 2 and 37, of which XCB 12 and the rest MU's gate and B's 15.6 fF of wiring). With 12 fF off OR and 25 fF off OG (negative capacitors in the same deck) the 104 kOhm case still read 166.5 ps at ss_hot | not kept. 6 uA at today's gain needs ~40% of the outputs' capacitance gone (estimate from the runs above), which means B's load (XCB, MU, B's wiring) and the Cs array drawn afresh | 1 |
 | D43 | tail ~9.4 uA (six W=1 L=3 sources, 9.40 uA at ss_hot) with 62 and 71 kOhm loads: jitter 152.1 / 132.0 ps and 164.3 / 141.2 ps (ss_hot / ff_hot) at a gain of 4.39 / 3.13 and 5.04 / 3.58 (hand runs as in D42) | as D42: the loads that keep the gain near 3.8 at ff_hot, which `dcore` needs (0.48 mV there, limit 0.6), slow the outputs' pole beyond the jitter row at ss_hot | not kept | 2 |
 | D44 | the push-pull and replica at their line of 2 uA (G3: 3.80 uA at tt in READY, MU 1.38, MD's branch 1.28, replica 1.14): MU W=0.42 L=4.7 (the longest that fits its place) and the pull-up L=3.3 draw 2.55 uA at ss_hot and leave jitter as it was (144.8 against 144.7 ps), but `tot` read 6.41% at ff_hot (4.64% before, limit 5%) | the hysteresis sink in gempix_disc_ctl stays at 0.2 uA while MD's current falls by a third, so the hysteresis at the input and a small hit's fall delay grow. With that sink cut to ~0.8 of itself (XMH6 L = 9, in a copy) `tot` still read 5.54%, so the slower stage counts as well. A 2:1 mirror (MP2 L = 1, MU W=0.42 L=4, pull-up L=5.5, 1.66 uA) left X at 0.45 V through READY (1.43 V before), at the replica's trip | not kept: the second stage stays at ~3.8 uA. Its line needs the hysteresis sink scaled with the stage's current and less capacitance on X | 3 |
-| D45 | the best cut that keeps every guard row: the tail at five sources instead of six, loads and second stage as they were | one source less leaves the outputs' pole where it was and lowers the gain by 13 to 15% (4.43 / 5.70 / 3.28 / 4.58 at tt / ss_cold / ff_hot / ss_hot, against 5.15, 3.78 and 5.36 at tt, ff_hot and ss_hot before), which the guards on `dcore` and `tot` at ff_hot still allow | kept, tail ~12.4 uA at tt (five sixths of 14.83 uA, the ratio measured at ss_hot, 11.86 against 14.21 uA): `jitter` 121.9 / 115.8 / 124.4 / 143.1 ps, frozen noise 50.6 / 48.1 / 52.7 / 58.3 e, check margin 13.4 / 12.6 / 12.8 / 13.3 mV (chk_false_rate 8.8e-12 at ff_hot); `tot` 4.69% at ff_hot; `dcore` (40 samples) 0.374 mV (tt), 0.270 mV (ss_cold), 0.523 mV (ff_hot), against 0.295, 0.265 and 0.495 mV in D40; thr_hit_e 1489 e at tt, nominal, VTHH 0.787 V (1415 e before, `nearthr`). DRC and LVS pass (`signoff run signoff/gempix_disc.toml --only drc,lvs`). Runs: `signoff sim` on commit fd5606b | 1 |
+| D45 | the best cut that keeps every guard row: the tail at five sources instead of six, loads and second stage as they were | one source less leaves the outputs' pole where it was and lowers the gain by 13 to 15% (4.43 / 5.70 / 3.28 / 4.58 at tt / ss_cold / ff_hot / ss_hot, against 5.15, 3.78 and 5.36 at tt, ff_hot and ss_hot before), which the guards on `dcore` and `tot` at ff_hot still allow | kept on its own, then not landed with the CSA's cut (D52); tail ~12.4 uA at tt (five sixths of 14.83 uA, the ratio measured at ss_hot, 11.86 against 14.21 uA): `jitter` 121.9 / 115.8 / 124.4 / 143.1 ps, frozen noise 50.6 / 48.1 / 52.7 / 58.3 e, check margin 13.4 / 12.6 / 12.8 / 13.3 mV (chk_false_rate 8.8e-12 at ff_hot); `tot` 4.69% at ff_hot; `dcore` (40 samples) 0.374 mV (tt), 0.270 mV (ss_cold), 0.523 mV (ff_hot), against 0.295, 0.265 and 0.495 mV in D40; thr_hit_e 1489 e at tt, nominal, VTHH 0.787 V (1415 e before, `nearthr`). DRC and LVS pass (`signoff run signoff/gempix_disc.toml --only drc,lvs`). Runs: `signoff sim` on commit fd5606b | 1 |
 | D46 | the control leaf drew 6.51 uA in READY at tt with no line in the power budget (third review, G3; 7.13 uA before D40): VBZ and VBNL, one VBP unit each (1.21 uA each), the hit watch's tail on three VBP units (3.53 uA) and VBPD (0.56 uA) (`pixel_rtl` with ammeters in a scratch copy, tt) | VBZ and VBNL were the same copy at the same level, and the watch ran in every state although its latch is armed only in W and AZ; gating a tail whose gates sit on VBP would switch a channel under the shared line | one copy, VBZ, with VBNL's 200 fF, for B's AZ level and every sink: B stores it at AZ's fall, when no load of the line switches. The watch's tail mirrors VBW, a PMOS diode of its own fed by one VBZ unit through a cascode switch, on while F, AZ or AZI is high (WAIT, AZ, GAP from ~60 ns) and off from AZI's fall. READY 1.77 / 1.74 / 1.79 / 1.72 uA at tt / ss_cold / ff_hot / ss_hot, p_active 72.5 uW at tt (81.1 before, `pixel_rtl`). The larger line takes another share of B's switch charge, and B stores ~1.4 mV lower: thr_hit_e 1385.9 e at tt, nominal (1404.7 e before, `thresh`), check margin 8.82 mV (8.66 before). `hwtrip`, 40 samples: 10.4-27.0 mV at tt, 7.6-24.6 mV at ss_cold (sigma 4.3 mV), 12.8-29.3 mV at ff_hot; `azlate` at tt 12 of 15 missed, worst +325 e (+345 e on the design before, same run); `azhit`, `azpre`, `refresh` met at tt (azhit_ref +67 uV, +0.8 before); `pdown` at ff_hot 2.6 nA, 73 gates on the rails | 1 |
 | D47 | the first gated watch (VBW and the HA and HB clamps all switched with the enable) kicked csa_out 12 mV down ~5 ns after AZI's fall, beside the input switch's own kick, and the taps NR1 and NR3 by -55 to -70 mV (`pixel_rtl` scratch copy, tt); an enable of CHK, THR and READY all low also turned the watch on in the 12.5 ns gap between CHK and THR | HA's 0.5 V fall to its clamp reached NR1 through the four A-side units' Cgd, and the tail, collapsed within a nanosecond, pulled HT and both taps through Cgs. The gap is where F was made to stay low | HA and HB clamped in OFF only, since the mirror still takes 4/7 of the decaying tail and holds HB low, and VBW clamped in OFF only, so the diode lets VBW rise on its own and the tail's current falls as ~1/t; the enable takes F, AZ and AZI. csa_out then moves at most 2.8 mV for ~60 ns after AZI's fall and is back within 0.02 mV at CHK's end; REF within 0.03 mV and VBP within 0.1 mV of the design before at every instant. The slower 1/t decay of a two-unit diode halved that kick, but see D48 | 2 |
 | D48 | with a feed of two stacked VBZ units (0.6 uA) into a diode of two stacked units, VBW settled ~0.75 us after BIAS_EN at ss_cold (`pixel_rtl` scratch copy), and its ~165 fF would need ~0.39 us for its 1.4 V swing in GAP, where F leaves ~0.34 us before a repeated AZ arms the latch (estimate) | the feed's current against VBW's capacitance | one VBZ unit into one diode unit, ~1.2 uA into ~130 fF, ~0.16 us; the watch draws ~4.6 uA while on (tt) | 1 |
 | D49 | the push-pull and replica at their line of 2 uA, second try (third review, G3), with the hysteresis scaled with the stage: MU W=0.42 L=6.7 (half the VBZ unit), the pull-up equal to its diode VBPD (half a unit), the sink a stack of ten VBZ units (a tenth, a fifth of MD's current as before). i_second_ua 1.93 at tt (`pixel_rtl`), but `tot` read 8.33% at ff_hot (ToT 141.1 / 203.3 / 321.3 ns at 1 / 4 / 8 fC). Runs: `signoff sim`, commit 0e92fb4 | the release, not the hysteresis. DOUT falls 55 / 44 / 39 ns after csa_out returns through its baseline, against 19 / 22 / 21 ns with the push-pull at its old current (D51's run, same deck). While fired X sits near VSSA, and on release it must climb to Y's trip on what MP2 gives beyond MD and the sink; at half the current A has to fall further below its balance before that climb ends, and the 1 fC hit's slow return near the baseline gets there last | not kept | 1 |
 | D50 | the stage's current shared unevenly, to keep X's branch fast: MU at half the unit with MP2 1.5 times MP1 (MD ~0.75 of the unit), the pull-up 0.4 of the unit (L 5.5 on the 4.4 diode), the sink seven units: `tot` 7.78% at ff_hot (129.2 / 193.4 / 312.2 ns; commit 433b621). MP2 twice MP1, so MD at its old unit, with the old five-unit sink (a copy of that commit): 9.82% (134.1 / 192.6 / 311.1 ns), DOUT falling 52 / 38 / 34 ns after csa_out's baseline crossing. MU W=0.42 L=4.7 (~0.7 of the unit) with the 1:1 mirror, the sink seven units and the 0.4 pull-up (a copy of commit 340a703): 5.43% (111.8 / 183.9 / 304.4 ns), release 30 / 30 / 27 ns | MU's own current sets the release as well as MD's. A hit turns MU off (B follows OG down), P rises towards VDDA, and MP2 can lift X only once MU has pulled P back, which at half the unit takes longer even with MD at its old current | not kept. The release needs MU and MD each near the unit, or a smaller swing on X while fired (X held just under Y's trip) and less capacitance on X and P | 3 |
 | D51 | the decision replica's pull-up alone at 0.4 of the unit (W=0.42 L=5.5 on the L=4.4 diode VBPD, MU, mirror and sink as before; commit 340a703): i_second_ua 3.10 at tt (`pixel_rtl`), `tot` 4.09 / 1.97 / 4.69 / 3.03% (tt / ss_cold / ff_hot / ss_hot), `nearthr` one pulse and no retrigger at tt, ss_cold, ff_hot and ss_hot. But the charge at which a 1 ns hit fires rose: thr_bisect_e 1658 / 1780 / 1705 / 1873 e (`nearthr`, nominal), 1658 against 1461 e at tt and 1873 against 1686 e at ss_hot on the design before (same bench and corners), over thr_mean's 1800 e, and toa_1fc_ns 36.5 against 21.5 ns there | Y must pass the NAND's trip while a small hit is still above the threshold, and at 0.4 of the unit the pull-up charges Y about 2.5 times slower, so a near-threshold hit needs ~190 e more. The slower rise is the same for every hit, so `tot` does not see it | not kept: the second stage stays at ~3.8 uA. Its line needs X's swing and capacitance reduced first (D50) | 1 |
+| D52 | the CSA's cut (C14-C17), the preamplifier's five-unit tail (D45) and the control leaf's cut (D46) merged: thr_hit_e spread 77 / 85 / 88 / 77 e at tt / ss_cold / ff_hot / ss_hot (limit 80) with the means centred by VTHH 0.775 V (`thresh`, 40 samples, CI run of 25c0665, stopped there); before, 49 / 66 / 57 / 50 e | the slow ramp's trip spreads 0.48 mV at tt against 0.37 mV before (the preamplifier's gain 13-15% lower, D45) and the CSA's gain is ~9% lower (9.2 against 10.1 uV/e), so the same spread is more electrons; the hit's excess over the trip spreads 49 e against 34 e, as the faster 50 nA return and the mirror's small units (C16, C17) make the excess larger and less even | the CSA and the preamplifier's tail stay at their landed sizes, VTHH 0.787 V; the control leaf's cut lands alone. Lines power_csa and power_preamplifier stay pending | 1 |
 
 ## Bias and sequencer (gempix_bias, gempix_seq)
 
@@ -228,10 +230,11 @@ the baseline on average (0.38 mV on the schematic). Together thr_mv averages 14.
     run of 0628917 (the same design with D41): 1415 / 1540 / 1391 / 1604 e, 49.4 / 65.7 / 56.8 / 49.7 e rms. The hit's
     excess over the slow ramp's trip (overdrive_e) spreads 34 / 56 / 31 / 35 e rms of its own, about as much
     as the trip itself (37 / 36 / 47 / 36 e), so the dispersion on hits is larger than on the ramp.
-  - Attempt 6, on the power cuts (C14-C17, D45, D46): the CSA's 50 nA tail returns a near-threshold hit
-    sooner, so nominal `nearthr` read 1583 / 1742 / 1545 / 1817 e at VTHH 0.787 V (ss_hot over 1700) and
-    1367 / 1517 / 1348 / 1564 e at 0.771 V (12.3 to 15.8 e per mV of VTHH). VTHH 0.775 V centres the
-    window: ~1421 / 1573 / 1397 / 1627 e by those slopes; the 40-sample means are in the README's table.
+  - Attempt 6, on the power cuts merged (C14-C17, D45, D46; failure D52): the CSA's 50 nA tail returns a
+    near-threshold hit sooner, so nominal `nearthr` read 1583 / 1742 / 1545 / 1817 e at VTHH 0.787 V and
+    1367 / 1517 / 1348 / 1564 e at 0.771 V (12.3 to 15.8 e per mV). At 0.775 V the 40-sample means read
+    1421 / 1576 / 1401 / 1629 e, centred, but the spread rose to 77 / 85 / 88 / 77 e (CI run of 25c0665,
+    stopped after `thresh`), so those cuts are not landed and VTHH stays 0.787 V.
 - **frozen_noise** (the project's row on case 1 of the second review, at most 63 e). First cut: 63.4 e at
   ff_hot (60.0 tt, 58.4 ss_cold; 69.4 e at ss_hot once that corner was locked); REF's sample of the CSA's
   low-frequency noise dominates.

@@ -71,7 +71,7 @@ source goes into compliance and the pin is never clamped. Bias budget 2 uA inclu
   which the input needs another 1.4 mV (ss_cold) to 2.3 mV (ff_hot) to overcome. PD, the bottom plate of
   Cth_dn (four units on REF), goes VTHH -> VTHL when CHK rises and lowers REF by 2 s_up, where a good
   correction must read DCHK high (doc/failures.md D36, D37).
-- **Levels.** VBL 0.45 V (tail headroom of the preamplifier at ss_cold, doc/failures.md D27), VTHL 0.70 V, VTHH 0.775 V (benches; the chip's DACs set them; VTHH centres the threshold for 1 ns hits between tt and ff_hot, the lowest, and ss_hot, the highest; 1415 e at tt, nominal).
+- **Levels.** VBL 0.45 V (tail headroom of the preamplifier at ss_cold, doc/failures.md D27), VTHL 0.70 V, VTHH 0.787 V (benches; the chip's DACs set them; VTHH centres the threshold for 1 ns hits between tt and ff_hot, the lowest, and ss_hot, the highest; 1415 e at tt, nominal).
 - **Output gate.** DOUT is DCHK and GE, where GE is a latch that takes READY only while DCHK is low. The
   gate therefore opens and closes only between pulses: a hit whose pulse spans READY's rise gives no DOUT
   edge, and one that spans READY's fall keeps its whole pulse.
