@@ -36,17 +36,6 @@ def save(fig, ax, out):
     plt.close(fig)
 
 
-def read_figures(path):
-    """name = number lines of a post.log or run.log."""
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def need(figures, name, where):
     if name not in figures:
         raise SystemExit(f"datasheet: {where} has no figure {name}")
@@ -59,7 +48,7 @@ def threshold_samples(run):
     for folder in glob.glob(os.path.join(run, "spec", "thresh", "*_sample_*")):
         corner = os.path.basename(folder).rsplit("_sample_", 1)[0]
         samples.setdefault(corner, []).append(
-            need(read_figures(os.path.join(folder, "post.log")), "thr_hit_e", folder))
+            need(results_table.read_figures(os.path.join(folder, "post.log")), "thr_hit_e", folder))
     if not samples:
         raise SystemExit(f"datasheet: no thresh samples under {run}")
     return samples
@@ -88,7 +77,7 @@ def tot_points(run):
     for corner in CORNERS:
         log = os.path.join(run, "spec", "tot", corner, "post.log")
         if os.path.exists(log):
-            figures = read_figures(log)
+            figures = results_table.read_figures(log)
             points[corner] = [(q, need(figures, f"tot{q}_ns", log)) for q in (1, 4, 8)]
     if not points:
         raise SystemExit(f"datasheet: no tot runs under {run}")
@@ -309,7 +298,7 @@ def toa_by_corner(run, tag):
     for corner in CORNERS:
         log = os.path.join(run, "spec", "nearthr", corner, "post.log")
         if os.path.exists(log):
-            toas[corner] = need(read_figures(log), f"toa_{tag}_ns", log)
+            toas[corner] = need(results_table.read_figures(log), f"toa_{tag}_ns", log)
     if not toas:
         raise SystemExit(f"datasheet: no nearthr runs under {run}")
     return toas

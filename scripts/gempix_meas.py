@@ -279,10 +279,11 @@ def power_split(data, vdd, t0, t1):
 
     def mean_ua(name, sign=1.0):
         return sign * average(t, column(data, name), t0, t1) * 1e6
+    core = mean_ua("i_core")
     fig = {
         "i_csa_ua": mean_ua("i_csa"),
         "i_pre_ua": mean_ua("i_pre"),
-        "i_second_ua": mean_ua("i_core") - mean_ua("i_pre"),
+        "i_second_ua": core - mean_ua("i_pre"),
         "i_ctl_ua": mean_ua("i_ctl"),
         "i_bias_ua": mean_ua("i_bias"),
         "i_iref_ua": mean_ua("i_iref", -1.0),
@@ -290,7 +291,7 @@ def power_split(data, vdd, t0, t1):
     for name, value in fig.items():
         if value <= 0:
             raise MeasureError(f"{name} is {value:g} uA, not positive: a monitor's sign or column is wrong")
-    blocks = fig["i_csa_ua"] + mean_ua("i_core") + fig["i_ctl_ua"] + fig["i_bias_ua"]
+    blocks = fig["i_csa_ua"] + core + fig["i_ctl_ua"] + fig["i_bias_ua"]
     total = mean_ua("i_vdda", -1.0)
     if abs(blocks - total) > 0.01 * total:
         raise MeasureError(f"the blocks draw {blocks:.3f} uA but VDDA delivers {total:.3f} uA")
@@ -1349,9 +1350,9 @@ CORE_NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "b
 
 def check_loads(args, path=CORE_NETLIST):
     """The bench's copies of the preamplifier's loads must be the core's own."""
-    w, l = _need(args, "rload_w", "rload_l")
-    if (w, l) != load_geometry(path):
-        raise MeasureError(f"the bench's load copies (w={w:g} l={l:g}) are not the core's {load_geometry(path)}")
+    bench, core = tuple(_need(args, "rload_w", "rload_l")), load_geometry(path)
+    if bench != core:
+        raise MeasureError(f"the bench's load copies (w, l) = {bench} are not the core's {core}")
 
 
 def measure(bench, folder):
