@@ -177,9 +177,14 @@ its first stage's, whatever its length, so a hold counted in 40 MHz clocks costs
 clock pins with the kit's flops. The 5 uW budget for the clocked logic is therefore met by neither the
 clock network with its input pins nor the whole logic (logic_power in signoff/pending).
 
-The kit's transistors give less than its Liberty. `seqpower` (signoff sim, tt, with the o211a main gate)
-simulates the cells that READY and OFF clock, hand-netlisted from the kit's SPICE and driven from kit
-clock buffers: 4.35 uW in READY and 3.75 uW in OFF from the cells' own supply, and 0.61 and 0.59 uW into
-their CLK inputs, ~4.96 and ~4.34 uW in all, against 8.9 and 7.1 uW by the Liberty. The routed sequencer
-in `pixel` draws more in READY (8.96 uW at tt), because hold repair put delay cells on the ripple stages
-(design failures, B19); seqpower leaves them out.
+`seqpower` (signoff sim, tt, with the o211a main gate) simulates the cells that READY and OFF clock,
+hand-netlisted from the kit's SPICE and driven from kit clock buffers: 4.35 uW in READY and 3.75 uW in OFF
+from the cells' own supply, and 0.61 and 0.59 uW into their CLK inputs, ~4.96 and ~4.34 uW in all, 56% and
+61% of the 8.9 and 7.1 uW by the Liberty. The gap is capacitance, not the transistors: the kit's plain cell
+netlists, which `seqpower` and `pixel` simulate, give their transistors no junction areas or perimeters
+(no ad, as, pd, ps) and carry no internal wire capacitance, and the routed netlist carries no wire loads,
+so every switched node lacks much of its capacitance. The Liberty, characterised on the cells' extracted
+layouts, counts it, so the estimate above is the better guide to the logic's power in READY and in OFF.
+The routed sequencer in `pixel` draws more in READY than `seqpower` (8.96 uW at tt, 3.98 uW in OFF; low
+for the same reason), because hold repair put delay cells on the ripple stages (design failures, B19);
+seqpower and the Liberty estimate leave them out.
