@@ -128,9 +128,9 @@ power for `p_budget_uw` (project row power_budget, at most 50 uW at tt). The log
 `p_budget_uw` with it: the kit's cell netlists that `pixel` simulates carry no junction or wire capacitance.
 The estimate from the kit's Liberty, 8.9 uW in READY and 7.1 uW in OFF at tt before the delay cells of hold
 repair (the interfaces note, Clock power by the kit's Liberty), is the better guide to the logic's power.
-The specification's lines leave nothing for the discriminator's control leaf. We carry its READY current, ~1.8 uA after its hit watch was
-gated to WAIT, AZ and GAP, on the second stage's line, since it is the stage's bias copy, drivers and
-output gate; that line is itself open (design failures D44, D49 to D51), as are the preamplifier's (D42 to
+The specification's lines leave nothing for the discriminator's control leaf. We carry its READY current,
+~1.8 uA after its hit watch was gated to WAIT, AZ and GAP, on the second stage's line, since it is the
+stage's bias copy, drivers and output gate; that line is itself open (design failures D44, D49 to D51), as are the preamplifier's (D42 to
 D45) and the CSA's (C14 to C18). The CSA's and the preamplifier's cuts each held their rows alone, but
 together they spread the threshold for hits to 85 and 88 e at ss_cold and ff_hot (D52), so neither is in
 the landed design.
