@@ -32,11 +32,11 @@ so every noise figure is a `.noise` estimate.
 
 The sequencer has no power-on reset: hold EN or RST_N low while the supplies come up, or it can start in a
 state that never reaches READY. On EN the sequencer switches the bias on and holds the CSA in reset, then
-runs the offset correction on non-overlapping phases of the clock. In AZ the discriminator's preamplifier stores its own offset on the
-output capacitors Cs, and the reference REF follows csa_out through a 1 MOhm filter. When AZ falls REF is
-held. CHK then lowers REF by twice the threshold step, where a good correction must read the
-discriminator high. If it reads low (for example after a hit during AZ), the correction is repeated. THR lifts REF by the
-threshold step and READY rises.
+runs the offset correction on non-overlapping phases of the clock. In AZ the discriminator's preamplifier
+stores its own offset on the output capacitors Cs, and the reference REF follows csa_out through a 1 MOhm
+filter. When AZ falls REF is held. CHK then lowers REF by twice the threshold step, where a good correction
+must read the discriminator high. If it reads low (for example after a hit during AZ), the correction is
+repeated. THR lifts REF by the threshold step and READY rises.
 
 READY stays high for 4096 clocks (102.4 us), the hold over which the droop of REF stays small. The macro
 then refreshes the correction: READY falls, a pulse in progress is kept whole, and the sequence runs again
